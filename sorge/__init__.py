@@ -1,0 +1,5 @@
+"""SORGE: sizing of receiver gain elements."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent

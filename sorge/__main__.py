@@ -1,0 +1,5 @@
+import sys
+
+from sorge.cli import main
+
+sys.exit(main())

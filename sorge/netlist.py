@@ -1,0 +1,126 @@
+"""Writes the block's SPICE netlist from the kit-neutral topology and the Jinja2 templates.
+
+The topology names each device by role, kind and nets. Resistor lengths and MIM sides
+are worked out here from the kit's fitted resistor and capacitor figures, and the kit's
+template turns each kind into the kit's device line.
+"""
+
+import math
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+from sorge import ROOT
+from sorge.kits import build_dir
+
+DESIGN_DIR = ROOT / "designs" / "crr"
+KINDS = {"nmos": 4, "pmos": 4, "resistor": 2, "resistor_high": 2, "mim": 2}
+
+
+class TopologyError(Exception):
+    pass
+
+
+def load_topology(path=None):
+    path = Path(path or DESIGN_DIR / "topology.toml")
+    with open(path, "rb") as handle:
+        topology = tomllib.load(handle)
+    _check_topology(topology)
+    return topology
+
+
+def _check_topology(topology):
+    sizes = topology.get("size", {})
+    cells = topology.get("cell", {})
+    if not cells:
+        raise TopologyError("topology has no [cell] tables")
+    for cell_name, cell in cells.items():
+        roles = set()
+        for device in cell.get("devices", []):
+            role = device.get("role", "?")
+            if role in roles:
+                raise TopologyError(f"{cell_name}: role {role} appears twice")
+            roles.add(role)
+            kind = device.get("kind")
+            if kind not in KINDS:
+                raise TopologyError(f"{cell_name}: {role} has unknown kind {kind!r}")
+            if len(device.get("nets", [])) != KINDS[kind]:
+                raise TopologyError(f"{cell_name}: {role} needs {KINDS[kind]} nets")
+            if device.get("size") not in sizes:
+                raise TopologyError(f"{cell_name}: {role} has unknown size {device.get('size')!r}")
+        for instance in cell.get("instances", []):
+            child = cells.get(instance["cell"])
+            if child is None:
+                raise TopologyError(f"{cell_name}: instance of unknown cell {instance['cell']}")
+            if len(instance["nets"]) != len(child["ports"]):
+                raise TopologyError(f"{cell_name}: {instance['role']} has the wrong net count")
+
+
+def _snap(value_um, grid_um):
+    return round(round(value_um / grid_um) * grid_um, 4)
+
+
+def resistor_geometry(kit, kind, r_ohm):
+    """Length of a resistor of the kit's fixed width for a target resistance."""
+    table = kit["resistors"][kind]
+    length = (r_ohm - table["end_ohm"]) / table["ohm_per_um"]
+    if length <= 0:
+        raise TopologyError(f"{r_ohm} ohm is below the end resistance of {table['device']}")
+    return {"w_um": table["w_um"], "l_um": _snap(length, kit["rules"]["grid"])}
+
+
+def mim_geometry(kit, c_pf):
+    """Side of a square MIM capacitor for a target capacitance."""
+    area = kit["mim"]["area_ff_um2"]
+    perimeter = kit["mim"]["perimeter_ff_um"]
+    c_ff = c_pf * 1000.0
+    side = (-4 * perimeter + math.sqrt(16 * perimeter**2 + 4 * area * c_ff)) / (2 * area)
+    side = _snap(side, kit["rules"]["grid"])
+    return {"w_um": side, "l_um": side}
+
+
+def device_geometry(kit, device, size):
+    kind = device["kind"]
+    if kind in ("nmos", "pmos"):
+        return {"w_um": size["w_um"], "l_um": size["l_um"], "ng": size.get("ng", 1)}
+    if kind in ("resistor", "resistor_high"):
+        return resistor_geometry(kit, kind, size["r_ohm"])
+    return mim_geometry(kit, size["c_pf"])
+
+
+def render(kit, topology=None):
+    topology = topology or load_topology()
+    cells = []
+    for name, cell in topology["cell"].items():
+        devices = []
+        for device in cell.get("devices", []):
+            size = topology["size"][device["size"]]
+            devices.append({**device, "geometry": device_geometry(kit, device, size)})
+        cells.append({"name": name, "ports": cell["ports"], "devices": devices,
+                      "instances": cell.get("instances", [])})
+
+    # children before parents, so that every subcircuit is defined before its use
+    order = {name: index for index, name in enumerate(topology["cell"])}
+    cells.sort(key=lambda cell: (bool(cell["instances"]), order[cell["name"]]))
+
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(DESIGN_DIR / "templates"),
+        undefined=jinja2.StrictUndefined,
+        trim_blocks=True,
+        lstrip_blocks=True,
+        keep_trailing_newline=True,
+    )
+    template = environment.get_template("block.spice.j2")
+    return template.render(kit=kit, cells=cells, device_template=f"kit_{kit['name']}.j2")
+
+
+def write_netlist(kit, out_dir=None):
+    out_dir = Path(out_dir or build_dir(kit["name"]))
+    text = render(kit)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / "crr_frontend.spice"
+    temporary = path.with_suffix(".spice.tmp")
+    temporary.write_text(text)
+    temporary.replace(path)
+    return path
