@@ -1,0 +1,209 @@
+"""Tests of the dc bench's margin and headroom script."""
+
+import copy
+from pathlib import Path
+
+import pytest
+
+from sorge.measure import dc
+from sorge.measure.dc import MeasureError, headroom_terms, measure, read_values, stack_margins
+
+CASES = Path(__file__).parent / "cases"
+
+# a half stack: M_LP over M_LN, two AI devices over one TIA, and the replica's sink
+TOPOLOGY = {
+    "cell": {
+        "crr_frontend": {
+            "devices": [
+                {"role": "M_LP_P", "kind": "pmos", "nets": ["X_P", "GLP_P", "VDD", "VDD"]},
+                {"role": "M_LN_P", "kind": "nmos", "nets": ["X_P", "GLN_P", "Z_P", "Z_P"]},
+                {"role": "M_AI_IP", "kind": "pmos", "nets": ["OUT_IP", "G_IP", "S_IP", "S_IP"]},
+                {"role": "M_AI_QP", "kind": "pmos", "nets": ["OUT_QP", "G_QP", "S_QP", "S_QP"]},
+                {"role": "M_TIA_IP", "kind": "nmos", "nets": ["OUT_IP", "IN_IP", "VSS", "VSS"]},
+                {"role": "M_AI_SINK", "kind": "nmos", "nets": ["VAIB", "IBIAS", "VSS", "VSS"]},
+            ]
+        }
+    },
+    "stack": {"devices": ["M_LP_P", "M_LN_P", "M_AI_IP", "M_AI_QP", "M_TIA_IP"]},
+    "headroom": {
+        "gate_sink": "M_AI_SINK",
+        "windows": [["M_LN_P", "M_LP_P"]],
+        "window_mv": 100,
+        "output": ["M_AI_IP", "M_AI_QP"],
+        "output_mv": 50,
+        "v_out_peak_mv": 80,
+    },
+}
+
+NODES = {
+    "vdd": 1.2, "ibias": 0.3, "out_ip": 0.35, "out_qp": 0.35,
+    "xdut.x_p": 0.95, "xdut.glp_p": 0.65, "xdut.gln_p": 1.2, "xdut.z_p": 0.65,
+    "xdut.s_ip": 0.64, "xdut.s_qp": 0.64, "xdut.g_ip": 0.2, "xdut.g_qp": 0.2,
+    "xdut.in_ip": 0.45, "xdut.vaib": 0.2,
+}
+
+VDSAT = {"M_LP_P": 0.15, "M_LN_P": 0.16, "M_AI_IP": 0.12, "M_AI_QP": 0.12, "M_TIA_IP": 0.13, "M_AI_SINK": 0.15}
+
+
+def write_run(folder, nodes=NODES, vdsat=VDSAT):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "dc_nodes.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in nodes.items()))
+    lines = []
+    for role, value in vdsat.items():
+        kind = "pmos" if role.startswith(("M_LP", "M_AI_I", "M_AI_Q")) else "nmos"
+        lines.append(f"@n.xdut.x{role.lower()}.nsg13_lv_{kind}[vdss] = {value:.10e}\n")
+    (folder / "dc_vdsat.txt").write_text("".join(lines))
+    return folder
+
+
+def margins_mv(folder):
+    margins, terms = measure(folder, TOPOLOGY)
+    return {row[0]: round(row[3] * 1e3, 3) for row in margins}, {k: round(v * 1e3, 3) for k, v in terms.items()}
+
+
+# figures worked out from the node voltages
+
+def test_margins_by_hand(tmp_path):
+    margins, terms = margins_mv(write_run(tmp_path))
+    # M_LP_P: V_SD = 1.2 - 0.95 = 0.25, less 0.15
+    assert margins["M_LP_P"] == 100.0
+    # M_LN_P: V_DS = 0.95 - 0.65 = 0.30, less 0.16
+    assert margins["M_LN_P"] == 140.0
+    # M_AI_IP: V_SD = 0.64 - 0.35 = 0.29, less 0.12
+    assert margins["M_AI_IP"] == 170.0
+    # M_TIA_IP: V_DS = 0.35, less 0.13
+    assert margins["M_TIA_IP"] == 220.0
+    # gate chain: V_AIB 0.2 less the sink's 0.15
+    assert terms["gate"] == 50.0
+    # output chain: 170 mV of AI margin less 50 mV and the 80 mV peak
+    assert terms["output"] == 40.0
+    # window: V_GS,LN 0.55 less 0.16, 0.15 and 0.1
+    assert terms["window"] == 140.0
+
+
+def test_real_tt_run_by_hand():
+    margins, terms = measure(CASES / "dc_tt")
+    by_role = {row[0]: row for row in margins}
+    # 1.2 - 0.97504915254 - 0.16801880313 from the two files
+    assert by_role["M_LP_P"][3] * 1e3 == pytest.approx(56.932, abs=0.001)
+    # 0.64545828307 - 0.35204672688 - 0.14014159814 - 0.05 - 0.08
+    assert terms["output"] * 1e3 == pytest.approx(23.270, abs=0.001)
+
+
+# limits inside the headroom terms, just either side
+
+@pytest.mark.parametrize("source_v, sign", [(0.6001, 1), (0.5999, -1)])
+def test_output_chain_either_side_of_zero(tmp_path, source_v, sign):
+    nodes = dict(NODES, **{"xdut.s_ip": source_v, "xdut.s_qp": source_v})
+    _, terms = margins_mv(write_run(tmp_path, nodes))
+    assert terms["output"] == pytest.approx(sign * 0.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("lp_vdsat, sign", [(0.2899, 1), (0.2901, -1)])
+def test_window_either_side_of_zero(tmp_path, lp_vdsat, sign):
+    _, terms = margins_mv(write_run(tmp_path, vdsat=dict(VDSAT, M_LP_P=lp_vdsat)))
+    assert terms["window"] == pytest.approx(sign * 0.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("vaib, sign", [(0.1501, 1), (0.1499, -1)])
+def test_gate_chain_either_side_of_zero(tmp_path, vaib, sign):
+    _, terms = margins_mv(write_run(tmp_path, dict(NODES, **{"xdut.vaib": vaib})))
+    assert terms["gate"] == pytest.approx(sign * 0.1, abs=1e-6)
+
+
+# the least margin, whichever device holds it
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.2), (0.2, 0.12)])
+def test_least_output_slack_in_both_orders(tmp_path, first, second):
+    _, terms = margins_mv(write_run(tmp_path, vdsat=dict(VDSAT, M_AI_IP=first, M_AI_QP=second)))
+    assert terms["output"] == 40.0 - 80.0
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.12, 0.25, "M_AI_QP"), (0.25, 0.12, "M_AI_IP")])
+def test_least_stack_margin_in_both_orders(tmp_path, first, second, worst, capsys, monkeypatch):
+    folder = write_run(tmp_path, vdsat=dict(VDSAT, M_AI_IP=first, M_AI_QP=second))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setattr(dc, "load_topology", lambda: copy.deepcopy(TOPOLOGY))
+    assert dc.main() == 0
+    printed = capsys.readouterr().out
+    assert "sat_margin_mv = 40.00" in printed
+    assert f"least margin at {worst}" in printed
+
+
+def test_pmos_sense(tmp_path):
+    # a PMOS whose drain sits above its source is reversed, so its margin is negative
+    nodes = dict(NODES, **{"xdut.x_p": 1.25})
+    margins, _ = margins_mv(write_run(tmp_path, nodes))
+    assert margins["M_LP_P"] == -200.0
+
+
+# inputs the script must refuse
+
+def test_missing_nodes_file_fails(tmp_path):
+    folder = write_run(tmp_path)
+    (folder / "dc_nodes.txt").unlink()
+    with pytest.raises(MeasureError, match="dc_nodes.txt not found"):
+        measure(folder, TOPOLOGY)
+
+
+def test_missing_vdsat_file_fails(tmp_path):
+    folder = write_run(tmp_path)
+    (folder / "dc_vdsat.txt").unlink()
+    with pytest.raises(MeasureError, match="dc_vdsat.txt not found"):
+        measure(folder, TOPOLOGY)
+
+
+@pytest.mark.parametrize("line", ["xdut.x_p = nan", "xdut.x_p = 0.9.5", "xdut.x_p 0.95", "Error: no such vector"])
+def test_garbled_line_fails(tmp_path, line):
+    folder = write_run(tmp_path)
+    with open(folder / "dc_nodes.txt", "a") as handle:
+        handle.write(line + "\n")
+    with pytest.raises(MeasureError):
+        read_values(folder / "dc_nodes.txt")
+
+
+def test_empty_file_fails(tmp_path):
+    folder = write_run(tmp_path)
+    (folder / "dc_vdsat.txt").write_text("")
+    with pytest.raises(MeasureError, match="empty"):
+        measure(folder, TOPOLOGY)
+
+
+def test_missing_device_fails(tmp_path):
+    vdsat = {role: value for role, value in VDSAT.items() if role != "M_AI_QP"}
+    with pytest.raises(MeasureError, match="no V_DSAT for M_AI_QP"):
+        measure(write_run(tmp_path, vdsat=vdsat), TOPOLOGY)
+
+
+def test_missing_node_fails(tmp_path):
+    nodes = {name: value for name, value in NODES.items() if name != "xdut.z_p"}
+    with pytest.raises(MeasureError, match="net Z_P"):
+        measure(write_run(tmp_path, nodes), TOPOLOGY)
+
+
+def test_foreign_probe_fails(tmp_path):
+    folder = write_run(tmp_path)
+    with open(folder / "dc_vdsat.txt", "a") as handle:
+        handle.write("@m.x1.m2[vdss] = 1.0e-01\n")
+    with pytest.raises(MeasureError, match="no V_DSAT probe"):
+        measure(folder, TOPOLOGY)
+
+
+def test_main_fails_without_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dc.main() == 1
+    assert "not found" in capsys.readouterr().err
+
+
+def test_stack_device_must_exist(tmp_path):
+    topology = copy.deepcopy(TOPOLOGY)
+    topology["stack"]["devices"].append("M_GONE")
+    with pytest.raises(MeasureError, match="M_GONE"):
+        stack_margins(topology, read_values(write_run(tmp_path) / "dc_nodes.txt"), VDSAT)
+
+
+def test_headroom_needs_its_section(tmp_path):
+    topology = copy.deepcopy(TOPOLOGY)
+    del topology["headroom"]
+    with pytest.raises(KeyError):
+        headroom_terms(topology, NODES, VDSAT)
