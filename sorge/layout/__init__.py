@@ -1,0 +1,24 @@
+"""Layouts drawn by SORGE's own generators from the topology file."""
+
+from pathlib import Path
+
+import gdstk
+
+from sorge.kits import build_dir
+from sorge.layout.mixer import draw_mixer
+from sorge.netlist import load_topology
+
+
+def write_layouts(kit, out_dir=None, topology=None):
+    """Writes the GDS of every drawn cell and returns their paths."""
+    topology = topology or load_topology()
+    out_dir = Path(out_dir or build_dir(kit["name"]))
+    out_dir.mkdir(parents=True, exist_ok=True)
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = draw_mixer(kit, library, topology)
+    path = out_dir / f"{cell.name}.gds"
+    temporary = path.with_suffix(".gds.tmp")
+    library.write_gds(temporary)
+    temporary.replace(path)
+    return [path]

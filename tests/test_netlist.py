@@ -1,0 +1,120 @@
+"""Tests of the netlist writer and the kit lookup."""
+
+import copy
+import re
+
+import pytest
+
+from sorge import ROOT
+from sorge.cli import main
+from sorge.kits import UnknownKit, known_kits, load_kit
+from sorge.netlist import (
+    TopologyError,
+    _check_topology,
+    load_topology,
+    mim_geometry,
+    render,
+    resistor_geometry,
+    write_netlist,
+)
+
+KIT = load_kit("ihp-sg13g2")
+
+
+def subcircuit(text, name):
+    match = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", text, re.M | re.S)
+    assert match, name
+    return match.group(1).split(), match.group(2)
+
+
+# kit lookup
+
+def test_unknown_kit_lists_the_known_ones():
+    with pytest.raises(UnknownKit) as error:
+        load_kit("nokit")
+    assert "nokit" in str(error.value)
+    for name in known_kits():
+        assert name in str(error.value)
+
+
+def test_cli_unknown_kit_writes_nothing(tmp_path, capsys, monkeypatch):
+    before = {path: path.stat().st_mtime_ns for path in (ROOT / "build").rglob("*")} if (ROOT / "build").exists() else {}
+    assert main(["netlist", "--kit", "nokit"]) == 2
+    assert "known kits: ihp-sg13g2" in capsys.readouterr().err
+    assert not (ROOT / "build" / "nokit").exists()
+    after = {path: path.stat().st_mtime_ns for path in (ROOT / "build").rglob("*")} if (ROOT / "build").exists() else {}
+    assert after == before
+
+
+# the written block
+
+def test_every_device_once_with_kit_names(tmp_path):
+    text = write_netlist(KIT, tmp_path).read_text()
+    topology = load_topology()
+    for cell_name, cell in topology["cell"].items():
+        ports, body = subcircuit(text, cell_name)
+        assert ports == cell["ports"]
+        lines = [line for line in body.splitlines() if line.strip() and not line.startswith("*")]
+        assert len(lines) == len(cell.get("devices", [])) + len(cell.get("instances", []))
+        for device in cell.get("devices", []):
+            found = [line for line in lines if line.split()[0] == "X" + device["role"]]
+            assert len(found) == 1, device["role"]
+            model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "resistor": "rppd",
+                     "resistor_high": "rhigh", "mim": "cap_cmim"}[device["kind"]]
+            assert f" {model} " in found[0] + " "
+
+
+def test_no_multiplier_and_no_ideal_element():
+    text = render(KIT)
+    for line in text.splitlines():
+        if line and line[0].upper() in "XMRCLVIEGFHBD":
+            assert not re.search(r"\bm\s*=", line, re.I), line
+            assert line[0].upper() == "X", line
+
+
+def test_mixer_quad_precedes_its_use():
+    text = render(KIT)
+    assert text.index(".subckt mixer_quad") < text.index(".subckt crr_frontend")
+
+
+def test_geometry_by_hand():
+    # rppd: (4000 - 70) / 256.9 = 15.298 um, on the 5 nm grid
+    assert resistor_geometry(KIT, "resistor", 4000) == {"w_um": 1.0, "l_um": 15.3}
+    # cap_cmim: 1.5 s^2 + 4 * 0.04 s = 600 fF gives s = 19.947 um, on the grid
+    assert mim_geometry(KIT, 0.6) == {"w_um": 19.945, "l_um": 19.945}
+    text = render(KIT)
+    assert re.search(r"^XR_FB_IP OUT_IP IN_IP VSS rppd w=1.0u l=15.3u", text, re.M)
+
+
+def test_resistor_below_its_end_resistance_fails():
+    with pytest.raises(TopologyError):
+        resistor_geometry(KIT, "resistor", 50)
+
+
+# topology errors
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda cell: cell["devices"].append(dict(cell["devices"][0])), "appears twice"),
+    (lambda cell: cell["devices"][0].update(kind="bjt"), "unknown kind"),
+    (lambda cell: cell["devices"][0]["nets"].pop(), r"needs \d nets"),
+    (lambda cell: cell["devices"][0].update(size="m_none"), "unknown size"),
+])
+def test_damaged_topology_fails(damage, message):
+    topology = copy.deepcopy(load_topology())
+    damage(topology["cell"]["crr_frontend"])
+    with pytest.raises(TopologyError, match=message):
+        _check_topology(topology)
+
+
+def test_instance_net_count_checked():
+    topology = copy.deepcopy(load_topology())
+    topology["cell"]["crr_frontend"]["instances"][0]["nets"].pop()
+    with pytest.raises(TopologyError, match="wrong net count"):
+        _check_topology(topology)
+
+
+def test_garbled_topology_fails(tmp_path):
+    path = tmp_path / "topology.toml"
+    path.write_text("[size.m_lp\nw_um = ")
+    with pytest.raises(Exception):
+        load_topology(path)

@@ -1,0 +1,52 @@
+# SORGE
+
+SORGE (Sizing Of Receiver Gain Elements) sizes low-power receiver front-ends on the open
+PDKs ihp-sg13g2 and sky130A. From a kit name it writes the block's SPICE netlist from a
+kit-neutral topology and Jinja2 templates, draws its layout with gdstk, and hands both to
+the sign-off. The first block is the current-reuse receiver front-end (CRR), a four-high
+current stack of an inverter LNTA, an active-inductor load, a passive quadrature mixer and
+four TIAs, sized for a 1.3 GHz LO. Today only ihp-sg13g2 is described in kits/.
+
+## Set-up and use
+
+On a fresh machine with the tools below, two commands do everything:
+
+    make          # netlist and layout of the CRR on ihp-sg13g2, then its sign-off
+    make check    # the tests: pytest, signoff run signoff/crr_sg13g2.toml, then signoff/pending
+
+`.ci/run` installs the Python packages of requirements.txt (gdstk, jinja2, numpy, pytest,
+klayout) and any missing Debian package, then calls `make check`.
+
+The pieces can be run one at a time:
+
+    python3 -m sorge netlist --kit ihp-sg13g2      # build/ihp-sg13g2/crr_frontend.spice
+    python3 -m sorge layout --kit ihp-sg13g2       # build/ihp-sg13g2/mixer_quad.gds
+    python3 -m sorge check-layout build/ihp-sg13g2/mixer_quad.gds
+    signoff sim signoff/crr_sg13g2.toml dc --corner ss_cold
+
+An unknown kit name stops with the list of known kits and writes nothing.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with gdstk, jinja2, numpy, klayout, pytest | the package, the layout generators, the layout check, the tests |
+| ngspice 45 | every bench, through signoff |
+| Magic, Netgen, KLayout | extraction, LVS and DRC, through signoff |
+| `signoff` | the project's sign-off; the machine provides it |
+| the ihp-sg13g2 PDK under $PDK_ROOT | models, rule deck, LVS set-up |
+
+Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means
+that every failing item is listed in signoff/pending, which `make check` prints.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| sorge/ | the Python package: kits, netlist, layout, checks, bench measurements, command line |
+| kits/ | one TOML file per PDK: device names, model set-up, layer map, design rules |
+| designs/crr/ | topology.toml (devices by role, kind and nets, with first-cut sizes) and the templates |
+| benches/ | ngspice decks of the sign-off benches |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the operating point study and the design-review table |
+| tests/ | pytest tests, their cases and the deliberate test bugs in tests/faults/ |
