@@ -63,7 +63,7 @@ def margins_mv(folder):
 
 # figures worked out from the node voltages
 
-def test_margins_by_hand(tmp_path):
+def test_margins_worked_out(tmp_path):
     margins, terms = margins_mv(write_run(tmp_path))
     # M_LP_P: V_SD = 1.2 - 0.95 = 0.25, less 0.15
     assert margins["M_LP_P"] == 100.0
@@ -81,7 +81,7 @@ def test_margins_by_hand(tmp_path):
     assert terms["window"] == 140.0
 
 
-def test_real_tt_run_by_hand():
+def test_real_tt_run_worked_out():
     margins, terms = measure(CASES / "dc_tt")
     by_role = {row[0]: row for row in margins}
     # 1.2 - 0.97504915254 - 0.16801880313 from the two files

@@ -77,7 +77,7 @@ def test_mixer_quad_precedes_its_use():
     assert text.index(".subckt mixer_quad") < text.index(".subckt crr_frontend")
 
 
-def test_geometry_by_hand():
+def test_geometry_worked_out():
     # rppd: (4000 - 70) / 256.9 = 15.298 um, on the 5 nm grid
     assert resistor_geometry(KIT, "resistor", 4000) == {"w_um": 1.0, "l_um": 15.3}
     # cap_cmim: 1.5 s^2 + 4 * 0.04 s = 600 fF gives s = 19.947 um, on the grid

@@ -48,5 +48,5 @@ that every failing item is listed in signoff/pending, which `make check` prints.
 | designs/crr/ | topology.toml (devices by role, kind and nets, with first-cut sizes) and the templates |
 | benches/ | ngspice decks of the sign-off benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the operating point study and the design-review table |
+| doc/ | the operating point study, the mixer_quad layout and the design-review table |
 | tests/ | pytest tests, their cases and the deliberate test bugs in tests/faults/ |
