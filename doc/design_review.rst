@@ -125,6 +125,25 @@ The state is that after issue 1 (schematic, dc bench, mixer_quad layout, sign-of
        Wait for the pump.
      - no
 
-The two cases that the second review named for the power-on and transient-noise
-benches are rows of signoff/pending (sorge:spec:power_on and
-sorge:trnoise:device_noise); neither is built yet.
+Cases of the second review of the plan
+--------------------------------------
+
+A second review of the plan and the specification (issue 9 of the project's tracker,
+found by reading; nothing was simulated there) named two cases. Both hold for the plan.
+
+1. A transient-noise bench sees no device noise, so nf_transient would pass a noisy
+   block. ngspice adds noise in a transient only from independent sources with a
+   TRNOISE function; transistors and resistors are noiseless there. Shown here on
+   2026-12-22 with the shortest deck that can show it: 1 Mohm across 1 pF, ``tran 1n
+   10u``, gave an rms of exactly 0 V at the node, where kT/C predicts 64 uV. Rule for the
+   bench: the trnoise deck places a TRNOISE current source across every resistor and
+   every transistor channel of the netlist, sized from its operating point, and is
+   compared once with the switch-frozen ``.noise``. Not built yet; listed in
+   signoff/pending as sorge:trnoise:device_noise.
+2. A block whose negative rail never starts could meet every row: every scored bench
+   starts with V_NEG held, and a starved stack draws less current and has smaller
+   V_DSAT, so neither idd_ma nor sat_margin_mv catches it. Rule: a binding row at all
+   three corners that, after an unaided power-on with the LO present and with it 200 ns
+   late, the settled stack current is within 5 % of its value with V_NEG held. Not built
+   yet, since no negative rail exists (attempt 2, issue 3); listed in signoff/pending as
+   sorge:spec:power_on.
