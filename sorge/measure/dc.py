@@ -5,45 +5,16 @@ dc_vdsat.txt. This script reads both, works out V_DS - V_DSAT for the stack devi
 in the topology and the three terms of the headroom condition, and prints them as figures.
 """
 
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
+from sorge.measure.values import MeasureError, read_values
 from sorge.netlist import load_topology
 
-VALUE_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 VDSAT_NAME = re.compile(r"^@n\.xdut\.x(\w+)\.\w+\[vdss\]$")
 GROUND_NETS = ("VSS", "0")
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_values(path):
-    """Reads 'name = number' lines; anything else in the file is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path.name} not found in {path.parent}")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = VALUE_LINE.match(line)
-        if match is None:
-            raise MeasureError(f"{path.name} line {number} is not 'name = number': {line!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number} holds no number: {line!r}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path.name} line {number} is not finite: {line!r}")
-        values[match.group(1).lower()] = value
-    if not values:
-        raise MeasureError(f"{path.name} is empty")
-    return values
 
 
 def read_vdsat(path):

@@ -1,0 +1,303 @@
+"""The noise bench: DSB NF by the stated NF model, and the flicker corner.
+
+ngspice has no periodic noise analysis, so the mixer is frozen. This command writes three
+decks around $SIGNOFF_NETLIST and runs them in $SIGNOFF_DIR. A short LO-driven transient
+gives the conversion gain from the source EMF and the levels of the switch-gate nets. The
+RF deck holds every switch off and reads the LNTA's noise at the X nodes at the RF tone.
+The baseband deck holds one phase on, checks that exactly one switch conducts on each mixer
+input, and reads the I output's noise at the IF and over a sweep. doc/nf_model.rst derives
+how the parts combine.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sorge import ROOT
+from sorge.measure import nf
+from sorge.measure.spectrum import amplitude, last_window, read_waveform
+from sorge.measure.twotone import db
+from sorge.measure.values import MeasureError, read_values, require
+
+PHASES = ("lg0", "lg90", "lg180", "lg270")
+TIA_INPUTS = ("in_ip", "in_in", "in_qp", "in_qn")
+MIXER_INPUTS = ("mp", "mn")
+NGSPICE_ERROR = re.compile(
+    r"^\s*(error|fatal)\b|timestep too small|no such vector|undefined parameter|"
+    r"unable to open|simulation\(s\) aborted|could not find a valid modelname", re.I | re.M)
+
+BLOCK = """\
+.include "{header}"
+.include "{netlist}"
+.include "{rig}"
+
+xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend
+vdd vdd 0 {{vdd}}
+iref 0 ibias 10u
+"""
+
+# The balun's EMF node is driven by one source, the input of the noise analyses. The source
+# resistors are noiseless there, and the reference 4 k T0 R_S is added in the arithmetic.
+SOURCE = """\
+ebalp srcp 0 emf 0 0.5
+ebaln srcn 0 emf 0 -0.5
+rsrcp srcp rfp {{rsrc/2}} {noisy}
+rsrcn srcn rfn {{rsrc/2}} {noisy}
+"""
+
+TRANSIENT = """\
+* noise bench, LO-driven transient: conversion gain and switch-gate levels
+{block}
+.include "{lo_drivers}"
+{source}
+.param ptone_dbm=-60 vtone={{sqrt(8*rsrc*1e-3*10**(ptone_dbm/10))}}
+vtone emf 0 sin(0 {{vtone}} {{frf}})
+
+* one IF period after 100 ns of settling
+.param tsettle=100n twindow={{1/(frf-flo)}}
+.csparam flo={{flo}}
+.csparam frf={{frf}}
+.csparam vtone={{vtone}}
+.csparam twindow={{twindow}}
+.csparam tstop={{tsettle+twindow}}
+.csparam tsettle={{tsettle}}
+
+.control
+save v(out_ip) v(out_in) v(rfp) v(rfn) v(xdut.lg0) v(xdut.lg90) v(xdut.lg180) v(xdut.lg270)
+tran 20p $&tstop $&tsettle 10p
+let vi = v(out_ip) - v(out_in)
+let vrf = v(rfp) - v(rfn)
+let lg0 = v(xdut.lg0)
+let lg90 = v(xdut.lg90)
+let lg180 = v(xdut.lg180)
+let lg270 = v(xdut.lg270)
+linearize vi vrf lg0 lg90 lg180 lg270
+wrdata noise_tran_wave.txt vi vrf lg0 lg90 lg180 lg270
+echo "f_lo = $&flo" > noise_tran_setup.txt
+echo "f_rf = $&frf" >> noise_tran_setup.txt
+echo "emf = $&vtone" >> noise_tran_setup.txt
+echo "window = $&twindow" >> noise_tran_setup.txt
+.endc
+.end
+"""
+
+RF = """\
+* noise bench, RF part: LNTA noise at the X nodes with every switch held off
+{block}
+{source}
+vin emf 0 dc 0 ac 1
+vlo0 lo0 0 0
+vlo90 lo90 0 0
+vlo180 lo180 0 0
+vlo270 lo270 0 0
+{freeze}
+.csparam frf={{frf}}
+.csparam rsrc={{rsrc}}
+
+.control
+noise v(xdut.x_p, xdut.x_n) vin lin 1 $&frf $&frf 1
+setplot noise1
+print inoise_spectrum onoise_spectrum > noise_rf.txt
+echo "r_source = $&rsrc" >> noise_rf.txt
+print all > noise_rf_parts.txt
+.endc
+.end
+"""
+
+# The X nodes are tied together for AC, so that noise at X reaches both mixer inputs alike
+# and cancels at the differential output, as it does in the commutating mixer.
+BASEBAND = """\
+* noise bench, baseband part: I output noise with phase 0 frozen on
+{block}
+{source}
+vin emf 0 dc 0 ac 1
+vlo0 lo0 0 0
+vlo90 lo90 0 0
+vlo180 lo180 0 0
+vlo270 lo270 0 0
+{freeze}
+cxtie xdut.x_p xdut.x_n 1u
+{test_sources}
+.csparam fif={{frf-flo}}
+
+* The noise sweep runs first, so that its plots are noise1 and noise2. A test current into
+* each TIA input in turn, at 1 kHz, then shows which mixer inputs follow that TIA input.
+.control
+noise v(out_ip, out_in) vin dec 10 1k 100meg 1
+setplot noise1
+wrdata noise_bb_sweep.txt onoise_spectrum
+print all > noise_bb_parts.txt
+echo "f_if = $&fif" > noise_bb_setup.txt
+alter vin acmag=0
+{transfers}
+.endc
+.end
+"""
+
+
+def _test_sources():
+    return "\n".join(f"itest_{tia} 0 xdut.{tia} dc 0 ac 0" for tia in TIA_INPUTS)
+
+
+def _transfer_lines():
+    """Control lines that drive each TIA input alone and print |v(M)/v(IN)| of both mixer inputs."""
+    lines = []
+    for index, tia in enumerate(TIA_INPUTS):
+        lines.append(f"alter itest_{tia} acmag=1")
+        lines.append("ac lin 1 1k 1k")
+        for mixer_input in MIXER_INPUTS:
+            name = f"{mixer_input}_{tia}"
+            lines.append(f"let {name} = mag(v(xdut.{mixer_input})/v(xdut.{tia}))")
+            redirect = ">" if index == 0 and mixer_input == MIXER_INPUTS[0] else ">>"
+            lines.append(f"print {name} {redirect} noise_switches.txt")
+        lines.append(f"alter itest_{tia} acmag=0")
+    return "\n".join(lines)
+
+
+def _freeze(levels, on_phase):
+    lines = []
+    for phase in PHASES:
+        high, low = levels[phase]
+        lines.append(f"vfreeze_{phase} xdut.{phase} 0 {high if phase == on_phase else low:.6f}")
+    return "\n".join(lines)
+
+
+def run_ngspice(folder, name, text):
+    """Runs one deck in the folder; any error in its log fails the bench."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    found = NGSPICE_ERROR.search(text)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise MeasureError(f"{deck.name} failed ({reason}); see {log}")
+
+
+def gate_levels(time, vectors, f_lo, periods=10):
+    """High and low level of each switch-gate net over its last LO periods."""
+    span = periods / f_lo
+    keep = time >= time[-1] - span
+    levels = {}
+    for phase in PHASES:
+        values = vectors[phase][keep]
+        levels[phase] = (float(np.percentile(values, 90)), float(np.percentile(values, 10)))
+        if levels[phase][0] - levels[phase][1] < 0.1:
+            raise MeasureError(f"switch-gate net {phase} swings only "
+                               f"{levels[phase][0] - levels[phase][1]:.3f} V; is the LO reaching it?")
+    return levels
+
+
+def read_sweep(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} not found in {path.parent}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path.name} is garbled: {error}") from None
+    if data.shape[1] != 2 or data.shape[0] < 2:
+        raise MeasureError(f"{path.name} holds no frequency and density columns")
+    return data[:, 0], data[:, 1]
+
+
+def density_at(frequencies, densities, frequency):
+    index = int(np.argmin(np.abs(frequencies - frequency)))
+    if abs(frequencies[index] - frequency) > 1e-3 * frequency:
+        raise MeasureError(f"the noise sweep has no point at {frequency:g} Hz")
+    return float(densities[index])
+
+
+def combine(folder):
+    """The figures, from the files the three decks left in the folder."""
+    setup = read_values(folder / "noise_tran_setup.txt")
+    f_lo, f_rf, emf, window = require(setup, ("f_lo", "f_rf", "emf", "window"), "noise_tran_setup.txt")
+    time, vectors = read_waveform(folder / "noise_tran_wave.txt", ("vi", "vrf", *PHASES))
+    time, vectors = last_window(time, vectors, window)
+    f_if = f_rf - f_lo
+    out = amplitude(time, vectors["vi"], f_if)
+    gain_emf = out / emf
+
+    rf = read_values(folder / "noise_rf.txt")
+    inoise, r_source = require(rf, ("inoise_spectrum", "r_source"), "noise_rf.txt")
+    f_lnta = nf.lnta_noise_factor(inoise, r_source)
+
+    transfers = read_values(folder / "noise_switches.txt")
+    for mixer_input in MIXER_INPUTS:
+        names = [f"{mixer_input}_{tia}" for tia in TIA_INPUTS]
+        require(transfers, names, "noise_switches.txt")
+        count = nf.conducting({name: transfers[name] for name in names})
+        if count != 1:
+            raise MeasureError(f"{count} switches conduct on mixer input {mixer_input.upper()} "
+                               "in the frozen operating point, where exactly one must")
+
+    frequencies, densities = read_sweep(folder / "noise_bb_sweep.txt")
+    baseband = density_at(frequencies, densities, f_if)
+    corner, floor, bound = nf.flicker_corner(frequencies, densities, f_if)
+    factor = nf.dsb_noise_factor(f_lnta, baseband, gain_emf, r_source)
+
+    return {
+        "nf_dsb_db": nf.to_db(factor),
+        "flicker_corner_mhz": corner / 1e6,
+        "nf_lnta_db": nf.to_db(f_lnta),
+        "baseband_share_pct": 100 * (factor - f_lnta) / (factor - 1),
+        "gain_emf_db": db(gain_emf),
+        "gain_pins_db": db(out / amplitude(time, vectors["vrf"], f_rf)),
+        "baseband_nv_rthz": baseband * 1e9,
+        "white_floor_nv_rthz": floor * 1e9,
+    }, bound
+
+
+def write_and_run(folder, header, netlist):
+    rig = ROOT / "benches" / "rig.inc"
+    lo_drivers = ROOT / "benches" / "lo_drivers.inc"
+    block = BLOCK.format(header=header, netlist=netlist, rig=rig)
+
+    run_ngspice(folder, "noise_tran", TRANSIENT.format(
+        block=block, lo_drivers=lo_drivers, source=SOURCE.format(noisy="")))
+    setup = read_values(folder / "noise_tran_setup.txt")
+    time, vectors = read_waveform(folder / "noise_tran_wave.txt", ("vi", "vrf", *PHASES))
+    levels = gate_levels(time, vectors, require(setup, ("f_lo",), "noise_tran_setup.txt")[0])
+
+    quiet = SOURCE.format(noisy="noisy=0")
+    run_ngspice(folder, "noise_rf", RF.format(block=block, source=quiet, freeze=_freeze(levels, None)))
+    run_ngspice(folder, "noise_bb", BASEBAND.format(
+        block=block, source=quiet, freeze=_freeze(levels, "lg0"),
+        test_sources=_test_sources(), transfers=_transfer_lines()))
+    return levels
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"noise bench: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        levels = write_and_run(folder, header, netlist)
+        results, bound = combine(folder)
+    except MeasureError as error:
+        print(f"noise bench: {error}", file=sys.stderr)
+        return 1
+
+    print("switch-gate levels, high and low in V:")
+    for phase, (high, low) in levels.items():
+        print(f"  {phase:6s} {high:.4f} {low:.4f}")
+    if bound:
+        print("the flicker corner lies below the sweep's first point, which is printed as its bound")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

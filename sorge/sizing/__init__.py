@@ -1,0 +1,1 @@
+"""The CRR's design equations and, later, the sizer built on them."""
