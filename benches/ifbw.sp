@@ -47,8 +47,8 @@ ebaln srcn 0 emf 0 -0.5
 rsrcp srcp rfp {rsrc/2}
 rsrcn srcn rfn {rsrc/2}
 
-* The window holds one period of the 5 MHz grid.
-.param tsettle=100n twindow={1/fstep}
+* The window holds one period of the 5 MHz grid, and starts once V_LOB has settled.
+.param tsettle=300n twindow={1/fstep}
 .csparam flo={flo}
 .csparam fstep={fstep}
 .csparam ntones={ntones}
@@ -58,13 +58,14 @@ rsrcn srcn rfn {rsrc/2}
 .csparam tsettle={tsettle}
 
 .control
-save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rfp) v(rfn)
+save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rfp) v(rfn) v(xdut.vlob)
 tran 20p $&tstop $&tsettle 10p
 let vi = v(out_ip) - v(out_in)
 let vq = v(out_qp) - v(out_qn)
 let vrf = v(rfp) - v(rfn)
-linearize vi vq vrf
-wrdata ifbw_wave.txt vi vq vrf
+let vlob = v(xdut.vlob)
+linearize vi vq vrf vlob
+wrdata ifbw_wave.txt vi vq vrf vlob
 echo "f_lo = $&flo" > ifbw_setup.txt
 echo "f_step = $&fstep" >> ifbw_setup.txt
 echo "tones = $&ntones" >> ifbw_setup.txt

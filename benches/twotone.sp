@@ -29,13 +29,14 @@ rsrcn srcn rfn {rsrc/2}
 .csparam tsettle={tsettle}
 
 .control
-save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rfp) v(rfn)
+save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(rfp) v(rfn) v(xdut.vlob)
 tran 20p $&tstop $&tsettle 10p
 let vi = v(out_ip) - v(out_in)
 let vq = v(out_qp) - v(out_qn)
 let vrf = v(rfp) - v(rfn)
-linearize vi vq vrf
-wrdata twotone_wave.txt vi vq vrf
+let vlob = v(xdut.vlob)
+linearize vi vq vrf vlob
+wrdata twotone_wave.txt vi vq vrf vlob
 echo "f_lo = $&flo" > twotone_setup.txt
 echo "f_rf1 = $&f1" >> twotone_setup.txt
 echo "f_rf2 = $&f2" >> twotone_setup.txt

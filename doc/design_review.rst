@@ -6,9 +6,12 @@ of the plan, five more in the second review after the change of finding 12. This
 gives, for each, the test or run that covers it in this repository and whether that
 exists yet. "Exists" means the test or run is committed and is run by ``make check``,
 or the run was made and its figures are recorded in the named document. Where a
-covering test exists only in part, the missing part is said.
+covering test exists only in part, the missing part is said. Findings 18 to 27 of the
+plan's second round are covered by the corner study (issues 3a to 3c) and the trnoise
+bench, and are not in this table yet. The review of the NF model and bench changes of
+issue 2 follows the table.
 
-The state is that after issue 1 (schematic, dc bench, mixer_quad layout, sign-off in CI).
+The state is that after issue 2 (the twotone, ifbw and noise benches on the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -20,10 +23,11 @@ The state is that after issue 1 (schematic, dc bench, mixer_quad layout, sign-of
      - Exists
    * - 1
      - gain equation 6 dB high
-     - unit test of the gain function against an ideal-element ngspice bench (30 mS per
-       half, ideal 25 % switches, ideal 2 kohm TIA), 28.6 dB within 0.3 dB. Waits for the
-       twotone bench (issue 2) and the gain function of the sizer (issue 4).
-     - no
+     - tests/test_benches_ideal.py runs the twotone bench on an ideal-element stand-in
+       (30 mS per half, ideal 25 % switches, ideal 2 kohm TIAs) and holds its gain to the
+       gain function of sorge/sizing/equations.py, 28.63 dB, within 0.3 dB. It reads
+       28.51 dB, 0.12 dB of which is the stand-in's 60 MHz feedback pole.
+     - yes
    * - 2
      - stack did not close at the slow corner
      - the dc bench (benches/dc.sp with sorge/measure/dc.py) printing sat_margin_mv and
@@ -47,42 +51,46 @@ The state is that after issue 1 (schematic, dc bench, mixer_quad layout, sign-of
    * - 5
      - IIP3 predicted from the wrong stage
      - predictor tests with each term limiting, in both orders, and the prediction check
-       against the twotone bench at tt. Wait for issues 2 and 4.
-     - no
+       against the twotone bench at tt. The twotone bench exists; the predictor waits
+       for the sizer (issue 4).
+     - in part
    * - 6
      - no test levels were set
-     - once outside CI, twotone at two levels 6 dB apart shows an IM3 slope of 3 dB/dB
-       within 0.3; the ifbw gain at 10 MHz agrees with the twotone gain within 0.3 dB.
-       Wait for the benches (issue 2).
-     - no
+     - twotone at -60 and -54 dBm at tt, run once outside CI, recorded in
+       doc/benches.rst with its slope; ``python3 -m sorge.measure.agree`` in
+       ``make check`` holds the ifbw gain at 10 MHz to the twotone gain within 0.3 dB at
+       every corner.
+     - yes
    * - 7
      - IF bandwidth beyond the bench's grid
-     - unit test of the -3 dB crossing on a synthetic one-pole response, and a case whose
-       crossing lies beyond the last tone, which must fail. Wait for the ifbw bench
-       (issue 2).
-     - no
+     - tests/test_ifbw_measure.py: a synthetic one-pole response within 1 % and a
+       response whose crossing lies beyond the last tone, which fails; the ifbw bench
+       also fails when its grid stops under twice the predicted bandwidth.
+     - yes
    * - 8
      - width fault caught only in some forms
      - ``signoff sim`` twotone on the patched copy at the three corners before the
-       [[fault]] entry is added. Listed in signoff/pending as sorge:fault:lnta_width; it
-       waits for the twotone bench.
+       [[fault]] entry is added. The twotone bench exists, but the clean schematic misses
+       the gain row at every corner (24.1 dB at tt), so no fault can turn the row from
+       met to missed yet. Listed in signoff/pending as sorge:fault:lnta_width.
      - no
    * - 9
      - CI took 95 to 150 minutes
-     - one timed ``.ci/run`` on two cores. Sign-off runs once, inside ``make check``. The
-       time of this issue's run, on ihp-sg13g2 alone, is in the closing note of issue 1;
-       a run with both kits waits for the SKY130 block.
+     - one timed ``.ci/run`` on two cores. Sign-off runs once, inside ``make check``.
+       doc/ci_budget.rst gives each bench's time per corner on the schematic of
+       ihp-sg13g2; a run with both kits and extracted netlists waits for the SKY130
+       block and the layout.
      - in part
    * - 10
      - two benches needed handles that extraction removes
-     - both benches on the first extracted netlist of each kit, and a test that fails
-       when the frozen operating point shows more than one conducting switch on an X
-       node. Not covered yet, and the present dc bench does not follow the fix: it reads
-       V_DSAT of the stack devices from the model by instance name
-       (``@n.xdut.xm_lp_p.nsg13_lv_pmos[vdss]``), which works on the schematic only. The
-       margins must move to probed net voltages and the tables' V_DSAT (issue 4) before
-       the bench meets an extracted netlist.
-     - no (listed miss)
+     - the noise bench writes its decks from ``$SIGNOFF_NETLIST``, forces the labelled
+       switch-gate nets and fails unless MP follows IN_IP alone and MN follows IN_IN alone
+       (tests/test_noise_measure.py holds cases with none, two and the wrong TIA input).
+       Both benches still wait for the first extracted netlist, and the dc bench does not
+       follow the fix yet: it reads V_DSAT by instance name
+       (``@n.xdut.xm_lp_p.nsg13_lv_pmos[vdss]``), which works on the schematic only, until
+       the tables' V_DSAT arrive (issue 4).
+     - in part (listed miss)
    * - 11
      - stale or half-written results were trusted
      - cases in tests/cases that must each fail: a GDS touched after the run, a PARTIAL
@@ -104,8 +112,8 @@ The state is that after issue 1 (schematic, dc bench, mixer_quad layout, sign-of
    * - 14
      - operating-point analyses see the pump idle
      - a case in tests/cases that leaves V_NEG unforced and must fail the noise bench's
-       current-match check; the noise bench on the first extracted netlists. Wait for
-       the pump and the noise bench.
+       current-match check; the noise bench on the first extracted netlists. The noise
+       bench exists; the pump and the check wait for issue 3b.
      - no
    * - 15
      - letting the pump settle in every bench would take CI past two hours
@@ -147,3 +155,75 @@ found by reading; nothing was simulated there) named two cases. Both hold for th
    late, the settled stack current is within 5 % of its value with V_NEG held. Not built
    yet, since no negative rail exists (attempt 2, issue 3); listed in signoff/pending as
    sorge:spec:power_on.
+
+Review of the NF model and bench changes of issue 2
+---------------------------------------------------
+
+The NF model of doc/nf_model.rst and the bench details of doc/benches.rst change the
+plan's NF model (the RF part with every switch off, the baseband part with X_P tied to
+X_N, and G measured by a transient). A fresh reviewer got only the locked limits file
+and the plan with its NF model section rewritten to match, worked by reading, hand
+calculation and small ngspice decks of its own (a toy single-transistor TIA pair and a
+linear mixer, not this block), and reported six faults, each with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 30 12
+
+   * - #
+     - Finding and failing case
+     - Fix
+     - Covering test or run
+     - State
+   * - R1
+     - The frozen deck sets the TIAs' source impedance by C_M. In the toy TIA pair the
+       baseband term grew 2.7 times for C_M from 8 to 32 pF, though C_M is a short at RF
+       and plays no part in the running mixer's baseband path, and its high-pass shaping
+       moved the flicker corner from 2.1 to 0.21 MHz.
+     - Each mixer input gets R_commute = 1 / (f_LO C + G/4) to AC ground, with G and C
+       read at MP and MN at f_LO (doc/nf_model.rst). C_M stays in parallel, so a smaller
+       dependence remains: on the schematic at tt, 8 pF more across C_M now raises S_BB by
+       a factor of 1.23 (about 0.3 dB of NF).
+     - unit tests of ``commuted_resistance``; the NF figures of the three corners in
+       doc/benches.rst. The remaining dependence waits for the trnoise comparison.
+     - in part (listed miss)
+   * - R2
+     - The conduction check passed a swapped gate label (LG0 on the Q switches), which
+       read the I outputs' noise from idle TIAs, 4.1 dB low in the toy deck.
+     - With phase 0 on, MP must follow IN_IP alone and MN must follow IN_IN alone.
+     - tests/test_noise_measure.py: a swapped pair, none and two followed TIA inputs
+       each fail.
+     - yes
+   * - R3
+     - The guard-bin floor does not bound leakage from a tone still settling, whose skirt
+       at the product's bin is larger than at the guard bins. A synthetic IIP3 of
+       -33 dBm read up to -31.6 dBm under a 0.05 dB gain drift, and a deck with a rounded
+       LO period put a mixer without IM3 at -32.9 dBm.
+     - The IF tones, products and guard bins are fitted by least squares with a linear
+       envelope on each tone, after the record is low-passed at five times the upper IF
+       tone, and the run fails when a tone's amplitude moves by more than 0.01 dB across
+       the window. The decks write every period from exact frequencies (1/flo).
+     - tests/test_twotone_measure.py and tests/test_spectrum_measure.py: a drifting
+       synthetic record with a known IM3, and a record that is not settled, which fails.
+     - yes
+   * - R4
+     - The ifbw grid is fixed at 5 to 150 MHz, so the bench refuses a design whose
+       feedback pole lies above 75 MHz (8 kohm and 0.25 pF give 79.6 MHz).
+     - The bench fails loudly rather than reading a wrong figure. The grid is to follow
+       the design once the sizer predicts the bandwidth (issue 4).
+     - tests/test_ifbw_measure.py: a grid under twice the prediction fails.
+     - in part
+   * - R5
+     - The noise transient and ifbw started measuring 100 ns after the operating point,
+       while V_LOB needs about 300 ns, so the frozen gates were read up to 34 mV high.
+     - Every LO-driven bench waits 300 ns, prints V_LOB's move across its window and
+       fails above 5 mV.
+     - unit tests of the drift check in the twotone, ifbw and noise post scripts.
+     - yes
+   * - R6
+     - The nets that the noise bench needs do not include V_NEG, so once the negative
+       rail exists the frozen decks would sit in an unpumped operating point at ss_cold.
+     - Part of issue 3b, which adds the rail: the noise bench forces V_NEG at its cycle
+       average and checks the supply current against the transient within 2 %.
+     - waits for the rail (issue 3b)
+     - no

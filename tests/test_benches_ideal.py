@@ -121,6 +121,6 @@ def test_noise_bench_gain_agrees_with_twotone(figures):
 def test_waveform_is_the_window_on_the_grid(figures):
     # the twotone run left 1 us of samples on its 20 ps grid, after the settling time
     folder = ROOT / "build" / "signoff" / "ideal_crr.sim.twotone" / "spec" / "twotone" / "tt"
-    time, vectors = read_waveform(folder / "twotone_wave.txt", ("vi", "vq", "vrf"))
+    time, vectors = read_waveform(folder / "twotone_wave.txt", ("vi", "vq", "vrf", "vlob"))
     assert time[1] - time[0] == pytest.approx(20e-12, rel=1e-6)
     assert time[-1] - time[0] == pytest.approx(1e-6, rel=1e-6)

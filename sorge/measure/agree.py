@@ -40,9 +40,14 @@ def read_figure(path, name):
 
 def corners(limits_path):
     with open(limits_path, "rb") as handle:
-        names = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
-    if not names:
+        listed = tomllib.load(handle).get("corner", [])
+    if not isinstance(listed, list) or not listed:
         raise MeasureError(f"{limits_path} names no corner")
+    names = []
+    for corner in listed:
+        if not isinstance(corner, dict) or not isinstance(corner.get("name"), str):
+            raise MeasureError(f"{limits_path} has a [[corner]] without a name")
+        names.append(corner["name"])
     return names
 
 

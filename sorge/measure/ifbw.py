@@ -10,12 +10,12 @@ from pathlib import Path
 
 from sorge.measure.response import bandwidth, peaking
 from sorge.measure.spectrum import amplitude, last_window, read_waveform
-from sorge.measure.twotone import db
+from sorge.measure.twotone import db, settled_bias
 from sorge.measure.values import MeasureError, read_values, require
 from sorge.netlist import load_topology
 from sorge.sizing.equations import if_bandwidth_hz
 
-VECTORS = ("vi", "vq", "vrf")
+VECTORS = ("vi", "vq", "vrf", "vlob")
 # IF at which the gain is reported for comparison with the twotone bench
 COMPARED_IF_HZ = 10e6
 
@@ -25,6 +25,7 @@ def tone_gains(setup, time, vectors):
     if tones < 2 or tones != int(tones) or f_step <= 0:
         raise MeasureError("the grid needs two or more tones on a positive step")
     time, vectors = last_window(time, vectors, window)
+    bias_drift_mv = settled_bias(vectors)
     frequencies, gains = [], []
     for k in range(1, int(tones) + 1):
         f_if = k * f_step
@@ -32,11 +33,13 @@ def tone_gains(setup, time, vectors):
         rf = amplitude(time, vectors["vrf"], f_lo + f_if)
         frequencies.append(f_if)
         gains.append(db(out / rf))
-    return frequencies, gains
+    return frequencies, gains, bias_drift_mv
 
 
 def figures(setup, time, vectors, predicted_hz):
-    frequencies, gains = tone_gains(setup, time, vectors)
+    if not predicted_hz > 0:
+        raise MeasureError(f"a predicted bandwidth of {predicted_hz!r} Hz sets no grid")
+    frequencies, gains, bias_drift_mv = tone_gains(setup, time, vectors)
     if frequencies[-1] < 2 * predicted_hz:
         raise MeasureError(
             f"the grid stops at {frequencies[-1] / 1e6:g} MHz, under twice the predicted "
@@ -45,6 +48,7 @@ def figures(setup, time, vectors, predicted_hz):
         "bw_mhz": bandwidth(frequencies, gains) / 1e6,
         "peaking_db": peaking(frequencies, gains),
         "predicted_bw_mhz": predicted_hz / 1e6,
+        "vlob_drift_mv": bias_drift_mv,
     }
     for f_if, gain in zip(frequencies, gains):
         if abs(f_if - COMPARED_IF_HZ) < 1.0:
@@ -62,7 +66,9 @@ def measure(run_dir, predicted_hz=None):
     run_dir = Path(run_dir)
     setup = read_values(run_dir / "ifbw_setup.txt")
     time, vectors = read_waveform(run_dir / "ifbw_wave.txt", VECTORS)
-    return figures(setup, time, vectors, predicted_hz or predicted_bandwidth())
+    if predicted_hz is None:
+        predicted_hz = predicted_bandwidth()
+    return figures(setup, time, vectors, predicted_hz)
 
 
 def main():

@@ -19,13 +19,17 @@ import numpy as np
 
 from sorge import ROOT
 from sorge.measure import nf
-from sorge.measure.spectrum import amplitude, last_window, read_waveform
+from sorge.measure.spectrum import amplitude, drift, last_window, read_waveform
 from sorge.measure.twotone import db
 from sorge.measure.values import MeasureError, read_values, require
 
 PHASES = ("lg0", "lg90", "lg180", "lg270")
 TIA_INPUTS = ("in_ip", "in_in", "in_qp", "in_qn")
 MIXER_INPUTS = ("mp", "mn")
+# the TIA input that each mixer input must follow with phase 0 on, and only that one
+PAIRS = {"mp": "in_ip", "mn": "in_in"}
+# largest move of V_LOB across the transient's window, in mV
+SETTLED_MV = 5.0
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|no such vector|undefined parameter|"
     r"unable to open|simulation\(s\) aborted|could not find a valid modelname", re.I | re.M)
@@ -57,8 +61,8 @@ TRANSIENT = """\
 .param ptone_dbm=-60 vtone={{sqrt(8*rsrc*1e-3*10**(ptone_dbm/10))}}
 vtone emf 0 sin(0 {{vtone}} {{frf}})
 
-* one IF period after 100 ns of settling
-.param tsettle=100n twindow={{1/(frf-flo)}}
+* one IF period, once V_LOB has settled
+.param tsettle=300n twindow={{1/(frf-flo)}}
 .csparam flo={{flo}}
 .csparam frf={{frf}}
 .csparam vtone={{vtone}}
@@ -67,7 +71,7 @@ vtone emf 0 sin(0 {{vtone}} {{frf}})
 .csparam tsettle={{tsettle}}
 
 .control
-save v(out_ip) v(out_in) v(rfp) v(rfn) v(xdut.lg0) v(xdut.lg90) v(xdut.lg180) v(xdut.lg270)
+save v(out_ip) v(out_in) v(rfp) v(rfn) v(xdut.lg0) v(xdut.lg90) v(xdut.lg180) v(xdut.lg270) v(xdut.vlob)
 tran 20p $&tstop $&tsettle 10p
 let vi = v(out_ip) - v(out_in)
 let vrf = v(rfp) - v(rfn)
@@ -75,8 +79,9 @@ let lg0 = v(xdut.lg0)
 let lg90 = v(xdut.lg90)
 let lg180 = v(xdut.lg180)
 let lg270 = v(xdut.lg270)
-linearize vi vrf lg0 lg90 lg180 lg270
-wrdata noise_tran_wave.txt vi vrf lg0 lg90 lg180 lg270
+let vlob = v(xdut.vlob)
+linearize vi vrf lg0 lg90 lg180 lg270 vlob
+wrdata noise_tran_wave.txt vi vrf lg0 lg90 lg180 lg270 vlob
 echo "f_lo = $&flo" > noise_tran_setup.txt
 echo "f_rf = $&frf" >> noise_tran_setup.txt
 echo "emf = $&vtone" >> noise_tran_setup.txt
@@ -95,21 +100,40 @@ vlo90 lo90 0 0
 vlo180 lo180 0 0
 vlo270 lo270 0 0
 {freeze}
+itest_mp 0 xdut.mp dc 0 ac 0
+itest_mn 0 xdut.mn dc 0 ac 0
 .csparam frf={{frf}}
+.csparam flo={{flo}}
 .csparam rsrc={{rsrc}}
 
+* The noise analysis runs first, so that its plots are noise1 and noise2. A test current
+* into each mixer input at the LO then gives the admittance of the node behind C_M.
 .control
 noise v(xdut.x_p, xdut.x_n) vin lin 1 $&frf $&frf 1
 setplot noise1
 print inoise_spectrum onoise_spectrum > noise_rf.txt
 echo "r_source = $&rsrc" >> noise_rf.txt
+echo "f_lo = $&flo" >> noise_rf.txt
 print all > noise_rf_parts.txt
+alter vin acmag=0
+alter itest_mp acmag=1
+ac lin 1 $&flo $&flo
+let g_mp = real(1/v(xdut.mp))
+let c_mp = imag(1/v(xdut.mp))/(2*pi*flo)
+print g_mp c_mp >> noise_rf.txt
+alter itest_mp acmag=0
+alter itest_mn acmag=1
+ac lin 1 $&flo $&flo
+let g_mn = real(1/v(xdut.mn))
+let c_mn = imag(1/v(xdut.mn))/(2*pi*flo)
+print g_mn c_mn >> noise_rf.txt
 .endc
 .end
 """
 
 # The X nodes are tied together for AC, so that noise at X reaches both mixer inputs alike
-# and cancels at the differential output, as it does in the commutating mixer.
+# and cancels at the differential output, as it does in the commutating mixer. Each mixer
+# input gets, for AC, the resistance that the commutated node shows the TIAs.
 BASEBAND = """\
 * noise bench, baseband part: I output noise with phase 0 frozen on
 {block}
@@ -121,6 +145,10 @@ vlo180 lo180 0 0
 vlo270 lo270 0 0
 {freeze}
 cxtie xdut.x_p xdut.x_n 1u
+rcommute_mp xdut.mp commute_mp {r_mp:.6g} noisy=0
+ccommute_mp commute_mp 0 10u
+rcommute_mn xdut.mn commute_mn {r_mn:.6g} noisy=0
+ccommute_mn commute_mn 0 10u
 {test_sources}
 .csparam fif={{frf-flo}}
 
@@ -205,6 +233,8 @@ def read_sweep(path):
         raise MeasureError(f"{path.name} is garbled: {error}") from None
     if data.shape[1] != 2 or data.shape[0] < 2:
         raise MeasureError(f"{path.name} holds no frequency and density columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name} holds a value that is not finite")
     return data[:, 0], data[:, 1]
 
 
@@ -215,12 +245,36 @@ def density_at(frequencies, densities, frequency):
     return float(densities[index])
 
 
+def read_transient(folder):
+    """The transient's window and set-up, failing when V_LOB still moves across the window."""
+    setup = read_values(folder / "noise_tran_setup.txt")
+    require(setup, ("f_lo", "f_rf", "emf", "window"), "noise_tran_setup.txt")
+    time, vectors = read_waveform(folder / "noise_tran_wave.txt", ("vi", "vrf", *PHASES, "vlob"))
+    time, vectors = last_window(time, vectors, setup["window"])
+    moved = drift(vectors["vlob"]) * 1e3
+    if abs(moved) > SETTLED_MV:
+        raise MeasureError(f"V_LOB moves {moved:.2f} mV across the transient's window, more than "
+                           f"{SETTLED_MV:g} mV; the block has not settled")
+    return time, vectors, setup
+
+
+def check_pairs(transfers):
+    """With phase 0 on, MP must follow IN_IP and MN must follow IN_IN, and nothing else."""
+    for mixer_input in MIXER_INPUTS:
+        names = [f"{mixer_input}_{tia}" for tia in TIA_INPUTS]
+        require(transfers, names, "noise_switches.txt")
+        followed = [tia for tia in TIA_INPUTS
+                    if nf.conducting({tia: transfers[f"{mixer_input}_{tia}"]}) == 1]
+        if followed != [PAIRS[mixer_input]]:
+            found = ", ".join(name.upper() for name in followed) or "no TIA input"
+            raise MeasureError(f"mixer input {mixer_input.upper()} follows {found} in the frozen "
+                               f"operating point, where it must follow {PAIRS[mixer_input].upper()} alone")
+
+
 def combine(folder):
     """The figures, from the files the three decks left in the folder."""
-    setup = read_values(folder / "noise_tran_setup.txt")
-    f_lo, f_rf, emf, window = require(setup, ("f_lo", "f_rf", "emf", "window"), "noise_tran_setup.txt")
-    time, vectors = read_waveform(folder / "noise_tran_wave.txt", ("vi", "vrf", *PHASES))
-    time, vectors = last_window(time, vectors, window)
+    time, vectors, setup = read_transient(folder)
+    f_lo, f_rf, emf = setup["f_lo"], setup["f_rf"], setup["emf"]
     f_if = f_rf - f_lo
     out = amplitude(time, vectors["vi"], f_if)
     gain_emf = out / emf
@@ -229,14 +283,7 @@ def combine(folder):
     inoise, r_source = require(rf, ("inoise_spectrum", "r_source"), "noise_rf.txt")
     f_lnta = nf.lnta_noise_factor(inoise, r_source)
 
-    transfers = read_values(folder / "noise_switches.txt")
-    for mixer_input in MIXER_INPUTS:
-        names = [f"{mixer_input}_{tia}" for tia in TIA_INPUTS]
-        require(transfers, names, "noise_switches.txt")
-        count = nf.conducting({name: transfers[name] for name in names})
-        if count != 1:
-            raise MeasureError(f"{count} switches conduct on mixer input {mixer_input.upper()} "
-                               "in the frozen operating point, where exactly one must")
+    check_pairs(read_values(folder / "noise_switches.txt"))
 
     frequencies, densities = read_sweep(folder / "noise_bb_sweep.txt")
     baseband = density_at(frequencies, densities, f_if)
@@ -252,6 +299,7 @@ def combine(folder):
         "gain_pins_db": db(out / amplitude(time, vectors["vrf"], f_rf)),
         "baseband_nv_rthz": baseband * 1e9,
         "white_floor_nv_rthz": floor * 1e9,
+        "vlob_drift_mv": drift(vectors["vlob"]) * 1e3,
     }, bound
 
 
@@ -262,16 +310,20 @@ def write_and_run(folder, header, netlist):
 
     run_ngspice(folder, "noise_tran", TRANSIENT.format(
         block=block, lo_drivers=lo_drivers, source=SOURCE.format(noisy="")))
-    setup = read_values(folder / "noise_tran_setup.txt")
-    time, vectors = read_waveform(folder / "noise_tran_wave.txt", ("vi", "vrf", *PHASES))
-    levels = gate_levels(time, vectors, require(setup, ("f_lo",), "noise_tran_setup.txt")[0])
+    time, vectors, setup = read_transient(folder)
+    levels = gate_levels(time, vectors, setup["f_lo"])
 
     quiet = SOURCE.format(noisy="noisy=0")
     run_ngspice(folder, "noise_rf", RF.format(block=block, source=quiet, freeze=_freeze(levels, None)))
+    rf = read_values(folder / "noise_rf.txt")
+    f_lo, g_mp, c_mp, g_mn, c_mn = require(rf, ("f_lo", "g_mp", "c_mp", "g_mn", "c_mn"), "noise_rf.txt")
+    r_mp = nf.commuted_resistance(g_mp, c_mp, f_lo)
+    r_mn = nf.commuted_resistance(g_mn, c_mn, f_lo)
+
     run_ngspice(folder, "noise_bb", BASEBAND.format(
-        block=block, source=quiet, freeze=_freeze(levels, "lg0"),
+        block=block, source=quiet, freeze=_freeze(levels, "lg0"), r_mp=r_mp, r_mn=r_mn,
         test_sources=_test_sources(), transfers=_transfer_lines()))
-    return levels
+    return levels, (r_mp, r_mn)
 
 
 def main():
@@ -283,7 +335,7 @@ def main():
         print(f"noise bench: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        levels = write_and_run(folder, header, netlist)
+        levels, resistances = write_and_run(folder, header, netlist)
         results, bound = combine(folder)
     except MeasureError as error:
         print(f"noise bench: {error}", file=sys.stderr)
@@ -292,6 +344,8 @@ def main():
     print("switch-gate levels, high and low in V:")
     for phase, (high, low) in levels.items():
         print(f"  {phase:6s} {high:.4f} {low:.4f}")
+    print("resistance of the commutated node at MP and MN: "
+          f"{resistances[0]:.1f} and {resistances[1]:.1f} ohm")
     if bound:
         print("the flicker corner lies below the sweep's first point, which is printed as its bound")
     for name, value in results.items():

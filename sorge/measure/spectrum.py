@@ -12,8 +12,8 @@ import numpy as np
 
 from sorge.measure.values import MeasureError
 
-# grid steps may differ by this share of the step, the rounding of wrdata's 15 digits
-STEP_TOLERANCE = 1e-6
+# grid steps may differ by this share of the step, which wrdata's 11 digits allow
+STEP_TOLERANCE = 1e-4
 # a tone may be off a whole number of periods in the window by this many periods
 COHERENCE_TOLERANCE = 1e-6
 
@@ -78,3 +78,71 @@ def tone(time, values, frequency):
 
 def amplitude(time, values, frequency):
     return abs(tone(time, values, frequency))
+
+
+def fit_tones(time, values, frequencies, drifting, empty):
+    """Tone amplitudes over the window, with the leakage of tones still settling removed.
+
+    The fit works on the DFT bins of frequencies and of empty, and on no others, so that
+    content elsewhere (the LO, harmonics, far products) cannot bias it. Each of
+    frequencies is free in its own bin. Each of drifting also gets a linear envelope, and
+    one ramp takes up a settling baseline. Those leak into every bin with their known
+    pattern, and the empty bins, which must hold nothing but that leakage, tell how large
+    they are. Returns, for each frequency, its complex peak amplitude at the window's
+    centre, for each drifting one the relative change of its amplitude from the window's
+    start to its end, and for each empty bin what the fit leaves there.
+    """
+    frequencies, empty = list(frequencies), list(empty)
+    if not set(drifting) <= set(frequencies):
+        raise WaveformError("a drifting tone must be among the fitted ones")
+    if set(frequencies) & set(empty) or len(empty) < len(drifting) + 1:
+        raise WaveformError("the fit needs empty bins apart from its tones, more than its drifting tones")
+    for frequency in frequencies + empty:
+        tone(time, values, frequency)
+
+    count = len(time)
+    step = (time[-1] - time[0]) / (count - 1)
+    bins = [round(frequency * count * step) for frequency in frequencies + empty]
+    ramp = (time - (time[0] + time[-1]) / 2) / (time[-1] - time[0])
+    columns = [ramp]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * time
+        columns += [np.cos(phase), np.sin(phase)]
+    for frequency in drifting:
+        phase = 2 * np.pi * frequency * time
+        columns += [ramp * np.cos(phase), ramp * np.sin(phase)]
+
+    def selected(signal):
+        spectrum = np.fft.rfft(signal)[bins] * 2 / count
+        return np.concatenate([spectrum.real, spectrum.imag])
+
+    matrix = np.column_stack([selected(column) for column in columns])
+    data = selected(values)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, data, rcond=None)
+    if rank < matrix.shape[1]:
+        raise WaveformError("the fitted tones are not independent over the window")
+    residual = data - matrix @ solution
+    half = len(bins)
+
+    amplitudes, changes, leftover = {}, {}, {}
+    for index, frequency in enumerate(frequencies):
+        cosine, sine = solution[1 + 2 * index: 3 + 2 * index]
+        amplitudes[frequency] = complex(cosine, -sine)
+    start = 1 + 2 * len(frequencies)
+    for index, frequency in enumerate(drifting):
+        cosine, sine = solution[start + 2 * index: start + 2 + 2 * index]
+        centre = amplitudes[frequency]
+        if abs(centre) == 0:
+            raise WaveformError(f"the drifting tone at {frequency:g} Hz has no amplitude")
+        changes[frequency] = abs(complex(cosine, -sine)) / abs(centre)
+    for index, frequency in enumerate(empty):
+        position = len(frequencies) + index
+        leftover[frequency] = abs(complex(residual[position], residual[half + position]))
+    return amplitudes, changes, leftover
+
+
+def drift(values, share=0.1):
+    """How far a bias net moves across the window: the mean of its last tenth less that of
+    its first tenth."""
+    count = max(1, int(len(values) * share))
+    return float(np.mean(values[-count:]) - np.mean(values[:count]))

@@ -16,8 +16,12 @@ def read_values(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path.name} not found in {path.parent}")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path.name} is not text") from None
     values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
         match = VALUE_LINE.match(line)
@@ -29,7 +33,10 @@ def read_values(path):
             raise MeasureError(f"{path.name} line {number} holds no number: {line!r}") from None
         if not math.isfinite(value):
             raise MeasureError(f"{path.name} line {number} is not finite: {line!r}")
-        values[match.group(1).lower()] = value
+        name = match.group(1).lower()
+        if name in values:
+            raise MeasureError(f"{path.name} line {number} gives {name} a second time")
+        values[name] = value
     if not values:
         raise MeasureError(f"{path.name} is empty")
     return values

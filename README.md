@@ -12,7 +12,8 @@ four TIAs, sized for a 1.3 GHz LO. Today only ihp-sg13g2 is described in kits/.
 On a fresh machine with the tools below, two commands do everything:
 
     make          # netlist and layout of the CRR on ihp-sg13g2, then its sign-off
-    make check    # the tests: pytest, signoff run signoff/crr_sg13g2.toml, then signoff/pending
+    make check    # the tests: pytest, signoff run signoff/crr_sg13g2.toml, the gain
+                  # agreement of the ifbw and twotone benches, then signoff/pending
 
 `.ci/run` installs the Python packages of requirements.txt (gdstk, jinja2, numpy, pytest,
 klayout) and any missing Debian package, then calls `make check`.
@@ -23,6 +24,12 @@ The pieces can be run one at a time:
     python3 -m sorge layout --kit ihp-sg13g2       # build/ihp-sg13g2/mixer_quad.gds
     python3 -m sorge check-layout build/ihp-sg13g2/mixer_quad.gds
     signoff sim signoff/crr_sg13g2.toml dc --corner ss_cold
+    signoff sim signoff/crr_sg13g2.toml twotone --corner tt --at prf_dbm=-54
+
+The benches are dc (operating point, margins and headroom), twotone (conversion gain,
+in-band IIP3 and LO feedthrough), ifbw (IF bandwidth and peaking) and noise (DSB NF by the
+model of doc/nf_model.rst, and the flicker corner). doc/benches.rst describes them and
+gives their figures, and doc/ci_budget.rst their run times.
 
 An unknown kit name stops with the list of known kits and writes nothing.
 
@@ -43,10 +50,10 @@ that every failing item is listed in signoff/pending, which `make check` prints.
 
 | Path | Contents |
 |---|---|
-| sorge/ | the Python package: kits, netlist, layout, checks, bench measurements, command line |
+| sorge/ | the Python package: kits, netlist, layout, checks, design equations, bench measurements, command line |
 | kits/ | one TOML file per PDK: device names, model set-up, layer map, design rules |
 | designs/crr/ | topology.toml (devices by role, kind and nets, with first-cut sizes) and the templates |
-| benches/ | ngspice decks of the sign-off benches |
+| benches/ | ngspice decks of the sign-off benches, the shared rig and the LO drivers |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the operating point study, the mixer_quad layout and the design-review table |
+| doc/ | the operating point study, the benches, the NF model, the CI budget, the mixer_quad layout and the design-review table |
 | tests/ | pytest tests, their cases and the deliberate test bugs in tests/faults/ |
