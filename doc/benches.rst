@@ -34,19 +34,31 @@ twotone
 
 gain_db is read at the 10 MHz tone. iip3_dbm is P_in + (P_fund - P_IM3)/2 for each side
 (10 MHz with the 9 MHz product, 11 MHz with the 12 MHz product), and the lower side is
-reported. Before the 1 us window starts, V_LOB and the switch-gate nets must settle from
-the operating point, which takes about 300 ns. With 100 ns of settling the skirt of the
-tones stood at -70 dBc in the empty bins beside the products, as high as the products
-themselves. With 300 ns it fell to -116 dBc, 17 dB under the products at tt. To keep a
-residual floor from ever raising IIP3, each product is read together with the largest of
-the empty bins two and three spacings beyond it (6, 7, 14 and 15 MHz), and im3_floor_dbc
-prints that floor. lo_feedthrough_mv is the amplitude of the 1.3 GHz bin of the
-differential I output.
+reported. lo_feedthrough_mv is the amplitude of the 1.3 GHz bin of the differential I
+output.
+
+The products sit one bin from tones 100 dB larger, so the smallest settling of the block
+leaks into them. With 100 ns of settling, the tones' skirt stood at -70 dBc beside the
+products, as high as the products themselves, because V_LOB and the switch-gate nets take
+about 300 ns to settle from the operating point. The bench therefore waits 300 ns, and the
+post script reads the IF bins by a fit rather than by single DFT bins. The tones (10 and
+11 MHz) and the third- and fifth-order products (8, 9, 12 and 13 MHz) each get their own
+bin, the two tones also get a linear envelope, and a ramp takes up a settling baseline.
+The fit works on those bins and on five bins on each side that must be empty (3 to 7 and
+14 to 18 MHz), whose leftovers tell how much of the neighbouring content is leakage. Each
+product is read with the largest leftover of the nearest empty bins (6, 7, 14 and 15 MHz)
+added, and im3_floor_dbc prints it. The run fails when a tone's amplitude changes by more
+than 0.01 dB across the window, or when V_LOB moves by more than 5 mV. Content in an empty
+bin is partly read as drift, so it can move IIP3 either way: 40 dB under the products by
+up to 0.1 dB, 20 dB under them at 6 MHz by 0.37 dB upwards (a listed miss in
+tests/test_twotone_measure.py). On the schematic the empty bins lie 28 to 44 dB under the
+products.
 
 ifbw
 ----
 
-The gain of each tone is its I output over its RF pin voltage. bw_mhz is the first point
+The window starts 300 ns after the operating point, and the run fails when V_LOB moves by
+more than 5 mV across it. The gain of each tone is its I output over its RF pin voltage. bw_mhz is the first point
 at which the gain falls 3 dB under that of the 5 MHz tone, interpolated in dB against log
 frequency, and peaking_db is how far the greatest gain rises over the 5 MHz gain. Because
 the reference is the 5 MHz tone rather than DC, a one-pole response at 40 MHz reads 1.3 %
@@ -59,19 +71,22 @@ gain_10mhz_db, which ``python3 -m sorge.measure.agree`` holds to twotone's gain_
 Figures on the schematic
 ------------------------
 
-Run: ``taskset -c 0,1 signoff run signoff/crr_sg13g2.toml -v`` at commit 94a8166, first-cut
-sizes of attempt 1, every resistor and capacitor typical.
+Run: ``taskset -c 0,1 signoff run signoff/crr_sg13g2.toml -v`` at commit 5eb9988, first-cut
+sizes of attempt 1, every resistor and capacitor typical. The last row is printed by
+``python3 -m sorge.measure.agree`` on that run.
 
 =========================== ======== ======== ======== ==================
 Figure                      tt       ss_cold  ff_hot   Limit
 =========================== ======== ======== ======== ==================
 conversion gain, dB         24.13    20.21    22.40    at least 28
-IF bandwidth, MHz           43.56    40.72    48.73    at least 20
+IF bandwidth, MHz           43.54    40.77    48.75    at least 20
 peaking, dB                 0        0        0        at most 1
-DSB NF, dB                  6.58     7.79     8.23     at most 10
-in-band IIP3, dBm           -11.20   -22.70   -14.98   at least -32
+DSB NF, dB                  6.91     7.88     8.69     at most 10
+in-band IIP3, dBm           -10.05   -22.40   -15.23   at least -32
 LO feedthrough, mV          5.7e-8   8.1e-8   2.6e-8   at most 10 (stretch)
-flicker corner, MHz         0.165    0.169    0.150    at most 1 (stretch)
+flicker corner, MHz         0.386    0.397    0.325    at most 1 (stretch)
+IM3 at 9 MHz, dBc           -100.2   -75.2    -89.8
+empty-bin floor, dBc        -128.5   -119.2   -121.2
 ifbw gain at 10 MHz, dB     24.13    20.21    22.40    twotone within 0.3
 =========================== ======== ======== ======== ==================
 
@@ -95,13 +110,14 @@ gain_db            ifbw's gain at 10 MHz, a second simulation with    make check
                    another stimulus, within 0.3 dB                    corner
 iip3_dbm           ideal stand-in with a cubic LNTA term: -20.0 dBm   tests/test_benches_
                    by hand, read -20.01 dBm                           ideal.py
-iip3_dbm           IM3 slope of 3 dB/dB between -60 and -54 dBm       recorded run below
+iip3_dbm           IM3 slope of 3 dB/dB between -60 and -54 dBm, at  recorded runs below
+                   ss_cold (met) and tt (missed on one side)
 lo_feedthrough_mv  ideal stand-in with 1 % of LO0 on OUT_IP,          tests/test_benches_
-                   5.40 mV by hand                                    ideal.py
+                   5.40 mV by hand, read 5.50 mV                      ideal.py
 bw_mhz             ideal stand-in with a 60 MHz pole; synthetic       tests/test_benches_
                    one-pole response within 1 %                       ideal.py and unit tests
 peaking_db         ideal stand-in, 0 dB; synthetic responses          as above
-nf_dsb_db          ideal stand-in, 8.54 dB by hand (doc/nf_model.rst) tests/test_benches_
+nf_dsb_db          ideal stand-in, 8.54 dB by hand, read 8.545 dB     tests/test_benches_
                                                                       ideal.py
 flicker_corner_mhz synthetic white-plus-1/f density with a known      unit tests
                    corner
@@ -110,17 +126,36 @@ flicker_corner_mhz synthetic white-plus-1/f density with a known      unit tests
 IM3 slope
 ~~~~~~~~~
 
-Run once outside CI, on the schematic at tt:
-``signoff sim signoff/crr_sg13g2.toml twotone --corner tt`` and the same with
-``--at prf_dbm=-54``.
+Run once outside CI on the schematic at commit 5eb9988, with
+``signoff sim signoff/crr_sg13g2.toml twotone --corner CORNER --at prf_dbm=LEVEL``
+(the -60 dBm rows come from runs without ``--at``). The slope is the products' rise in
+dB over the input's rise, so 3 dB/dB for third-order products.
 
-========== ========== ============ ============ =============
-Tone level gain, dB   IM3 at 9 MHz IM3 at 12 MHz IIP3, dBm
-========== ========== ============ ============ =============
--60 dBm    24.133     -98.69 dBc   -99.13 dBc   -11.20
--54 dBm    24.132     -86.47 dBc   -86.69 dBc   -10.90
-========== ========== ============ ============ =============
+======= ========== ======== ============ ============= ============ ========= ===============
+Corner  Tone level gain, dB IM3 at 9 MHz IM3 at 12 MHz empty bins   IIP3, dBm slope from the
+                                                                              row above, dB/dB
+======= ========== ======== ============ ============= ============ ========= ===============
+tt      -66 dBm    24.133   -108.2 dBc   -107.7 dBc    -122.3 dBc   -12.91
+tt      -60 dBm    24.133   -100.2 dBc   -104.3 dBc    -128.5 dBc   -10.05    2.33 and 1.56
+tt      -54 dBm    24.132   -87.3 dBc    -87.9 dBc     -128.2 dBc   -10.39    3.16 and 3.73
+tt      -48 dBm    24.129   -74.5 dBc    -74.9 dBc     -131.9 dBc   -10.74    3.13 and 3.18
+ss_cold -60 dBm    20.207   -75.2 dBc    -75.5 dBc     -119.2 dBc   -22.40
+ss_cold -54 dBm    20.193   -62.8 dBc    -62.9 dBc     -118.6 dBc   -22.59    3.07 and 3.09
+======= ========== ======== ============ ============= ============ ========= ===============
 
-The products rose by 18.2 and 18.4 dB for 6 dB more input, a slope of 3.04 and
-3.07 dB/dB, so -60 dBm sits in the small-signal range and the bench's IIP3 is an
-extrapolation from third-order products, as intended.
+At ss_cold, the corner that binds the IIP3 row, the products rise at 3.07 and 3.09 dB/dB
+from -60 to -54 dBm, so the bench's level sits in the small-signal range there and its
+IIP3 is an extrapolation from third-order products. At tt the design's IIP3 is near
+-10 dBm, so at -60 dBm the products lie 100 dB under the tones, where ngspice's
+transient is no longer exact. Between -60 and -54 dBm the 9 MHz product rises at
+3.16 dB/dB but the 12 MHz product at 3.73 dB/dB, which misses the 3 +/- 0.3 dB/dB of
+review finding 6, and below -60 dBm both slopes fall away. From -54 to -48 dBm both are
+within it again. This is a listed miss. It costs nothing at tt, where the row has 22 dB
+of margin, but it means that the bench's IIP3 is good to a few dB only where the products
+lie more than about 90 dB under the tones.
+
+A tighter tolerance does not help. The same two tt runs with ``reltol=1e-4`` (a copy of
+each run's deck, run by hand) raised the empty bins to -103 and -101 dBc and read the
+9 MHz product at -83.3 dBc at -60 dBm and -90.0 dBc at -54 dBm, which is no third-order
+product at all. The empty-bin floor caught it, and IIP3 read -18.8 dBm, low rather than
+high.

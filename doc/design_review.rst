@@ -56,11 +56,12 @@ The state is that after issue 2 (the twotone, ifbw and noise benches on the sche
      - in part
    * - 6
      - no test levels were set
-     - twotone at -60 and -54 dBm at tt, run once outside CI, recorded in
-       doc/benches.rst with its slope; ``python3 -m sorge.measure.agree`` in
-       ``make check`` holds the ifbw gain at 10 MHz to the twotone gain within 0.3 dB at
-       every corner.
-     - yes
+     - twotone at -60 and -54 dBm, run once outside CI and recorded in doc/benches.rst:
+       3.07 and 3.09 dB/dB at ss_cold, the corner that binds IIP3, but 3.16 and
+       3.73 dB/dB at tt, where the products lie 100 dB under the tones and ngspice is no
+       longer exact. ``python3 -m sorge.measure.agree`` in ``make check`` holds the ifbw
+       gain at 10 MHz to the twotone gain within 0.3 dB at every corner.
+     - in part (listed miss at tt)
    * - 7
      - IF bandwidth beyond the bench's grid
      - tests/test_ifbw_measure.py: a synthetic one-pole response within 1 % and a
