@@ -130,5 +130,6 @@ tests/test_benches_ideal.py runs the bench on an ideal-element stand-in
 (tests/cases/ideal_crr) whose NF can be worked out by hand: 2 x 10 ohm of series noise at
 the LNTA input gives F_LNTA = 1 + 0.4 T/T0, and each ideal TIA with 2 kohm of feedback and
 20 ohm of noise at its input adds 4 k T R_FB (1 + R_FB/20 ohm) at its output. With
-G = (sqrt 2/pi) x 30 mS x 2 kohm, F_DSB = 8.54 dB at 27 C. The bench read 8.545 dB in the ideal stand-in run of the pytest at commit 5eb9988.
-Leaving out the 2 of the two sidebands would have read 11.1 dB.
+G = (sqrt 2/pi) x 30 mS x 2 kohm, F_DSB = 8.54 dB at 27 C. The bench read 8.545 dB in
+the pytest run at commit 5eb9988. Leaving out the 2 of the two sidebands would have read
+11.1 dB.
