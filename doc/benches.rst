@@ -155,7 +155,7 @@ of margin, but it means that the bench's IIP3 is good to a few dB only where the
 lie more than about 90 dB under the tones.
 
 A tighter tolerance does not help. The same two tt runs with ``reltol=1e-4`` (a copy of
-each run's deck, run by hand) raised the empty bins to -103 and -101 dBc and read the
+each run's deck, run with ngspice outside signoff) raised the empty bins to -103 and -101 dBc and read the
 9 MHz product at -83.3 dBc at -60 dBm and -90.0 dBc at -54 dBm, which is no third-order
 product at all. The empty-bin floor caught it, and IIP3 read -18.8 dBm, low rather than
 high.

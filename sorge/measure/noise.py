@@ -90,8 +90,8 @@ echo "window = $&twindow" >> noise_tran_setup.txt
 .end
 """
 
-RF = """\
-* noise bench, RF part: LNTA noise at the X nodes with every switch held off
+# the block with its LO pins at rest and the switch gates held
+FROZEN = """\
 {block}
 {source}
 vin emf 0 dc 0 ac 1
@@ -99,7 +99,11 @@ vlo0 lo0 0 0
 vlo90 lo90 0 0
 vlo180 lo180 0 0
 vlo270 lo270 0 0
-{freeze}
+{freeze}"""
+
+RF = """\
+* noise bench, RF part: LNTA noise at the X nodes with every switch held off
+{frozen}
 itest_mp 0 xdut.mp dc 0 ac 0
 itest_mn 0 xdut.mn dc 0 ac 0
 .csparam frf={{frf}}
@@ -136,14 +140,7 @@ print g_mn c_mn >> noise_rf.txt
 # input gets, for AC, the resistance that the commutated node shows the TIAs.
 BASEBAND = """\
 * noise bench, baseband part: I output noise with phase 0 frozen on
-{block}
-{source}
-vin emf 0 dc 0 ac 1
-vlo0 lo0 0 0
-vlo90 lo90 0 0
-vlo180 lo180 0 0
-vlo270 lo270 0 0
-{freeze}
+{frozen}
 cxtie xdut.x_p xdut.x_n 1u
 rcommute_mp xdut.mp commute_mp {r_mp:.6g} noisy=0
 ccommute_mp commute_mp 0 10u
@@ -314,14 +311,15 @@ def write_and_run(folder, header, netlist):
     levels = gate_levels(time, vectors, setup["f_lo"])
 
     quiet = SOURCE.format(noisy="noisy=0")
-    run_ngspice(folder, "noise_rf", RF.format(block=block, source=quiet, freeze=_freeze(levels, None)))
+    run_ngspice(folder, "noise_rf", RF.format(
+        frozen=FROZEN.format(block=block, source=quiet, freeze=_freeze(levels, None))))
     rf = read_values(folder / "noise_rf.txt")
     f_lo, g_mp, c_mp, g_mn, c_mn = require(rf, ("f_lo", "g_mp", "c_mp", "g_mn", "c_mn"), "noise_rf.txt")
     r_mp = nf.commuted_resistance(g_mp, c_mp, f_lo)
     r_mn = nf.commuted_resistance(g_mn, c_mn, f_lo)
 
     run_ngspice(folder, "noise_bb", BASEBAND.format(
-        block=block, source=quiet, freeze=_freeze(levels, "lg0"), r_mp=r_mp, r_mn=r_mn,
+        frozen=FROZEN.format(block=block, source=quiet, freeze=_freeze(levels, "lg0")), r_mp=r_mp, r_mn=r_mn,
         test_sources=_test_sources(), transfers=_transfer_lines()))
     return levels, (r_mp, r_mn)
 
