@@ -36,9 +36,10 @@ Step                                                      Time
 pytest (264 cases, of which 10 run the benches on the     71 s
 ideal stand-in through ``signoff sim``)
 ``signoff run`` (above)                                   7 min 51 s
+``.ci/run`` on a fresh clone of commit 159942d with an    9 min 45 s
+empty HOME, ``taskset -c 0,1``, all of the above and the
+package installs
 ========================================================= ===========
-
-The times of a whole ``.ci/run`` on a fresh clone are in the closing note of the issue
-that last changed the benches. The extracted netlist of the assembled block will be slower
+The extracted netlist of the assembled block will be slower
 than the schematic, and so will twotone, the longest bench. Its budget is set again from
 the first timed run on an extracted netlist.
