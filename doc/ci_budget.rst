@@ -40,6 +40,7 @@ ideal stand-in through ``signoff sim``)
 empty HOME, ``taskset -c 0,1``, all of the above and the
 package installs
 ========================================================= ===========
-The extracted netlist of the assembled block will be slower
-than the schematic, and so will twotone, the longest bench. Its budget is set again from
+
+The extracted netlist of the assembled block will be slower than the schematic, and so
+will twotone, the longest bench. Its budget is set again from
 the first timed run on an extracted netlist.
