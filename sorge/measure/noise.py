@@ -19,7 +19,7 @@ import numpy as np
 
 from sorge import ROOT
 from sorge.measure import nf
-from sorge.measure.spectrum import amplitude, drift, last_window, read_waveform
+from sorge.measure.spectrum import amplitude, drift, last_window, read_columns, read_waveform
 from sorge.measure.twotone import db
 from sorge.measure.values import MeasureError, read_values, require
 
@@ -120,17 +120,7 @@ echo "r_source = $&rsrc" >> noise_rf.txt
 echo "f_lo = $&flo" >> noise_rf.txt
 print all > noise_rf_parts.txt
 alter vin acmag=0
-alter itest_mp acmag=1
-ac lin 1 $&flo $&flo
-let g_mp = real(1/v(xdut.mp))
-let c_mp = imag(1/v(xdut.mp))/(2*pi*flo)
-print g_mp c_mp >> noise_rf.txt
-alter itest_mp acmag=0
-alter itest_mn acmag=1
-ac lin 1 $&flo $&flo
-let g_mn = real(1/v(xdut.mn))
-let c_mn = imag(1/v(xdut.mn))/(2*pi*flo)
-print g_mn c_mn >> noise_rf.txt
+{admittances}
 .endc
 .end
 """
@@ -162,6 +152,19 @@ alter vin acmag=0
 .endc
 .end
 """
+
+
+def _admittance_lines():
+    """Control lines that drive each mixer input alone at the LO and print its G and C."""
+    lines = []
+    for mixer_input in MIXER_INPUTS:
+        lines += [f"alter itest_{mixer_input} acmag=1",
+                  "ac lin 1 $&flo $&flo",
+                  f"let g_{mixer_input} = real(1/v(xdut.{mixer_input}))",
+                  f"let c_{mixer_input} = imag(1/v(xdut.{mixer_input}))/(2*pi*flo)",
+                  f"print g_{mixer_input} c_{mixer_input} >> noise_rf.txt",
+                  f"alter itest_{mixer_input} acmag=0"]
+    return "\n".join(lines)
 
 
 def _test_sources():
@@ -221,17 +224,7 @@ def gate_levels(time, vectors, f_lo, periods=10):
 
 
 def read_sweep(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path.name} not found in {path.parent}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path.name} is garbled: {error}") from None
-    if data.shape[1] != 2 or data.shape[0] < 2:
-        raise MeasureError(f"{path.name} holds no frequency and density columns")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path.name} holds a value that is not finite")
+    data = read_columns(path, 2)
     return data[:, 0], data[:, 1]
 
 
@@ -312,7 +305,8 @@ def write_and_run(folder, header, netlist):
 
     quiet = SOURCE.format(noisy="noisy=0")
     run_ngspice(folder, "noise_rf", RF.format(
-        frozen=FROZEN.format(block=block, source=quiet, freeze=_freeze(levels, None))))
+        frozen=FROZEN.format(block=block, source=quiet, freeze=_freeze(levels, None)),
+        admittances=_admittance_lines()))
     rf = read_values(folder / "noise_rf.txt")
     f_lo, g_mp, c_mp, g_mn, c_mn = require(rf, ("f_lo", "g_mp", "c_mp", "g_mn", "c_mn"), "noise_rf.txt")
     r_mp = nf.commuted_resistance(g_mp, c_mp, f_lo)

@@ -22,8 +22,8 @@ class WaveformError(MeasureError):
     pass
 
 
-def read_waveform(path, names):
-    """Time and the named vectors from a wrdata file, in the order the deck wrote them."""
+def read_columns(path, count):
+    """The rows of a wrdata file with count columns, every value finite."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path.name} not found in {path.parent}")
@@ -33,10 +33,17 @@ def read_waveform(path, names):
         raise WaveformError(f"{path.name} is garbled: {error}") from None
     if data.shape[0] < 2:
         raise WaveformError(f"{path.name} holds {data.shape[0]} rows")
-    if data.shape[1] != 2 * len(names):
-        raise WaveformError(f"{path.name} has {data.shape[1]} columns where {2 * len(names)} were written")
+    if data.shape[1] != count:
+        raise WaveformError(f"{path.name} has {data.shape[1]} columns where {count} were written")
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path.name} holds a value that is not finite")
+    return data
+
+
+def read_waveform(path, names):
+    """Time and the named vectors from a wrdata file, in the order the deck wrote them."""
+    path = Path(path)
+    data = read_columns(path, 2 * len(names))
 
     time = data[:, 0]
     for column in range(2, data.shape[1], 2):
