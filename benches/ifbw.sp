@@ -1,6 +1,6 @@
-* ifbw bench: 30 RF tones of -70 dBm each with Schroeder phases, IF gain from 5 to 150 MHz
+* ifbw bench: 40 RF tones of -70 dBm each with Schroeder phases, IF gain from 5 to 200 MHz
 
-xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend
+xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias vneg out_ip out_in out_qp out_qn crr_frontend
 
 vdd vdd 0 {vdd}
 iref 0 ibias 10u
@@ -10,7 +10,7 @@ iref 0 ibias 10u
 * Tone k sits at flo + k fstep with the Schroeder phase -180 k (k - 1) / ntones degrees, which
 * keeps the crest factor of the sum near that of a single tone. Each tone has -70 dBm of
 * available power from the 50 ohm differential source, through an ideal balun.
-.param prf_dbm=-70 fstep=5meg ntones=30
+.param prf_dbm=-70 fstep=5meg ntones=40
 .param vtone={sqrt(8*rsrc*1e-3*10**(prf_dbm/10))}
 vtone1 t1 0 sin(0 {vtone} {flo+1*fstep} 0 0 {-180*1*0/ntones})
 vtone2 t2 t1 sin(0 {vtone} {flo+2*fstep} 0 0 {-180*2*1/ntones})
@@ -41,7 +41,17 @@ vtone26 t26 t25 sin(0 {vtone} {flo+26*fstep} 0 0 {-180*26*25/ntones})
 vtone27 t27 t26 sin(0 {vtone} {flo+27*fstep} 0 0 {-180*27*26/ntones})
 vtone28 t28 t27 sin(0 {vtone} {flo+28*fstep} 0 0 {-180*28*27/ntones})
 vtone29 t29 t28 sin(0 {vtone} {flo+29*fstep} 0 0 {-180*29*28/ntones})
-vtone30 emf t29 sin(0 {vtone} {flo+30*fstep} 0 0 {-180*30*29/ntones})
+vtone30 t30 t29 sin(0 {vtone} {flo+30*fstep} 0 0 {-180*30*29/ntones})
+vtone31 t31 t30 sin(0 {vtone} {flo+31*fstep} 0 0 {-180*31*30/ntones})
+vtone32 t32 t31 sin(0 {vtone} {flo+32*fstep} 0 0 {-180*32*31/ntones})
+vtone33 t33 t32 sin(0 {vtone} {flo+33*fstep} 0 0 {-180*33*32/ntones})
+vtone34 t34 t33 sin(0 {vtone} {flo+34*fstep} 0 0 {-180*34*33/ntones})
+vtone35 t35 t34 sin(0 {vtone} {flo+35*fstep} 0 0 {-180*35*34/ntones})
+vtone36 t36 t35 sin(0 {vtone} {flo+36*fstep} 0 0 {-180*36*35/ntones})
+vtone37 t37 t36 sin(0 {vtone} {flo+37*fstep} 0 0 {-180*37*36/ntones})
+vtone38 t38 t37 sin(0 {vtone} {flo+38*fstep} 0 0 {-180*38*37/ntones})
+vtone39 t39 t38 sin(0 {vtone} {flo+39*fstep} 0 0 {-180*39*38/ntones})
+vtone40 emf t39 sin(0 {vtone} {flo+40*fstep} 0 0 {-180*40*39/ntones})
 ebalp srcp 0 emf 0 0.5
 ebaln srcn 0 emf 0 -0.5
 rsrcp srcp rfp {rsrc/2}

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from sorge.measure import dc
-from sorge.measure.dc import MeasureError, headroom_terms, measure, read_values, stack_margins
+from sorge.measure.dc import MeasureError, bias_figures, headroom_terms, measure, read_values, stack_margins
 
 CASES = Path(__file__).parent / "cases"
 
@@ -20,7 +20,9 @@ TOPOLOGY = {
                 {"role": "M_AI_IP", "kind": "pmos", "nets": ["OUT_IP", "G_IP", "S_IP", "S_IP"]},
                 {"role": "M_AI_QP", "kind": "pmos", "nets": ["OUT_QP", "G_QP", "S_QP", "S_QP"]},
                 {"role": "M_TIA_IP", "kind": "nmos", "nets": ["OUT_IP", "IN_IP", "VSS", "VSS"]},
-                {"role": "M_AI_SINK", "kind": "nmos", "nets": ["VAIB", "IBIAS", "VSS", "VSS"]},
+                {"role": "M_AI_SINK", "kind": "nmos", "nets": ["VAIB", "IBIAS", "VNEG", "VNEG"]},
+                {"role": "M_LS_IP", "kind": "pmos", "nets": ["IN_IP", "VLS", "LSS_IP", "VDD"]},
+                {"role": "M_LS_QP", "kind": "pmos", "nets": ["IN_QP", "VLS", "LSS_QP", "VDD"]},
             ]
         }
     },
@@ -33,19 +35,27 @@ TOPOLOGY = {
         "output_mv": 50,
         "v_out_peak_mv": 80,
     },
+    "bias": {
+        "ls_sources": ["M_LS_IP", "M_LS_QP"],
+        "servo_output": "OUT_R",
+        "servo_tia": "M_TIA_IP",
+        "gate_line": "VG",
+    },
 }
 
 NODES = {
     "vdd": 1.2, "ibias": 0.3, "out_ip": 0.35, "out_qp": 0.35,
     "xdut.x_p": 0.95, "xdut.glp_p": 0.65, "xdut.gln_p": 1.2, "xdut.z_p": 0.65,
     "xdut.s_ip": 0.64, "xdut.s_qp": 0.64, "xdut.g_ip": 0.2, "xdut.g_qp": 0.2,
-    "xdut.in_ip": 0.45, "xdut.vaib": 0.2,
+    "xdut.in_ip": 0.45, "xdut.vaib": 0.2, "vneg": 0.0,
+    "xdut.out_r": 0.24, "xdut.vg": 1.2,
 }
 
 VDSAT = {"M_LP_P": 0.15, "M_LN_P": 0.16, "M_AI_IP": 0.12, "M_AI_QP": 0.12, "M_TIA_IP": 0.13, "M_AI_SINK": 0.15}
+IDS = {"M_LS_IP": 2.0e-5, "M_LS_QP": 3.0e-5}
 
 
-def write_run(folder, nodes=NODES, vdsat=VDSAT):
+def write_run(folder, nodes=NODES, vdsat=VDSAT, ids=IDS):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "dc_nodes.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in nodes.items()))
     lines = []
@@ -53,11 +63,13 @@ def write_run(folder, nodes=NODES, vdsat=VDSAT):
         kind = "pmos" if role.startswith(("M_LP", "M_AI_I", "M_AI_Q")) else "nmos"
         lines.append(f"@n.xdut.x{role.lower()}.nsg13_lv_{kind}[vdss] = {value:.10e}\n")
     (folder / "dc_vdsat.txt").write_text("".join(lines))
+    (folder / "dc_ids.txt").write_text(
+        "".join(f"@n.xdut.x{role.lower()}.nsg13_lv_pmos[ids] = {value:.10e}\n" for role, value in ids.items()))
     return folder
 
 
 def margins_mv(folder):
-    margins, terms = measure(folder, TOPOLOGY)
+    margins, terms, _ = measure(folder, TOPOLOGY)
     return {row[0]: round(row[3] * 1e3, 3) for row in margins}, {k: round(v * 1e3, 3) for k, v in terms.items()}
 
 
@@ -77,17 +89,25 @@ def test_margins_worked_out(tmp_path):
     assert terms["gate"] == 50.0
     # output chain: 170 mV of AI margin less 50 mV and the 80 mV peak
     assert terms["output"] == 40.0
-    # window: V_GS,LN 0.55 less 0.16, 0.15 and 0.1
+    # window: the pair's room VDD - Z = 0.55 less 0.16, 0.15 and 0.1
     assert terms["window"] == 140.0
 
 
+def test_window_is_the_pairs_room_not_v_gs(tmp_path):
+    # the clamp pulls M_LN's gate 0.1 V below VDD and Z with it: V_GS,LN stays 0.55 V,
+    # but the pair now shares 1.2 - 0.55 = 0.65 V
+    nodes = dict(NODES, **{"xdut.gln_p": 1.1, "xdut.z_p": 0.55})
+    _, terms = margins_mv(write_run(tmp_path, nodes))
+    assert terms["window"] == 240.0
+
+
 def test_real_tt_run_worked_out():
-    margins, terms = measure(CASES / "dc_tt")
+    margins, terms, _ = measure(CASES / "dc_tt")
     by_role = {row[0]: row for row in margins}
-    # 1.2 - 0.97504915254 - 0.16801880313 from the two files
-    assert by_role["M_LP_P"][3] * 1e3 == pytest.approx(56.932, abs=0.001)
-    # 0.64545828307 - 0.35204672688 - 0.14014159814 - 0.05 - 0.08
-    assert terms["output"] * 1e3 == pytest.approx(23.270, abs=0.001)
+    # 1.2 - 0.93781291937 - 0.16540967063 from the two files
+    assert by_role["M_LP_P"][3] * 1e3 == pytest.approx(96.777, abs=0.001)
+    # 0.64798526401 - 0.21529553803 - 0.1379743428 - 0.05 - 0.08
+    assert terms["output"] * 1e3 == pytest.approx(164.715, abs=0.001)
 
 
 # limits inside the headroom terms, just either side
@@ -153,6 +173,26 @@ def test_missing_vdsat_file_fails(tmp_path):
         measure(folder, TOPOLOGY)
 
 
+def test_missing_ids_file_fails(tmp_path):
+    folder = write_run(tmp_path)
+    (folder / "dc_ids.txt").unlink()
+    with pytest.raises(MeasureError, match="dc_ids.txt not found"):
+        measure(folder, TOPOLOGY)
+
+
+def test_missing_source_current_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no drain current for M_LS_QP"):
+        measure(write_run(tmp_path, ids={"M_LS_IP": 2.0e-5}), TOPOLOGY)
+
+
+def test_foreign_current_probe_fails(tmp_path):
+    folder = write_run(tmp_path)
+    with open(folder / "dc_ids.txt", "a") as handle:
+        handle.write("@n.xdut.xm_ls_ip.nsg13_lv_pmos[gm] = 1.0e-04\n")
+    with pytest.raises(MeasureError, match="no drain-current probe"):
+        measure(folder, TOPOLOGY)
+
+
 @pytest.mark.parametrize("line", ["xdut.x_p = nan", "xdut.x_p = 0.9.5", "xdut.x_p 0.95", "Error: no such vector"])
 def test_garbled_line_fails(tmp_path, line):
     folder = write_run(tmp_path)
@@ -207,3 +247,46 @@ def test_headroom_needs_its_section(tmp_path):
     del topology["headroom"]
     with pytest.raises(KeyError):
         headroom_terms(topology, NODES, VDSAT)
+
+
+# figures of the bias circuits
+
+def test_bias_figures_worked_out(tmp_path):
+    _, _, bias = measure(write_run(tmp_path), TOPOLOGY)
+    # 20 uA and 30 uA from VDD
+    assert bias["ils_ma"] == pytest.approx(0.05)
+    # the replica's output 0.24 V over the TIA's V_DSAT of 0.13 V
+    assert bias["servo_level_mv"] == pytest.approx(240.0)
+    assert bias["servo_margin_mv"] == pytest.approx(110.0)
+    # the gate line on VDD
+    assert bias["vg_drop_mv"] == pytest.approx(0.0)
+    # V_AIB 0.2 less the sink's V_DSAT 0.15 and 50 mV: V_NEG may rise to 0 V
+    assert bias["vneg_max_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bias_figures_follow_their_nets(tmp_path):
+    nodes = dict(NODES, **{"xdut.vg": 1.05, "xdut.out_r": 0.2, "xdut.vaib": -0.05})
+    _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY)
+    assert bias["vg_drop_mv"] == pytest.approx(150.0)
+    assert bias["servo_margin_mv"] == pytest.approx(70.0)
+    # a V_AIB below ground needs V_NEG at -0.25 V or lower
+    assert bias["vneg_max_mv"] == pytest.approx(-250.0)
+
+
+def test_pmos_source_current_counts_by_size(tmp_path):
+    # PSP reports a PMOS drain current with either sign; the supply share is its size
+    _, _, bias = measure(write_run(tmp_path, ids={"M_LS_IP": -2.0e-5, "M_LS_QP": 3.0e-5}), TOPOLOGY)
+    assert bias["ils_ma"] == pytest.approx(0.05)
+
+
+def test_gate_sink_measured_against_v_neg(tmp_path):
+    # the replica's sink sits on V_NEG: at -0.2 V the gate chain gains 0.2 V of slack
+    _, terms = margins_mv(write_run(tmp_path, dict(NODES, vneg=-0.2)))
+    assert terms["gate"] == 250.0
+
+
+def test_bias_needs_its_section(tmp_path):
+    topology = copy.deepcopy(TOPOLOGY)
+    del topology["bias"]
+    with pytest.raises(KeyError):
+        bias_figures(topology, NODES, VDSAT, IDS)

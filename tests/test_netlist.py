@@ -82,8 +82,9 @@ def test_geometry_worked_out():
     assert resistor_geometry(KIT, "resistor", 4000) == {"w_um": 1.0, "l_um": 15.3}
     # cap_cmim: 1.5 s^2 + 4 * 0.04 s = 600 fF gives s = 19.947 um, on the grid
     assert mim_geometry(KIT, 0.6) == {"w_um": 19.945, "l_um": 19.945}
+    # R_FB of 16 kohm: (16000 - 70) / 256.9 = 62.009 um
     text = render(KIT)
-    assert re.search(r"^XR_FB_IP OUT_IP IN_IP VSS rppd w=1.0u l=15.3u", text, re.M)
+    assert re.search(r"^XR_FB_IP OUT_IP IN_IP VSS rppd w=1.0u l=62.01u", text, re.M)
 
 
 def test_resistor_below_its_end_resistance_fails():

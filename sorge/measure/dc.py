@@ -1,8 +1,9 @@
 """Saturation margins and headroom slack of the CRR stack at the dc bench's operating point.
 
-The dc deck leaves every node voltage in dc_nodes.txt and each stack device's V_DSAT in
-dc_vdsat.txt. This script reads both, works out V_DS - V_DSAT for the stack devices listed
-in the topology and the three terms of the headroom condition, and prints them as figures.
+The dc deck leaves every node voltage in dc_nodes.txt, each stack device's V_DSAT in
+dc_vdsat.txt and the drain currents of the I_LS devices in dc_ids.txt. This script reads
+them, works out V_DS - V_DSAT for the stack devices listed in the topology, the three terms
+of the headroom condition and the bias circuits' figures, and prints them.
 """
 
 import os
@@ -14,18 +15,28 @@ from sorge.measure.values import MeasureError, read_values
 from sorge.netlist import load_topology
 
 VDSAT_NAME = re.compile(r"^@n\.xdut\.x(\w+)\.\w+\[vdss\]$")
+IDS_NAME = re.compile(r"^@n\.xdut\.x(\w+)\.\w+\[ids\]$")
 GROUND_NETS = ("VSS", "0")
+
+
+def _read_probes(path, pattern, what):
+    probes = {}
+    for name, value in read_values(path).items():
+        match = pattern.match(name)
+        if match is None:
+            raise MeasureError(f"{Path(path).name}: {name} is no {what} probe of the block")
+        probes[match.group(1).upper()] = value
+    return probes
 
 
 def read_vdsat(path):
     """V_DSAT by device role, from the deck's @n.xdut.x<role>...[vdss] lines."""
-    vdsat = {}
-    for name, value in read_values(path).items():
-        match = VDSAT_NAME.match(name)
-        if match is None:
-            raise MeasureError(f"{Path(path).name}: {name} is no V_DSAT probe of the block")
-        vdsat[match.group(1).upper()] = value
-    return vdsat
+    return _read_probes(path, VDSAT_NAME, "V_DSAT")
+
+
+def read_ids(path):
+    """Drain current by device role, from the deck's @n.xdut.x<role>...[ids] lines."""
+    return _read_probes(path, IDS_NAME, "drain-current")
 
 
 def _devices(topology):
@@ -74,7 +85,9 @@ def headroom_terms(topology, nodes, vdsat):
     """Slack of the gate chain, the output chain and the level-shift window, in volts.
 
     At an operating point the gate chain always sums to VDD, so its slack is how far
-    V_AIB can still fall before the replica's sink leaves saturation.
+    V_AIB can still fall before the replica's sink leaves saturation. The window is the
+    room that M_LP and M_LN share, from M_LP's source to M_LN's, less both V_DSAT and the
+    window's guard. With M_LN's gate on VDD that room is V_GS,LN; the gate clamp adds to it.
     """
     devices = _devices(topology)
     rule = topology["headroom"]
@@ -88,25 +101,48 @@ def headroom_terms(topology, nodes, vdsat):
 
     windows = []
     for ln_role, lp_role in rule["windows"]:
-        ln = devices[ln_role]
-        v_gs = _voltage(nodes, ln["nets"][1]) - _voltage(nodes, ln["nets"][2])
-        windows.append(v_gs - _vdsat(vdsat, ln_role) - _vdsat(vdsat, lp_role) - rule["window_mv"] * 1e-3)
+        room = _voltage(nodes, devices[lp_role]["nets"][2]) - _voltage(nodes, devices[ln_role]["nets"][2])
+        windows.append(room - _vdsat(vdsat, ln_role) - _vdsat(vdsat, lp_role) - rule["window_mv"] * 1e-3)
     return {"gate": gate, "output": output, "window": min(windows)}
+
+
+def bias_figures(topology, nodes, vdsat, ids):
+    """Figures of the bias circuits, in mA, uA and mV.
+
+    ils_ma is the current of the four I_LS sources drawn from VDD, which counts in the
+    supply row. servo_margin_mv is the replica output's height over the TIA's V_DSAT,
+    which the servo holds near 110 mV. vg_drop_mv is how far the clamp pulls M_LN's gate line
+    below VDD, and vneg_max_mv the highest V_NEG at which the replica's sink keeps 50 mV.
+    """
+    rule = topology["bias"]
+    for role in rule["ls_sources"]:
+        if role not in ids:
+            raise MeasureError(f"no drain current for {role} in dc_ids.txt")
+    sink_device = _devices(topology)[topology["headroom"]["gate_sink"]]
+    vdd = _voltage(nodes, "VDD")
+    return {
+        "ils_ma": sum(abs(ids[role]) for role in rule["ls_sources"]) * 1e3,
+        "servo_level_mv": _voltage(nodes, rule["servo_output"]) * 1e3,
+        "servo_margin_mv": (_voltage(nodes, rule["servo_output"]) - _vdsat(vdsat, rule["servo_tia"])) * 1e3,
+        "vg_drop_mv": (vdd - _voltage(nodes, rule["gate_line"])) * 1e3,
+        "vneg_max_mv": (_voltage(nodes, sink_device["nets"][0]) - _vdsat(vdsat, sink_device["role"]) - 0.05) * 1e3,
+    }
 
 
 def measure(run_dir, topology=None):
     topology = topology or load_topology()
     nodes = read_values(Path(run_dir) / "dc_nodes.txt")
     vdsat = read_vdsat(Path(run_dir) / "dc_vdsat.txt")
+    ids = read_ids(Path(run_dir) / "dc_ids.txt")
     margins = stack_margins(topology, nodes, vdsat)
     terms = headroom_terms(topology, nodes, vdsat)
-    return margins, terms
+    return margins, terms, bias_figures(topology, nodes, vdsat, ids)
 
 
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        margins, terms = measure(run_dir)
+        margins, terms, bias = measure(run_dir)
     except (MeasureError, KeyError) as error:
         print(f"dc post: {error}", file=sys.stderr)
         return 1
@@ -120,6 +156,8 @@ def main():
     for name, slack in terms.items():
         print(f"headroom_{name}_mv = {slack * 1e3:.2f}")
     print(f"headroom_mv = {min(terms.values()) * 1e3:.2f}")
+    for name, value in bias.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 
