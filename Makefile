@@ -22,7 +22,7 @@ test: netlist layout
 
 check: test
 	signoff run $(CONFIG)
-	$(PYTHON) -m sorge.measure.agree signoff/crr_sg13g2.limits.toml build/signoff/crr_sg13g2
+	$(PYTHON) -m sorge.measure.agree $(CONFIG) build/signoff/crr_sg13g2
 	$(MAKE) --no-print-directory pending
 
 pending:

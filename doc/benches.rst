@@ -4,8 +4,9 @@ Benches of crr_frontend
 Every bench drives the block as a receiver sees it: VDD from an ideal supply, 10 uA sunk
 into IBIAS, a 50 ohm differential source behind an ideal balun at RFP and RFN, and 0.5 pF
 on each output. benches/rig.inc holds what the benches share (f_LO = 1.3 GHz,
-f_RF = 1.31 GHz, R_S = 50 ohm and the loads). The LO of the transient benches comes from
-benches/lo_drivers.inc: an ideal 25 % pulse per phase, buffered by two inverters of kit
+f_RF = 1.31 GHz, R_S = 50 ohm, the loads and V_NEG). V_NEG, the rail under the AI-gate
+replica's sink, is a bench source at -0.2 V until the block builds its own (doc/bias.rst).
+The LO of the transient benches comes from benches/lo_drivers.inc: an ideal 25 % pulse per phase, buffered by two inverters of kit
 transistors on a supply of their own, so that their current stays out of the supply row.
 Input power is always the available power of the source, P = A^2 / (8 R_S) for a tone of
 EMF amplitude A, and the conversion gain is the differential I output over the
@@ -15,10 +16,11 @@ differential voltage at the pins.
 Bench        Method                                                       Figures
 ============ ============================================================ ===========================
 dc           operating point, margins from probed nets                    idd_ma, sat_margin_mv,
-             (doc/operating_point.rst)                                    headroom_mv
+             (doc/operating_point.rst), and one AC point at 10 MHz        headroom_mv, ils_ma,
+                                                                          tia_loop_gain
 twotone      transient, two -60 dBm tones at 1.31 and 1.311 GHz, 1 us     gain_db, iip3_dbm,
              window of the I output 300 ns after the operating point      lo_feedthrough_mv
-ifbw         transient, 30 tones of -70 dBm at f_LO + k x 5 MHz with      bw_mhz, peaking_db
+ifbw         transient, 40 tones of -70 dBm at f_LO + k x 5 MHz with      bw_mhz, peaking_db
              Schroeder phases, 200 ns window after 100 ns
 noise        command: the NF model of doc/nf_model.rst                    nf_dsb_db,
                                                                           flicker_corner_mhz
@@ -54,17 +56,31 @@ up to 0.1 dB, 20 dB under them at 6 MHz by 0.37 dB upwards (a listed miss in
 tests/test_twotone_measure.py). On the schematic the empty bins lie 28 to 44 dB under the
 products.
 
+dc
+--
+
+Besides the margins and headroom of doc/operating_point.rst, the dc post script prints the
+bias circuits' figures of doc/bias.rst: ils_ma (the four I_LS sources' current from VDD,
+part of idd_ma), servo_level_mv and servo_margin_mv (the servo replica's output and its
+height over V_DSAT,TIA), vg_drop_mv (how far the clamp pulls M_LN's gate line below VDD) and
+vneg_max_mv (the highest V_NEG at which the replica's sink keeps 50 mV). After the operating
+point the deck runs one AC point at 10 MHz with a test current into IN_IP and prints
+tia_loop_gain, the TIA's output over its input (finding 27). tests/test_bias_hand.py holds
+each of these to a hand calculation on the tt run.
+
 ifbw
 ----
 
 The window starts 300 ns after the operating point, and the run fails when V_LOB moves by
-more than 5 mV across it. The gain of each tone is its I output over its RF pin voltage. bw_mhz is the first point
-at which the gain falls 3 dB under that of the 5 MHz tone, interpolated in dB against log
-frequency, and peaking_db is how far the greatest gain rises over the 5 MHz gain. Because
+more than 5 mV across it. The gain of each tone is its I output over its RF pin voltage.
+bw_mhz is the first point at which the gain falls 3 dB under that of the 5 MHz tone,
+interpolated in dB against log frequency, and peaking_db is how far the greatest gain rises over the 5 MHz gain. Because
 the reference is the 5 MHz tone rather than DC, a one-pole response at 40 MHz reads 1.3 %
 high (0.45 % at 60 MHz). The bench fails when the gain stays above the -3 dB level up to
 the last tone, and when the grid stops under twice the predicted bandwidth, for now the
-feedback pole 1/(2 pi R_FB C_FB) = 66.3 MHz of the first-cut sizes. It also prints
+feedback pole 1/(2 pi R_FB C_FB) = 99.5 MHz of the attempt-2 sizes. The grid reaches
+200 MHz for that reason. The pole is a poor predictor now that the TIA input's capacitance
+sets the bandwidth (about 45 MHz measured), and the sizer will replace it. It also prints
 gain_10mhz_db, which ``python3 -m sorge.measure.agree`` holds to twotone's gain_db within
 0.3 dB at every corner after each sign-off run.
 
@@ -100,28 +116,34 @@ Comparisons
 Each figure that these benches print is held, at one point, to a hand value or a second
 simulation that would show a factor of 2 or a swapped sense.
 
-================== ================================================== =====================
+================== ================================================== ===========================
 Figure             Comparison                                         Where
-================== ================================================== =====================
-gain_db            ideal stand-in: (sqrt 2/pi) 30 mS x 2 kohm =       tests/test_benches_
-                   28.63 dB, the gain function, within 0.3 dB;        ideal.py
+================== ================================================== ===========================
+gain_db            ideal stand-in: (sqrt 2/pi) 30 mS x 2 kohm =       tests/test_benches_ideal.py
+                   28.63 dB, the gain function, within 0.3 dB;
                    read 28.51 dB with the 60 MHz pole's 0.12 dB
-gain_db            ifbw's gain at 10 MHz, a second simulation with    make check, every
-                   another stimulus, within 0.3 dB                    corner
-iip3_dbm           ideal stand-in with a cubic LNTA term: -20.0 dBm   tests/test_benches_
-                   by hand, read -20.01 dBm                           ideal.py
-iip3_dbm           IM3 slope of 3 dB/dB between -60 and -54 dBm, at  recorded runs below
-                   ss_cold (met) and tt (missed on one side)
-lo_feedthrough_mv  ideal stand-in with 1 % of LO0 on OUT_IP,          tests/test_benches_
-                   5.40 mV by hand, read 5.50 mV                      ideal.py
-bw_mhz             ideal stand-in with a 60 MHz pole; synthetic       tests/test_benches_
-                   one-pole response within 1 %                       ideal.py and unit tests
+gain_db            ifbw's gain at 10 MHz, a second simulation with    make check, every corner
+                   another stimulus, within 0.3 dB
+iip3_dbm           ideal stand-in with a cubic LNTA term: -20.0 dBm   tests/test_benches_ideal.py
+                   by hand, read -20.01 dBm
+iip3_dbm           IM3 slope of 3 dB/dB between -60 and -54 dBm       recorded runs below
+                   at tt and ss_cold
+lo_feedthrough_mv  ideal stand-in with 1 % of LO0 on OUT_IP,          tests/test_benches_ideal.py
+                   5.40 mV by hand, read 5.50 mV
+bw_mhz             ideal stand-in with a 60 MHz pole; synthetic       tests/test_benches_ideal.py
+                   one-pole response within 1 %                       and unit tests
 peaking_db         ideal stand-in, 0 dB; synthetic responses          as above
-nf_dsb_db          ideal stand-in, 8.54 dB by hand, read 8.545 dB     tests/test_benches_
-                                                                      ideal.py
+nf_dsb_db          ideal stand-in, 8.54 dB by hand, read 8.545 dB     tests/test_benches_ideal.py
 flicker_corner_mhz synthetic white-plus-1/f density with a known      unit tests
                    corner
-================== ================================================== =====================
+ils_ma             per input (IN - OUT)/R_FB + IN/R_D at tt, 19.67 uA tests/test_bias_hand.py
+                   by hand; the four sources within 2 %
+servo_margin_mv    V_DSAT,TIA + 95 mV by design, within 15 mV at tt   tests/test_bias_hand.py
+tia_loop_gain      (g_m - 1/R_FB) / (sum of g_ds + 1/R_FB) = 13.5 at  tests/test_bias_hand.py
+                   tt, read 12.56, within 10 %
+vg_drop_mv         VDD - V(VG), with Z_REP within 30 mV of ROOM       tests/test_bias_hand.py
+                   while the clamp acts, at tt
+================== ================================================== ===========================
 
 IM3 slope
 ~~~~~~~~~
@@ -153,6 +175,26 @@ review finding 6, and below -60 dBm both slopes fall away. From -54 to -48 dBm b
 within it again. This is a listed miss. It costs nothing at tt, where the row has 22 dB
 of margin, but it means that the bench's IIP3 is good to a few dB only where the products
 lie more than about 90 dB under the tones.
+
+Attempt 2 (the design of commit caa5c01, doc/operating_point.rst), run the same way on
+2026-12-22:
+
+======= ========== ======== ============ ============= ============ ========= ===============
+Corner  Tone level gain, dB IM3 at 9 MHz IM3 at 12 MHz empty bins   IIP3, dBm slope from the
+                                                                              row above, dB/dB
+======= ========== ======== ============ ============= ============ ========= ===============
+tt      -60 dBm    31.573   -76.6 dBc    -77.0 dBc     -124.9 dBc   -21.72
+tt      -54 dBm    31.561   -63.8 dBc    -64.0 dBc     -120.4 dBc   -22.12    3.14 and 3.18
+ss_cold -60 dBm    32.399   -82.6 dBc    -84.8 dBc     -113.4 dBc   -18.82
+ss_cold -54 dBm    32.393   -69.8 dBc    -70.5 dBc     -112.9 dBc   -19.12    3.13 and 3.37
+======= ========== ======== ============ ============= ============ ========= ===============
+
+With the products now 64 to 85 dB under the tones, tt's slopes are within 3 +/- 0.3 dB/dB.
+At ss_cold the 12 MHz product rises at 3.37 dB/dB, 0.07 over the tolerance, while the 9 MHz
+product rises at 3.13. The 12 MHz product lies 28 dB over the empty bins at -60 dBm, so
+leakage is not the cause; it was not traced further. This is a listed miss of review
+finding 6 (doc/design_review.rst); the 9 MHz side, which sets the reported IIP3 at both
+levels, is within it.
 
 A tighter tolerance does not help. The same two tt runs with ``reltol=1e-4`` (a copy of
 each run's deck, run with ngspice outside signoff) raised the empty bins to -103 and -101 dBc and read the

@@ -6,7 +6,9 @@ X, M_LN from X to Z, then R_S and an AI or NC PMOS into the TIA output, and the 
 to ground. The mixer is coupled to X through C_M, so it adds no DC drop. Every device in
 the stack must stay in saturation at every corner, and the plan's headroom condition says
 how much room the gates and the output swing need. This page records the slow-corner study
-attempt by attempt. Attempt 1 keeps every bias inside the rails.
+attempt by attempt. Attempt 1 keeps every bias inside the rails. Attempt 2 adds the three
+bias mechanisms of the plan's section Three limits at the corners, built from kit devices
+except V_NEG, which is still a bench source; doc/bias.rst describes them.
 
 How the figures are made
 ------------------------
@@ -34,14 +36,19 @@ less the plan's 50 mV and an output peak of 80 mV. The 80 mV is the single-ended
 high-impedance RF pins with its full 5 mV. The window slack is
 ``V_GS,LN - V_DSAT,n - V_DSAT,p - 100 mV`` for each half.
 
+Since attempt 2 the window term is the room ``VDD - Z`` that M_LP and M_LN share, less both
+V_DSAT and 100 mV. With M_LN's gate on VDD that room equals V_GS,LN, as before; once the
+gate clamp pulls the gate line down, the room grows by the same amount.
+
 The bench probes V_DSAT by device name, which is only possible on the schematic. That is
 where signoff runs it today, because crr_frontend has no layout yet. Before the block is
 laid out the post script must take V_DSAT from the gm/ID tables at the bench's corner
 instead, as the plan's bench table says.
 
-The post script's arithmetic was compared with the tt run's own files in
-``tests/test_dc_measure.py``: M_LP_P's margin is 1.2 - 0.97505 - 0.16802 = 56.93 mV and the
-output-chain slack is 0.64546 - 0.35205 - 0.14014 - 0.05 - 0.08 = 23.27 mV.
+The post script's arithmetic is compared with the attempt-2 tt run's own files in
+``tests/test_dc_measure.py``: M_LP_P's margin is 1.2 - 0.93781 - 0.16541 = 96.78 mV and the
+output-chain slack is 0.64799 - 0.21530 - 0.13797 - 0.05 - 0.08 = 164.72 mV.
+``tests/test_bias_hand.py`` holds the bias figures of the same run to hand calculations.
 
 Attempt 1: within the rails
 ---------------------------
@@ -130,3 +137,178 @@ Not covered yet
 
 The limits file sets no resistor or capacitor corner, so every run used typical rppd,
 rhigh and MIM values, and no mismatch was simulated.
+
+Attempt 2, first part: servoed I_LS, gate clamp, V_NEG from the bench
+---------------------------------------------------------------------
+
+What changed
+~~~~~~~~~~~~
+
+Attempt 2 keeps the stack and adds the three mechanisms of doc/bias.rst: I_LS from a servo
+on a 1/16 TIA replica, with a fixed resistor to ground at each TIA input so that the net
+I_LS can go negative at the hot corner; a clamp that pulls M_LN's gate line below VDD once
+the room of M_LP and M_LN falls under about 0.55 V; and the replica's sink on V_NEG, a block
+port held at -0.2 V by benches/rig.inc. The sizes that moved, at commit caa5c01:
+
+============ ================ ================= =========================================
+Device       Attempt 1        Attempt 2         Why
+============ ================ ================= =========================================
+M_LN         96 um x 0.13     288 um x 0.13     lower V_GS,LN, so Z stays high at ss_cold
+M_TIA        160 um x 0.13    320 um x 0.52     loop gain 12.6 instead of 7.4 (finding 27)
+R_FB, C_FB   4 kohm, 0.6 pF   16 kohm, 0.1 pF   gain, and less I_LS for the same shift
+R_AI         10 kohm rhigh    1 kohm rppd       its noise was 3/4 of the baseband noise
+C_RF         1 pF             0.2 pF            the TIA's gate adds 0.7 pF
+M_SH sink    10 uA            5 uA              M_SH's lower V_GS gives M_LP more V_SD
+mirrors      8 um x 2 (NMOS)  16 um x 4 (NMOS)  the stack current multiplies their error
+============ ================ ================= =========================================
+
+The ideal-source prototype
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the kit-device circuits were drawn, each mechanism was an ideal source on the same
+schematic: a behavioural current into each TIA input that holds the outputs' common mode
+at a target (V_DSAT,TIA + 95 to 130 mV), a behavioural source that holds the replica's Z at
+or under VDD - 0.55 V, and an ideal 10 uA sink under V_AIB. That run chose the TIA length,
+R_FB and M_LN's width. With the TIA at 0.13, 0.26 and 0.52 um (same current density),
+R_FB = 8 kohm and an ideal LO, the TIA's loop gain at tt was 7.4, 8.9 and 10.6 and the
+conversion gain 27.3, 28.4 and 29.2 dB; at R_FB = 16 kohm and 0.52 um it was 31.5 dB. M_LN
+at 96, 192 and 288 um gave the AI an output slack of -44, 9 and 35 mV at ss_cold (the
+prototype's own figures, made with a harness in /tmp that is not kept).
+
+``python3 -m study.attempt2_probe ideal`` repeats the prototype on today's sizes, with the
+servo, the clamp and the sink replaced by their ideal sources (the gate slack of that run
+means nothing, because its sink is ideal):
+
+================== ======= ========== ====== ====== ======
+Point              idd mA  sat mV     gate   output window
+================== ======= ========== ====== ====== ======
+tt, 27 C, 1.20 V   2.011   95.1       \-     117.7  138.6
+ss, -40 C, 1.08 V  2.063   104.5      \-     39.8   198.1
+ff, 125 C, 1.32 V  2.028   78.6       \-     170.0  68.1
+ss, -40 C, 1.32 V  2.146   102.4      \-     278.0  197.9
+ff, 125 C, 1.08 V  1.959   66.0       \-     -64.0  67.7
+================== ======= ========== ====== ====== ======
+
+With a fixed 0.55 V of room, (ff, 125 C, 1.08 V) is 64 mV short on the output chain, so the
+kit-device clamp leaves the pair about 0.5 V at that point instead (R_ROOM = 42.5 kohm).
+
+Candidates for the window
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m study.attempt2_probe window`` runs the stack with each candidate that the plan
+names, with the clamp held off except in the first row, slacks in mV:
+
+==================== ============== ============== ============ ===============
+Candidate            window at      window at      output at    gate at
+                     ff_hot, 1.32   ff_hot, 1.08   ss_cold      ss_cold
+==================== ============== ============== ============ ===============
+gate clamp           77.9           37.0           54.8         73.5
+none                 -115.2         -116.3         54.8         73.5
+M_LN body on VSS     -35.0          -53.5          16.6         33.6
+M_LN 0.26 um long    -194.2         -194.6         174.9        193.6
+==================== ============== ============== ============ ===============
+
+The body tie raises V_GS,LN by 80 mV at the hot corner, which is not enough, and costs
+40 mV of the cold corner's output and gate slack. The longer M_LN (twice as wide for the same
+current density) has a lower V_GS at every corner, because a longer sg13_lv_nmos has a lower
+threshold, and fails the window even at tt. The clamp is kept.
+
+Results at the five points and the passive crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each point is one run of ``signoff sim signoff/crr_sg13g2.toml dc --corner CORNER
+[--at vdd=V]`` at commit caa5c01. The passive crossings are ``sh study/passive_crossings.sh``
+at the same commit: the dc deck that signoff wrote for ff_hot with res_wcs and cap_wcs, and
+for ss_cold with res_bcs and cap_bcs. Node voltages of the P half and the IP branch, in mV
+(VG is M_LN's gate line, OUT_R and REF the servo's replica output and level):
+
+====================== ===== ==== ==== ===== ===== ===== ==== ==== ===== ==== ====
+Point                  VG    Z    X    GLP   S_AI  V_AIB OUT  IN   OUT_R REF  VLS
+====================== ===== ==== ==== ===== ===== ===== ==== ==== ===== ==== ====
+tt, 27 C, 1.20 V       1129  672  938  683   648   207   215  281  230   225  558
+ss, -40 C, 1.08 V      1080  537  843  461   514   -2    217  364  209   201  216
+ff, 125 C, 1.32 V      1102  765  1034 939   741   413   250  170  250   257  1021
+ss, -40 C, 1.32 V      1319  770  1078 693   743   225   232  369  220   214  464
+ff, 125 C, 1.08 V      904   568  797  705   546   220   239  165  243   246  778
+ff, 1.32 V, wcs        1036  705  1034 939   680   351   251  170  258   268  1045
+ss, 1.08 V, bcs        1080  537  843  462   515   0     184  365  201   192  192
+====================== ===== ==== ==== ===== ===== ===== ==== ==== ===== ==== ====
+
+Margins V_DS / V_DSAT / margin in mV, the headroom slacks in mV, the supply current with
+the I_LS sources' share (ils) apart, the TIA's loop gain at 10 MHz and the highest V_NEG at
+which the replica's sink keeps 50 mV (vneg_max):
+
+================= ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ========
+Point             idd   ils   M_LP        M_LN        AI and NC   TIA         gate output window sat   headroom A    vneg_max
+                  mA    mA                                                                                           mV
+================= ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ========
+tt, 27 C, 1.20 V  2.171 0.079 262/165/97  266/140/126 433/138/295 215/130/86  253  165    123    85.5  122.6    12.6 3
+ss, -40 C, 1.08 V 2.018 0.106 237/135/102 306/110/196 297/112/185 217/103/114 74   55     198    102.3 54.8     13.2 -176
+ff, 125 C, 1.32 V 2.250 0.028 286/203/83  269/174/95  491/174/317 250/167/83  411  187    78     82.6  77.9     11.5 161
+ss, -40 C, 1.32 V 2.271 0.105 242/139/103 308/113/196 512/113/398 232/105/127 301  268    199    103.2 198.9    14.4 51
+ff, 125 C, 1.08 V 2.097 0.028 283/201/82  228/174/55  307/173/134 239/166/73  219  4      37     54.7  4.5      10.6 -31
+ff, 1.32 V, wcs   2.246 0.020 286/203/83  328/173/156 429/174/255 251/167/84  350  125    139    83.0  125.1    11.6 100
+ss, 1.08 V, bcs   2.046 0.143 237/135/102 306/110/196 331/111/219 184/104/80  76   89     198    80.1  75.6     12.9 -174
+================= ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ========
+
+Every point meets sat_margin (at least 50 mV), headroom (at least 0 mV) and the supply row
+(at most 2.5 mA). The thinnest is (ff, 125 C, 1.08 V), where the output chain has 4.5 mV and
+M_LN 4.7 mV over its 50 mV: at 125 C every device's V_DSAT is 0.17 to 0.2 V, and four of them
+with their margins, R_S and the 80 mV output peak need 1.06 V of the 1.08 V.
+
+V_NEG's target is the most negative vneg_max: -176 mV at ss_cold, so the bench's -0.2 V
+leaves the sink 24 mV over its 50 mV there. At (ff, 125 C, 1.08 V) V_NEG must be under
+-31 mV, and at tt under +3 mV; at ff_hot 0 V would do.
+
+The benches at the three corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/crr_sg13g2.toml BENCH --corner CORNER`` for twotone, ifbw and noise,
+on the design of commit caa5c01 (the runs were made on the working tree just before that
+commit, whose netlist it did not change):
+
+=========================== ======= ======= ======= =========== ========================
+Figure                      tt      ss_cold ff_hot  Attempt 1   Row
+                                                    (tt)
+=========================== ======= ======= ======= =========== ========================
+conversion gain, dB         31.57   32.40   30.29   24.13       at least 28
+IF bandwidth, MHz           45.68   45.88   43.68   43.54       at least 20
+peaking, dB                 0       0       0       0           at most 1
+IIP3, dBm                   -21.72  -18.82  -22.32  -10.05      at least -32
+DSB NF, dB                  5.87    4.85    7.39    6.91        at most 10
+flicker corner, MHz         0.36    0.45    0.29    0.39        at most 1 (stretch)
+LO feedthrough, mV          3.5e-7  5.2e-7  3.1e-7  5.7e-8      at most 10 (stretch)
+supply current, mA          2.171   2.018   2.250   2.21        at most 2.5
+=========================== ======= ======= ======= =========== ========================
+
+twotone also ran once at the two voltage crossings: 33.51 dB and -14.98 dBm at (ss, -40 C,
+1.32 V), 29.27 dB and -23.33 dBm at (ff, 125 C, 1.08 V).
+
+IIP3 fell by 12 dB at tt and 7 dB at ff_hot, with 7 to 8 dB more gain in front of the same
+output room, and rose by 4 dB at ss_cold, where attempt 1's starved stack was the limit. It
+keeps 9.7 to 13.2 dB over its row.
+
+What each mechanism bought
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* V_NEG at -0.2 V: the gate slack at ss_cold went from -100 mV to +74 mV, and with it the
+  stack current from 0.98 to 2.02 mA.
+* M_LN three times wider: Z at ss_cold 13 mV higher than attempt 1 at a current twice as
+  large; in the prototype, 80 mV more output slack at ss_cold than the first-cut width.
+* The servoed I_LS: OUT sits 73 to 127 mV over V_DSAT,TIA at every point, where a fixed I_LS
+  cannot serve both ends (I_LS R_FB is +0.15 V at ss_cold and -0.08 V at ff_hot).
+* The gate clamp: 193 mV of window at ff_hot and 153 mV at (ff, 125 C, 1.08 V) over the same
+  stack with the clamp held off; at ss_cold it stays off (VG = VDD).
+* The longer TIA and R_FB: the loop gain from 7.4 to 12.6 and, with R_AI at 1 kohm, the
+  conversion gain from 24.1 to 31.6 dB at tt.
+
+Not covered yet
+~~~~~~~~~~~~~~~
+
+V_NEG is a bench source; the pump and its regulator are the next step. The devices on V_NEG
+have their bodies on V_NEG, which the layout must give an isolated p-well. No mismatch was
+simulated, and the dc bench still reads V_DSAT by device name. The passive crossings ran
+with typical models for the HBT and diode sections, and at the crossings only dc and
+twotone ran. The servo's and the clamp's loops were checked by one transient each at tt,
+ss_cold and ff_hot (a 30 mV step on VDD, settling within 2 us with one overshoot of under
+9 mV on V_LS and 15 mV on the clamp's output), outside signoff.

@@ -1,31 +1,33 @@
 #!/bin/sh
-# Runs the dc bench at the two passive crossings of the corner study: ff devices with
-# worst-case resistors and capacitors at ff_hot's supply and temperature, and ss devices
-# with best-case ones at ss_cold's. signoff's corners set no resistor or capacitor section,
-# so this takes the deck that 'signoff sim' writes for the device corner, swaps the two
-# sections and runs it and the dc post script again in a folder of its own.
+# Runs the dc bench at the passive crossings of the corner study: ff devices with
+# worst-case resistors and capacitors at 125 C, and ss devices with best-case ones at
+# -40 C, each at both ends of the supply range. signoff's corners set no resistor or
+# capacitor section, so this takes the deck that 'signoff sim' writes for the device corner
+# and supply, swaps the two sections and runs it and the dc post script again.
 set -eu
 out=${1:-build/study/passive_crossings}
 rm -rf "$out"
-for point in "ff_hot wcs" "ss_cold bcs"; do
+for point in "ff_hot 1.32 wcs" "ff_hot 1.08 wcs" "ss_cold 1.08 bcs" "ss_cold 1.32 bcs"; do
     set -- $point
-    corner=$1 passives=$2
-    signoff sim signoff/crr_sg13g2.toml dc --corner "$corner" --out "$out/$corner" > /dev/null
-    run="$out/$corner/spec/dc/$corner"
-    cross="$out/${corner}_$passives"
+    corner=$1 vdd=$2 passives=$3
+    name="${corner}_${vdd}_$passives"
+    signoff sim signoff/crr_sg13g2.toml dc --corner "$corner" --at vdd="$vdd" --out "$out/$name.device" > /dev/null
+    run=$(ls -d "$out/$name.device"/spec/dc/*)
+    cross="$out/$name"
     mkdir -p "$cross"
     cp "$run/cells.spice" "$cross/"
-    cp "$out/$corner/spice/.spiceinit" "$cross/"
+    cp "$out/$name.device/spice/.spiceinit" "$cross/"
     sed -e "s/cornerRES.lib res_typ/cornerRES.lib res_$passives/" \
         -e "s/cornerCAP.lib cap_typ/cornerCAP.lib cap_$passives/" "$run/run.sp" > "$cross/run.sp"
     grep -q "res_$passives" "$cross/run.sp"
     grep -q "cap_$passives" "$cross/run.sp"
+    grep -q "^.param vdd=$vdd" "$cross/run.sp"
     (cd "$cross" && ngspice -b run.sp > run.log 2>&1)
     if grep -qiE "^(error|fatal)" "$cross/run.log"; then
         echo "$cross: ngspice failed" >&2
         exit 1
     fi
-    echo "== dc at $corner with res_$passives and cap_$passives"
-    grep "^idd_ma" "$cross/run.log"
+    echo "== dc at $corner, $vdd V, with res_$passives and cap_$passives"
+    grep -E "^(idd_ma|tia_loop_gain)" "$cross/run.log"
     SIGNOFF_DIR="$cross" python3 -m sorge.measure.dc | grep " = "
 done

@@ -77,6 +77,23 @@ def test_corners_of_the_project_limits():
     assert agree.corners(ROOT / "signoff" / "crr_sg13g2.limits.toml") == ["tt", "ss_cold", "ff_hot"]
 
 
+def test_corners_of_the_project_configuration():
+    # the locked limits' three corners, then the crossing the project adds
+    assert agree.corners(ROOT / "signoff" / "crr_sg13g2.toml", ROOT) == ["tt", "ss_cold", "ff_hot", "ff_hot_lv_wcs"]
+
+
+def test_included_corners_come_first(tmp_path):
+    write_limits(tmp_path / "limits.toml", ["tt", "ss_cold"])
+    (tmp_path / "config.toml").write_text('include = "limits.toml"\n\n[[corner]]\nname = "extra"\n')
+    assert agree.corners(tmp_path / "config.toml", tmp_path) == ["tt", "ss_cold", "extra"]
+
+
+def test_missing_included_file_fails(tmp_path):
+    (tmp_path / "config.toml").write_text('include = "gone.toml"\n')
+    with pytest.raises(FileNotFoundError):
+        agree.corners(tmp_path / "config.toml", tmp_path)
+
+
 def test_limits_without_corners_fail(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('kind = "analog"\n')

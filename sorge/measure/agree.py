@@ -38,16 +38,22 @@ def read_figure(path, name):
     return found[0]
 
 
-def corners(limits_path):
-    with open(limits_path, "rb") as handle:
-        listed = tomllib.load(handle).get("corner", [])
-    if not isinstance(listed, list) or not listed:
-        raise MeasureError(f"{limits_path} names no corner")
+def corners(config_path, root=Path(".")):
+    """Corner names of a configuration, those of the file it includes first."""
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
     names = []
+    if "include" in config:
+        names = corners(Path(root) / config["include"], root)
+    listed = config.get("corner", [])
+    if not isinstance(listed, list):
+        raise MeasureError(f"{config_path} has a corner table that is no list")
     for corner in listed:
         if not isinstance(corner, dict) or not isinstance(corner.get("name"), str):
-            raise MeasureError(f"{limits_path} has a [[corner]] without a name")
+            raise MeasureError(f"{config_path} has a [[corner]] without a name")
         names.append(corner["name"])
+    if not names:
+        raise MeasureError(f"{config_path} names no corner")
     return names
 
 
@@ -65,19 +71,19 @@ def compare(run_dir, corner_names, limit_db=LIMIT_DB):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sorge.measure.agree")
-    parser.add_argument("limits", help="the limits file whose corners the run holds")
+    parser.add_argument("config", help="the configuration (or limits file) whose corners the run holds")
     parser.add_argument("run_dir", help="signoff's folder of the run, build/signoff/NAME")
     args = parser.parse_args(argv)
     try:
-        rows = compare(args.run_dir, corners(args.limits))
+        rows = compare(args.run_dir, corners(args.config))
     except (MeasureError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"gain agreement: {error}", file=sys.stderr)
         print("GAIN AGREEMENT FAIL")
         return 1
 
-    print("corner     twotone dB  ifbw dB  difference dB")
+    print("corner         twotone dB  ifbw dB  difference dB")
     for corner, twotone, ifbw, difference, _ in rows:
-        print(f"{corner:<10} {twotone:10.3f} {ifbw:8.3f} {difference:+10.3f}")
+        print(f"{corner:<14} {twotone:10.3f} {ifbw:8.3f} {difference:+10.3f}")
     if all(row[-1] for row in rows):
         print(f"GAIN AGREEMENT PASS (within {LIMIT_DB} dB)")
         return 0

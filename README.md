@@ -26,10 +26,17 @@ The pieces can be run one at a time:
     signoff sim signoff/crr_sg13g2.toml dc --corner ss_cold
     signoff sim signoff/crr_sg13g2.toml twotone --corner tt --at prf_dbm=-54
 
-The benches are dc (operating point, margins and headroom), twotone (conversion gain,
-in-band IIP3 and LO feedthrough), ifbw (IF bandwidth and peaking) and noise (DSB NF by the
-model of doc/nf_model.rst, and the flicker corner). doc/benches.rst describes them and
-gives their figures, and doc/ci_budget.rst their run times.
+The benches are dc (operating point, margins and headroom, the bias circuits' figures and
+the TIA's loop gain), twotone (conversion gain, in-band IIP3 and LO feedthrough), ifbw (IF
+bandwidth and peaking) and noise (DSB NF by the model of doc/nf_model.rst, and the flicker
+corner). doc/benches.rst describes them and gives their figures, and doc/ci_budget.rst
+their run times. The block has a V_NEG port for the rail under its AI-gate replica's sink,
+which the benches still hold at -0.2 V (doc/bias.rst).
+
+The corner study's runs outside signoff are in study/: ``sh study/passive_crossings.sh``
+runs the dc bench with worst-case and best-case resistors and capacitors, and
+``python3 -m study.attempt2_probe ideal|window|loops`` repeats the ideal-source prototype,
+the window candidates and the bias loops' phase margins of doc/operating_point.rst.
 
 An unknown kit name stops with the list of known kits and writes nothing.
 
@@ -52,8 +59,9 @@ that every failing item is listed in signoff/pending, which `make check` prints.
 |---|---|
 | sorge/ | the Python package: kits, netlist, layout, checks, design equations, bench measurements, command line |
 | kits/ | one TOML file per PDK: device names, model set-up, layer map, design rules |
-| designs/crr/ | topology.toml (devices by role, kind and nets, with first-cut sizes) and the templates |
+| designs/crr/ | topology.toml (devices by role, kind and nets, with the sizes of attempt 2 of the corner study) and the templates |
 | benches/ | ngspice decks of the sign-off benches, the shared rig and the LO drivers |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the operating point study, the benches, the NF model, the CI budget, the mixer_quad layout and the design-review table |
+| doc/ | the operating point study, the bias, the benches, the NF model, the CI budget, the mixer_quad layout and the design-review table |
+| study/ | scripts of the corner study's runs outside signoff |
 | tests/ | pytest tests, their cases and the deliberate test bugs in tests/faults/ |
