@@ -136,7 +136,7 @@ peaking_db         ideal stand-in, 0 dB; synthetic responses          as above
 nf_dsb_db          ideal stand-in, 8.54 dB by hand, read 8.545 dB     tests/test_benches_ideal.py
 flicker_corner_mhz synthetic white-plus-1/f density with a known      unit tests
                    corner
-ils_ma             per input (IN - OUT)/R_FB + IN/R_D at tt, 19.67 uA tests/test_bias_hand.py
+ils_ma             per input (IN - OUT)/R_FB + IN/R_D at tt, 19.69 uA tests/test_bias_hand.py
                    by hand; the four sources within 2 %
 servo_margin_mv    V_DSAT,TIA + 95 mV by design, within 15 mV at tt   tests/test_bias_hand.py
 tia_loop_gain      (g_m - 1/R_FB) / (sum of g_ds + 1/R_FB) = 13.5 at  tests/test_bias_hand.py

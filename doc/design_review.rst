@@ -37,13 +37,14 @@ schematic).
        at (ss, -40 C, 1.32 V) and (ff, 125 C, 1.08 V) with ``signoff sim --at`` and at the
        passive crossings with study/passive_crossings.sh; figures in
        doc/operating_point.rst. Attempt 1 missed at ss_cold and ff_hot; attempt 2 meets
-       both rows at all seven points. The sizing test that rejects the old first-cut point
+       both rows at eight of the nine points and misses headroom at (ff, 125 C, 1.08 V)
+       with worst-case resistors, which is a corner of its own (finding 22). The sizing test that rejects the old first-cut point
        from the ss tables waits for the sizer (issue 4).
      - in part
    * - 3
      - supply current ran away at the fast corner
      - the dc bench's idd_ma at ff_hot and at the crossings, doc/operating_point.rst:
-       2.250 mA at ff_hot in attempt 2, at most 2.271 mA over the seven points, with the
+       2.254 mA at ff_hot in attempt 2, at most 2.292 mA over the nine points, with the
        I_LS sources' share printed apart (ils_ma). The current is set by the AI-gate
        replica, whose reference now sits on V_NEG beside its sink, so that one mirror
        ratio rather than three sets it.
@@ -77,8 +78,8 @@ schematic).
    * - 8
      - width fault caught only in some forms
      - ``signoff sim`` twotone on the patched copy at the three corners before the
-       [[fault]] entry is added. Attempt 2 meets the gain row at every corner (30.29 dB at
-       ff_hot at least), so the fault can now be tried; see the review section of
+       [[fault]] entry is added. Attempt 2 meets the gain row at every corner (30.22 dB at
+       ff_hot, 29.61 dB at ff_hot_lv_wcs), so the fault can now be tried; see the review section of
        issue 3a below for the run. The sizer's prediction of the faulted gain waits for
        issue 4.
      - in part
@@ -165,7 +166,7 @@ schematic).
      - the negative rail does not close the output chain
      - the dc bench at the five points with the servo built from kit devices, and the
        supply row at ss_cold: output slack 54.8 mV and 2.018 mA at ss_cold, at least
-       4.5 mV and at most 2.271 mA over the five points, doc/operating_point.rst.
+       8.1 mV and at most 2.271 mA over the five points, doc/operating_point.rst.
        ``tests/test_bias_hand.py`` holds the servo's level and the I_LS current to hand
        calculations at tt.
      - yes
@@ -173,7 +174,7 @@ schematic).
      - the body tie does not close the window at the low-supply hot crossing
      - the dc bench at (ff, 125 C, 1.08 V) with worst-case passives: the project's corner
        ff_hot_lv_wcs in signoff/crr_sg13g2.toml. The window holds there (92 mV), but the
-       output chain misses by 51.9 mV, because the clamp's room is 10 uA through R_ROOM and
+       output chain misses by 48.4 mV, because the clamp's room is 10 uA through R_ROOM and
        grows with the resistor corner. Listed in signoff/pending under the headroom row.
      - yes (listed miss)
    * - 23
@@ -199,7 +200,7 @@ schematic).
      - yes
    * - 27
      - the gain is lost at X, through the TIA's low loop gain
-     - the dc bench prints tia_loop_gain at 10 MHz: 12.6 at tt, 13.2 at ss_cold and 11.5 at
+     - the dc bench prints tia_loop_gain at 10 MHz: 12.6 at tt, 13.2 at ss_cold and 11.3 at
        ff_hot with the 0.52 um TIA, against 7.4 for the first cut
        (doc/operating_point.rst); ``tests/test_bias_hand.py`` holds it to
        (g_m - 1/R_FB) / (g_ds,TIA + g_ds,AI + g_ds,NC + 1/R_FB) within 10 %. The conversion
@@ -330,8 +331,8 @@ faults.
        operating points gave -25 mV of headroom there with 0.53 V of room, and -95 mV and a
        34 mV sat margin with 0.6 V.
      - The room was trimmed (R_ROOM 42.5 kohm) until the crossing closed with typical
-       passives: 4.5 mV of output slack and 54.7 mV of sat margin. With worst-case
-       resistors the room grows with R_ROOM and the output chain misses by 51.9 mV. A room
+       passives: 8.1 mV of output slack and 54.7 mV of sat margin. With worst-case
+       resistors the room grows with R_ROOM and the output chain misses by 48.4 mV. A room
        that follows the pair's V_DSAT, or a clamp that pulls only while Z_REP - OUT_R
        exceeds the AI's need, is left to the next attempt.
      - the project's corner ff_hot_lv_wcs in signoff/crr_sg13g2.toml runs every row

@@ -47,7 +47,7 @@ instead, as the plan's bench table says.
 
 The post script's arithmetic is compared with the attempt-2 tt run's own files in
 ``tests/test_dc_measure.py``: M_LP_P's margin is 1.2 - 0.93781 - 0.16541 = 96.78 mV and the
-output-chain slack is 0.64799 - 0.21530 - 0.13797 - 0.05 - 0.08 = 164.72 mV.
+output-chain slack is 0.64798 - 0.21497 - 0.13797 - 0.05 - 0.08 = 165.04 mV.
 ``tests/test_bias_hand.py`` holds the bias figures of the same run to hand calculations.
 
 Attempt 1: within the rails
@@ -217,76 +217,93 @@ Results at the five points and the passive crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each point is one run of ``signoff sim signoff/crr_sg13g2.toml dc --corner CORNER
-[--at vdd=V]`` at commit caa5c01. The passive crossings are ``sh study/passive_crossings.sh``
-at the same commit: the dc deck that signoff wrote for ff_hot with res_wcs and cap_wcs, and
-for ss_cold with res_bcs and cap_bcs. Node voltages of the P half and the IP branch, in mV
+[--at vdd=V]`` at commit b4c0102, whose design differs from caa5c01 only by the servo's
+8 pF capacitor. The passive crossings are ``sh study/passive_crossings.sh`` at the same
+commit: the dc deck that signoff wrote for ff devices at 125 C with res_wcs and cap_wcs, and
+for ss devices at -40 C with res_bcs and cap_bcs, each at both supplies. The crossing
+(ff, 125 C, 1.08 V, wcs) is also the project's corner ff_hot_lv_wcs, and signoff's own run
+of it gives the same figures. Node voltages of the P half and the IP branch, in mV
 (VG is M_LN's gate line, OUT_R and REF the servo's replica output and level):
 
-====================== ===== ==== ==== ===== ===== ===== ==== ==== ===== ==== ====
-Point                  VG    Z    X    GLP   S_AI  V_AIB OUT  IN   OUT_R REF  VLS
-====================== ===== ==== ==== ===== ===== ===== ==== ==== ===== ==== ====
-tt, 27 C, 1.20 V       1129  672  938  683   648   207   215  281  230   225  558
-ss, -40 C, 1.08 V      1080  537  843  461   514   -2    217  364  209   201  216
-ff, 125 C, 1.32 V      1102  765  1034 939   741   413   250  170  250   257  1021
-ss, -40 C, 1.32 V      1319  770  1078 693   743   225   232  369  220   214  464
-ff, 125 C, 1.08 V      904   568  797  705   546   220   239  165  243   246  778
-ff, 1.32 V, wcs        1036  705  1034 939   680   351   251  170  258   268  1045
-ss, 1.08 V, bcs        1080  537  843  462   515   0     184  365  201   192  192
-====================== ===== ==== ==== ===== ===== ===== ==== ==== ===== ==== ====
+====================== ==== === ==== === ==== ===== === === ===== === ====
+Point                  VG   Z   X    GLP S_AI V_AIB OUT IN  OUT_R REF VLS
+====================== ==== === ==== === ==== ===== === === ===== === ====
+tt, 27 C, 1.20 V       1129 672 938  683 648  207   215 281 230   225 558
+ss, -40 C, 1.08 V      1080 537 843  461 514  -2    217 364 209   201 216
+ff, 125 C, 1.32 V      1102 765 1034 939 741  413   241 170 243   257 1010
+ss, -40 C, 1.32 V      1319 770 1078 693 743  225   232 369 220   214 464
+ff, 125 C, 1.08 V      904  568 797  705 546  220   235 166 241   246 774
+ff, 125 C, 1.32 V, wcs 1036 705 1033 939 680  351   243 171 251   268 1033
+ff, 125 C, 1.08 V, wcs 845  514 797  706 491  164   236 166 249   256 798
+ss, -40 C, 1.08 V, bcs 1080 537 843  462 515  -0    184 365 201   192 192
+ss, -40 C, 1.32 V, bcs 1320 771 1078 694 746  228   199 370 211   203 438
+====================== ==== === ==== === ==== ===== === === ===== === ====
 
 Margins V_DS / V_DSAT / margin in mV, the headroom slacks in mV, the supply current with
 the I_LS sources' share (ils) apart, the TIA's loop gain at 10 MHz and the highest V_NEG at
 which the replica's sink keeps 50 mV (vneg_max):
 
-================= ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ========
-Point             idd   ils   M_LP        M_LN        AI and NC   TIA         gate output window sat   headroom A    vneg_max
-                  mA    mA                                                                                           mV
-================= ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ========
-tt, 27 C, 1.20 V  2.171 0.079 262/165/97  266/140/126 433/138/295 215/130/86  253  165    123    85.5  122.6    12.6 3
-ss, -40 C, 1.08 V 2.018 0.106 237/135/102 306/110/196 297/112/185 217/103/114 74   55     198    102.3 54.8     13.2 -176
-ff, 125 C, 1.32 V 2.250 0.028 286/203/83  269/174/95  491/174/317 250/167/83  411  187    78     82.6  77.9     11.5 161
-ss, -40 C, 1.32 V 2.271 0.105 242/139/103 308/113/196 512/113/398 232/105/127 301  268    199    103.2 198.9    14.4 51
-ff, 125 C, 1.08 V 2.097 0.028 283/201/82  228/174/55  307/173/134 239/166/73  219  4      37     54.7  4.5      10.6 -31
-ff, 1.32 V, wcs   2.246 0.020 286/203/83  328/173/156 429/174/255 251/167/84  350  125    139    83.0  125.1    11.6 100
-ss, 1.08 V, bcs   2.046 0.143 237/135/102 306/110/196 331/111/219 184/104/80  76   89     198    80.1  75.6     12.9 -174
-================= ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ========
+====================== ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ========
+Point                  idd   ils   M_LP        M_LN        AI and NC   TIA         gate output window sat   headroom A    vneg_max
+                       mA    mA                                                                                           mV
+====================== ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ========
+tt, 27 C, 1.20 V       2.171 0.079 262/165/97  266/140/126 433/138/295 215/130/85  253  165.0  122.6  85.2  122.6    12.6 3
+ss, -40 C, 1.08 V      2.018 0.106 237/135/102 306/110/196 297/112/185 217/103/114 74   54.8   198.0  102.3 54.8     13.2 -176
+ff, 125 C, 1.32 V      2.254 0.030 286/203/83  269/174/95  500/174/326 241/167/73  411  196.1  77.9   73.5  77.9     11.3 161
+ss, -40 C, 1.32 V      2.271 0.105 242/139/103 308/113/196 512/113/399 232/105/127 301  268.5  198.9  103.2 198.9    14.4 51
+ff, 125 C, 1.08 V      2.099 0.029 283/201/82  228/174/55  311/173/138 235/166/69  219  8.1    37.0   54.7  8.1      10.5 -31
+ff, 125 C, 1.32 V, wcs 2.250 0.022 287/203/83  328/173/156 437/174/264 243/167/75  350  133.6  138.6  75.1  133.6    11.4 100
+ff, 125 C, 1.08 V, wcs 2.086 0.021 283/201/82  283/173/110 255/173/82  236/166/70  163  -48.4  92.1   70.4  -48.4    10.3 -87
+ss, -40 C, 1.08 V, bcs 2.046 0.143 237/135/102 306/110/196 331/111/219 184/104/80  76   89.4   198.0  80.1  75.6     12.9 -174
+ss, -40 C, 1.32 V, bcs 2.292 0.142 242/139/103 307/112/195 547/113/434 199/105/93  304  304.2  197.9  93.2  197.9    13.9 54
+====================== ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ========
 
-Every point meets sat_margin (at least 50 mV), headroom (at least 0 mV) and the supply row
-(at most 2.5 mA). The thinnest is (ff, 125 C, 1.08 V), where the output chain has 4.5 mV and
-M_LN 4.7 mV over its 50 mV: at 125 C every device's V_DSAT is 0.17 to 0.2 V, and four of them
-with their margins, R_S and the 80 mV output peak need 1.06 V of the 1.08 V.
+Every point but one meets sat_margin (at least 50 mV), headroom (at least 0 mV) and the
+supply row (at most 2.5 mA). At (ff, 125 C, 1.08 V) with typical passives the output chain
+has 8.1 mV and M_LN 4.7 mV over its 50 mV: at 125 C every device's V_DSAT is 0.17 to 0.2 V,
+and four of them with their margins, R_S and the 80 mV output peak need 1.06 V of the
+1.08 V. With worst-case resistors the same point misses headroom by 48.4 mV. The clamp's
+room is a mirrored 10 uA through R_ROOM, so it grows with the resistor corner, and VG falls
+another 60 mV, which the output chain cannot spare (review finding B1). That crossing is the
+project's corner ff_hot_lv_wcs and a listed row in signoff/pending.
+
+The servo's 8 pF PMOS gate capacitor leaks at 125 C into the amplifier's high-impedance
+output, where the loop gain is only about 8, so OUT sits 7 mV lower at ff_hot than with
+4 pF (the TIA's margin 73.5 instead of 82.6 mV).
 
 V_NEG's target is the most negative vneg_max: -176 mV at ss_cold, so the bench's -0.2 V
 leaves the sink 24 mV over its 50 mV there. At (ff, 125 C, 1.08 V) V_NEG must be under
--31 mV, and at tt under +3 mV; at ff_hot 0 V would do.
+-31 mV (-87 mV with worst-case resistors), and at tt under +3 mV; at ff_hot 0 V would do.
 
 The benches at the three corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/crr_sg13g2.toml BENCH --corner CORNER`` for twotone, ifbw and noise,
-on the design of commit caa5c01 (the runs were made on the working tree just before that
-commit, whose netlist it did not change):
+The figures of the benches come from the signoff run inside ``.ci/run`` on a fresh clone of
+commit b4c0102 (``taskset -c 0,1``, 2026-12-22), on the schematic, at the three corners and
+the crossing corner ff_hot_lv_wcs:
 
-=========================== ======= ======= ======= =========== ========================
-Figure                      tt      ss_cold ff_hot  Attempt 1   Row
-                                                    (tt)
-=========================== ======= ======= ======= =========== ========================
-conversion gain, dB         31.57   32.40   30.29   24.13       at least 28
-IF bandwidth, MHz           45.68   45.88   43.68   43.54       at least 20
-peaking, dB                 0       0       0       0           at most 1
-IIP3, dBm                   -21.72  -18.82  -22.32  -10.05      at least -32
-DSB NF, dB                  5.87    4.85    7.39    6.91        at most 10
-flicker corner, MHz         0.36    0.45    0.29    0.39        at most 1 (stretch)
-LO feedthrough, mV          3.5e-7  5.2e-7  3.1e-7  5.7e-8      at most 10 (stretch)
-supply current, mA          2.171   2.018   2.250   2.21        at most 2.5
-=========================== ======= ======= ======= =========== ========================
+=========================== ======= ======= ======= ============= =========== ====================
+Figure                      tt      ss_cold ff_hot  ff_hot_lv_wcs Attempt 1   Row
+                                                                  (tt)
+=========================== ======= ======= ======= ============= =========== ====================
+conversion gain, dB         31.57   32.40   30.22   29.61         24.13       at least 28
+IF bandwidth, MHz           45.69   45.88   43.94   41.17         43.54       at least 20
+peaking, dB                 0       0       0       0             0           at most 1
+IIP3, dBm                   -21.77  -18.82  -23.36  -25.38        -10.05      at least -32
+DSB NF, dB                  5.87    4.85    7.40    7.45          6.91        at most 10
+flicker corner, MHz         0.36    0.45    0.30    0.28          0.39        at most 1 (stretch)
+LO feedthrough, mV          3.5e-7  5.1e-7  3.1e-7  3.6e-7        5.7e-8      at most 10 (stretch)
+supply current, mA          2.171   2.018   2.254   2.086         2.21        at most 2.5
+=========================== ======= ======= ======= ============= =========== ====================
 
-twotone also ran once at the two voltage crossings: 33.51 dB and -14.98 dBm at (ss, -40 C,
-1.32 V), 29.27 dB and -23.33 dBm at (ff, 125 C, 1.08 V).
+Before the servo's capacitor went from 4 to 8 pF, ``signoff sim`` gave the same figures at
+commit caa5c01 within 0.1 dB, 0.3 MHz and 1.1 dBm, and twotone ran once at the two voltage
+crossings: 33.51 dB and -14.98 dBm at (ss, -40 C, 1.32 V), 29.27 dB and -23.33 dBm at
+(ff, 125 C, 1.08 V).
 
-IIP3 fell by 12 dB at tt and 7 dB at ff_hot, with 7 to 8 dB more gain in front of the same
+IIP3 fell by 12 dB at tt and 8 dB at ff_hot, with 7 to 8 dB more gain in front of the same
 output room, and rose by 4 dB at ss_cold, where attempt 1's starved stack was the limit. It
-keeps 9.7 to 13.2 dB over its row.
+keeps 8.6 to 13.2 dB over its row at the three corners and 6.6 dB at ff_hot_lv_wcs.
 
 What each mechanism bought
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -295,7 +312,7 @@ What each mechanism bought
   stack current from 0.98 to 2.02 mA.
 * M_LN three times wider: Z at ss_cold 13 mV higher than attempt 1 at a current twice as
   large; in the prototype, 80 mV more output slack at ss_cold than the first-cut width.
-* The servoed I_LS: OUT sits 73 to 127 mV over V_DSAT,TIA at every point, where a fixed I_LS
+* The servoed I_LS: OUT sits 69 to 127 mV over V_DSAT,TIA at every point, where a fixed I_LS
   cannot serve both ends (I_LS R_FB is +0.15 V at ss_cold and -0.08 V at ff_hot).
 * The gate clamp: 193 mV of window at ff_hot and 153 mV at (ff, 125 C, 1.08 V) over the same
   stack with the clamp held off; at ss_cold it stays off (VG = VDD).

@@ -11,7 +11,13 @@ for point in "ff_hot 1.32 wcs" "ff_hot 1.08 wcs" "ss_cold 1.08 bcs" "ss_cold 1.3
     set -- $point
     corner=$1 vdd=$2 passives=$3
     name="${corner}_${vdd}_$passives"
-    signoff sim signoff/crr_sg13g2.toml dc --corner "$corner" --at vdd="$vdd" --out "$out/$name.device" > /dev/null
+    # signoff sim exits non-zero when a row misses, and it judges clamp_off_cold at every
+    # corner it runs; only a run without the bench's figures line is a failure here
+    mkdir -p "$out"
+    if ! signoff sim signoff/crr_sg13g2.toml dc --corner "$corner" --at vdd="$vdd" \
+            --out "$out/$name.device" > "$out/$name.sim.log" 2>&1; then
+        grep -q "^dc $corner vdd=$vdd: idd_ma=" "$out/$name.sim.log" || { cat "$out/$name.sim.log" >&2; exit 1; }
+    fi
     run=$(ls -d "$out/$name.device"/spec/dc/*)
     cross="$out/$name"
     mkdir -p "$cross"

@@ -24,7 +24,7 @@ def resistance(name):
 
 def test_ls_current_against_its_two_paths():
     # Each I_LS source feeds R_FB from IN to OUT and the fixed sink R_D from IN to ground:
-    # (0.28061 - 0.21530) / 16 kohm + 0.28061 / 18 kohm = 4.08 + 15.59 = 19.67 uA per input.
+    # (0.28063 - 0.21497) / 16 kohm + 0.28063 / 18 kohm = 4.10 + 15.59 = 19.69 uA per input.
     # The tt run uses typical resistors, so their drawn values hold to a fraction of a percent.
     v = nodes()
     per_input = (v["xdut.in_ip"] - v["out_ip"]) / resistance("r_fb") + v["xdut.in_ip"] / resistance("r_sink")
@@ -34,7 +34,8 @@ def test_ls_current_against_its_two_paths():
 
 def test_servo_level_against_v_dsat_plus_its_margin():
     # The servo holds the replica's output at REF, designed near V_DSAT,TIA + 95 mV
-    # (doc/bias.rst). At tt V_DSAT,TIA is 129.8 mV, so the level should sit near 225 mV.
+    # (doc/bias.rst). At tt V_DSAT,TIA is 129.8 mV, so the level should sit near 225 mV;
+    # the run reads 229.6 mV.
     _, _, bias = measure(RUN)
     vdsat_tia = bias["servo_level_mv"] - bias["servo_margin_mv"]
     assert bias["servo_level_mv"] == pytest.approx(vdsat_tia + 95.0, abs=15.0)
@@ -44,7 +45,7 @@ def test_servo_level_against_v_dsat_plus_its_margin():
 
 def test_tia_loop_gain_against_its_conductances():
     # A = (g_m - 1/R_FB) / (g_ds,TIA + g_ds,AI + g_ds,NC + 1/R_FB) from the run's own
-    # small-signal values: (9.292 - 0.0625) mS / (0.4886 + 2 x 0.0662 + 0.0625) mS = 13.5,
+    # small-signal values: (9.293 - 0.0625) mS / (0.4889 + 2 x 0.0662 + 0.0625) mS = 13.5,
     # against 12.56 printed by the deck's AC run. The 0.5 pF load and the AI's source
     # resistor account for the rest.
     small = read_values(RUN / "dc_small.txt")
