@@ -177,10 +177,10 @@ prototype's own figures, made with a harness in /tmp that is not kept).
 
 ``python3 -m study.attempt2_probe ideal`` repeats the prototype on today's sizes, with the
 servo, the clamp and the sink replaced by their ideal sources (the gate slack of that run
-means nothing, because its sink is ideal):
+means nothing, because its sink is ideal, and the current is VDD's alone, without IBIAS):
 
 ================== ======= ========== ====== ====== ======
-Point              idd mA  sat mV     gate   output window
+Point              VDD mA  sat mV     gate   output window
 ================== ======= ========== ====== ====== ======
 tt, 27 C, 1.20 V   2.011   95.1       \-     117.7  138.6
 ss, -40 C, 1.08 V  2.063   104.5      \-     39.8   198.1

@@ -24,7 +24,7 @@ from sorge.kits import load_kit
 from sorge.measure.dc import headroom_terms, stack_margins
 from sorge.netlist import load_topology, render
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 POINTS = {
     "tt": ("tt", 1.20, 27),
     "ss_cold": ("ss", 1.08, -40),
@@ -39,20 +39,17 @@ XDUT = "xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias vneg out_ip out_in out_qp 
 
 def spiceinit():
     lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {MODELS}/osdi/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    lines += [f"osdi {MODELS / 'osdi' / name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
     return "\n".join(lines) + "\n"
 
 
-def operating_point(topology, point, extra):
-    process, vdd, temp = POINTS[point]
-    devices = {d["role"]: d for d in topology["cell"]["crr_frontend"]["devices"]}
-    roles = topology["stack"]["devices"] + [topology["headroom"]["gate_sink"]]
-    model = {"nmos": "nsg13_lv_nmos", "pmos": "nsg13_lv_pmos"}
-    probes = [f"@n.xdut.x{role.lower()}.{model[devices[role]['kind']]}[vdss]" for role in roles]
-    deck = f"""* attempt 2 probe at {point}
-.lib {MODELS}/models/cornerMOSlv.lib mos_{process}
-.lib {MODELS}/models/cornerRES.lib res_typ
-.lib {MODELS}/models/cornerCAP.lib cap_typ
+def block_deck(topology, corner, title):
+    """The block at one point, with the dc bench's sources and the LO at rest."""
+    process, vdd, temp = corner
+    return f"""* {title}
+.lib {MODELS / "models" / "cornerMOSlv.lib"} mos_{process}
+.lib {MODELS / "models" / "cornerRES.lib"} res_typ
+.lib {MODELS / "models" / "cornerCAP.lib"} cap_typ
 .temp {temp}
 .param vdd={vdd}
 {render(load_kit('ihp-sg13g2'), topology)}
@@ -66,7 +63,15 @@ vlo0 lo0 0 0
 vlo90 lo90 0 0
 vlo180 lo180 0 0
 vlo270 lo270 0 0
-{extra}
+"""
+
+
+def operating_point(topology, point, extra):
+    devices = {d["role"]: d for d in topology["cell"]["crr_frontend"]["devices"]}
+    roles = topology["stack"]["devices"] + [topology["headroom"]["gate_sink"]]
+    model = {"nmos": "nsg13_lv_nmos", "pmos": "nsg13_lv_pmos"}
+    probes = [f"@n.xdut.x{role.lower()}.{model[devices[role]['kind']]}[vdss]" for role in roles]
+    deck = block_deck(topology, POINTS[point], f"attempt 2 probe at {point}") + f"""{extra}
 .control
 op
 print -i(vdd) > idd.txt
@@ -175,25 +180,7 @@ def loop_gain(topology, point, loop):
     for device in topology["cell"]["crr_frontend"]["devices"]:
         if device["role"] == role:
             device["nets"] = [device["nets"][0], net] + device["nets"][2:]
-    process, vdd, temp = {**POINTS, **EDGE_POINTS}[point]
-    deck = f"""* {loop} loop gain at {point}
-.lib {MODELS}/models/cornerMOSlv.lib mos_{process}
-.lib {MODELS}/models/cornerRES.lib res_typ
-.lib {MODELS}/models/cornerCAP.lib cap_typ
-.temp {temp}
-.param vdd={vdd}
-{render(load_kit('ihp-sg13g2'), topology)}
-{XDUT}
-vdd vdd 0 {{vdd}}
-iref 0 ibias 10u
-vneg vneg 0 -0.2
-rsrcp rfp 0 25
-rsrcn rfn 0 25
-vlo0 lo0 0 0
-vlo90 lo90 0 0
-vlo180 lo180 0 0
-vlo270 lo270 0 0
-cl1 out_ip 0 0.5p
+    deck = block_deck(topology, {**POINTS, **EDGE_POINTS}[point], f"{loop} loop gain at {point}") + f"""cl1 out_ip 0 0.5p
 cl2 out_in 0 0.5p
 cl3 out_qp 0 0.5p
 cl4 out_qn 0 0.5p

@@ -159,24 +159,11 @@ def test_pmos_sense(tmp_path):
 
 # inputs the script must refuse
 
-def test_missing_nodes_file_fails(tmp_path):
+@pytest.mark.parametrize("name", ["dc_nodes.txt", "dc_vdsat.txt", "dc_ids.txt"])
+def test_missing_file_fails(tmp_path, name):
     folder = write_run(tmp_path)
-    (folder / "dc_nodes.txt").unlink()
-    with pytest.raises(MeasureError, match="dc_nodes.txt not found"):
-        measure(folder, TOPOLOGY)
-
-
-def test_missing_vdsat_file_fails(tmp_path):
-    folder = write_run(tmp_path)
-    (folder / "dc_vdsat.txt").unlink()
-    with pytest.raises(MeasureError, match="dc_vdsat.txt not found"):
-        measure(folder, TOPOLOGY)
-
-
-def test_missing_ids_file_fails(tmp_path):
-    folder = write_run(tmp_path)
-    (folder / "dc_ids.txt").unlink()
-    with pytest.raises(MeasureError, match="dc_ids.txt not found"):
+    (folder / name).unlink()
+    with pytest.raises(MeasureError, match=f"{name} not found"):
         measure(folder, TOPOLOGY)
 
 
