@@ -9,6 +9,6 @@ cload_qp out_qp 0 0.5p
 cload_qn out_qn 0 0.5p
 
 * V_NEG, the rail under the AI-gate replica's sink, is a bench source until the block builds
-* its own. -0.2 V gives the sink 50 mV of margin at ss_cold (doc/operating_point.rst).
+* its own. At ss_cold -0.2 V leaves the sink 24 mV more than the 50 mV of margin it needs.
 .param vneg=-0.2
 vneg vneg 0 {vneg}

@@ -107,11 +107,11 @@ def headroom_terms(topology, nodes, vdsat):
 
 
 def bias_figures(topology, nodes, vdsat, ids):
-    """Figures of the bias circuits, in mA, uA and mV.
+    """Figures of the bias circuits, in mA and mV.
 
     ils_ma is the current of the four I_LS sources drawn from VDD, which counts in the
     supply row. servo_margin_mv is the replica output's height over the TIA's V_DSAT,
-    which the servo holds near 110 mV. vg_drop_mv is how far the clamp pulls M_LN's gate line
+    which the servo holds near 100 mV. vg_drop_mv is how far the clamp pulls M_LN's gate line
     below VDD, and vneg_max_mv the highest V_NEG at which the replica's sink keeps 50 mV.
     """
     rule = topology["bias"]
