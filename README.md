@@ -37,6 +37,8 @@ The corner study's runs outside signoff are in study/: ``sh study/passive_crossi
 runs the dc bench with worst-case and best-case resistors and capacitors, and
 ``python3 -m study.attempt2_probe ideal|window|loops`` repeats the ideal-source prototype,
 the window candidates and the bias loops' phase margins of doc/operating_point.rst.
+``python3 -m study.neg_rail_probe pumps|rail`` runs the candidates for the LO-driven
+negative rail that doc/neg_rail.rst records; none is in the block yet.
 
 An unknown kit name stops with the list of known kits and writes nothing.
 
@@ -62,6 +64,6 @@ that every failing item is listed in signoff/pending, which `make check` prints.
 | designs/crr/ | topology.toml (devices by role, kind and nets, with the sizes of attempt 2 of the corner study) and the templates |
 | benches/ | ngspice decks of the sign-off benches, the shared rig and the LO drivers |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the operating point study, the bias, the benches, the NF model, the CI budget, the mixer_quad layout and the design-review table |
+| doc/ | the operating point study, the bias, the negative-rail study, the benches, the NF model, the CI budget, the mixer_quad layout and the design-review table |
 | study/ | scripts of the corner study's runs outside signoff |
 | tests/ | pytest tests, their cases and the deliberate test bugs in tests/faults/ |
