@@ -8,7 +8,6 @@ its own folder; a process pool shares the cores. doc/neg_rail.rst holds the resu
 Run from the project's root: python3 -m study.neg_rail_probe pumps|rail [workers]
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -17,8 +16,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from sorge import ROOT
+from study.attempt2_probe import MODELS, spiceinit
 
-MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 FOLDER = ROOT / "study" / "neg_rail"
 POINTS = {
     "tt": ("tt", 1.20, 27),
@@ -32,12 +31,6 @@ BIAS = {"tt": (0.207, 0.672), "ss_cold": (-0.002, 0.498), "ff_hot": (0.413, 0.87
         "ff_hot_1.08": (0.164, 0.642)}
 PUMPS = ("cross_cells.inc", "inverter_cells.inc", "kick_cells.inc")
 LOADS = ("30u", "120u")
-
-
-def spiceinit():
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {MODELS / 'osdi' / name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    return "\n".join(lines) + "\n"
 
 
 def head(point, title):

@@ -11,6 +11,7 @@ import math
 
 import numpy as np
 
+from sorge.measure.spectrum import STEP_TOLERANCE
 from sorge.measure.values import MeasureError
 
 # limits of the rail's rows
@@ -30,7 +31,7 @@ def _grid(time, *vectors):
     if not np.all(np.isfinite(time)):
         raise MeasureError("the time column holds a value that is not finite")
     steps = np.diff(time)
-    if np.any(steps <= 0) or np.ptp(steps) > 1e-4 * np.mean(steps):
+    if np.any(steps <= 0) or np.ptp(steps) > STEP_TOLERANCE * np.mean(steps):
         raise MeasureError("the time column is not a uniform rising grid")
     for vector in vectors:
         vector = np.asarray(vector, dtype=float)
