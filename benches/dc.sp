@@ -1,6 +1,6 @@
 * dc bench: operating point of crr_frontend
 
-xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias vneg out_ip out_in out_qp out_qn crr_frontend
+xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend
 
 * supply and reference; rig.inc holds the output loads and V_NEG
 vdd vdd 0 {vdd}
@@ -15,6 +15,10 @@ vlo90 lo90 0 0
 vlo180 lo180 0 0
 vlo270 lo270 0 0
 
+* the kit devices that stand for the junctions on the well lines; their currents land in
+* dc_nodes.txt with every other branch current
+.include wells.inc
+
 * a test current into one TIA input, for the TIA's loop gain at 10 MHz; it is zero at DC
 itia 0 xdut.in_ip dc 0 ac 1u
 
@@ -23,7 +27,7 @@ op
 let idd_ma = (-i(vdd) + 10e-6) * 1e3
 print idd_ma
 
-* node voltages, V_DSAT of the stack devices and the replica's sink, for the post script
+* node and branch values, V_DSAT of the stack devices and the replica's sink, for the post script
 print all > dc_nodes.txt
 print @n.xdut.xm_lp_p.nsg13_lv_pmos[vdss] @n.xdut.xm_ln_p.nsg13_lv_nmos[vdss] > dc_vdsat.txt
 print @n.xdut.xm_lp_n.nsg13_lv_pmos[vdss] @n.xdut.xm_ln_n.nsg13_lv_nmos[vdss] >> dc_vdsat.txt

@@ -1,6 +1,6 @@
 * ifbw bench: 40 RF tones of -70 dBm each with Schroeder phases, IF gain from 5 to 200 MHz
 
-xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias vneg out_ip out_in out_qp out_qn crr_frontend
+xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend
 
 vdd vdd 0 {vdd}
 iref 0 ibias 10u

@@ -1,6 +1,6 @@
 * twotone bench: two RF tones of -60 dBm each, 1 us FFT window of the differential I output
 
-xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias vneg out_ip out_in out_qp out_qn crr_frontend
+xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend
 
 vdd vdd 0 {vdd}
 iref 0 ibias 10u

@@ -1,13 +1,14 @@
 #!/bin/sh
 # Runs the dc bench at the passive crossings of the corner study: ff devices with
 # worst-case resistors and capacitors at 125 C, and ss devices with best-case ones at
-# -40 C, each at both ends of the supply range. signoff's corners set no resistor or
+# -40 C, each at both ends of the supply range, and ss devices with worst-case ones at
+# -40 C and 1.08 V, where the gate clamp must stay off with either resistor corner. signoff's corners set no resistor or
 # capacitor section, so this takes the deck that 'signoff sim' writes for the device corner
 # and supply, swaps the two sections and runs it and the dc post script again.
 set -eu
 out=${1:-build/study/passive_crossings}
 rm -rf "$out"
-for point in "ff_hot 1.32 wcs" "ff_hot 1.08 wcs" "ss_cold 1.08 bcs" "ss_cold 1.32 bcs"; do
+for point in "ff_hot 1.32 wcs" "ff_hot 1.08 wcs" "ss_cold 1.08 bcs" "ss_cold 1.32 bcs" "ss_cold 1.08 wcs"; do
     set -- $point
     corner=$1 vdd=$2 passives=$3
     name="${corner}_${vdd}_$passives"

@@ -6,21 +6,31 @@ from pathlib import Path
 import pytest
 
 from sorge.measure import dc
-from sorge.measure.dc import MeasureError, bias_figures, headroom_terms, measure, read_values, stack_margins
+from sorge.measure.dc import (
+    NPN_TO_PNP_GAIN,
+    MeasureError,
+    bias_figures,
+    headroom_terms,
+    measure,
+    read_values,
+    stack_margins,
+    well_figures,
+)
 
 CASES = Path(__file__).parent / "cases"
 
-# a half stack: M_LP over M_LN, two AI devices over one TIA, and the replica's sink
+# a half stack: M_LP over M_LN on the p-well line, two AI devices on the n-well line over
+# one TIA, and the replica's sink
 TOPOLOGY = {
     "cell": {
         "crr_frontend": {
             "devices": [
                 {"role": "M_LP_P", "kind": "pmos", "nets": ["X_P", "GLP_P", "VDD", "VDD"]},
-                {"role": "M_LN_P", "kind": "nmos", "nets": ["X_P", "GLN_P", "Z_P", "Z_P"]},
-                {"role": "M_AI_IP", "kind": "pmos", "nets": ["OUT_IP", "G_IP", "S_IP", "S_IP"]},
-                {"role": "M_AI_QP", "kind": "pmos", "nets": ["OUT_QP", "G_QP", "S_QP", "S_QP"]},
+                {"role": "M_LN_P", "kind": "nmos", "nets": ["X_P", "GLN_P", "Z_P", "PWL"]},
+                {"role": "M_AI_IP", "kind": "pmos", "nets": ["OUT_IP", "G_IP", "S_IP", "NWL"]},
+                {"role": "M_AI_QP", "kind": "pmos", "nets": ["OUT_QP", "G_QP", "S_QP", "NWL"]},
                 {"role": "M_TIA_IP", "kind": "nmos", "nets": ["OUT_IP", "IN_IP", "VSS", "VSS"]},
-                {"role": "M_AI_SINK", "kind": "nmos", "nets": ["VAIB", "IBIAS", "VNEG", "VNEG"]},
+                {"role": "M_AI_SINK", "kind": "nmos", "nets": ["VAIB", "NG", "VSS", "VSS"]},
                 {"role": "M_LS_IP", "kind": "pmos", "nets": ["IN_IP", "VLS", "LSS_IP", "VDD"]},
                 {"role": "M_LS_QP", "kind": "pmos", "nets": ["IN_QP", "VLS", "LSS_QP", "VDD"]},
             ]
@@ -41,14 +51,26 @@ TOPOLOGY = {
         "servo_tia": "M_TIA_IP",
         "gate_line": "VG",
     },
+    "wells": {"lines": {"NWL": "VSS", "PWL": "VDD"}},
+}
+
+# the junctions of the three devices on the well lines, in pA, and the reference PNP's
+# emitter and collector currents out of their sources' positive nodes (gain 1.5)
+JUNCTIONS = {
+    "m_ln_p_s": 4.0e-12, "m_ln_p_d": -1.0e-13,
+    "m_ai_ip_s": 2.0e-12, "m_ai_ip_d": 1.0e-12,
+    "m_ai_qp_s": 2.0e-12, "m_ai_qp_d": -3.0e-13,
+    "beta_e": -5.0e-7, "beta_c": -3.0e-7,
 }
 
 NODES = {
     "vdd": 1.2, "ibias": 0.3, "out_ip": 0.35, "out_qp": 0.35,
     "xdut.x_p": 0.95, "xdut.glp_p": 0.65, "xdut.gln_p": 1.2, "xdut.z_p": 0.65,
     "xdut.s_ip": 0.64, "xdut.s_qp": 0.64, "xdut.g_ip": 0.2, "xdut.g_qp": 0.2,
-    "xdut.in_ip": 0.45, "xdut.vaib": 0.2, "vneg": 0.0,
+    "xdut.in_ip": 0.45, "xdut.vaib": 0.2,
     "xdut.out_r": 0.24, "xdut.vg": 1.2,
+    "xdut.nwl": 0.3, "xdut.pwl": 0.9,
+    **{f"vfw_{name}#branch": value for name, value in JUNCTIONS.items()},
 }
 
 VDSAT = {"M_LP_P": 0.15, "M_LN_P": 0.16, "M_AI_IP": 0.12, "M_AI_QP": 0.12, "M_TIA_IP": 0.13, "M_AI_SINK": 0.15}
@@ -247,17 +269,13 @@ def test_bias_figures_worked_out(tmp_path):
     assert bias["servo_margin_mv"] == pytest.approx(110.0)
     # the gate line on VDD
     assert bias["vg_drop_mv"] == pytest.approx(0.0)
-    # V_AIB 0.2 less the sink's V_DSAT 0.15 and 50 mV: V_NEG may rise to 0 V
-    assert bias["vneg_max_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_bias_figures_follow_their_nets(tmp_path):
-    nodes = dict(NODES, **{"xdut.vg": 1.05, "xdut.out_r": 0.2, "xdut.vaib": -0.05})
+    nodes = dict(NODES, **{"xdut.vg": 1.05, "xdut.out_r": 0.2})
     _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY)
     assert bias["vg_drop_mv"] == pytest.approx(150.0)
     assert bias["servo_margin_mv"] == pytest.approx(70.0)
-    # a V_AIB below ground needs V_NEG at -0.25 V or lower
-    assert bias["vneg_max_mv"] == pytest.approx(-250.0)
 
 
 def test_pmos_source_current_counts_by_size(tmp_path):
@@ -266,10 +284,78 @@ def test_pmos_source_current_counts_by_size(tmp_path):
     assert bias["ils_ma"] == pytest.approx(0.05)
 
 
-def test_gate_sink_measured_against_v_neg(tmp_path):
-    # the replica's sink sits on V_NEG: at -0.2 V the gate chain gains 0.2 V of slack
-    _, terms = margins_mv(write_run(tmp_path, dict(NODES, vneg=-0.2)))
-    assert terms["gate"] == 250.0
+def test_gate_sink_measured_against_vss(tmp_path):
+    # the replica's sink sits on VSS: its slack is V_AIB less its V_DSAT
+    _, terms = margins_mv(write_run(tmp_path, dict(NODES, **{"xdut.vaib": 0.17})))
+    assert terms["gate"] == 20.0
+
+
+# figures of the well lines
+
+def test_well_figures_worked_out(tmp_path):
+    _, _, bias = measure(write_run(tmp_path), TOPOLOGY)
+    assert bias["nwl_mv"] == pytest.approx(300.0)
+    assert bias["pwl_mv"] == pytest.approx(900.0)
+    # the n-well line 0.3 V over VSS, the p-well line 0.3 V under VDD
+    assert bias["nwl_rail_mv"] == pytest.approx(300.0)
+    assert bias["pwl_rail_mv"] == pytest.approx(300.0)
+    # sources at 0.64 V over a line at 0.3 V; the p-well line 0.25 V over Z at 0.65 V
+    assert bias["nwl_fwd_mv"] == pytest.approx(340.0)
+    assert bias["pwl_fwd_mv"] == pytest.approx(250.0)
+    # gain 3e-7 / 2e-7 = 1.5
+    assert bias["pnp_beta"] == pytest.approx(1.5)
+    # PNP emitters 2 + 1 + 2 pA; the diode's 4 pA times 1 + 3 x 1.5; reversed junctions count nothing
+    assert bias["well_fwd_ua"] == pytest.approx((5.0e-12 + 4.0e-12 * (1 + NPN_TO_PNP_GAIN * 1.5)) * 1e6)
+
+
+@pytest.mark.parametrize("first, second, largest", [(0.5, 0.6, 300.0), (0.6, 0.5, 300.0)])
+def test_largest_forward_bias_in_both_orders(tmp_path, first, second, largest):
+    nodes = dict(NODES, **{"xdut.s_ip": first, "xdut.s_qp": second})
+    _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY)
+    assert bias["nwl_fwd_mv"] == pytest.approx(largest)
+
+
+@pytest.mark.parametrize("nwl, pwl, least", [(0.1, 0.9, 100.0), (0.5, 1.15, 50.0)])
+def test_least_distance_to_a_rail_in_both_orders(tmp_path, nwl, pwl, least):
+    nodes = dict(NODES, **{"xdut.nwl": nwl, "xdut.pwl": pwl})
+    _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY)
+    assert bias["well_rail_mv"] == pytest.approx(least)
+
+
+@pytest.mark.parametrize("current_a, sign", [(5.0001e-6, 1), (4.9999e-6, -1)])
+def test_forward_current_either_side_of_the_row(tmp_path, current_a, sign):
+    # one PNP junction carries nearly all of it; the others are reversed
+    junctions = {name: -1.0e-15 for name in JUNCTIONS if not name.startswith("beta")}
+    nodes = dict(NODES, **{f"vfw_{name}#branch": value for name, value in junctions.items()})
+    nodes["vfw_m_ai_ip_s#branch"] = current_a
+    _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY)
+    assert sign * (bias["well_fwd_ua"] - 5.0) > 0
+
+
+def test_missing_junction_current_fails(tmp_path):
+    nodes = {name: value for name, value in NODES.items() if name != "vfw_m_ai_qp_d#branch"}
+    with pytest.raises(MeasureError, match="vfw_m_ai_qp_d"):
+        measure(write_run(tmp_path, nodes), TOPOLOGY)
+
+
+@pytest.mark.parametrize("emitter, collector", [(-5.0e-7, 0.0), (-3.0e-7, -5.0e-7), (1.0e-7, -1.0e-7)])
+def test_reference_pnp_without_gain_fails(tmp_path, emitter, collector):
+    nodes = dict(NODES, **{"vfw_beta_e#branch": emitter, "vfw_beta_c#branch": collector})
+    with pytest.raises(MeasureError, match="reference PNP"):
+        measure(write_run(tmp_path, nodes), TOPOLOGY)
+
+
+def test_missing_well_line_fails(tmp_path):
+    nodes = {name: value for name, value in NODES.items() if name != "xdut.pwl"}
+    with pytest.raises(MeasureError, match="net PWL"):
+        measure(write_run(tmp_path, nodes), TOPOLOGY)
+
+
+def test_wells_need_their_section():
+    topology = copy.deepcopy(TOPOLOGY)
+    del topology["wells"]
+    with pytest.raises(Exception, match="wells"):
+        well_figures(topology, NODES)
 
 
 def test_bias_needs_its_section(tmp_path):

@@ -1,9 +1,10 @@
 """Saturation margins and headroom slack of the CRR stack at the dc bench's operating point.
 
-The dc deck leaves every node voltage in dc_nodes.txt, each stack device's V_DSAT in
-dc_vdsat.txt and the drain currents of the I_LS devices in dc_ids.txt. This script reads
-them, works out V_DS - V_DSAT for the stack devices listed in the topology, the three terms
-of the headroom condition and the bias circuits' figures, and prints them.
+The dc deck leaves every node voltage and branch current in dc_nodes.txt, each stack
+device's V_DSAT in dc_vdsat.txt and the drain currents of the I_LS devices in dc_ids.txt.
+This script reads them, works out V_DS - V_DSAT for the stack devices listed in the
+topology, the three terms of the headroom condition, the bias circuits' figures and the
+well lines' figures, and prints them.
 """
 
 import os
@@ -13,10 +14,16 @@ from pathlib import Path
 
 from sorge.measure.values import MeasureError, read_values
 from sorge.netlist import load_topology
+from sorge.wells import biased_junctions
 
 VDSAT_NAME = re.compile(r"^@n\.xdut\.x(\w+)\.\w+\[vdss\]$")
 IDS_NAME = re.compile(r"^@n\.xdut\.x(\w+)\.\w+\[ids\]$")
 GROUND_NETS = ("VSS", "0")
+
+# The parasitic NPN of n+ in an isolated p-well has no model in the kit. Its current gain is
+# taken as three times that of the kit's vertical PNP at the same corner, the ratio of
+# electron to hole mobility in silicon, which errs on the high side for a deeper base.
+NPN_TO_PNP_GAIN = 3.0
 
 
 def _read_probes(path, pattern, what):
@@ -112,21 +119,68 @@ def bias_figures(topology, nodes, vdsat, ids):
     ils_ma is the current of the four I_LS sources drawn from VDD, which counts in the
     supply row. servo_margin_mv is the replica output's height over the TIA's V_DSAT,
     which the servo holds near 100 mV. vg_drop_mv is how far the clamp pulls M_LN's gate line
-    below VDD, and vneg_max_mv the highest V_NEG at which the replica's sink keeps 50 mV.
+    below VDD.
     """
     rule = topology["bias"]
     for role in rule["ls_sources"]:
         if role not in ids:
             raise MeasureError(f"no drain current for {role} in dc_ids.txt")
-    sink_device = _devices(topology)[topology["headroom"]["gate_sink"]]
     vdd = _voltage(nodes, "VDD")
     return {
         "ils_ma": sum(abs(ids[role]) for role in rule["ls_sources"]) * 1e3,
         "servo_level_mv": _voltage(nodes, rule["servo_output"]) * 1e3,
         "servo_margin_mv": (_voltage(nodes, rule["servo_output"]) - _vdsat(vdsat, rule["servo_tia"])) * 1e3,
         "vg_drop_mv": (vdd - _voltage(nodes, rule["gate_line"])) * 1e3,
-        "vneg_max_mv": (_voltage(nodes, sink_device["nets"][0]) - _vdsat(vdsat, sink_device["role"]) - 0.05) * 1e3,
     }
+
+
+def _branch(nodes, name):
+    key = f"vfw_{name}#branch"
+    if key not in nodes:
+        raise MeasureError(f"no junction current {key} in dc_nodes.txt")
+    return nodes[key]
+
+
+def well_figures(topology, nodes):
+    """Figures of the well lines, in mV and uA.
+
+    For each line: its voltage, its distance to the rail it is pulled towards and the largest
+    forward bias over the junctions on it. well_rail_mv is the least distance to a rail.
+    well_fwd_ua is the forward current of every junction on the lines, from the bench's kit
+    devices: the PNP's emitter current includes its collector, and each n+ to p-well diode's
+    current is multiplied by one plus the NPN's estimated current gain.
+    """
+    lines = topology["wells"]["lines"]
+    figures = {}
+    forward = {line: None for line in lines}
+    pnp_ua = diode_ua = 0.0
+    for name, kind, p_net, n_net, device, _ in biased_junctions(topology):
+        line = device["nets"][3]
+        bias = _voltage(nodes, p_net) - _voltage(nodes, n_net)
+        forward[line] = bias if forward[line] is None else max(forward[line], bias)
+        current = max(_branch(nodes, name), 0.0) * 1e6
+        if kind == "pnp":
+            pnp_ua += current
+        else:
+            diode_ua += current
+    # the reference PNP's sources give the emitter current out of their positive node
+    emitter, collector = -_branch(nodes, "beta_e"), -_branch(nodes, "beta_c")
+    if not 0 < collector < emitter:
+        raise MeasureError(f"the reference PNP gives no current gain (emitter {emitter:.3g} A, collector {collector:.3g} A)")
+    beta = collector / (emitter - collector)
+
+    rails = []
+    for line, rail in lines.items():
+        level = _voltage(nodes, line)
+        distance = abs(level - _voltage(nodes, rail))
+        rails.append(distance)
+        figures[f"{line.lower()}_mv"] = level * 1e3
+        figures[f"{line.lower()}_rail_mv"] = distance * 1e3
+        figures[f"{line.lower()}_fwd_mv"] = forward[line] * 1e3
+    figures["well_rail_mv"] = min(rails) * 1e3
+    figures["pnp_beta"] = beta
+    figures["well_fwd_ua"] = pnp_ua + diode_ua * (1 + NPN_TO_PNP_GAIN * beta)
+    return figures
 
 
 def measure(run_dir, topology=None):
@@ -136,7 +190,9 @@ def measure(run_dir, topology=None):
     ids = read_ids(Path(run_dir) / "dc_ids.txt")
     margins = stack_margins(topology, nodes, vdsat)
     terms = headroom_terms(topology, nodes, vdsat)
-    return margins, terms, bias_figures(topology, nodes, vdsat, ids)
+    bias = bias_figures(topology, nodes, vdsat, ids)
+    bias.update(well_figures(topology, nodes))
+    return margins, terms, bias
 
 
 def main():

@@ -39,7 +39,7 @@ BLOCK = """\
 .include "{netlist}"
 .include "{rig}"
 
-xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias vneg out_ip out_in out_qp out_qn crr_frontend
+xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend
 vdd vdd 0 {{vdd}}
 iref 0 ibias 10u
 """

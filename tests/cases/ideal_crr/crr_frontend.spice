@@ -1,13 +1,12 @@
 * Ideal-element stand-in for crr_frontend, with the block's ports and the nets that the
 * benches probe or force. Every figure of the benches has a hand value on it (README).
 
-.subckt crr_frontend VDD VSS RFP RFN LO0 LO90 LO180 LO270 IBIAS VNEG OUT_IP OUT_IN OUT_QP OUT_QN
+.subckt crr_frontend VDD VSS RFP RFN LO0 LO90 LO180 LO270 IBIAS OUT_IP OUT_IN OUT_QP OUT_QN
 
 * supply and reference loads, and a V_LOB net for the benches' settling check
 rvdd VDD VLOB 50k noisy=0
 rvlob VLOB VSS 50k noisy=0
 ribias IBIAS VSS 10k noisy=0
-rvneg VNEG VSS 100k noisy=0
 
 * LNTA: 10 ohm of series noise at each pin, then 30 mS with a cubic term into X. The cube is
 * written as a product, because ngspice's ** and pow take the magnitude of a negative base.

@@ -8,7 +8,7 @@ schematic = "tests/cases/ideal_crr/crr_frontend.spice"
 [[cell]]
 name = "crr_frontend"
 layout = ""
-ports = "VDD VSS RFP RFN LO0 LO90 LO180 LO270 IBIAS VNEG OUT_IP OUT_IN OUT_QP OUT_QN"
+ports = "VDD VSS RFP RFN LO0 LO90 LO180 LO270 IBIAS OUT_IP OUT_IN OUT_QP OUT_QN"
 
 [[bench]]
 name = "twotone"
