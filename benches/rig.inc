@@ -9,12 +9,10 @@ cload_qp out_qp 0 0.5p
 cload_qn out_qn 0 0.5p
 
 
-* Output resistance of the bench's 10 uA reference into IBIAS, 100 Mohm, which takes 2.5 nA.
-* A real reference has one, and without it the IBIAS node, held only by the sink amplifier's
-* loop, has no DC path of its own.
-riref ibias 0 100meg
-
-* Start of the operating point's Newton pass for the sink amplifier's loop. From all nodes at
-* 0 V the pass, gmin stepping and source stepping fail at ss_cold with best-case passives, and
-* the transient fallback stops short of the DC solution. A hint only: the nets are free.
-.nodeset v(xdut.ng)=0.25 v(ibias)=0.2
+* The IBIAS pad's protection diodes, from the kit. They bound the pin to the rails while the
+* operating point is sought: with the ideal 10 uA reference alone, the IBIAS node, held only
+* by the sink amplifier's loop, has no DC path of its own, and at ss_cold the first Newton
+* pass, gmin stepping and source stepping fail and the transient fallback stops short of the
+* DC solution. At the operating point each diode carries under a picoampere.
+xesd_up ibias vdd dpantenna l=10u w=10u
+xesd_down 0 ibias dantenna l=10u w=10u

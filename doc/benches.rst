@@ -4,8 +4,8 @@ Benches of crr_frontend
 Every bench drives the block as a receiver sees it: VDD from an ideal supply, 10 uA sunk
 into IBIAS, a 50 ohm differential source behind an ideal balun at RFP and RFN, and 0.5 pF
 on each output. benches/rig.inc holds what the benches share (f_LO = 1.3 GHz,
-f_RF = 1.31 GHz, R_S = 50 ohm, the loads and V_NEG). V_NEG, the rail under the AI-gate
-replica's sink, is a bench source at -0.2 V until the block builds its own (doc/bias.rst).
+f_RF = 1.31 GHz, R_S = 50 ohm, the loads, and the IBIAS pad's protection diodes from the
+kit, which let the operating point solve at the cold corner, doc/bias.rst).
 The LO of the transient benches comes from benches/lo_drivers.inc: an ideal 25 % pulse per phase, buffered by two inverters of kit
 transistors on a supply of their own, so that their current stays out of the supply row.
 Input power is always the available power of the source, P = A^2 / (8 R_S) for a tone of
@@ -17,7 +17,9 @@ Bench        Method                                                       Figure
 ============ ============================================================ ===========================
 dc           operating point, margins from probed nets                    idd_ma, sat_margin_mv,
              (doc/operating_point.rst), and one AC point at 10 MHz        headroom_mv, ils_ma,
-                                                                          tia_loop_gain
+                                                                          tia_loop_gain,
+                                                                          well_rail_mv,
+                                                                          well_fwd_ua
 twotone      transient, two -60 dBm tones at 1.31 and 1.311 GHz, 1 us     gain_db, iip3_dbm,
              window of the I output 300 ns after the operating point      lo_feedthrough_mv
 ifbw         transient, 40 tones of -70 dBm at f_LO + k x 5 MHz with      bw_mhz, peaking_db
@@ -62,11 +64,28 @@ dc
 Besides the margins and headroom of doc/operating_point.rst, the dc post script prints the
 bias circuits' figures of doc/bias.rst: ils_ma (the four I_LS sources' current from VDD,
 part of idd_ma), servo_level_mv and servo_margin_mv (the servo replica's output and its
-height over V_DSAT,TIA), vg_drop_mv (how far the clamp pulls M_LN's gate line below VDD) and
-vneg_max_mv (the highest V_NEG at which the replica's sink keeps 50 mV). After the operating
-point the deck runs one AC point at 10 MHz with a test current into IN_IP and prints
-tia_loop_gain, the TIA's output over its input (finding 27). tests/test_bias_hand.py holds
-each of these to a hand calculation on the tt run.
+height over V_DSAT,TIA) and vg_drop_mv (how far the clamp pulls M_LN's gate line below VDD).
+After the operating point the deck runs one AC point at 10 MHz with a test current into
+IN_IP and prints tia_loop_gain, the TIA's output over its input (finding 27).
+
+It also prints the well lines' figures:
+
+================ =================================================================
+Figure           Meaning
+================ =================================================================
+nwl_mv, pwl_mv   the n-well line and the p-well line
+nwl_rail_mv,     each line's distance to the rail it is pulled towards (VSS for NWL,
+pwl_rail_mv      VDD for PWL); well_rail_mv is the least of them
+nwl_fwd_mv,      the largest forward bias over the junctions on each line
+pwl_fwd_mv
+pnp_beta         the current gain of the kit's PNP at 0.6 V at the bench's corner
+well_fwd_ua      the forward current of every junction on the lines, from the kit
+                 devices of benches/wells.inc, the parasitic bipolar paths included
+================ =================================================================
+
+The gate term of the headroom condition, headroom_gate_mv, is the replica's sink's slack,
+V_AIB less its V_DSAT. tests/test_bias_hand.py holds each kind of figure to a hand
+calculation, on the tt run or, for the wells, on the ss_cold run.
 
 ifbw
 ----

@@ -1,133 +1,222 @@
-Bias of the CRR stack on ihp-sg13g2, attempt 2
+Bias of the CRR stack on ihp-sg13g2, attempt 3
 ==============================================
 
-This page is the plan's Bias section as attempt 2 of the corner study builds it. The plan
-(../shared/architecture.md, Three limits at the corners) names three limits and a mechanism
-for each. This page says how each mechanism is drawn from kit devices, what it is set to
-and where that departs from the plan's words. doc/operating_point.rst holds the runs.
+This page describes the block's bias as attempt 3 of the corner study builds it. The plan
+(../shared/architecture.md, Three limits at the corners and Attempt 3: adaptive well bias)
+names the limits and a mechanism for each. Here we say how each mechanism is drawn from kit
+devices, what it is set to and where it departs from the plan's words.
+doc/operating_point.rst holds the runs, and doc/neg_rail.rst the study of the negative rail
+that attempt 3 replaced.
+
+Every node of the block now lies between VSS and VDD. The bench supplies VDD, the 10 uA
+into IBIAS and the LO, and everything else is a kit device.
 
 What stays as the plan has it
 -----------------------------
 
-The current is set at the AI gates by the replica (M_LN_REP, R_S_REP, M_AI_REP and its sink
-M_AI_SINK), M_LP is self-biased from X through R_B and the follower M_SH, and the TIAs are
-diode-connected at DC through R_FB. Bodies are tied to sources except where listed below.
+The current is set at the AI gates by a replica: M_LN_REP (1/100 of M_LN) with its gate on
+M_LN's gate line VG, R_S_REP, the diode-connected M_AI_REP (1/25 of an AI device) and its
+sink M_AI_SINK, which carries IBIAS. M_LP is self-biased from X through R_B and the
+follower M_SH, and the TIAs are diode-connected at DC through R_FB.
+
+The gate chain: the sink's amplifier and the adaptive well bias
+---------------------------------------------------------------
+
+The sink's amplifier
+~~~~~~~~~~~~~~~~~~~~
+
+IBIAS flows into M_NREF, which is as wide as the sink and shares its gate NG. A PMOS-input
+amplifier (M_SA_A, M_SA_B, 1 uA tail) drives NG so that M_NREF's drain, the IBIAS pin, sits
+at V_AIB. Both devices then see the same V_DS, and the sink carries IBIAS whatever V_AIB is,
+in saturation or not (review finding 28). Both are 48 um by 4 um, three mirror units, so
+that their V_DSAT stays near 100 mV at ss_cold. C_SA (1 pF) across M_NREF makes it the
+loop's second stage with Miller compensation.
+
+The loop has a path of the wrong sign: a higher NG makes the sink pull V_AIB down, and V_AIB
+is the amplifier's inverting input. Through M_NREF's output resistance the right path wins
+by a factor of 7 to 30 (the loop's DC gain below). Because NG also sets the PMOS reference
+VPB through M_PREF_SINK, the amplifier's tail has a second feed, R_SA_START (1 Mohm from
+VDD), so that it does not wait for its own output.
+
+The other mirrors are copies of M_PREF_SINK's current, whose drain sits at VPB rather than
+at V_AIB. With the output conductance of the kit's 4 um devices they run 12 to 35 % above
+IBIAS, as in attempt 2. Only the stack current needs IBIAS exactly, and it gets it.
+
+The wells and their loop
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The eight AI and NC devices and M_AI_REP have their bodies on one n-well line, NWL. The two
+M_LN and M_LN_REP have theirs on one p-well line, PWL (an isolated p-well in the layout).
+Each line rests at Z through two 2 Mohm resistors from Z_P and Z_N, so with no drive the
+bodies sit at their sources, as in attempt 2. Moving NWL down and PWL up lowers both
+thresholds by the body effect, which raises V_AIB.
+
+The loop watches the sink's room. Its target SET comes from a copy of the sink's edge:
+M_SD is a diode as wide as the sink at one PMOS mirror unit, and M_SS, 10/9 as wide at the
+same gate, is fed one unit. M_SS therefore settles where it carries 90 % of its saturated
+current, its drain SE about 15 mV under the model's V_DSAT of the sink at ss_cold, and R_T
+(3 kohm) lifts SET a further 35 to 40 mV. The well amplifier (M_WA_A, M_WA_B, a 0.25 uA tail) raises its
+output W while V_AIB is under SET.
+
+W drives both lines through current-limited drivers:
+
+* M_NWD pulls NWL towards VSS, in series with M_NW_LIM, which passes at most 1 uA.
+* M_PWX, limited the same way by M_PW_LIM, feeds the mirror M_PWM and M_PWU, which push
+  PWL towards VDD.
+
+The limits do three things. A driver is a MOS switch to a rail, so no line leaves the
+rails. The lines reach their rails at the cold corner, where 1 uA through 1 Mohm is more than
+the 0.5 to 0.6 V they need. And the forward bias is bounded by current rather than by
+voltage: at 125 C the AI junctions would take the whole 1 uA at about 0.38 V, at -40 C they
+take femtoamperes at 0.5 V. So the limit falls with temperature by the junctions' own law.
+
+The loop applies only what the sink needs. At ss_cold W sits at 0.41 V, NWL at 0.12 V and
+PWL at 1.02 V, and V_AIB stays within 4 mV of SET, 19 mV over the sink's V_DSAT. At the
+other points run V_AIB is at least 94 mV over SET, W rests within 7 mV of VSS and both lines
+rest near Z. At 125 C NWL sits 60 to 85 mV under Z all the same, because the AI drains'
+reverse leakage flows out of the n-well through the 1 Mohm rest, and PWL sits 20 mV over Z
+from the leakage of its driver; the sources are forward-biased by 35 to 60 mV and 20 mV. The
+dc bench reports both as nwl_fwd_mv and pwl_fwd_mv.
+
+C_NWF and C_PWF (1 pF each) hold the lines at AC ground. Without them an output couples
+through its drains' junctions onto NWL and from there into all eight AI and NC bodies,
+which cost the TIA 9 % of its loop gain at tt. The lines still carry common-mode only, as
+the plan expects, because each output takes one device from each half.
+
+The clamp and the wells never pull against each other
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both the gate clamp and PWL act on Z_REP, in opposite directions (review finding 30).
+M_CLX, a 10 um by 0.5 um device on W, holds the clamp's output CLE at VSS whenever the well
+loop drives. So the clamp pulls only while the wells are at rest, and the M_LN wells rise
+only while the clamp is off.
+
+This departs from the plan in one way. The plan lets the clamp pull while only the n-wells
+are driven, which would keep the interlock to PWL alone. Here any drive from the well loop
+turns the clamp off, because NWL and PWL share one W. It costs nothing at the points run,
+since the well loop drives at the cold points only, where the clamp is off by its own
+comparison as well.
+
+Forward current of the wells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dc bench estimates it with the kit's own devices (benches/wells.inc, written by
+``python3 -m sorge.wells`` from the topology). For every source and drain junction on a
+well line it holds, at the same voltage and with the same area, the vertical PNP pnpMPA for
+a p+ diffusion in an n-well and the diode dantenna for n+ in a p-well. The PNP's emitter
+current includes its collector current, which is the parasitic path the MOS model leaves
+out. The kit has no model of the NPN under M_LN (n+, isolated p-well, nBuLay), so the post
+script multiplies the diode's current by one plus three times the PNP's current gain at the
+same corner, three being the ratio of electron to hole mobility. The project row
+well_forward holds the sum to 5 uA. At every point run it is under 0.2 nA.
+
+Below about 1 pA a junction's figure is mostly ngspice's GMIN of 1e-12 S across it, so the
+estimate errs high at the cold corner. tests/test_bias_hand.py holds one junction at ss_cold
+to the Gummel-Poon equations of the kit's model with that GMIN added.
 
 The output chain: I_LS from a servo
 -----------------------------------
 
-Each TIA input gets a PMOS source M_LS (degenerated by R_LSS = 10 kohm) driven by V_LS, and a
-fixed resistor R_D = 18 kohm to ground. The net current into the input, I_LS = I(M_LS) -
-V(IN)/R_D, flows through R_FB, so OUT = V(IN) - I_LS R_FB.
+Unchanged from attempt 2. Each TIA input gets a PMOS source M_LS (degenerated by R_LSS =
+10 kohm) driven by V_LS, and a fixed resistor R_D = 18 kohm to ground. The net current into
+the input, I_LS = I(M_LS) - V(IN)/R_D, flows through R_FB, so OUT = V(IN) - I_LS R_FB.
 
-Departure from the plan: I_LS changes sign. The TIA is now 0.52 um long (for loop gain,
-below), and a long sg13_lv_nmos has a low V_TH, so at ff, 125 C its V_GS (0.17 V) lies under
-the output level that its own V_DSAT needs (0.25 V). The net I_LS is therefore +9 uA at
-ss_cold, +4 uA at tt and -4 uA at ff_hot: OUT sits above the TIA's gate at the hot corner.
-The plan's "I_LS R_FB grows at the cold corner and shrinks at the hot one" still holds; it
-shrinks through zero. R_D is a resistor, not a MOS sink, because a sink that still works at
-0.17 V of V_DS is in weak inversion and adds about four times the noise current of R_FB;
-R_D adds 0.9 times, and the degenerated M_LS, by estimate, about the same.
+I_LS changes sign. The TIA is 0.52 um long, and a long sg13_lv_nmos has a low V_TH, so at
+ff, 125 C its V_GS (0.17 V) lies under the output level that its own V_DSAT needs (0.25 V).
+The net I_LS is therefore about +9 uA at ss_cold, +4 uA at tt and -4 uA at ff_hot: OUT sits
+above the TIA's gate at the hot corner. R_D is a resistor, not a MOS sink, because a sink
+that still works at 0.17 V of V_DS is in weak inversion and adds about four times the noise
+current of R_FB.
 
 The servo holds a 1/16 replica of one TIA at a reference level:
 
 * M_TIA_REP (20 um of the TIA's 320 um, same finger and length), R_FB_REP = 16 R_FB, 30 uA
-  from M_TIA_REP_SRC (the TIA's current density), R_D_REP = 16 R_D and M_LS_REP with
-  R_LSS_REP = 16 R_LSS. Its output OUT_R stands for the four outputs.
-* REF = V_GS(M_REF_D at twice the TIA's density) + 10 uA x R_REF - V_GS(M_REF_F at half the
-  TIA's density). The difference of the two V_GS grows with V_DSAT,TIA, and OUT_R sits at
-  V_DSAT,TIA + 75 to 106 mV at the three corners and + 75 to 116 mV over every point run
-  (dc bench, servo_margin_mv).
+  from M_TIA_REP_SRC, R_D_REP = 16 R_D and M_LS_REP with R_LSS_REP = 16 R_LSS. Its output
+  OUT_R stands for the four outputs.
+* REF = V_GS(M_REF_D at twice the TIA's density) + I R_REF - V_GS(M_REF_F at half the TIA's
+  density). The difference of the two V_GS grows with V_DSAT,TIA, and OUT_R sits at
+  V_DSAT,TIA + 68 to 116 mV over the points run (dc bench, servo_margin_mv).
 * A PMOS-input amplifier (1 uA tail) compares OUT_R with REF. Its output OTE drives M_LSX,
-  whose drain current (degenerated by R_LSX) is the current of the diode M_LSD; M_LSD sets
-  V_LS for M_LS_REP and the four M_LS. The dominant pole is a PMOS gate capacitor on OTE
-  (about 8 pF); the replica's R_FB_REP and its input capacitance give the second pole near
-  4 MHz. With the loop broken at the amplifier's input, the phase margin is 52 to 80
-  degrees over the five points (``python3 -m study.attempt2_probe loops``); with 4 pF it
-  was 38 degrees at (ss, -40 C, 1.32 V).
+  whose drain current (degenerated by R_LSX) is the current of the diode M_LSD, which sets
+  V_LS. The dominant pole is an 8 pF PMOS gate capacitor on OTE.
 
-Departure from the plan: the level is V_DSAT,TIA + about 100 mV, not V_DSAT,TIA + 50 mV + the
-80 mV peak. At ss_cold the AI's room and the TIA's compete for the same 0.54 V between Z and
-ground: with R_REF at 12 kohm, REF about 20 mV higher, the AI's output slack there was 36 mV
-instead of 52 mV. The TIA keeps its 50 mV margin (the sat_margin row) and 23 to 64 mV of its
-80 mV downward peak at the three corners. The plan's headroom term holds the 80 mV peak on
-the AI side, where the dc bench checks it.
-
-I_LS is drawn from VDD and counts in the supply row: the dc bench prints it as ils_ma.
+The level is V_DSAT,TIA + about 100 mV rather than V_DSAT,TIA + 50 mV + the 80 mV peak,
+because at ss_cold the AI's room and the TIA's compete for the same 0.55 V between Z and
+ground. The TIA keeps its 50 mV margin (the sat_margin row); the plan's headroom term holds
+the 80 mV peak on the AI side, where the dc bench checks it. I_LS is drawn from VDD and
+counts in the supply row, and the dc bench prints it as ils_ma.
 
 The inverter window: a clamp on M_LN's gate line
 ------------------------------------------------
 
-M_LN's gate (both halves through R_B) and the replica M_LN_REP's gate are on one line VG,
-held at VDD by R_PULLUP (200 kohm) and pulled down by M_CL_PULL. A PMOS-input amplifier
-compares the replica's source Z_REP with ROOM = VDD - I x R_ROOM (42.5 kohm) and turns
-M_CL_PULL on once Z_REP rises above ROOM, that is once the room VDD - Z that M_LP and M_LN
-share falls under VDD - V(ROOM): 0.51 V at ss_cold, 0.555 V at tt and 0.60 V at ff_hot,
-because the mirrored current in R_ROOM moves with the corner. C_GATE (2 pF) and C_MILLER
-(0.5 pF) compensate it, and R_CL_OFF holds the amplifier's output low when it is starved.
-Its loop gain is low (8 to 11 where it pulls), and its phase margin 49 to 57 degrees over
-the points where it pulls, including tt at 1.14 and 1.26 V (``python3 -m
-study.attempt2_probe loops``).
+M_LN's gates (through R_B) and M_LN_REP's gate are on one line VG, held at VDD by R_PULLUP
+(200 kohm) and pulled down by M_CL_PULL. A PMOS-input amplifier compares Z_REP with ROOM and
+turns M_CL_PULL on once Z_REP rises above ROOM, that is once the room VDD - Z that M_LP and
+M_LN share falls under VDD - V(ROOM). C_GATE (2 pF) and C_MILLER (0.5 pF) compensate it,
+and R_CL_OFF holds its output low when the amplifier is starved.
 
-At ss_cold the room with VG on VDD is V_GS,LN, 0.543 V, above the 0.51 V threshold, so the
-clamp stays off by its comparison. Its amplifier is also starved there, because its PMOS
-pair's inputs (0.53 and 0.57 V) sit too close to VDD for its tail at -40 C, and R_CL_OFF
-then holds its output low. VG stays on VDD, and Z keeps all of V_GS,LN, which the cold
-corner needs. The project row clamp_off_cold holds the pull under 5 mV at ss_cold. At
-ff_hot the clamp pulls VG down by 0.2 V, which gives the pair the room its V_DSAT need. At tt
-it pulls VG down by 70 mV, which tt can spare. Because the room grows as VG falls, the
-window term of the headroom condition is now the room VDD - Z less both V_DSAT and 100 mV,
-not V_GS,LN less them.
+The room now follows temperature and ignores the resistor corner (review finding B1).
+M_ROOM_PTAT is four mirror units wide with its gate on NB, the gate of the one-unit diode
+M_REF, and its source degenerated by R_ROOM_X (20 kohm). Its current is the difference of
+the two V_GS over R_ROOM_X, and all of it flows through R_ROOM (87 kohm), so
 
-M_LN is 288 um wide (three times the first cut), so that its V_GS at ss_cold is low and Z
-high; the clamp, not M_LN's width, closes the window at the hot corners.
+    VDD - V(ROOM) = (R_ROOM / R_ROOM_X) x (V_GS(M_REF) - V_GS(M_ROOM_PTAT))
 
-Candidates tried for the window, all on the same stack (doc/operating_point.rst): M_LN's
-body on VSS with its replica's, and M_LN twice as long at the same current density, each with
-the clamp held off. Neither closes the window at ff, 125 C; the body tie also takes 40 mV from
-the output chain and the gate chain at ss_cold.
+The ratio of two rppd resistors cancels their corner, and the V_GS difference grows with
+temperature, as the pair's V_DSAT does. The drop is 0.42 V at ss_cold, 0.49 V at tt and
+0.59 V at ff_hot; attempt 2's 10 uA through 42.5 kohm gave 0.51, 0.555 and 0.60 V with
+typical resistors and 60 mV more with worst-case ones. The clamp's loop gain is low (4 to
+10 where it pulls), so the room it holds lies 85 to 93 mV under the drop at the hot points.
 
-V_NEG
------
+At ss_cold the clamp is off twice over: the well loop drives, so M_CLX holds its output low,
+and the room with VG on VDD, V_GS,LN, lies above its threshold. The project row
+clamp_off_cold holds the pull under 5 mV there, also with best-case and worst-case passives.
 
-The replica's sink M_AI_SINK and its reference diode M_NREF sit on V_NEG, which is a block
-port fed by a bench source in benches/rig.inc (-0.2 V). IBIAS flows straight into M_NREF, so
-the stack current depends on one mirror ratio (M_NREF to M_AI_SINK) rather than three. The
-PMOS reference VPB comes from M_PREF_SINK, also on V_NEG, and the VSS-referenced mirrors from
-a diode M_REF fed from VPB.
+M_SH, the follower of M_LP's level shift, is 104 um wide (attempt 2: 160 um). Its higher
+V_GS takes 18 mV of V_SD from M_LP, which had 30 mV to spare at every point, and gives it to
+M_LN at the hot, low-supply points, where the room is tightest.
 
-The bench source sinks about 30 uA (IBIAS, the replica's sink and M_PREF_SINK). The rail of
-the next step must carry that. Its target at each point is the dc bench's vneg_max_mv, the
-highest V_NEG at which the sink keeps 50 mV of margin.
+The AI gate resistor and the TIA's loop gain
+--------------------------------------------
 
-Departure from the plan: the devices on V_NEG have their bodies on V_NEG in the netlist. In
-the layout they need an isolated p-well (nBuLay on SG13G2), which the cells of a later step
-must draw.
+R_AI is 1 kohm of rppd: at 10 kohm its noise was three quarters of the baseband output noise
+at ss_cold, because each R_AI reaches its TIA output through g_m,AI and does not cancel. The
+TIA is 320 um by 0.52 um, whose low g_ds raises its open-loop gain, which sets the mixer's
+input impedance at X (review finding 27). The dc bench prints tia_loop_gain at 10 MHz,
+12.4 at tt.
 
-The AI gate resistor
---------------------
+Loop gains
+----------
 
-R_AI is 1 kohm of rppd, not 10 kohm of rhigh. The noise bench's device breakdown at ss_cold
-showed the eight R_AI at three quarters of the baseband output noise at 10 MHz: the noise of
-each reaches its TIA output through g_m,AI and does not cancel, since each is independent.
-At 1 kohm NF fell by 1.1 to 1.8 dB, the IF bandwidth doubled and the gain rose by 1.3 to 1.8
-dB over the three corners (doc/operating_point.rst). With R_AI C_AI near 160 MHz the AI is a
-plain current source at the IF; C_Z, not the AI, keeps RF off the outputs, as the plan says.
+``python3 -m study.bias_probe`` breaks each loop at its amplifier's input with a 1 GH
+inductor and drives it through 1 F, at the five points with typical passives. The broken
+deck starts its operating point from the closed loop's node voltages, because without them
+ngspice found a second solution with the servo's output on VSS; a transient from near that
+state returned to the normal one within 20 us. Whether such a state can hold the block at
+start-up is the subject of the start-up bench of the next issue.
 
-The TIA's loop gain
--------------------
+============ ========= ========= ========= ============ ============
+Loop         tt        ss_cold   ff_hot    ss, -40 C,   ff, 125 C,
+                                           1.32 V       1.08 V
+============ ========= ========= ========= ============ ============
+clamp        74.7      off       68.2      off          74.7
+servo        60.9      56.9      80.9      52.1         78.5
+sink         65.6      66.0      66.0      65.4         66.6
+well         off       82.5      off       off          off
+============ ========= ========= ========= ============ ============
 
-Finding 27 places the gain loss at X, through the TIA's open-loop gain. The TIA is 320 um by
-0.52 um (first cut 160 um by 0.13 um). Its g_ds dominates the output conductance, and 0.52 um
-halves it. The dc bench prints tia_loop_gain, the TIA's output over its input at 10 MHz: 12.6
-at tt, against 7.4 for the first-cut TIA in the ideal-bias prototype (doc/operating_point.rst).
-R_FB is 16 kohm (first cut 4 kohm), and C_FB 0.1 pF; the TIA input's capacitance, not R_FB
-C_FB, sets the IF bandwidth. The ifbw grid now reaches 200 MHz, twice R_FB C_FB's
-99.5 MHz, as the bench's own check asks.
+Phase margins in degrees; "off" means the loop's output stage is off at that point, so its
+gain is under one. The DC loop gains are 3.6 to 10 (clamp), 8 to 66 (servo), 6.6 to 30
+(sink) and 11.8 (well loop at ss_cold). The well loop's R_WZ (1 Mohm) in series with C_W
+(2 pF) puts a zero near 80 kHz against the pole of NWL's rest resistors and the lines'
+capacitance. With C_W alone the margin was 39 degrees at ss_cold.
 
-What the bench sources still do
--------------------------------
+The benches' reference
+----------------------
 
-The bench supplies VDD, IBIAS (10 uA), V_NEG and the LO; everything else in the block is a
-kit device. V_NEG is the one bias that is not yet built: the next step replaces the bench
-source with a pump and a shunt regulator.
+The benches hold IBIAS with an ideal 10 uA source. With nothing else on the pin, the IBIAS
+node has no DC path of its own, and at ss_cold ngspice's first Newton pass, gmin stepping and
+source stepping failed and its transient fallback stopped short of the DC solution. The dc
+post script caught it by the reference PNP's current gain. benches/rig.inc therefore gives
+the pin the pad's protection diodes from the kit (dpantenna to VDD, dantenna to VSS), which
+carry under a picoampere at the operating point, and every point then solves directly.

@@ -42,7 +42,7 @@ def resistance(name):
 
 def test_ls_current_against_its_two_paths():
     # Each I_LS source feeds R_FB from IN to OUT and the fixed sink R_D from IN to ground:
-    # (0.27956 - 0.21365) / 16 kohm + 0.27956 / 18 kohm = 4.12 + 15.53 = 19.65 uA per input.
+    # (0.27955 - 0.21347) / 16 kohm + 0.27955 / 18 kohm = 4.13 + 15.53 = 19.66 uA per input.
     # The tt run uses typical resistors, so their drawn values hold to a fraction of a percent.
     v = nodes()
     per_input = (v["xdut.in_ip"] - v["out_ip"]) / resistance("r_fb") + v["xdut.in_ip"] / resistance("r_sink")
@@ -53,7 +53,7 @@ def test_ls_current_against_its_two_paths():
 def test_servo_level_against_v_dsat_plus_its_margin():
     # The servo holds the replica's output at REF, designed near V_DSAT,TIA + 95 mV
     # (doc/bias.rst). At tt V_DSAT,TIA is 129.4 mV, so the level should sit near 224 mV;
-    # the run reads 232.4 mV.
+    # the run reads 231.8 mV.
     _, _, bias = measure(RUN)
     vdsat_tia = bias["servo_level_mv"] - bias["servo_margin_mv"]
     assert bias["servo_level_mv"] == pytest.approx(vdsat_tia + 95.0, abs=15.0)
@@ -63,9 +63,9 @@ def test_servo_level_against_v_dsat_plus_its_margin():
 
 def test_tia_loop_gain_against_its_conductances():
     # A = (g_m - 1/R_FB) / (g_ds,TIA + g_ds,AI + g_ds,NC + 1/R_FB) from the run's own
-    # small-signal values: (9.147 - 0.0625) mS / (0.4816 + 2 x 0.0596 + 0.0625) mS = 13.7,
-    # against 12.02 printed by the deck's AC run. The 0.5 pF load and the AI's source
-    # resistor account for the rest.
+    # small-signal values: (9.145 - 0.0625) mS / (0.4816 + 2 x 0.0586 + 0.0625) mS = 13.7,
+    # against 12.44 printed by the deck's AC run. The 0.5 pF load, the drains' junctions on
+    # the n-well line and the AI's source resistor account for the rest.
     small = read_values(RUN / "dc_small.txt")
     g_fb = 1.0 / resistance("r_fb")
     gm = small["@n.xdut.xm_tia_ip.nsg13_lv_nmos[gm]"]
@@ -76,7 +76,7 @@ def test_tia_loop_gain_against_its_conductances():
 
 
 def test_clamp_holds_the_replicas_room():
-    # With the clamp acting (the gate line is 24 mV under VDD at tt), the replica's Z sits
+    # With the clamp acting (the gate line is 14 mV under VDD at tt), the replica's Z sits
     # within the clamp amplifier's offset of ROOM.
     v = nodes()
     _, _, bias = measure(RUN)
@@ -87,7 +87,7 @@ def test_clamp_holds_the_replicas_room():
 
 def test_room_drop_is_the_ptat_voltage_times_the_resistor_ratio():
     # M_ROOM_PTAT carries V(RX)/R_ROOM_X, all of it through R_ROOM: the drop is
-    # 0.11336 V x 89 kohm / 20 kohm = 0.5044 V, whatever the resistor corner.
+    # 0.11326 V x 87 kohm / 20 kohm = 0.4927 V, whatever the resistor corner.
     v = nodes()
     drop = v["xdut.rx"] * resistance("r_room") / resistance("r_room_x")
     assert v["vdd"] - v["xdut.room"] == pytest.approx(drop, rel=0.01)

@@ -126,10 +126,10 @@ def test_window_is_the_pairs_room_not_v_gs(tmp_path):
 def test_real_tt_run_worked_out():
     margins, terms, _ = measure(CASES / "dc_tt")
     by_role = {row[0]: row for row in margins}
-    # 1.2 - 0.93781017541 - 0.1654108358 from the two files
-    assert by_role["M_LP_P"][3] * 1e3 == pytest.approx(96.779, abs=0.001)
-    # 0.64798220289 - 0.21496753382 - 0.13797354966 - 0.05 - 0.08
-    assert terms["output"] * 1e3 == pytest.approx(165.041, abs=0.001)
+    # 1.2 - 0.9584921157 - 0.16513367999 from the two files
+    assert by_role["M_LP_P"][3] * 1e3 == pytest.approx(76.374, abs=0.001)
+    # 0.70367935193 - 0.21347490742 - 0.13727403556 - 0.05 - 0.08
+    assert terms["output"] * 1e3 == pytest.approx(222.930, abs=0.001)
 
 
 # limits inside the headroom terms, just either side

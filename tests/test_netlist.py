@@ -119,3 +119,22 @@ def test_garbled_topology_fails(tmp_path):
     path.write_text("[size.m_lp\nw_um = ")
     with pytest.raises(Exception):
         load_topology(path)
+
+
+def test_bias_stays_within_the_rails():
+    # no port or net below VSS: the block has no V_NEG since attempt 3
+    text = render(KIT)
+    ports, body = subcircuit(text, "crr_frontend")
+    assert "VNEG" not in ports
+    assert not re.search(r"\bVNEG\b", body)
+
+
+def test_bodies_on_the_well_lines():
+    devices = {d["role"]: d for d in load_topology()["cell"]["crr_frontend"]["devices"]}
+    for role, device in devices.items():
+        if device["kind"] == "pmos" and role.startswith(("M_AI_", "M_NC_")) and role != "M_AI_SINK":
+            assert device["nets"][3] == "NWL", role
+    for role in ("M_LN_P", "M_LN_N", "M_LN_REP"):
+        assert devices[role]["nets"][3] == "PWL", role
+    # the replica's sink and its reference share one gate, driven by the sink's amplifier
+    assert devices["M_AI_SINK"]["nets"][1] == devices["M_NREF"]["nets"][1] == "NG"

@@ -30,15 +30,16 @@ The benches are dc (operating point, margins and headroom, the bias circuits' fi
 the TIA's loop gain), twotone (conversion gain, in-band IIP3 and LO feedthrough), ifbw (IF
 bandwidth and peaking) and noise (DSB NF by the model of doc/nf_model.rst, and the flicker
 corner). doc/benches.rst describes them and gives their figures, and doc/ci_budget.rst
-their run times. The block has a V_NEG port for the rail under its AI-gate replica's sink,
-which the benches still hold at -0.2 V (doc/bias.rst).
+their run times. The bias keeps every node between VSS and VDD: an amplifier under the
+AI-gate replica's sink and an adaptive well bias close the gate chain at the cold corner
+(doc/bias.rst). benches/wells.inc, which the dc bench includes, is written by
+``python3 -m sorge.wells`` from the topology.
 
 The corner study's runs outside signoff are in study/: ``sh study/passive_crossings.sh``
 runs the dc bench with worst-case and best-case resistors and capacitors, and
-``python3 -m study.attempt2_probe ideal|window|loops`` repeats the ideal-source prototype,
-the window candidates and the bias loops' phase margins of doc/operating_point.rst.
-``python3 -m study.neg_rail_probe pumps|rail`` runs the candidates for the LO-driven
-negative rail that doc/neg_rail.rst records; none is in the block yet.
+``python3 -m study.bias_probe`` gives the phase margins of the four bias loops
+(doc/bias.rst). The scripts of attempt 2's prototype and of the negative-rail study are in
+the history at commit fa93a6d (doc/operating_point.rst, doc/neg_rail.rst).
 
 An unknown kit name stops with the list of known kits and writes nothing.
 
@@ -61,9 +62,9 @@ that every failing item is listed in signoff/pending, which `make check` prints.
 |---|---|
 | sorge/ | the Python package: kits, netlist, layout, checks, design equations, bench measurements, command line |
 | kits/ | one TOML file per PDK: device names, model set-up, layer map, design rules |
-| designs/crr/ | topology.toml (devices by role, kind and nets, with the sizes of attempt 2 of the corner study) and the templates |
-| benches/ | ngspice decks of the sign-off benches, the shared rig and the LO drivers |
+| designs/crr/ | topology.toml (devices by role, kind and nets, with the sizes of attempt 3 of the corner study) and the templates |
+| benches/ | ngspice decks of the sign-off benches, the shared rig, the LO drivers and the wells' junction estimate |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the operating point study, the bias, the negative-rail study, the benches, the NF model, the CI budget, the mixer_quad layout and the design-review table |
+| doc/ | the operating point study, the bias, the negative-rail study of attempt 2, the benches, the NF model, the CI budget, the mixer_quad layout and the design-review table |
 | study/ | scripts of the corner study's runs outside signoff |
 | tests/ | pytest tests, their cases and the deliberate test bugs in tests/faults/ |
