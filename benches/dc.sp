@@ -39,6 +39,10 @@ print @n.xdut.xm_tia_ip.nsg13_lv_nmos[vdss] @n.xdut.xm_tia_in.nsg13_lv_nmos[vdss
 print @n.xdut.xm_tia_qp.nsg13_lv_nmos[vdss] @n.xdut.xm_tia_qn.nsg13_lv_nmos[vdss] >> dc_vdsat.txt
 print @n.xdut.xm_ai_sink.nsg13_lv_nmos[vdss] >> dc_vdsat.txt
 
+* junction currents of one device on each well line, for the hand check of the bench copies
+print @n.xdut.xm_ai_ip.nsg13_lv_pmos[ijs] @n.xdut.xm_ai_ip.nsg13_lv_pmos[ijd] > dc_junctions.txt
+print @n.xdut.xm_ln_p.nsg13_lv_nmos[ijs] @n.xdut.xm_ln_p.nsg13_lv_nmos[ijd] >> dc_junctions.txt
+
 * small-signal conductances at the IP TIA output, for the loop gain's hand check
 print @n.xdut.xm_tia_ip.nsg13_lv_nmos[gm] @n.xdut.xm_tia_ip.nsg13_lv_nmos[gds] > dc_small.txt
 print @n.xdut.xm_ai_ip.nsg13_lv_pmos[gds] @n.xdut.xm_nc_ip.nsg13_lv_pmos[gds] >> dc_small.txt

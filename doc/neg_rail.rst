@@ -1,25 +1,26 @@
-The negative rail from the LO: study, first part
-================================================
+The negative rail from the LO: the study of attempt 2
+=====================================================
 
-Issue 3b asks for V_NEG to come from a charge pump on the LO pins with a shunt regulator,
-instead of the bench source of benches/rig.inc. This page records the candidates tried so
-far, outside the block and outside signoff, and what each showed. None is in the block
-yet: crr_frontend still has its V_NEG port, and every bench still holds it at -0.2 V. The
-pending list names what is missing (signoff/pending, sorge:bias:vneg_rail and the rows
-beside it).
+Attempt 2 of the corner study asked for V_NEG to come from a charge pump on the LO pins with
+a shunt regulator, instead of a bench source. This page records the candidates tried,
+outside the block and outside signoff, and what each showed. No candidate kept its
+junctions reverse-biased through the LO edges, so attempt 3 dropped the rail for an
+adaptive well bias within the rails (doc/bias.rst, doc/operating_point.rst). The block no
+longer has a V_NEG port, and the study's code was removed from the tree after the decision.
 
 All figures on this page come from ``python3 -m study.neg_rail_probe pumps`` and ``python3
--m study.neg_rail_probe rail``, run on 2026-12-23 on this machine at the commit that adds
-this page. The decks are in study/neg_rail/: three pump candidates (cross_cells.inc,
-inverter_cells.inc, kick_cells.inc), a bench that loads a pump with a fixed current
-(load.sp) and the rail candidate (rail.sp). Each run is one ngspice thread with the kit's
-models at the point's process, supply and temperature, typical resistors and capacitors,
-and the LO drivers of benches/lo_drivers.inc.
+-m study.neg_rail_probe rail``, run on 2026-12-23 on this machine. The scripts are in the
+history at commit fa93a6d: the runner study/neg_rail_probe.py, the arithmetic of
+sorge/measure/rail.py with its tests, and the decks in study/neg_rail/, which are three pump
+candidates (cross_cells.inc, inverter_cells.inc, kick_cells.inc), a bench that loads a pump
+with a fixed current (load.sp) and the rail candidate (rail.sp). Each run is one ngspice
+thread with the kit's models at the point's process, supply and temperature, typical
+resistors and capacitors, and the LO drivers of benches/lo_drivers.inc.
 
 What the rail must do
 ---------------------
 
-From the plan (Feasibility at the slow corner, step 2) and issue 3b:
+From the plan (Feasibility at the slow corner, step 2):
 
 * the LO pins are the pump's drive: four 25 % phases, 0 to VDD;
 * V_NEG within 50 mV of its target at the three corners, at (ss, -40 C, 1.1 VDD), at (ff,
@@ -135,22 +136,20 @@ What it shows:
   gate sits on IBIAS and its V_GS in weak inversion (about 0.2 V at ff) is less than the
   two V_DS it must cover. The sink then carries 11.3 to 11.4 uA at ff instead of 10 uA,
   which is the 14 % error the cascode was meant to remove. A narrower bottom device or a
-  lower cascode bias is the next try.
+  lower cascode bias would have been the next try.
 * V_NEG at ss_cold still moved by 50 mV between 0.5 and 1.5 us, so its settling must be
   measured before the power-on rows are sized.
 * F_0 rises 0.35 to 0.65 V above VSS at each edge (see candidate 3).
 * Not yet measured: terminal voltages, the LO-pin current, the passive crossings and (ss,
   -40 C, 1.32 V).
 
-What is built for the benches
------------------------------
+The decision
+------------
 
-sorge/measure/rail.py holds the arithmetic the new bench parts need, with tests in
-tests/test_rail_measure.py: the cycle mean of a net, V_AIB's drift over the last 100 ns,
-lo_pump_ua as the mean positive current into the pump summed over the LO pins (checked on
-a synthetic pin current with a known mean), the largest terminal voltage over a run with
-the device and pair that set it, and the noise bench's 2 % comparison of its operating
-point with its transient. tests/cases/vneg_unforced holds a recorded operating point with
-V_NEG left unforced (the port floats to 2.06 V and the block draws 68 uA against 2.161 mA
-in the transient), which the 2 % check fails, and the held one, which it passes. None of
-this is called by a bench yet.
+Attempt 3 of the corner study dropped the rail. Besides the junctions at the edges, a rail
+makes the whole bias depend on the LO, loads the LO pins and needs power-on rows of its own,
+and the plan's third step closes the gate chain on SG13G2 with every node inside the rails.
+The bench arithmetic that the rail needed (sorge/measure/rail.py, its tests and the
+recorded case with V_NEG left unforced) was removed with the study's decks, and stays in the
+history at commit fa93a6d. The SKY130 port may still need a rail (review finding 31); it
+would start from this page.

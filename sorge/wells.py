@@ -1,11 +1,13 @@
 """Bench devices that estimate the forward current of the biased wells.
 
 Every MOS device whose body sits on a well line has a source and a drain junction that the
-well bias can forward-bias. For each one the dc bench holds a kit device of the same
-junction area at the same voltage, through an ideal behavioural source: the vertical
-PNP for a p+ diffusion in an n-well, whose emitter current includes the collector current
-that the MOS model leaves out, and the n+ to p-well diode for an NMOS, whose bipolar part
-the post script adds. The include is generated from the topology, so it follows the sizes.
+well bias can forward-bias. For each one the dc bench holds a copy of the device with that
+junction's area and perimeter alone, its channel off, at the junction's voltage through an
+ideal behavioural source, so that the kit's MOS model gives the junction current that the
+block's own device carries. That current is the base current of a parasitic bipolar; the
+post script adds the collector current from the current gain of the kit's vertical PNP,
+which the include also holds. The include is generated from the topology, so it follows
+the sizes, and it needs only net voltages, which survive extraction.
 """
 
 import sys
@@ -16,9 +18,8 @@ from sorge.netlist import TopologyError, load_topology
 
 INCLUDE = ROOT / "benches" / "wells.inc"
 
-# pnpMPA's default collector area and perimeter per emitter area and perimeter
-PNP_COLLECTOR_AREA = 13.33 / 2.0
-PNP_COLLECTOR_PERIMETER = 14.64 / 6.0
+# stands for the missing side of a one-junction copy, in um2 and um
+NO_JUNCTION = 1e-6
 
 
 def junction_geometry(kit, size):
@@ -71,29 +72,41 @@ def _node(net, ports):
 
 def render_include(kit, topology):
     rule = kit["junctions"]
+    devices = kit["devices"]
     lines = [
-        "* Forward current of the biased wells, estimated with the kit's own devices at each",
-        "* junction's voltage. Written by python3 -m sorge.wells from designs/crr/topology.toml;",
-        "* do not edit.",
+        "* Forward current of the biased wells: each junction on a well line as a copy of its",
+        "* device with that junction alone biased, channel off, and a meter in its well. Written",
+        "* by python3 -m sorge.wells from designs/crr/topology.toml; do not edit.",
     ]
     ports = topology["cell"]["crr_frontend"]["ports"]
     for name, kind, p_net, n_net, device, side in biased_junctions(topology):
-        geometry = junction_geometry(kit, topology["size"][device["size"]])
-        area, perimeter = geometry[f"a{side}"], geometry[f"p{side}"]
+        size = topology["size"][device["size"]]
+        geometry = junction_geometry(kit, size)
+        other = "d" if side == "s" else "s"
+        areas = (f"a{side}={geometry[f'a{side}']:.4g}p p{side}={geometry[f'p{side}']:.4g}u "
+                 f"a{other}={NO_JUNCTION}p p{other}={NO_JUNCTION}u")
+        shape = f"w={size['w_um']}u l={size['l_um']}u ng={size.get('ng', 1)}"
+        p_node, n_node = _node(p_net, ports), _node(n_net, ports)
         # limited to 0.9 V, so that the operating point's first iterations cannot run away
-        lines.append(f"bfw_{name} fwa_{name} 0 v=min(0.9, v({_node(p_net, ports)})-v({_node(n_net, ports)}))")
-        lines.append(f"vfw_{name} fwa_{name} fwb_{name} 0")
+        lines.append(f"bfw_{name} fwa_{name} 0 v=min(0.9, v({p_node})-v({n_node}))")
         if kind == "pnp":
-            lines.append(
-                f"xfw_{name} 0 0 fwb_{name} {rule['nwell_pnp']} a={area:.4g}p p={perimeter:.4g}u "
-                f"ac={area * PNP_COLLECTOR_AREA:.4g}p pc={perimeter * PNP_COLLECTOR_PERIMETER:.4g}u")
+            # the p+ diffusion at the junction's voltage, the other one and the n-well at 0 V,
+            # the gate on the diffusion so that the channel is off; the meter is in the well
+            test, other, gate = f"fwa_{name}", "0", f"fwa_{name}"
+            well = f"fwb_{name}"
+            lines.append(f"vfw_{name} {well} 0 0")
         else:
-            # dantenna takes l and w, with area l w and perimeter 2 (l + w)
-            half = perimeter / 4
-            width = half - (half * half - area) ** 0.5
-            lines.append(f"xfw_{name} fwb_{name} 0 {rule['pwell_diode']} l={area / width:.4g}u w={width:.4g}u")
+            # the p-well and the other n+ diffusion at the junction's voltage, the tested one
+            # and the gate at 0 V; the meter is in the well alone, so no channel current
+            # passes it
+            test, other, gate = "0", f"fwa_{name}", "0"
+            well = f"fwb_{name}"
+            lines.append(f"vfw_{name} fwa_{name} {well} 0")
+        drain, source = (test, other) if side == "d" else (other, test)
+        model = devices["pmos"] if kind == "pnp" else devices["nmos"]
+        lines.append(f"xfw_{name} {drain} {gate} {source} {well} {model} {shape} {areas}")
     lines += [
-        "* the PNP's current gain at the bench's corner, from one device at 0.6 V",
+        "* the current gain of the kit's vertical PNP at the bench's corner, from one device at 0.6 V",
         "vfw_beta_e fw_beta 0 0.6",
         "vfw_beta_c 0 fw_beta_c 0",
         f"xfw_beta fw_beta_c 0 fw_beta {rule['nwell_pnp']}",

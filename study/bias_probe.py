@@ -1,10 +1,11 @@
-"""Loop gains of the CRR's bias loops, outside signoff, for doc/bias.rst.
+"""Loop gains and the well loop's target, outside signoff, for doc/bias.rst.
 
-Each run renders designs/crr/topology.toml with one loop broken at its amplifier's input,
-solves the operating point at a point of the corner study with the kit's models and prints
-the loop's DC gain, unity-gain frequency and phase margin. A loop whose output stage is off
-at the point (the well loop at most points) reports its gain under one.
-Run from the project's root: python3 -m study.bias_probe
+"loops" renders designs/crr/topology.toml with one bias loop broken, solves the operating
+point at a point of the corner study with the kit's models and prints the loop's DC gain,
+unity-gain frequency and phase margin; a loop whose output stage is off at the point (the
+well loop at most points) reports its gain under one. "target" forces V_AIB with a swept
+source and prints where the well loop's output crosses 0.2 V beside the sink's V_DSAT.
+Run from the project's root: python3 -m study.bias_probe loops|target
 """
 
 import copy
@@ -32,13 +33,19 @@ POINTS = {
 }
 XDUT = "xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend"
 
-# loop: (amplifier input device, its broken gate net, the node that drove it)
+# loop: the device pins moved onto a new net, the net that receives the test signal and
+# the net that drives it back. The sink's loop feeds both of its amplifier's inputs, so it is
+# broken at the amplifier's output, with the Miller capacitor on the driving side.
 LOOPS = {
-    "clamp": ("M_CL_B", "CLB_IN", "xdut.z_rep"),
-    "servo": ("M_OTA_A", "OTA_IN", "xdut.out_r"),
-    "sink": ("M_SA_A", "SA_IN", "ibias"),
-    "well": ("M_WA_B", "WA_IN", "xdut.vaib"),
+    "clamp": ([("M_CL_B", 1, "CLB_IN")], "CLB_IN", "Z_REP"),
+    "servo": ([("M_OTA_A", 1, "OTA_IN")], "OTA_IN", "OUT_R"),
+    "sink": ([("M_SA_B", 0, "NGA"), ("M_SA_LB", 0, "NGA"), ("C_SA", 0, "NGA")], "NG", "NGA"),
+    "well": ([("M_WA_B", 1, "WA_IN")], "WA_IN", "VAIB"),
 }
+
+
+def bench_node(topology, net):
+    return net.lower() if net in topology["cell"]["crr_frontend"]["ports"] else f"xdut.{net.lower()}"
 
 
 def spiceinit():
@@ -99,21 +106,22 @@ def loop_gain(topology, point, loop):
     """
     closed = topology
     topology = copy.deepcopy(topology)
-    role, net, node = LOOPS[loop]
-    for device in topology["cell"]["crr_frontend"]["devices"]:
-        if device["role"] == role:
-            device["nets"] = [device["nets"][0], net] + device["nets"][2:]
+    moves, receiver, driver = LOOPS[loop]
+    devices = {device["role"]: device for device in topology["cell"]["crr_frontend"]["devices"]}
+    for role, pin, net in moves:
+        devices[role]["nets"][pin] = net
+    receiver, driver = bench_node(topology, receiver), bench_node(topology, driver)
     deck = block_deck(topology, POINTS[point], f"{loop} loop gain at {point}") + f"""cl1 out_ip 0 0.5p
 cl2 out_in 0 0.5p
 cl3 out_qp 0 0.5p
 cl4 out_qn 0 0.5p
-lbreak {node} xdut.{net.lower()} 1e9
-cbreak xdut.{net.lower()} inject 1
+lbreak {driver} {receiver} 1e9
+cbreak {receiver} inject 1
 vinject inject 0 dc 0 ac 1
 .control
 op
 ac dec 50 100 1g
-let t = -v({node})/v(xdut.{net.lower()})
+let t = -v({driver})/v({receiver})
 wrdata loop.txt t
 .endc
 .end
@@ -133,16 +141,46 @@ wrdata loop.txt t
             f"phase margin {180 + phase[crossing]:6.1f} deg")
 
 
+def well_target(topology, point):
+    """V_AIB at which the well loop's output crosses 0.2 V, with V_AIB forced by a swept source."""
+    deck = block_deck(topology, POINTS[point], f"well loop target at {point}") + """vforce xdut.vaib 0 0.1
+.control
+op
+print @n.xdut.xm_ai_sink.nsg13_lv_nmos[vdss] > vdsat.txt
+dc vforce 0.05 0.4 0.0005
+meas dc target when v(xdut.w)=0.2 cross=1
+print target > target.txt
+.endc
+.end
+"""
+    with tempfile.TemporaryDirectory() as folder:
+        _ngspice(folder, "target.sp", deck)
+        target = float((Path(folder) / "target.txt").read_text().split("=")[1])
+        vdsat = float((Path(folder) / "vdsat.txt").read_text().split("=")[1])
+    return (f"well   {point:13} target V_AIB {target * 1e3:6.1f} mV  sink V_DSAT {vdsat * 1e3:6.1f} mV  "
+            f"target slack {(target - vdsat) * 1e3:6.1f} mV")
+
+
 def run(job):
-    return loop_gain(load_topology(ROOT / "designs" / "crr" / "topology.toml"), *job)
+    kind, *rest = job
+    topology = load_topology(ROOT / "designs" / "crr" / "topology.toml")
+    return loop_gain(topology, *rest) if kind == "loops" else well_target(topology, *rest)
 
 
 def main():
-    jobs = [(point, loop) for loop in LOOPS for point in POINTS]
+    kind = sys.argv[1] if len(sys.argv) > 1 else "loops"
+    if kind == "loops":
+        jobs = [("loops", point, loop) for loop in LOOPS for point in POINTS]
+    elif kind == "target":
+        jobs = [("target", point) for point in POINTS]
+    else:
+        print("usage: python3 -m study.bias_probe loops|target", file=sys.stderr)
+        return 2
     with ProcessPoolExecutor(2) as pool:
         for line in pool.map(run, jobs):
             print(line, flush=True)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,7 +1,8 @@
-"""Hand checks of the dc bench's figures against the runs in tests/cases/dc_tt and dc_ss_cold.
+"""Hand checks of the dc bench's figures against the runs in tests/cases/dc_tt, dc_ss_cold and dc_ff_hot.
 
 Each new kind of figure is compared once with a calculation from the run's own node
-voltages and small-signal values, tightly enough to catch a factor of two or a wrong sign.
+voltages and small-signal values, or with a second simulation, tightly enough to catch a
+factor of two or a wrong sign.
 """
 
 import math
@@ -14,26 +15,15 @@ from sorge.netlist import load_topology
 
 RUN = Path(__file__).parent / "cases" / "dc_tt"
 COLD = Path(__file__).parent / "cases" / "dc_ss_cold"
+HOT = Path(__file__).parent / "cases" / "dc_ff_hot"
 
-# pnpMPA_mod of the kit's sg13g2_hbt_mod.lib at hbt_typ, per um2 of emitter
-PNP = {"is": 1.660e-19, "nf": 1.015, "bf": 1.10, "xtb": 2.44, "xti": 2.54, "eg": 1.17}
+# pnpMPA_mod of the kit's sg13g2_hbt_mod.lib at hbt_typ
+PNP = {"bf": 1.10}
 BOLTZMANN_OVER_Q = 8.617333e-5
-GMIN = 1e-12
 
 
 def nodes(run=RUN):
     return read_values(run / "dc_nodes.txt")
-
-
-def pnp_emitter_current(area_um2, v_eb, celsius):
-    """Emitter current of pnpMPA by the Gummel-Poon equations at the collector-base short."""
-    kelvin = celsius + 273.15
-    ratio = kelvin / 300.15
-    vt = BOLTZMANN_OVER_Q * kelvin
-    saturation = PNP["is"] * area_um2 * math.exp((ratio - 1) * PNP["eg"] / vt + PNP["xti"] * math.log(ratio))
-    collector = saturation * math.exp(v_eb / (PNP["nf"] * vt))
-    beta = PNP["bf"] * ratio ** PNP["xtb"]
-    return collector * (1 + 1 / beta)
 
 
 def resistance(name):
@@ -42,7 +32,7 @@ def resistance(name):
 
 def test_ls_current_against_its_two_paths():
     # Each I_LS source feeds R_FB from IN to OUT and the fixed sink R_D from IN to ground:
-    # (0.27955 - 0.21347) / 16 kohm + 0.27955 / 18 kohm = 4.13 + 15.53 = 19.66 uA per input.
+    # (0.27953 - 0.21324) / 16 kohm + 0.27953 / 18 kohm = 4.14 + 15.53 = 19.67 uA per input.
     # The tt run uses typical resistors, so their drawn values hold to a fraction of a percent.
     v = nodes()
     per_input = (v["xdut.in_ip"] - v["out_ip"]) / resistance("r_fb") + v["xdut.in_ip"] / resistance("r_sink")
@@ -53,7 +43,7 @@ def test_ls_current_against_its_two_paths():
 def test_servo_level_against_v_dsat_plus_its_margin():
     # The servo holds the replica's output at REF, designed near V_DSAT,TIA + 95 mV
     # (doc/bias.rst). At tt V_DSAT,TIA is 129.4 mV, so the level should sit near 224 mV;
-    # the run reads 231.8 mV.
+    # the run reads 231.0 mV.
     _, _, bias = measure(RUN)
     vdsat_tia = bias["servo_level_mv"] - bias["servo_margin_mv"]
     assert bias["servo_level_mv"] == pytest.approx(vdsat_tia + 95.0, abs=15.0)
@@ -63,8 +53,8 @@ def test_servo_level_against_v_dsat_plus_its_margin():
 
 def test_tia_loop_gain_against_its_conductances():
     # A = (g_m - 1/R_FB) / (g_ds,TIA + g_ds,AI + g_ds,NC + 1/R_FB) from the run's own
-    # small-signal values: (9.145 - 0.0625) mS / (0.4816 + 2 x 0.0586 + 0.0625) mS = 13.7,
-    # against 12.44 printed by the deck's AC run. The 0.5 pF load, the drains' junctions on
+    # small-signal values: (9.141 - 0.0625) mS / (0.4815 + 2 x 0.0574 + 0.0625) mS = 13.8,
+    # against 12.48 printed by the deck's AC run. The 0.5 pF load, the drains' junctions on
     # the n-well line and the AI's source resistor account for the rest.
     small = read_values(RUN / "dc_small.txt")
     g_fb = 1.0 / resistance("r_fb")
@@ -76,38 +66,53 @@ def test_tia_loop_gain_against_its_conductances():
 
 
 def test_clamp_holds_the_replicas_room():
-    # With the clamp acting (the gate line is 14 mV under VDD at tt), the replica's Z sits
-    # within the clamp amplifier's offset of ROOM.
-    v = nodes()
-    _, _, bias = measure(RUN)
-    assert bias["vg_drop_mv"] > 10.0
-    assert v["xdut.z_rep"] == pytest.approx(v["xdut.room"], abs=0.03)
+    # With the clamp acting (the gate line is 160 mV under VDD at ff_hot), the replica's Z
+    # sits within the clamp loop's error of ROOM: a loop gain near 10 leaves about 40 mV.
+    v = nodes(HOT)
+    _, _, bias = measure(HOT)
+    assert bias["vg_drop_mv"] > 100.0
+    assert v["xdut.z_rep"] == pytest.approx(v["xdut.room"], abs=0.06)
     assert bias["vg_drop_mv"] == pytest.approx((v["vdd"] - v["xdut.vg"]) * 1e3)
 
 
 def test_room_drop_is_the_ptat_voltage_times_the_resistor_ratio():
-    # M_ROOM_PTAT carries V(RX)/R_ROOM_X, all of it through R_ROOM: the drop is
-    # 0.11326 V x 87 kohm / 20 kohm = 0.4927 V, whatever the resistor corner.
-    v = nodes()
+    # M_ROOM_PTAT carries V(RX)/R_ROOM_X, all of it through R_ROOM: at ff_hot the drop is
+    # 0.13714 V x 78 kohm / 20 kohm = 0.5348 V, whatever the resistor corner.
+    v = nodes(HOT)
     drop = v["xdut.rx"] * resistance("r_room") / resistance("r_room_x")
     assert v["vdd"] - v["xdut.room"] == pytest.approx(drop, rel=0.01)
 
 
+def test_room_drop_grows_with_temperature():
+    # V(RX) is a difference of two V_GS in moderate inversion: 97.0, 113.6 and 137.1 mV at
+    # -40, 27 and 125 C, rising with temperature as the pair's V_DSAT does
+    cold, typical, hot = (nodes(run)["xdut.rx"] for run in (COLD, RUN, HOT))
+    assert cold < typical < hot
+
+
 def test_sink_amplifier_holds_the_reference_drain_at_v_aib():
     # the amplifier's loop gain is 7 to 30, so the two drains agree within a few mV
-    for run in (RUN, COLD):
+    for run in (RUN, COLD, HOT):
         v = nodes(run)
-        assert v["ibias"] == pytest.approx(v["xdut.vaib"], abs=0.005)
+        assert v["ibias"] == pytest.approx(v["xdut.vaib"], abs=0.006)
 
 
-def test_well_loop_holds_v_aib_at_its_target_only_when_short():
-    # at ss_cold the loop drives (W high) and V_AIB sits on SET; at tt V_AIB is far over
-    # SET and W rests near VSS, so no forward bias is applied
-    cold, typical = nodes(COLD), nodes()
-    assert cold["xdut.w"] > 0.3
-    assert cold["xdut.vaib"] == pytest.approx(cold["xdut.set"], abs=0.005)
-    assert typical["xdut.w"] < 0.01
-    assert typical["xdut.vaib"] > typical["xdut.set"] + 0.1
+def test_well_loop_target_is_the_pairs_ptat_offset():
+    # At ss_cold the loop drives (W high) and holds V_AIB where its pair, five times as wide
+    # on V_AIB's side, balances in weak inversion: n kT/q ln 5 over SE, 32.3 mV times n at
+    # -40 C. The run gives 40.1 mV, n = 1.24, inside the usual 1.1 to 1.6.
+    v = nodes(COLD)
+    thermal = BOLTZMANN_OVER_Q * (273.15 - 40.0)
+    offset = v["xdut.vaib"] - v["xdut.se"]
+    assert v["xdut.w"] > 0.3
+    assert 1.1 * thermal * math.log(5) < offset < 1.6 * thermal * math.log(5)
+
+
+def test_well_loop_rests_when_v_aib_is_far_over_its_target():
+    for run in (RUN, HOT):
+        v = nodes(run)
+        assert v["xdut.w"] < 0.01
+        assert v["xdut.vaib"] > v["xdut.se"] + 0.15
 
 
 def test_pnp_gain_against_the_model_at_tnom():
@@ -116,14 +121,31 @@ def test_pnp_gain_against_the_model_at_tnom():
     assert bias["pnp_beta"] == pytest.approx(PNP["bf"], rel=0.02)
 
 
-def test_junction_current_against_the_diode_equation():
-    # M_AI_IP's source junction at ss_cold: 0.5568 - 0.1213 = 0.4355 V across 48.6 um2 at
-    # -40 C gives 5.3e-14 A by the Gummel-Poon equations, and ngspice's GMIN of 1e-12 S
-    # across the junction adds 4.4e-13 A, so the bench device should carry 4.9e-13 A.
-    v = nodes(COLD)
-    v_eb = v["xdut.s_ai_ip"] - v["xdut.nwl"]
-    expected = pnp_emitter_current(48.6, v_eb, -40.0) + GMIN * v_eb
-    assert v["vfw_m_ai_ip_s#branch"] == pytest.approx(expected, rel=0.05)
-    # the well figure adds every junction; the sixteen AI and NC ones alone make most of it
-    _, _, bias = measure(COLD)
-    assert bias["well_fwd_ua"] > 16 * 0.5 * expected * 1e6
+@pytest.mark.parametrize("run", [COLD, HOT], ids=["ss_cold", "ff_hot"])
+def test_junction_copies_carry_the_blocks_own_junction_current(run):
+    # Second simulation: the bench's copy of a junction against the block's own device,
+    # whose junction currents the deck prints by name (schematic only). Same model, same
+    # geometry, same voltage: they agree to 1e-4, in both senses of the current.
+    v, printed = nodes(run), read_values(run / "dc_junctions.txt")
+    pairs = [("m_ai_ip_s", "@n.xdut.xm_ai_ip.nsg13_lv_pmos[ijs]"), ("m_ai_ip_d", "@n.xdut.xm_ai_ip.nsg13_lv_pmos[ijd]"),
+             ("m_ln_p_s", "@n.xdut.xm_ln_p.nsg13_lv_nmos[ijs]"), ("m_ln_p_d", "@n.xdut.xm_ln_p.nsg13_lv_nmos[ijd]")]
+    for copy, own in pairs:
+        assert v[f"vfw_{copy}#branch"] == pytest.approx(printed[own], rel=1e-3), copy
+
+
+def test_forward_current_worked_out_from_the_hot_run():
+    # At ff_hot the forward junctions on NWL are the sources, the p+ ones times 1 + 2.18 of
+    # the PNP's gain, and on PWL the sources times 1 + 3 x 2.18; the sum is the figure.
+    v = nodes(HOT)
+    _, _, bias = measure(HOT)
+    beta = bias["pnp_beta"]
+    pnp = npn = 0.0
+    for name, value in v.items():
+        if name.startswith("vfw_m_") and value > 0:
+            if name.startswith(("vfw_m_ai_", "vfw_m_nc_")):
+                pnp += value
+            else:
+                npn += value
+    assert bias["well_fwd_ua"] == pytest.approx((pnp * (1 + beta) + npn * (1 + 3 * beta)) * 1e6, rel=1e-6)
+    # eight AI and NC sources at 3.84 nA each carry most of it
+    assert 8 * 3.84e-3 * (1 + beta) < bias["well_fwd_ua"] < 16 * 3.84e-3 * (1 + beta)

@@ -54,7 +54,7 @@ TOPOLOGY = {
     "wells": {"lines": {"NWL": "VSS", "PWL": "VDD"}},
 }
 
-# the junctions of the three devices on the well lines, in pA, and the reference PNP's
+# the junctions of the three devices on the well lines, in A, and the reference PNP's
 # emitter and collector currents out of their sources' positive nodes (gain 1.5)
 JUNCTIONS = {
     "m_ln_p_s": 4.0e-12, "m_ln_p_d": -1.0e-13,
@@ -126,10 +126,10 @@ def test_window_is_the_pairs_room_not_v_gs(tmp_path):
 def test_real_tt_run_worked_out():
     margins, terms, _ = measure(CASES / "dc_tt")
     by_role = {row[0]: row for row in margins}
-    # 1.2 - 0.9584921157 - 0.16513367999 from the two files
-    assert by_role["M_LP_P"][3] * 1e3 == pytest.approx(76.374, abs=0.001)
-    # 0.70367935193 - 0.21347490742 - 0.13727403556 - 0.05 - 0.08
-    assert terms["output"] * 1e3 == pytest.approx(222.930, abs=0.001)
+    # 1.2 - 0.95834142302 - 0.1651105441 from the two files
+    assert by_role["M_LP_P"][3] * 1e3 == pytest.approx(76.548, abs=0.001)
+    # 0.71611587374 - 0.21323545305 - 0.13720483644 - 0.05 - 0.08
+    assert terms["output"] * 1e3 == pytest.approx(235.676, abs=0.001)
 
 
 # limits inside the headroom terms, just either side
@@ -304,8 +304,9 @@ def test_well_figures_worked_out(tmp_path):
     assert bias["pwl_fwd_mv"] == pytest.approx(250.0)
     # gain 3e-7 / 2e-7 = 1.5
     assert bias["pnp_beta"] == pytest.approx(1.5)
-    # PNP emitters 2 + 1 + 2 pA; the diode's 4 pA times 1 + 3 x 1.5; reversed junctions count nothing
-    assert bias["well_fwd_ua"] == pytest.approx((5.0e-12 + 4.0e-12 * (1 + NPN_TO_PNP_GAIN * 1.5)) * 1e6)
+    # p+ junctions 2 + 1 + 2 pA times 1 + 1.5; the n+ junction's 4 pA times 1 + 3 x 1.5;
+    # reversed junctions count nothing
+    assert bias["well_fwd_ua"] == pytest.approx((5.0e-12 * 2.5 + 4.0e-12 * (1 + NPN_TO_PNP_GAIN * 1.5)) * 1e6)
 
 
 @pytest.mark.parametrize("first, second, largest", [(0.5, 0.6, 300.0), (0.6, 0.5, 300.0)])
@@ -322,9 +323,10 @@ def test_least_distance_to_a_rail_in_both_orders(tmp_path, nwl, pwl, least):
     assert bias["well_rail_mv"] == pytest.approx(least)
 
 
-@pytest.mark.parametrize("current_a, sign", [(5.0001e-6, 1), (4.9999e-6, -1)])
+@pytest.mark.parametrize("current_a, sign", [(2.00004e-6, 1), (1.99996e-6, -1)])
 def test_forward_current_either_side_of_the_row(tmp_path, current_a, sign):
-    # one PNP junction carries nearly all of it; the others are reversed
+    # one p+ junction carries nearly all of it, times 1 + 1.5 of the PNP's gain; the others
+    # are reversed
     junctions = {name: -1.0e-15 for name in JUNCTIONS if not name.startswith("beta")}
     nodes = dict(NODES, **{f"vfw_{name}#branch": value for name, value in junctions.items()})
     nodes["vfw_m_ai_ip_s#branch"] = current_a

@@ -84,10 +84,19 @@ def test_ports_keep_their_names_and_inner_nets_go_through_the_instance():
     assert "xdut.out_ip" not in text
 
 
-def test_diode_size_gives_back_area_and_perimeter():
+def test_each_copy_carries_one_junction():
     text = render_include(KIT, load_topology())
-    match = re.search(r"^xfw_m_ln_p_s \S+ 0 dantenna l=(\S+)u w=(\S+)u$", text, re.M)
-    length, width = float(match.group(1)), float(match.group(2))
-    geometry = junction_geometry(KIT, load_topology()["size"]["m_ln"])
-    assert length * width == pytest.approx(geometry["as"], rel=1e-3)
-    assert 2 * (length + width) == pytest.approx(geometry["ps"], rel=1e-3)
+    source = re.search(r"^xfw_m_ai_ip_s (.*)$", text, re.M).group(1)
+    drain = re.search(r"^xfw_m_ai_ip_d (.*)$", text, re.M).group(1)
+    assert "as=48.6p" in source and "ad=1e-06p" in source
+    assert "ad=45.6p" in drain and "as=1e-06p" in drain
+
+
+def test_meters_sit_in_the_wells():
+    # a PMOS copy's meter runs from its n-well to 0 V, an NMOS copy's from the source that
+    # sets the p-well's voltage into the well, so no channel current passes either
+    text = render_include(KIT, load_topology())
+    assert re.search(r"^vfw_m_ai_ip_s fwb_m_ai_ip_s 0 0$", text, re.M)
+    assert re.search(r"^xfw_m_ai_ip_s 0 fwa_m_ai_ip_s fwa_m_ai_ip_s fwb_m_ai_ip_s sg13_lv_pmos ", text, re.M)
+    assert re.search(r"^vfw_m_ln_p_s fwa_m_ln_p_s fwb_m_ln_p_s 0$", text, re.M)
+    assert re.search(r"^xfw_m_ln_p_s fwa_m_ln_p_s 0 0 fwb_m_ln_p_s sg13_lv_nmos ", text, re.M)

@@ -146,14 +146,15 @@ def well_figures(topology, nodes):
 
     For each line: its voltage, its distance to the rail it is pulled towards and the largest
     forward bias over the junctions on it. well_rail_mv is the least distance to a rail.
-    well_fwd_ua is the forward current of every junction on the lines, from the bench's kit
-    devices: the PNP's emitter current includes its collector, and each n+ to p-well diode's
-    current is multiplied by one plus the NPN's estimated current gain.
+    well_fwd_ua is the forward current of every junction on the lines. The bench's device
+    copies give each junction's current, which is the base current of a parasitic bipolar;
+    a p+ junction's is multiplied by one plus the kit PNP's current gain, an n+ junction's
+    by one plus the NPN's estimated gain.
     """
     lines = topology["wells"]["lines"]
     figures = {}
     forward = {line: None for line in lines}
-    pnp_ua = diode_ua = 0.0
+    pnp_ua = npn_ua = 0.0
     for name, kind, p_net, n_net, device, _ in biased_junctions(topology):
         line = device["nets"][3]
         bias = _voltage(nodes, p_net) - _voltage(nodes, n_net)
@@ -162,7 +163,7 @@ def well_figures(topology, nodes):
         if kind == "pnp":
             pnp_ua += current
         else:
-            diode_ua += current
+            npn_ua += current
     # the reference PNP's sources give the emitter current out of their positive node
     emitter, collector = -_branch(nodes, "beta_e"), -_branch(nodes, "beta_c")
     if not 0 < collector < emitter:
@@ -179,7 +180,7 @@ def well_figures(topology, nodes):
         figures[f"{line.lower()}_fwd_mv"] = forward[line] * 1e3
     figures["well_rail_mv"] = min(rails) * 1e3
     figures["pnp_beta"] = beta
-    figures["well_fwd_ua"] = pnp_ua + diode_ua * (1 + NPN_TO_PNP_GAIN * beta)
+    figures["well_fwd_ua"] = pnp_ua * (1 + beta) + npn_ua * (1 + NPN_TO_PNP_GAIN * beta)
     return figures
 
 
