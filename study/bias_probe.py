@@ -34,12 +34,15 @@ POINTS = {
 XDUT = "xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend"
 
 # loop: the device pins moved onto a new net, the net that receives the test signal and
-# the net that drives it back. The sink's loop feeds both of its amplifier's inputs, so it is
-# broken at the amplifier's output, with the Miller capacitor on the driving side.
+# the net that drives it back. Each loop is broken at an amplifier input, whose gate loads
+# the driving net alike on both sides of the break. The sink's loop also reaches its
+# amplifier's other input, through the sink and V_AIB; that path stays closed inside the
+# measurement. Broken at NG instead, the driving side would lose the three large gates and
+# float with a few fF, and the measurement would mean nothing.
 LOOPS = {
     "clamp": ([("M_CL_B", 1, "CLB_IN")], "CLB_IN", "Z_REP"),
     "servo": ([("M_OTA_A", 1, "OTA_IN")], "OTA_IN", "OUT_R"),
-    "sink": ([("M_SA_B", 0, "NGA"), ("M_SA_LB", 0, "NGA"), ("C_SA", 0, "NGA")], "NG", "NGA"),
+    "sink": ([("M_SA_A", 1, "SA_IN")], "SA_IN", "IBIAS"),
     "well": ([("M_WA_B", 1, "WA_IN")], "WA_IN", "VAIB"),
 }
 

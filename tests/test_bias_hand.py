@@ -98,14 +98,14 @@ def test_sink_amplifier_holds_the_reference_drain_at_v_aib():
 
 
 def test_well_loop_target_is_the_pairs_ptat_offset():
-    # At ss_cold the loop drives (W high) and holds V_AIB where its pair, five times as wide
-    # on V_AIB's side, balances in weak inversion: n kT/q ln 5 over SE, 32.3 mV times n at
-    # -40 C. The run gives 40.1 mV, n = 1.24, inside the usual 1.1 to 1.6.
+    # At ss_cold the loop drives (W high) and holds V_AIB where its pair, 4.5 times as wide
+    # on V_AIB's side, balances in weak inversion: n kT/q ln 4.5 over SE, 30.2 mV times n at
+    # -40 C. The run gives 37.7 mV, n = 1.25, inside the usual 1.1 to 1.6.
     v = nodes(COLD)
     thermal = BOLTZMANN_OVER_Q * (273.15 - 40.0)
     offset = v["xdut.vaib"] - v["xdut.se"]
     assert v["xdut.w"] > 0.3
-    assert 1.1 * thermal * math.log(5) < offset < 1.6 * thermal * math.log(5)
+    assert 1.1 * thermal * math.log(4.5) < offset < 1.6 * thermal * math.log(4.5)
 
 
 def test_well_loop_rests_when_v_aib_is_far_over_its_target():
