@@ -34,7 +34,7 @@ loop's second stage with Miller compensation.
 
 The loop has a path of the wrong sign: a higher NG makes the sink pull V_AIB down, and V_AIB
 is the amplifier's inverting input. Through M_NREF's output resistance the right path wins
-by a factor of 7 to 30 (the loop's DC gain below). Because NG also sets the PMOS reference
+by a factor of 7 to 114 (the loop's DC gain below). Because NG also sets the PMOS reference
 VPB through M_PREF_SINK, the amplifier's tail has a second feed, R_SA_START (1 Mohm from
 VDD), so that it does not wait for its own output.
 
@@ -51,12 +51,17 @@ Each line rests at Z through two 2 Mohm resistors from Z_P and Z_N, so with no d
 bodies sit at their sources, as in attempt 2. Moving NWL down and PWL up lowers both
 thresholds by the body effect, which raises V_AIB.
 
-The loop watches the sink's room. Its target SET comes from a copy of the sink's edge:
-M_SD is a diode as wide as the sink at one PMOS mirror unit, and M_SS, 10/9 as wide at the
-same gate, is fed one unit. M_SS therefore settles where it carries 90 % of its saturated
-current, its drain SE about 15 mV under the model's V_DSAT of the sink at ss_cold, and R_T
-(3 kohm) lifts SET a further 35 to 40 mV. The well amplifier (M_WA_A, M_WA_B, a 0.25 uA tail) raises its
-output W while V_AIB is under SET.
+The loop watches the sink's room. Its reference comes from a copy of the sink's edge: M_SD
+is a diode as wide as the sink at one PMOS mirror unit, and M_SS, 10/9 as wide at the same
+gate, is fed one unit. M_SS therefore settles where it carries 90 % of its saturated
+current, its drain SE at 88 to 93 mV at every corner, about 15 mV under the model's V_DSAT
+of the sink at ss_cold. The well amplifier (M_WA_A on SE, M_WA_B on V_AIB, a 0.25 uA tail)
+raises its output W while V_AIB is under its target. Its pair runs in weak inversion, and
+M_WA_B is 4.5 times as wide, so the pair balances with V_AIB n kT/q ln 4.5 over SE: 38 mV
+at -40 C, growing with temperature as the sink's V_DSAT does. With V_AIB forced by a swept
+source (``python3 -m study.bias_probe target``) the target lies 29.4 mV over the sink's
+V_DSAT at ss_cold, 13.5 mV over it at tt and 10.7 mV under it at ff_hot. An edge and a fixed
+lift, as first built, put it 32 to 47 mV under V_DSAT at 125 C (review finding C5).
 
 W drives both lines through current-limited drivers:
 
@@ -65,18 +70,21 @@ W drives both lines through current-limited drivers:
   PWL towards VDD.
 
 The limits do three things. A driver is a MOS switch to a rail, so no line leaves the
-rails. The lines reach their rails at the cold corner, where 1 uA through 1 Mohm is more than
-the 0.5 to 0.6 V they need. And the forward bias is bounded by current rather than by
-voltage: at 125 C the AI junctions would take the whole 1 uA at about 0.38 V, at -40 C they
-take femtoamperes at 0.5 V. So the limit falls with temperature by the junctions' own law.
+rails. The lines can reach their rails at the cold corner, where 1 uA through 1 Mohm is more
+than the 0.5 to 0.6 V they need. And the forward bias is bounded by current rather than by
+voltage: with the loop forced on at 125 C the lines stop at 245 to 294 mV of forward bias,
+where the junctions take what the rest resistors leave of the limit, while at -40 C the
+junctions take picoamperes at 0.5 V. So the limit falls with temperature by the junctions'
+own law.
 
-The loop applies only what the sink needs. At ss_cold W sits at 0.41 V, NWL at 0.12 V and
-PWL at 1.02 V, and V_AIB stays within 4 mV of SET, 19 mV over the sink's V_DSAT. At the
-other points run V_AIB is at least 94 mV over SET, W rests within 7 mV of VSS and both lines
-rest near Z. At 125 C NWL sits 60 to 85 mV under Z all the same, because the AI drains'
-reverse leakage flows out of the n-well through the 1 Mohm rest, and PWL sits 20 mV over Z
-from the leakage of its driver; the sources are forward-biased by 35 to 60 mV and 20 mV. The
-dc bench reports both as nwl_fwd_mv and pwl_fwd_mv.
+The loop applies only what the sink needs. At ss_cold W sits at 0.42 V, NWL at 0.10 V and
+PWL at 1.03 V, and V_AIB sits 23 mV over the sink's V_DSAT, short of the target by the loop's
+finite gain. At the other points run V_AIB is at least 78 mV over its target (at
+ff_hot_lv_wcs), W rests within 12 mV of VSS and both lines rest near Z. At 125 C NWL sits 60
+to 85 mV under Z all the same, because the AI drains' reverse leakage flows out of the
+n-well through the 1 Mohm rest, and PWL sits 20 mV over Z from the leakage of its driver.
+The sources are forward-biased by 35 to 60 mV and 20 mV, which the dc bench reports as
+nwl_fwd_mv and pwl_fwd_mv.
 
 C_NWF and C_PWF (1 pF each) hold the lines at AC ground. Without them an output couples
 through its drains' junctions onto NWL and from there into all eight AI and NC bodies,
@@ -87,32 +95,50 @@ The clamp and the wells never pull against each other
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Both the gate clamp and PWL act on Z_REP, in opposite directions (review finding 30).
-M_CLX, a 10 um by 0.5 um device on W, holds the clamp's output CLE at VSS whenever the well
+M_CLX, a 2 um by 2 um device on W, holds the clamp's output CLE at VSS whenever the well
 loop drives. So the clamp pulls only while the wells are at rest, and the M_LN wells rise
-only while the clamp is off.
+only while the clamp is off. A first M_CLX of 10 um by 0.5 um leaked 0.43 uA from CLE at
+ff_hot with W at rest and cost the clamp 50 mV of pull (review finding C4); the present one
+leaks 35 nA.
+
+The interlock also keeps the block out of a second state. The clamp's room is set by a
+mirror copy of IBIAS (below), and the mirrors copy M_PREF_SINK, whose gate NG rises when the
+sink loses its room. So a clamp that pulls too far lowers Z, V_AIB and the sink's room,
+which raises NG, the mirrored current and the room's drop, and the clamp pulls further.
+With M_CLX removed, the operating point at tt and at both hot, low-supply points landed
+there, with the gate line 0.65 to 0.79 V under VDD. With M_CLX, W rises as soon as V_AIB
+falls under its target and switches the clamp off, and the state does not hold.
 
 This departs from the plan in one way. The plan lets the clamp pull while only the n-wells
 are driven, which would keep the interlock to PWL alone. Here any drive from the well loop
 turns the clamp off, because NWL and PWL share one W. It costs nothing at the points run,
 since the well loop drives at the cold points only, where the clamp is off by its own
-comparison as well.
+comparison as well. At start-up W rises first and holds the clamp off, which at the hot
+corner leaves the window shut until V_AIB reaches its target; the start-up bench of the
+next issue must show that this passes.
 
 Forward current of the wells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The dc bench estimates it with the kit's own devices (benches/wells.inc, written by
-``python3 -m sorge.wells`` from the topology). For every source and drain junction on a
-well line it holds, at the same voltage and with the same area, the vertical PNP pnpMPA for
-a p+ diffusion in an n-well and the diode dantenna for n+ in a p-well. The PNP's emitter
-current includes its collector current, which is the parasitic path the MOS model leaves
-out. The kit has no model of the NPN under M_LN (n+, isolated p-well, nBuLay), so the post
-script multiplies the diode's current by one plus three times the PNP's current gain at the
-same corner, three being the ratio of electron to hole mobility. The project row
-well_forward holds the sum to 5 uA. At every point run it is under 0.2 nA.
+The dc bench estimates it from net voltages alone, so that the estimate survives
+extraction. benches/wells.inc, written by ``python3 -m sorge.wells`` from the topology,
+holds for every source and drain junction on a well line a copy of its device in which that
+junction alone is biased, at the junction's voltage, with the channel off and a meter in
+the well. The kit's MOS model then gives the copy the junction current that the block's own
+device carries. That current is the base current of a parasitic bipolar whose collector
+current the MOS model leaves out: the vertical PNP of a p+ diffusion in the n-well, and the
+NPN of n+ in M_LN's isolated p-well over nBuLay. The post script multiplies a p+ junction's
+current by one plus the current gain of the kit's pnpMPA at the bench's corner, which the
+include also measures, and an n+ junction's by one plus three times that gain, since the
+kit has no model of the NPN and three is the ratio of electron to hole mobility.
 
-Below about 1 pA a junction's figure is mostly ngspice's GMIN of 1e-12 S across it, so the
-estimate errs high at the cold corner. tests/test_bias_hand.py holds one junction at ss_cold
-to the Gummel-Poon equations of the kit's model with that GMIN added.
+The project row well_forward holds the sum to 5 uA. Over the points run it is at most
+0.12 uA (ff, 125 C, 1.32 V with worst-case passives), and 2.5 uA with the well loop forced
+on at 125 C (``sh study/forced_wells.sh``). The kit's pnpMPA and dantenna at the same voltage
+and area, the first estimate, carried 1/50 to 1/2 of the MOS model's junction current at
+125 C, because they lack its perimeter terms (review finding C2). tests/test_bias_hand.py
+holds each copy to the block's own device's junction current, which the deck prints by name
+on the schematic, within 0.1 %.
 
 The output chain: I_LS from a servo
 -----------------------------------
@@ -135,7 +161,7 @@ The servo holds a 1/16 replica of one TIA at a reference level:
   OUT_R stands for the four outputs.
 * REF = V_GS(M_REF_D at twice the TIA's density) + I R_REF - V_GS(M_REF_F at half the TIA's
   density). The difference of the two V_GS grows with V_DSAT,TIA, and OUT_R sits at
-  V_DSAT,TIA + 68 to 116 mV over the points run (dc bench, servo_margin_mv).
+  V_DSAT,TIA + 67 to 116 mV over the points run (dc bench, servo_margin_mv).
 * A PMOS-input amplifier (1 uA tail) compares OUT_R with REF. Its output OTE drives M_LSX,
   whose drain current (degenerated by R_LSX) is the current of the diode M_LSD, which sets
   V_LS. The dominant pole is an 8 pF PMOS gate capacitor on OTE.
@@ -158,15 +184,17 @@ and R_CL_OFF holds its output low when the amplifier is starved.
 The room now follows temperature and ignores the resistor corner (review finding B1).
 M_ROOM_PTAT is four mirror units wide with its gate on NB, the gate of the one-unit diode
 M_REF, and its source degenerated by R_ROOM_X (20 kohm). Its current is the difference of
-the two V_GS over R_ROOM_X, and all of it flows through R_ROOM (87 kohm), so
+the two V_GS over R_ROOM_X, and all of it flows through R_ROOM (78 kohm), so
 
     VDD - V(ROOM) = (R_ROOM / R_ROOM_X) x (V_GS(M_REF) - V_GS(M_ROOM_PTAT))
 
 The ratio of two rppd resistors cancels their corner, and the V_GS difference grows with
-temperature, as the pair's V_DSAT does. The drop is 0.42 V at ss_cold, 0.49 V at tt and
-0.59 V at ff_hot; attempt 2's 10 uA through 42.5 kohm gave 0.51, 0.555 and 0.60 V with
-typical resistors and 60 mV more with worst-case ones. The clamp's loop gain is low (4 to
-10 where it pulls), so the room it holds lies 85 to 93 mV under the drop at the hot points.
+temperature, as the pair's V_DSAT does. The drop is 0.38 V at ss_cold, 0.44 V at tt and
+0.53 V at ff_hot; attempt 2's 10 uA through 42.5 kohm gave 0.51, 0.555 and 0.60 V with
+typical resistors and 60 mV more with worst-case ones. The V_GS difference still follows the
+mirrored current, by about 50 mV of drop across the mirrors' 12 to 35 % error. With a loop
+gain of 24 to 28 where it pulls, the clamp holds Z_REP about 40 mV over ROOM at the hot
+points. At tt it no longer pulls.
 
 At ss_cold the clamp is off twice over: the well loop drives, so M_CLX holds its output low,
 and the room with VG on VDD, V_GS,LN, lies above its threshold. The project row
@@ -183,12 +211,12 @@ R_AI is 1 kohm of rppd: at 10 kohm its noise was three quarters of the baseband 
 at ss_cold, because each R_AI reaches its TIA output through g_m,AI and does not cancel. The
 TIA is 320 um by 0.52 um, whose low g_ds raises its open-loop gain, which sets the mixer's
 input impedance at X (review finding 27). The dc bench prints tia_loop_gain at 10 MHz,
-12.4 at tt.
+12.5 at tt.
 
 Loop gains
 ----------
 
-``python3 -m study.bias_probe`` breaks each loop at its amplifier's input with a 1 GH
+``python3 -m study.bias_probe loops`` breaks each loop at an amplifier input with a 1 GH
 inductor and drives it through 1 F, at the five points with typical passives. The broken
 deck starts its operating point from the closed loop's node voltages, because without them
 ngspice found a second solution with the servo's output on VSS; a transient from near that
@@ -199,17 +227,24 @@ start-up is the subject of the start-up bench of the next issue.
 Loop         tt        ss_cold   ff_hot    ss, -40 C,   ff, 125 C,
                                            1.32 V       1.08 V
 ============ ========= ========= ========= ============ ============
-clamp        74.7      off       68.2      off          74.7
-servo        60.9      56.9      80.9      52.1         78.5
-sink         65.6      66.0      66.0      65.4         66.6
-well         off       82.5      off       off          off
+clamp        off       off       53.7      off          53.6
+servo        60.9      57.0      80.9      52.1         78.5
+sink         66.1      66.2      66.2      65.4         66.9
+well         off       88.9      off       off          off
 ============ ========= ========= ========= ============ ============
 
-Phase margins in degrees; "off" means the loop's output stage is off at that point, so its
-gain is under one. The DC loop gains are 3.6 to 10 (clamp), 8 to 66 (servo), 6.6 to 30
-(sink) and 11.8 (well loop at ss_cold). The well loop's R_WZ (1 Mohm) in series with C_W
-(2 pF) puts a zero near 80 kHz against the pole of NWL's rest resistors and the lines'
-capacitance. With C_W alone the margin was 39 degrees at ss_cold.
+Phase margins in degrees at commit c16c7a0; "off" means the loop's output stage is off at
+that point, so its gain is under one. The DC loop gains are 23.5 to 27.9 (clamp), 7.9 to 66
+(servo), 7.2 to 114 (sink) and 11.0 (well loop at ss_cold). The well loop's R_WZ (1 Mohm)
+in series with C_W (2 pF) puts a zero near 80 kHz against the pole of NWL's rest resistors
+and the lines' capacitance. With C_W alone the margin was 39 degrees at ss_cold.
+
+The sink's loop is broken at its amplifier's IBIAS input. Its other path, through the sink
+and V_AIB into the amplifier's other input, stays closed inside the measurement, so the
+figure is the margin of the whole loop only as far as that inner path is stable by itself.
+Broken at NG instead, the driving side loses the three large gates and floats with a few
+fF, which gives no unity crossing at all; the bias-step bench of the next issue measures the
+closed loop's overshoot directly.
 
 The benches' reference
 ----------------------

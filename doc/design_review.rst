@@ -1,19 +1,20 @@
 Design review findings and their covering tests
 ===============================================
 
-The design review of the SORGE plan found twenty-seven faults: twelve in the first review
-of the plan, five more in the second review after the change of finding 12, and ten in the
+The design review of the SORGE plan found thirty-two faults: twelve in the first review
+of the plan, five more in the second review after the change of finding 12, ten in the
 plan's second round (findings 18 to 27, from cases out of the specification, from attempt 1
-of the corner study and from its review). This table gives, for each, the test or run that
+of the corner study and from its review) and five in its third round (findings 28 to 32,
+on the adaptive well bias). This table gives, for each, the test or run that
 covers it in this repository and whether that exists yet. "Exists" means the test or run is
 committed and is run by ``make check``, or the run was made and its figures are recorded in
 the named document. Where a covering test exists only in part, the missing part is said.
 The project's own reviews follow the table: the cases of the second review of the plan, the
-review of the NF model and bench changes of issue 2, and the review of the attempt-2 bias
-of issue 3a.
+review of the NF model and bench changes of issue 2, the review of the attempt-2 bias of
+issue 3a and the review of the attempt-3 bias of issue 3d.
 
-The state is that after issue 3a (attempt 2 of the corner study, first part, on the
-schematic).
+The state is that after issue 3d (attempt 3 of the corner study, on the schematic). Figures
+are from the runs of doc/operating_point.rst at commit c16c7a0.
 
 .. list-table::
    :header-rows: 1
@@ -36,18 +37,17 @@ schematic).
        headroom_mv, run by signoff at tt, ss_cold and ff_hot in ``make check``, and once
        at (ss, -40 C, 1.32 V) and (ff, 125 C, 1.08 V) with ``signoff sim --at`` and at the
        passive crossings with study/passive_crossings.sh; figures in
-       doc/operating_point.rst. Attempt 1 missed at ss_cold and ff_hot; attempt 2 meets
-       both rows at eight of the nine points and misses headroom at (ff, 125 C, 1.08 V)
-       with worst-case resistors, which is a corner of its own (finding 22). The sizing test that rejects the old first-cut point
-       from the ss tables waits for the sizer (issue 4).
+       doc/operating_point.rst. Attempt 1 missed at ss_cold and ff_hot; attempt 2 missed
+       headroom at (ff, 125 C, 1.08 V) with worst-case resistors; attempt 3 meets both rows
+       at all ten points run, within the rails. The sizing test that rejects the old
+       first-cut point from the ss tables waits for the sizer (issue 4a).
      - in part
    * - 3
      - supply current ran away at the fast corner
      - the dc bench's idd_ma at ff_hot and at the crossings, doc/operating_point.rst:
-       2.254 mA at ff_hot in attempt 2, at most 2.292 mA over the nine points, with the
+       2.087 mA at ff_hot in attempt 3, at most 2.289 mA over the ten points, with the
        I_LS sources' share printed apart (ils_ma). The current is set by the AI-gate
-       replica, whose reference now sits on V_NEG beside its sink, so that one mirror
-       ratio rather than three sets it.
+       replica, whose sink carries IBIAS through the sink's amplifier (finding 28).
      - yes
    * - 4
      - f_T rule made the PMOS infeasible
@@ -110,27 +110,26 @@ schematic).
      - revised bias still did not close at the slow corner
      - the dc bench at ss_cold attempt by attempt in doc/operating_point.rst. Attempt 1
        (within the rails): sat_margin_mv -3.6, headroom_mv -133.6 at ss_cold. Attempt 2
-       with V_NEG held at -0.2 V by a bench source: 102.3 and 54.8. The rail itself is
-       issue 3b, attempt 3 issue 3c; SKY130 waits for its block.
-     - in part
+       with V_NEG held at -0.2 V by a bench source: 102.3 and 54.8. Attempt 3 (adaptive
+       well bias, within the rails): 87.9 and 23.4. SKY130 waits for its block.
+     - yes on SG13G2
    * - 13
      - bare LO pump cannot reach the rail at ss and overshoots at ff
-     - the dc bench as a transient at ss_cold, ff_hot and both crossings printing
-       v_neg_mv and the largest terminal voltage; a sizing test that rejects a pump
-       that cannot reach its target at ss. No pump is built yet (attempt 2, issue 3).
-     - no
+     - the study of doc/neg_rail.rst ran the pump candidates at ss_cold and ff_hot; no
+       candidate kept its junctions reverse-biased, and attempt 3 dropped the rail. The
+       finding holds for any later rail (SKY130).
+     - not needed while no rail is built
    * - 14
      - operating-point analyses see the pump idle
-     - a case in tests/cases that leaves V_NEG unforced and must fail the noise bench's
-       current-match check; the noise bench on the first extracted netlists. The noise
-       bench exists; the pump and the check wait for issue 3b.
-     - no
+     - attempt 3 biases from VDD and IBIAS alone, with the LO off, so every operating
+       point sees the block's real bias. The check and its case were written for the
+       rail and removed with it (commit fa93a6d holds them).
+     - not needed while no rail is built
    * - 15
      - letting the pump settle in every bench would take CI past two hours
-     - the project row holding V_AIB's drift under 2 mV, and per-bench times of the
-       first timed two-core CI run. Wait for the pump and the transient benches.
-       Listed in signoff/pending as sorge:spec:power_on for the power-on case.
-     - no
+     - no pump settles in any bench since attempt 3. The start-up bench without LO
+       (issue 3e) takes its place and its time goes into doc/ci_budget.rst.
+     - not needed while no rail is built
    * - 16
      - a gate boost above VDD would break the fast corner
      - none needed while the boost stays out of the plan; the topology file has no
@@ -138,10 +137,8 @@ schematic).
      - not needed
    * - 17
      - the pump's LO current is hidden from the supply row
-     - unit test of the post script on a synthetic LO waveform with a known mean, and
-       the dc bench at tt on each kit's first extracted netlist printing lo_pump_ua.
-       Wait for the pump.
-     - no
+     - no pump draws from the LO since attempt 3.
+     - not needed while no rail is built
    * - 18
      - the transient-noise row always passed
      - a case of one resistor and capacitor whose rms must match kT/C within 10 %, and one
@@ -151,9 +148,9 @@ schematic).
      - no
    * - 19
      - a negative rail that never starts could sign off
-     - the power-on bench at the three corners, and a case with the pump's drive removed
-       that must fail it. V_NEG is still a bench source (issue 3b builds the rail).
-       Listed as sorge:spec:power_on.
+     - the start-up bench without LO at the three corners and ff_hot_lv_wcs (issue 3e),
+       which must show that no zero-current state of the self-biased loops holds. Listed
+       as sorge:bench:startup.
      - no
    * - 20
      - the inverter window closed at the hot corner
@@ -179,13 +176,12 @@ schematic).
      - yes (listed miss)
    * - 23
      - V_NEG raised the supply current at the hot corner
-     - idd_ma at ff_hot with the rail built, against the same run with V_NEG at ground.
-       Waits for the rail (issue 3b); the sink is not cascoded yet.
-     - no
+     - no V_NEG since attempt 3; the sink's amplifier (finding 28) makes the sink's
+       current independent of its V_DS.
+     - not needed while no rail is built
    * - 24
      - the power-on row could neither reach nor see the stuck state
-     - the power-on bench at the three corners and its time in doc/ci_budget.rst. Waits
-       for the rail (issue 3b).
+     - replaced by the start-up bench without LO (issue 3e, sorge:bench:startup).
      - no
    * - 25
      - transient-noise sources for the switches were wrong
@@ -207,6 +203,42 @@ schematic).
        gain now meets its row at every corner. The sizer's k_X against a transient that
        probes the current into C_M waits for the sizer (issue 4).
      - in part
+   * - 28
+     - a cascoded sink does not fit under V_AIB
+     - the sink's amplifier holds M_NREF's drain at V_AIB (doc/bias.rst): the two drains
+       agree within 2 to 5 mV at tt, ss_cold and ff_hot (``tests/test_bias_hand.py`` on
+       the recorded runs), and idd_ma holds at 2.046 to 2.289 mA over the ten points with
+       the sink on VSS. A mirror's current against IBIAS is not printed yet (listed as
+       sorge:bias:mirror_error).
+     - yes
+   * - 29
+     - the hot, low-supply crossing needs forward bias at 125 C
+     - with the gate clamp's room no longer growing with the resistor corner, the sink at
+       ff_hot_lv_wcs keeps 72 mV without forward bias and the well loop rests there. The
+       junction current is the dc bench's well_fwd_ua, held to 5 uA by the project row
+       well_forward at every corner: at most 0.12 uA over the points run, and 2.5 uA with
+       the well loop forced on at 125 C (study/forced_wells.sh). The start-up bench's worst
+       instant waits for issue 3e.
+     - in part
+   * - 30
+     - the gate clamp undoes the M_LN well line
+     - M_CLX holds the clamp's output low whenever the well loop drives, so the two never
+       act together. The row clamp_off_cold at ss_cold, and the passive crossings at
+       ss_cold with best-case and worst-case passives (study/passive_crossings.sh), all
+       under 0.01 mV.
+     - yes
+   * - 31
+     - the SKY130 budget did not close as stated
+     - the SKY130 port's sized probe of the well bias, a rail and both (issue 4b). Listed
+       as sorge:sky130.
+     - no
+   * - 32
+     - the forward-bias limit and the rails disagreed
+     - the drivers are MOS switches to the rails, so no line can leave them. The dc bench
+       prints each line's voltage and its distance to its rail, and the project row
+       well_rail holds the least distance at 0 mV or more: 51 mV at ss_cold, 46 to 67 mV
+       at the cold passive crossings, 24 to 30 mV with the loop forced on.
+     - yes
 
 Cases of the second review of the plan
 --------------------------------------
@@ -229,7 +261,8 @@ found by reading; nothing was simulated there) named two cases. Both hold for th
    three corners that, after an unaided power-on with the LO present and with it 200 ns
    late, the settled stack current is within 5 % of its value with V_NEG held. Not built
    yet, since no negative rail exists (attempt 2, issue 3); listed in signoff/pending as
-   sorge:spec:power_on.
+   sorge:spec:power_on. Attempt 3 has no rail, and the start-up bench of issue 3e
+   (sorge:bench:startup) holds the case for the self-biased loops.
 
 Review of the NF model and bench changes of issue 2
 ---------------------------------------------------
@@ -300,11 +333,10 @@ linear mixer, not this block), and reported six faults, each with a failing case
    * - R6
      - The nets that the noise bench needs do not include V_NEG, so once the negative
        rail exists the frozen decks would sit in an unpumped operating point at ss_cold.
-     - Part of issue 3b, which adds the rail: the noise bench forces V_NEG at its cycle
-       average and checks the supply current against the transient within 2 %. Until
-       then V_NEG is a block port held by benches/rig.inc, which the noise decks include.
-     - waits for the rail (issue 3b)
-     - no
+     - The rail was dropped in attempt 3 and the block has no V_NEG port, so the noise
+       decks see the block's own bias.
+     - none needed
+     - not needed
 
 Review of the attempt-2 bias of issue 3a
 ----------------------------------------
@@ -378,3 +410,87 @@ ss_cold against 2.02 mA, so the bias did react; why the gain moves by only 0.2 t
 not analysed here, and the sizer's prediction is to explain it. It stays a listed miss
 (sorge:fault:lnta_width); the design is not made weaker to catch it, and the sizer's
 prediction of the faulted gain waits for issue 4.
+
+Review of the attempt-3 bias of issue 3d
+----------------------------------------
+
+doc/bias.rst, rewritten for attempt 3, changes the plan's Attempt 3 section in how the
+well loop, its limit, the clamp's interlock and room and the forward-current estimate are
+built. A fresh reviewer got only the locked limits file, the plan and that page as it stood
+at commit dade3e6, built small ngspice decks of its own with the kit's models (single
+devices, the target generator and the interlock device, not this block) and reported five
+faults. Each was checked against the block before it was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 30 12
+
+   * - #
+     - Finding and failing case
+     - Fix
+     - Covering test or run
+     - State
+   * - C1
+     - The drivers' 1 uA limit bounds the well lines' current, which is a parasitic
+       bipolar's base current, not its emitter current. With the kit PNP's gain of 3.2 to
+       3.7 at 125 C and the page's NPN factor, both lines at their limit would give 6.4 to
+       7.7 uA against the 5 uA row, by the reviewer's hand sum.
+     - Checked on the block with the well loop forced on at 125 C (study/forced_wells.sh,
+       the estimate of C2 included): 2.25 to 2.52 uA, because the lines stop at 245 to
+       294 mV of forward bias, where the junctions and the rest resistors share the
+       limit. The limit stays at 1 uA, which the cold corner needs to reach the rails.
+     - study/forced_wells.sh at tt, ss_cold, ff_hot and (ff, 125 C, 1.08 V) with both
+       passive corners, outside CI. The start-up bench's worst instant (issue 3e).
+     - in part
+   * - C2
+     - The estimate read far below the simulator's own junction current: the kit's
+       pnpMPA and dantenna at the same voltage and area carried 1/50 to 1/2 of the PSP
+       junction's current at 125 C, because they lack its perimeter terms.
+     - benches/wells.inc now holds, for each junction, a copy of its device with that
+       junction alone biased and a meter in its well, so the kit's MOS model gives the
+       junction current the block carries; the post script multiplies it by one plus the
+       PNP's gain (the NPN's estimate for n+). The figure rose from 0.1 nA to 0.1 uA at
+       ff_hot.
+     - tests/test_bias_hand.py: each copy against the block's own device's junction
+       current, printed by name, at ss_cold and ff_hot, within 0.1 %; the sum worked out
+       from the ff_hot run. tests/test_wells.py: one junction per copy, meters in the
+       wells.
+     - yes
+   * - C3
+     - Start-up is unverified, and the loop probe itself found a second DC solution with
+       the servo's output on VSS. At power-up W rises first and turns the clamp off, which
+       at the hot corner leaves the window shut (the forced run above: sat_margin -115 mV)
+       and drives both lines to their limits.
+     - The start-up bench without LO is issue 3e, taken next. A transient from near the
+       servo's second solution returned to the normal one within 20 us at ss_cold.
+     - the start-up bench at the three corners and ff_hot_lv_wcs (sorge:bench:startup).
+     - no
+   * - C4
+     - The interlock M_CLX (10 um by 0.5 um) leaked 0.46 uA from the clamp's output at ff,
+       125 C with W at rest, where the clamp must pull.
+     - Confirmed on the block: 0.43 uA at ff_hot, and without M_CLX the clamp pulled
+       50 mV more. M_CLX is 2 um by 2 um now (35 nA at ff_hot), and the room was retrimmed
+       (R_ROOM 78 kohm). The same check showed that M_CLX is also what keeps the block out
+       of a state with the gate line pulled 0.65 to 0.79 V down, where the clamp's room,
+       set by a mirror copy of IBIAS, and the sink's gate feed each other; with M_CLX the
+       state does not hold.
+     - the dc bench at the five points and the passive crossings (doc/operating_point.rst):
+       the window and output slacks, 9 mV at least.
+     - yes
+   * - C5
+     - The target followed the sink's V_DSAT only at the cold corner: from the 90 % edge
+       and R_T's 36 mV the target lay 32 to 47 mV under V_DSAT at ff, 125 C.
+     - R_T is gone. The well amplifier's V_AIB input is 4.5 times as wide as SE's, so in
+       weak inversion the pair balances n kT/q ln 4.5 over SE, which grows with temperature.
+     - ``python3 -m study.bias_probe target``: the target lies 13.5 mV over the sink's
+       V_DSAT at tt, 29.4 mV at ss_cold and 10.7 mV under it at ff_hot;
+       tests/test_bias_hand.py holds the offset at ss_cold to n kT/q ln 4.5.
+     - in part (10.7 and 13.7 mV under at 125 C, where the loop rests)
+
+The reviewer also found the room's drop consistent with its ratio argument (and 50 mV
+sensitive to the mirror error), the sink's V_DSAT of 101 mV at ss_cold, the clamp off at
+ss_cold by its own comparison and the well loop's zero near 80 kHz. It noted that breaking
+the sink's loop at one amplifier input leaves its other path closed; a break at NG instead
+left the driving side without the three gates' load and gave no unity crossing, so the
+margin is quoted for the input break, and the bias-step bench of issue 3e measures the whole
+loop. It could not judge the noise or the servo's other margins from the page.

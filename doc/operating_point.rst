@@ -16,14 +16,14 @@ The operating point as measured
 -------------------------------
 
 The plan's first-cut operating point was a hand estimate. Attempt 3 measures, on the
-schematic (dc bench, signoff sim at commit dade3e6), in mV:
+schematic (dc bench, signoff sim at commit c16c7a0), in mV:
 
 ================== ===== ===== ===== ===== ======= =========
 Corner             VDD   OUT   Z     X     AI room AI margin
 ================== ===== ===== ===== ===== ======= =========
-tt, 27 C           1200  213   727   958   490     353
-ss, -40 C          1080  227   582   854   330     218
-ff, 125 C          1320  228   818   1061  567     397
+tt, 27 C           1200  213   740   958   503     366
+ss, -40 C          1080  227   583   854   330     219
+ff, 125 C          1320  228   828   1061  578     407
 ================== ===== ===== ===== ===== ======= =========
 
 AI room is the AI device's V_SD (Z less the R_S drop less OUT), and AI margin that less its
@@ -356,19 +356,20 @@ Attempt 3: adaptive well bias within the rails
 What changed
 ~~~~~~~~~~~~
 
-Attempt 3 removes V_NEG and puts the replica's sink and its reference on VSS. Four changes
+Attempt 3 removes V_NEG and puts the replica's sink and its reference on VSS. These changes
 close the gate chain and the hot corners' budget without it (doc/bias.rst):
 
 * an amplifier holds the reference M_NREF's drain at V_AIB, so the sink carries IBIAS in or
   out of saturation (review finding 28);
 * a loop moves the AI and NC n-wells down and M_LN's p-wells up, with current-limited
-  drivers, only while V_AIB sits under a copy of the sink's saturation edge (findings 29
-  and 32), and holds the gate clamp off while it drives (finding 30);
+  drivers, only while V_AIB sits under its target, a copy of the sink's saturation edge
+  plus a PTAT offset (findings 29 and 32), and holds the gate clamp off while it drives
+  (finding 30);
 * the clamp's room is a PTAT voltage times a resistor ratio, so it grows with temperature
   and ignores the resistor corner (review finding B1);
 * M_SH is narrower (104 um against 160 um), which gives M_LN 18 mV of M_LP's spare V_SD.
 
-The sizes that moved, at commit dade3e6:
+The sizes that moved, at commit c16c7a0:
 
 ================ ================== ================= ======================================
 Device           Attempt 2          Attempt 3         Why
@@ -376,7 +377,7 @@ Device           Attempt 2          Attempt 3         Why
 M_NREF, M_AI_    16 um x 4 um       48 um x 4 um      V_DSAT near 100 mV at ss_cold, under
 SINK                                                  V_AIB of 0.12 V
 M_SH             160 um x 0.13      104 um x 0.13     18 mV from M_LP's room to M_LN's
-R_ROOM           42.5 kohm, 10 uA   87 kohm, PTAT     room follows temperature, not the
+R_ROOM           42.5 kohm, 10 uA   78 kohm, PTAT     room follows temperature, not the
                                     current           resistor corner
 ================ ================== ================= ======================================
 
@@ -384,90 +385,94 @@ Results at the five points and the passive crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each point is one run of ``signoff sim signoff/crr_sg13g2.toml dc --corner CORNER [--at
-vdd=V]`` on the schematic at commit dade3e6, and the passive crossings are
+vdd=V]`` on the schematic at commit c16c7a0, and the passive crossings are
 ``sh study/passive_crossings.sh`` at the same commit, which now also runs ss devices at
--40 C and 1.08 V with worst-case passives. Node voltages of the P half and the IP branch, in
-mV (NWL and PWL are the well lines, W the well loop's output):
+-40 C and 1.08 V with worst-case passives. Every point solved its operating point directly,
+without ngspice's transient fallback. Node voltages of the P half and the IP branch, in mV
+(NWL and PWL are the well lines, W the well loop's output):
 
 ====================== ==== === ==== === ==== ===== === === ===== === ==== ==== ==== ===
 Point                  VG   Z   X    GLP S_AI V_AIB OUT IN  OUT_R REF VLS  NWL  PWL  W
 ====================== ==== === ==== === ==== ===== === === ===== === ==== ==== ==== ===
-tt, 27 C, 1.20 V       1186 727 958  683 704  261   213 280 232   227 558  727  728  1
-ss, -40 C, 1.08 V      1080 582 854  454 557  122   227 367 220   213 220  121  1021 409
-ff, 125 C, 1.32 V      1149 818 1061 945 796  488   228 165 233   248 1008 735  838  0
+tt, 27 C, 1.20 V       1200 740 958  683 716  274   213 280 231   226 558  740  740  1
+ss, -40 C, 1.08 V      1080 583 854  454 557  126   227 367 220   213 220  104  1026 416
+ff, 125 C, 1.32 V      1160 828 1061 945 806  499   228 165 233   248 1008 744  848  0
 ss, -40 C, 1.32 V      1320 772 1095 693 746  224   234 368 229   223 467  772  772  1
-ff, 125 C, 1.08 V      921  591 823  707 569  255   230 164 240   245 774  531  611  3
-ff, 125 C, 1.32 V, wcs 1117 788 1061 943 765  457   232 166 242   259 1031 698  814  0
-ff, 125 C, 1.08 V, wcs 894  566 822  705 543  229   234 164 249   256 798  501  593  7
-ss, -40 C, 1.08 V, bcs 1080 580 855  455 556  117   194 369 212   203 195  144  1003 437
+ff, 125 C, 1.08 V      928  597 822  707 575  262   230 164 239   244 774  537  618  6
+ff, 125 C, 1.32 V, wcs 1134 805 1060 944 781  474   231 166 241   259 1031 712  830  0
+ff, 125 C, 1.08 V, wcs 903  574 822  705 551  237   234 164 248   256 798  507  603  11
+ss, -40 C, 1.08 V, bcs 1080 582 855  455 557  124   193 369 211   202 194  121  1013 453
 ss, -40 C, 1.32 V, bcs 1320 773 1096 693 748  227   200 369 219   212 441  773  773  1
-ss, -40 C, 1.08 V, wcs 1080 583 853  453 557  126   249 366 230   223 241  98   1032 395
+ss, -40 C, 1.08 V, wcs 1080 583 853  453 557  127   249 366 230   223 241  93   1034 397
 ====================== ==== === ==== === ==== ===== === === ===== === ==== ==== ==== ===
 
 Margins V_DS / V_DSAT / margin in mV (the AI and TIA columns give the least device of their
 group), the headroom slacks in mV, the supply current with the I_LS sources' share apart,
-the TIA's loop gain at 10 MHz, the clamp's pull and the wells' forward current:
+the TIA's loop gain at 10 MHz, the clamp's pull in mV and the wells' forward current in uA:
 
-====================== ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ===== ========
+====================== ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ===== =======
 Point                  idd   ils   M_LP        M_LN        AI and NC   TIA         gate output window sat   headroom A    VG    wells
                        mA    mA                                                                                           drop  uA
-====================== ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ===== ========
-tt, 27 C, 1.20 V       2.148 0.079 242/165/76  231/140/91  490/137/353 213/129/84  134  222.9  67.3   76.4  67.3     12.4 13.6  6.3e-08
-ss, -40 C, 1.08 V      2.222 0.106 226/138/88  272/113/159 330/112/218 227/104/122 19   88.3   147.0  87.8  18.9     13.3 0.0   1.9e-05
-ff, 125 C, 1.32 V      2.089 0.031 259/201/57  244/173/70  567/171/397 228/166/62  325  266.6  27.9   57.5  27.9     11.0 171.4 9.4e-05
-ss, -40 C, 1.32 V      2.272 0.104 225/139/86  323/112/211 513/113/400 234/105/129 122  269.6  196.9  86.0  121.9    14.1 0.0   6.4e-08
-ff, 125 C, 1.08 V      2.047 0.029 257/200/57  232/173/59  339/171/167 230/165/65  90   37.5   15.8   57.1  15.8     10.4 158.8 5.7e-05
-ff, 125 C, 1.32 V, wcs 2.111 0.023 259/202/58  272/173/99  533/171/362 232/166/65  294  232.1  57.2   57.9  57.2     11.3 203.5 1.2e-04
-ff, 125 C, 1.08 V, wcs 2.066 0.021 258/201/57  256/173/83  309/172/138 234/166/68  63   7.6    40.2   57.4  7.6      10.6 185.9 7.7e-05
-ss, -40 C, 1.08 V, bcs 2.240 0.142 225/138/87  274/112/162 363/111/251 194/105/89  14   121.3  149.2  87.4  14.3     12.9 0.0   1.7e-05
-ss, -40 C, 1.32 V, bcs 2.289 0.141 224/139/86  323/112/211 548/113/435 200/105/95  125  305.1  196.9  85.7  124.7    13.5 0.0   6.8e-08
-ss, -40 C, 1.08 V, wcs 2.221 0.083 227/139/88  270/113/157 307/112/195 249/104/145 23   65.1   145.6  88.3  22.8     13.7 0.0   2.2e-05
-====================== ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ===== ========
+====================== ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ===== =======
+tt, 27 C, 1.20 V       2.146 0.079 242/165/77  219/141/78  503/137/366 213/129/84  147  235.7  54.6   76.5  54.6     12.5 0.1   1.1e-09
+ss, -40 C, 1.08 V      2.222 0.106 226/138/88  271/113/159 331/112/219 227/104/122 23   89.0   146.4  87.9  23.4     13.3 0.0   2.0e-05
+ff, 125 C, 1.32 V      2.087 0.031 259/201/58  233/173/60  578/171/407 228/166/62  336  277.3  17.3   57.5  17.3     11.0 160.0 0.098
+ss, -40 C, 1.32 V      2.272 0.104 225/139/86  323/112/211 513/113/400 234/105/129 122  269.6  196.9  86.0  121.9    14.1 0.0   1.0e-13
+ff, 125 C, 1.08 V      2.046 0.029 258/200/57  225/173/52  345/171/174 230/165/65  97   44.1   9.2    52.0  9.2      10.5 151.8 0.053
+ff, 125 C, 1.32 V, wcs 2.107 0.023 260/201/58  256/173/83  550/171/379 231/166/65  311  248.8  40.8   58.0  40.8     11.3 185.7 0.12
+ff, 125 C, 1.08 V, wcs 2.065 0.021 258/201/58  248/173/75  317/172/146 234/166/68  72   15.7   32.2   57.5  15.7     10.7 177.5 0.064
+ss, -40 C, 1.08 V, bcs 2.241 0.142 225/138/88  273/112/160 364/111/253 193/105/88  21   122.7  148.0  87.5  20.8     12.9 0.0   1.3e-05
+ss, -40 C, 1.32 V, bcs 2.289 0.141 224/139/86  323/112/211 548/113/435 200/105/95  125  305.1  196.9  85.7  124.7    13.6 0.0   1.1e-13
+ss, -40 C, 1.08 V, wcs 2.221 0.083 227/139/88  270/113/157 307/112/195 249/104/145 24   65.3   145.5  88.3  24.1     13.7 0.0   2.5e-05
+====================== ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ===== =======
 
-Every point meets sat_margin (at least 50 mV, least 57.1 mV at (ff, 125 C, 1.08 V)),
-headroom (at least 0 mV, least 7.6 mV at ff_hot_lv_wcs), the supply row (at most 2.5 mA,
+Every point meets sat_margin (at least 50 mV, least 52.0 mV at (ff, 125 C, 1.08 V)),
+headroom (at least 0 mV, least 9.2 mV at the same point), the supply row (at most 2.5 mA,
 greatest 2.289 mA), clamp_off_cold at ss_cold with all three resistor corners (under
-0.01 mV), well_rail (least 59 mV) and well_forward (at most 0.12 nA against 5 uA). The gate
-term is the sink's slack against VSS now, so it is smaller than attempt 2's against V_NEG:
-at ss_cold the well loop holds it at 19 mV, 14 to 23 mV with the three resistor corners.
+0.01 mV), well_rail (least 53.8 mV in signoff's run, 46 mV at the crossings) and
+well_forward (at most 0.12 uA against 5 uA). The gate term is the sink's slack against VSS
+now, so it is smaller than attempt 2's against V_NEG: at ss_cold the well loop holds it at
+23 mV, 21 to 24 mV with the three resistor corners.
 
 The tightest budget is still (ff, 125 C, 1.08 V). Its 1.08 V holds four devices at V_DSAT of
-0.17 to 0.2 V with their margins, R_S, the 80 mV output peak and the window's 100 mV. What the
-clamp's room gives M_LN there it takes from the AI's output slack, and the room was trimmed
-(R_ROOM 87 kohm) until M_LN kept 57 mV with typical passives and the output chain 7.6 mV with
-worst-case ones. The crossing stays a corner of the project's configuration.
+0.17 to 0.2 V with their margins, R_S, the 80 mV output peak and the window's 100 mV. What
+the clamp's room gives M_LN there it takes from the AI's output slack. The room was trimmed
+(R_ROOM 78 kohm) until that point kept 9.2 mV of window and 52 mV of M_LN margin with
+typical passives and 15.7 mV of output slack with worst-case ones. The crossing with
+worst-case passives stays a corner of the project's configuration.
 
 Junction currents
 ~~~~~~~~~~~~~~~~~
 
-The wells' forward current at every point is in the table above: 0.06 pA to 0.12 nA. At
-the cold points the lines are forward-biased by 0.44 to 0.45 V, but a junction at -40 C
-carries femtoamperes there, and the figure (about 20 pA) is mostly ngspice's GMIN across
-the 24 junctions. At the hot points the loop does not drive, and the 20 to 60 mV of forward
-bias that leakage leaves on the lines draws under 0.12 nA. The reference PNP's gain is 0.51
-at -40 C, 1.09 at 27 C and 2.18 at 125 C.
+The wells' forward current at every point is in the table above: 1e-13 to 0.12 uA. At the
+cold points the lines are forward-biased by 0.45 to 0.47 V, but a junction at -40 C carries
+picoamperes there. At the hot points the loop rests, and the 20 to 60 mV of forward bias
+that leakage leaves on the lines draws at most 0.12 uA. With the well loop forced on
+(``sh study/forced_wells.sh``), which a start-up or a short sink would reach, the figure is
+2.25 to 2.52 uA at 125 C with the lines 245 to 294 mV forward, 0.35 uA at tt and under 1 nA
+at ss_cold. The reference PNP's gain is 0.51 at -40 C, 1.09 at 27 C and 2.18 at 125 C.
 
 The benches at the three corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures come from ``signoff run signoff/crr_sg13g2.toml`` on the schematic at commit
-dade3e6, at the three corners and the crossing corner ff_hot_lv_wcs:
+c16c7a0, at the three corners and the crossing corner ff_hot_lv_wcs:
 
 =========================== ======= ======= ======= ============= ====================
 Figure                      tt      ss_cold ff_hot  ff_hot_lv_wcs Row
 =========================== ======= ======= ======= ============= ====================
-conversion gain, dB         31.39   32.90   29.71   29.76         at least 28
-IF bandwidth, MHz           45.60   46.36   43.45   40.52         at least 20
+conversion gain, dB         31.37   32.91   29.67   29.76         at least 28
+IF bandwidth, MHz           45.60   46.35   43.47   40.47         at least 20
 peaking, dB                 0       0       0       0             at most 1
-IIP3, dBm                   -21.32  -18.06  -24.07  -24.16        at least -32
-DSB NF, dB                  5.95    4.68    7.65    7.54          at most 10
+IIP3, dBm                   -21.31  -17.96  -24.05  -24.07        at least -32
+DSB NF, dB                  5.96    4.68    7.67    7.56          at most 10
 flicker corner, MHz         0.36    0.45    0.28    0.28          at most 1 (stretch)
-LO feedthrough, mV          4.9e-7  9.3e-7  6.4e-7  7.6e-7        at most 10 (stretch)
-supply current, mA          2.148   2.222   2.089   2.066         at most 2.5
+LO feedthrough, mV          5.0e-7  8.5e-7  6.3e-7  7.7e-7        at most 10 (stretch)
+supply current, mA          2.146   2.222   2.087   2.065         at most 2.5
 =========================== ======= ======= ======= ============= ====================
 
 twotone ran once at the two voltage crossings with ``signoff sim --at vdd=V`` at the same
-commit: 33.37 dB and -12.84 dBm at (ss, -40 C, 1.32 V), 29.16 dB and -23.57 dBm at (ff,
+commit: 33.37 dB and -12.86 dBm at (ss, -40 C, 1.32 V), and 29.15 dB and -23.52 dBm at (ff,
 125 C, 1.08 V), both inside their rows. Attempt 2 read 33.51 dB and -14.98 dBm, and
 29.27 dB and -23.33 dBm there.
 
@@ -476,7 +481,7 @@ The three attempts side by side
 
 The same figures for each attempt at the three corners and at ff_hot_lv_wcs. Attempt 1 is
 the e46bce4 run (dc at three corners, benches at tt only, on the ideal-LO first cut),
-attempt 2 the b4c0102 runs and attempt 3 the dade3e6 runs of this page. Every stack node of
+attempt 2 the b4c0102 runs and attempt 3 the c16c7a0 runs of this page. Every stack node of
 each attempt is in its own section above. A dash marks what was not run.
 
 ================== ======= ======= ====== ====== ====== ======== ===== ===== ====== =====
@@ -485,15 +490,15 @@ Point, attempt     idd mA  sat mV  gate   output window headroom gain  BW    IIP
 ================== ======= ======= ====== ====== ====== ======== ===== ===== ====== =====
 tt, 1              2.207   56.9    45     23     96     23.3     24.13 43.54 -10.05 6.91
 tt, 2              2.171   85.2    253    165.0  122.6  122.6    31.57 45.69 -21.77 5.87
-tt, 3              2.148   76.4    134    222.9  67.3   67.3     31.39 45.60 -21.32 5.95
+tt, 3              2.146   76.5    147    235.7  54.6   54.6     31.37 45.60 -21.31 5.96
 ss_cold, 1         0.983   -3.6    -100   -134   223    -133.6   \-    \-    \-     \-
 ss_cold, 2         2.018   102.3   74     54.8   198.0  54.8     32.40 45.88 -18.82 4.85
-ss_cold, 3         2.222   87.8    19     88.3   147.0  18.9     32.90 46.36 -18.06 4.68
+ss_cold, 3         2.222   87.9    23     89.0   146.4  23.4     32.91 46.35 -17.96 4.68
 ff_hot, 1          2.480   -7.3    319    311    -73    -72.9    \-    \-    \-     \-
 ff_hot, 2          2.254   73.5    411    196.1  77.9   77.9     30.22 43.94 -23.36 7.40
-ff_hot, 3          2.089   57.5    325    266.6  27.9   27.9     29.71 43.45 -24.07 7.65
+ff_hot, 3          2.087   57.5    336    277.3  17.3   17.3     29.67 43.47 -24.05 7.67
 ff_hot_lv_wcs, 2   2.086   70.4    163    -48.4  92.1   -48.4    29.61 41.17 -25.38 7.45
-ff_hot_lv_wcs, 3   2.066   57.4    63     7.6    40.2   7.6      29.76 40.52 -24.16 7.54
+ff_hot_lv_wcs, 3   2.065   57.5    72     15.7   32.2   15.7     29.76 40.47 -24.07 7.56
 ================== ======= ======= ====== ====== ====== ======== ===== ===== ====== =====
 
 Attempt 2's gate term is measured against V_NEG at -0.2 V, the others' against VSS.
@@ -502,10 +507,10 @@ Attempt 3 is the block's bias. Attempt 1 misses sat_margin and headroom at ss_co
 ff_hot. Attempt 2 meets them at the three corners but needs a V_NEG that no LO-driven pump
 delivered with its junctions reverse-biased (doc/neg_rail.rst), makes the bias depend on the
 LO, and misses headroom at ff_hot_lv_wcs. Attempt 3 meets every row at every point run, with
-every node inside the rails and no dependence on the LO. It pays for it at ff_hot, where the
-pair's window is held at 28 mV rather than 78 mV: the gain is 0.5 dB lower and the NF
-0.25 dB higher than attempt 2's there, still 1.7 dB and 2.3 dB inside their rows. The cause
-of the 0.5 dB was not analysed.
+every node inside the rails and no dependence on the LO. It pays at ff_hot, where the pair's
+window is held at 17 mV rather than 78 mV: the gain is 0.55 dB lower and the NF 0.27 dB
+higher than attempt 2's there, still 1.67 dB and 2.33 dB inside their rows. The cause of the
+0.55 dB was not analysed.
 
 Not covered yet
 ~~~~~~~~~~~~~~~
@@ -513,5 +518,5 @@ Not covered yet
 No mismatch was simulated, and the dc bench still reads V_DSAT by device name. The passive
 crossings ran with typical models for the HBT and diode sections, and at the crossings only
 dc ran, with twotone at the two voltage crossings. The loops' phase margins come from
-``python3 -m study.bias_probe`` at the five points with typical passives (doc/bias.rst);
+``python3 -m study.bias_probe loops`` at the five points with typical passives (doc/bias.rst);
 their start-up and their response to a step are the next issue's benches.
