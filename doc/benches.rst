@@ -20,6 +20,10 @@ dc           operating point, margins from probed nets                    idd_ma
                                                                           tia_loop_gain,
                                                                           well_rail_mv,
                                                                           well_fwd_ua
+startup      VDD ramp from 0 in 1 us without LO, 40 us transient, then    idd_error_pct, fwd_ua,
+             a DC table of the well junctions                              settle_us
+biasstep     one step of IBIAS (+-5 %) or VDD (+-20 mV) from the          overshoot_pct, settle_us
+             operating point without LO, 42 us transient, four runs
 twotone      transient, two -60 dBm tones at 1.31 and 1.311 GHz, 1 us     gain_db, iip3_dbm,
              window of the I output 300 ns after the operating point      lo_feedthrough_mv
 ifbw         transient, 40 tones of -70 dBm at f_LO + k x 5 MHz with      bw_mhz, peaking_db
@@ -220,3 +224,46 @@ each run's deck, run with ngspice outside signoff) raised the empty bins to -103
 9 MHz product at -83.3 dBc at -60 dBm and -90.0 dBc at -54 dBm, which is no third-order
 product at all. The empty-bin floor caught it, and IIP3 read -18.8 dBm, low rather than
 high.
+
+startup
+-------
+
+VDD ramps from 0 to the corner's value in 1 us, with 10 uA into IBIAS from the start and
+the LO pins at 0 V, and the run goes on to 40 us. Before the ramp the deck solves the
+operating point at the full supply for the reference current. The post script prints:
+
+================ =================================================================
+Figure           Meaning
+================ =================================================================
+idd_error_pct    the supply current over the last 1 us against the operating point's,
+                 in % (project row startup_current, at most 5)
+fwd_ua           the largest forward current of the biased wells after the ramp ends,
+                 the parasitic bipolars included (project row startup_forward, at most 5)
+settle_NET_us    each loop net's settling time after the ramp, to 1 % of its final
+                 value or 1 mV: V_AIB, V_LS, VG, NWL and PWL
+================ =================================================================
+
+The wells' current comes from benches/wells_sweep.inc, which the deck includes after its own
+control block. In a transient the junction copies of the dc bench would carry their
+capacitances' currents through their meters, so this include writes the junctions' nets
+from the transient and then sweeps one copy of each junction kind in DC; the post script
+reads each junction's current off that table at every instant. A net still outside its band
+in the last 4 us fails the run rather than giving a settling time.
+
+biasstep
+--------
+
+Each run steps the block once from its operating point, IBIAS by +5 % or -5 % or VDD by
++20 mV or -20 mV, at 2 us, chosen by the parameter bstep (1 to 4), and runs to 42 us. The
+row bias_overshoot lists all four values of bstep, so signoff runs the bench four times at
+every corner. For V_AIB, V_LS (the servo's output), VG and both well lines the post script
+prints the step, the overshoot and the settling time to 1 % of the net's largest swing
+(sorge/measure/settle.py).
+
+The overshoot is the largest swing past the final value that follows a net's largest
+excursion from it, in % of that excursion. For a net that steps to a new value that is the
+usual overshoot; for a net that a loop holds, which a disturbance kicks and the loop brings
+back, it is the swing back past the final value against the kick. Both follow the same
+damping law in a second-order loop, about 25 % near 45 degrees of phase margin. A net whose
+largest excursion is under 1 mV is printed as not judged, and a run in which no net moved
+by 1 mV, or a net is still moving in its last 4 us, fails.

@@ -34,9 +34,10 @@ loop's second stage with Miller compensation.
 
 The loop has a path of the wrong sign: a higher NG makes the sink pull V_AIB down, and V_AIB
 is the amplifier's inverting input. Through M_NREF's output resistance the right path wins
-by a factor of 7 to 114 (the loop's DC gain below). Because NG also sets the PMOS reference
-VPB through M_PREF_SINK, the amplifier's tail has a second feed, R_SA_START (1 Mohm from
-VDD), so that it does not wait for its own output.
+by a factor of 7 to 14 (the loop's DC gain below). The amplifier's tail comes from VPB,
+which NG itself sets through M_PREF_SINK. A first build gave the tail a second feed from VDD
+as a start-up path; the start-up bench showed the bias starting the same without it at
+every corner, so it was taken out.
 
 The other mirrors are copies of M_PREF_SINK's current, whose drain sits at VPB rather than
 at V_AIB. With the output conductance of the kit's 4 um devices they run 12 to 35 % above
@@ -47,7 +48,7 @@ The wells and their loop
 
 The eight AI and NC devices and M_AI_REP have their bodies on one n-well line, NWL. The two
 M_LN and M_LN_REP have theirs on one p-well line, PWL (an isolated p-well in the layout).
-Each line rests at Z through two 2 Mohm resistors from Z_P and Z_N, so with no drive the
+Each line rests at Z through two 0.5 Mohm resistors from Z_P and Z_N, so with no drive the
 bodies sit at their sources, as in attempt 2. Moving NWL down and PWL up lowers both
 thresholds by the body effect, which raises V_AIB.
 
@@ -65,21 +66,30 @@ lift, as first built, put it 32 to 47 mV under V_DSAT at 125 C (review finding C
 
 W drives both lines through current-limited drivers:
 
-* M_NWD pulls NWL towards VSS, in series with M_NW_LIM, which passes at most 1 uA.
+* M_NWD pulls NWL towards VSS, in series with M_NW_LIM, which passes at most about 2 uA.
 * M_PWX, limited the same way by M_PW_LIM, feeds the mirror M_PWM and M_PWU, which push
   PWL towards VDD.
+* M_PWC_P and M_PWC_N, NMOS diodes from PWL to Z_P and Z_N, hold PWL within one threshold of
+  Z. That threshold falls with temperature: at ss_cold it holds PWL 0.38 V over Z, a little
+  under the 0.45 V the line reached without it, and at 125 C it is about 0.3 V.
 
-The limits do three things. A driver is a MOS switch to a rail, so no line leaves the
-rails. The lines can reach their rails at the cold corner, where 1 uA through 1 Mohm is more
-than the 0.5 to 0.6 V they need. And the forward bias is bounded by current rather than by
-voltage: with the loop forced on at 125 C the lines stop at 245 to 294 mV of forward bias,
-where the junctions take what the rest resistors leave of the limit, while at -40 C the
-junctions take picoamperes at 0.5 V. So the limit falls with temperature by the junctions'
-own law.
+A driver is a MOS switch to a rail, so no line leaves the rails, and 2 uA through the lines'
+0.25 Mohm is the 0.5 V the cold corner needs. The clamp matters at start-up. Until the stack
+current is up, V_AIB sits near 0 V, the loop drives both lines as hard as it can, and Z is
+still low; without the clamp PWL rose 0.65 V over Z, and the NPN under M_LN took the wells'
+forward current to 7 to 10 uA at tt and at the hot corners (review finding C3). The n-well
+line needs no clamp there, because its forward current stays under 1 uA at start-up. With
+the loop forced on at 125 C, however, which no bench run reached, the n-well line's 2 uA
+would flow through the AI junctions and give 8 to 9 uA with the PNPs' gain
+(``sh study/forced_wells.sh``).
 
-The loop applies only what the sink needs. At ss_cold W sits at 0.42 V, NWL at 0.10 V and
-PWL at 1.03 V, and V_AIB sits 23 mV over the sink's V_DSAT, short of the target by the loop's
-finite gain. At the other points run V_AIB is at least 78 mV over its target (at
+The limit and the rests were first 1 uA and 2 Mohm. The lines then released so slowly that
+a 20 mV step of VDD at ss_cold made V_AIB overshoot its new value by 69 %, the slow lines
+correcting a fast path from VDD to Z; 0.25 Mohm lines release within about 1 us.
+
+The loop applies only what the sink needs. At ss_cold the lines stand at their drive limits,
+so the loop is open there, and V_AIB sits 12.5 mV over the sink's V_DSAT, short of its
+29 mV target. At the other points run V_AIB is at least 78 mV over its target (at
 ff_hot_lv_wcs), W rests within 12 mV of VSS and both lines rest near Z. At 125 C NWL sits 60
 to 85 mV under Z all the same, because the AI drains' reverse leakage flows out of the
 n-well through the 1 Mohm rest, and PWL sits 20 mV over Z from the leakage of its driver.
@@ -178,23 +188,25 @@ The inverter window: a clamp on M_LN's gate line
 M_LN's gates (through R_B) and M_LN_REP's gate are on one line VG, held at VDD by R_PULLUP
 (200 kohm) and pulled down by M_CL_PULL. A PMOS-input amplifier compares Z_REP with ROOM and
 turns M_CL_PULL on once Z_REP rises above ROOM, that is once the room VDD - Z that M_LP and
-M_LN share falls under VDD - V(ROOM). C_GATE (2 pF) and C_MILLER (0.5 pF) compensate it,
-and R_CL_OFF holds its output low when the amplifier is starved.
+M_LN share falls under VDD - V(ROOM). C_GATE (2 pF) and C_MILLER (0.5 pF, with a 50 kohm
+nulling resistor R_MILLER) compensate it, and R_CL_OFF holds its output low when the
+amplifier is starved. Its amplifier's tail is half a unit, 0.5 uA: with a full unit the
+loop's step response at ff_hot_lv_wcs overshot by 28 to 37 %.
 
 The room now follows temperature and ignores the resistor corner (review finding B1).
 M_ROOM_PTAT is four mirror units wide with its gate on NB, the gate of the one-unit diode
 M_REF, and its source degenerated by R_ROOM_X (20 kohm). Its current is the difference of
-the two V_GS over R_ROOM_X, and all of it flows through R_ROOM (78 kohm), so
+the two V_GS over R_ROOM_X, and all of it flows through R_ROOM (83 kohm), so
 
     VDD - V(ROOM) = (R_ROOM / R_ROOM_X) x (V_GS(M_REF) - V_GS(M_ROOM_PTAT))
 
 The ratio of two rppd resistors cancels their corner, and the V_GS difference grows with
-temperature, as the pair's V_DSAT does. The drop is 0.38 V at ss_cold, 0.44 V at tt and
-0.53 V at ff_hot; attempt 2's 10 uA through 42.5 kohm gave 0.51, 0.555 and 0.60 V with
+temperature, as the pair's V_DSAT does. The drop is 0.40 V at ss_cold, 0.47 V at tt and
+0.57 V at ff_hot; attempt 2's 10 uA through 42.5 kohm gave 0.51, 0.555 and 0.60 V with
 typical resistors and 60 mV more with worst-case ones. The V_GS difference still follows the
 mirrored current, by about 50 mV of drop across the mirrors' 12 to 35 % error. With a loop
-gain of 24 to 28 where it pulls, the clamp holds Z_REP about 40 mV over ROOM at the hot
-points. At tt it no longer pulls.
+gain of 6.5 to 6.9 where it pulls, the clamp holds Z_REP 59 to 74 mV over ROOM at the hot
+points, and R_ROOM was trimmed with that error in place. At tt it barely pulls.
 
 At ss_cold the clamp is off twice over: the well loop drives, so M_CLX holds its output low,
 and the room with VG on VDD, V_GS,LN, lies above its threshold. The project row

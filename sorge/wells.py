@@ -6,8 +6,12 @@ junction's area and perimeter alone, its channel off, at the junction's voltage 
 ideal behavioural source, so that the kit's MOS model gives the junction current that the
 block's own device carries. That current is the base current of a parasitic bipolar; the
 post script adds the collector current from the current gain of the kit's vertical PNP,
-which the include also holds. The include is generated from the topology, so it follows
-the sizes, and it needs only net voltages, which survive extraction.
+which the include also holds. In a transient the copies' meters would also carry their
+capacitances' currents, so the transient benches use a second include instead, which sweeps
+one copy of each junction kind in DC after the run and writes the junctions' voltages, and
+their post script reads the currents off that table. Both includes are generated from the
+topology, so they follow the sizes, and they need only net voltages, which survive
+extraction.
 """
 
 import sys
@@ -17,9 +21,18 @@ from sorge.kits import load_kit
 from sorge.netlist import TopologyError, load_topology
 
 INCLUDE = ROOT / "benches" / "wells.inc"
+SWEEP_INCLUDE = ROOT / "benches" / "wells_sweep.inc"
+# the DC sweep of the junction copies, in V
+SWEEP_TOP = 0.9
+SWEEP_STEP = 0.005
 
 # stands for the missing side of a one-junction copy, in um2 and um
 NO_JUNCTION = 1e-6
+
+# The parasitic NPN of n+ in an isolated p-well has no model in the kit. Its current gain is
+# taken as three times that of the kit's vertical PNP at the same corner, the ratio of
+# electron to hole mobility in silicon, which errs on the high side for a deeper base.
+NPN_TO_PNP_GAIN = 3.0
 
 
 def junction_geometry(kit, size):
@@ -63,6 +76,40 @@ def biased_junctions(topology):
     return junctions
 
 
+def junction_kind(junction):
+    """The copy that stands for a junction in the sweep: its device size, side and sense."""
+    name, kind, _, _, device, side = junction
+    return f"{device['size']}_{side}_{kind}"
+
+
+def junction_nets(topology):
+    """Every net on either side of a biased junction, in a fixed order."""
+    return sorted({net for _, _, p_net, n_net, _, _ in biased_junctions(topology) for net in (p_net, n_net)})
+
+
+def _copy_lines(devices, size, side, kind, geometry, name, drive):
+    """A copy of a device with one junction biased from drive and a meter in its well."""
+    other = "d" if side == "s" else "s"
+    areas = (f"a{side}={geometry[f'a{side}']:.4g}p p{side}={geometry[f'p{side}']:.4g}u "
+             f"a{other}={NO_JUNCTION}p p{other}={NO_JUNCTION}u")
+    shape = f"w={size['w_um']}u l={size['l_um']}u ng={size.get('ng', 1)}"
+    well = f"fwb_{name}"
+    if kind == "pnp":
+        # the p+ diffusion at the junction's voltage, the other one and the n-well at 0 V,
+        # the gate on the diffusion so that the channel is off; the meter is in the well
+        test, other_pin, gate = drive, "0", drive
+        meter = f"vfw_{name} {well} 0 0"
+    else:
+        # the p-well and the other n+ diffusion at the junction's voltage, the tested one
+        # and the gate at 0 V; the meter is in the well alone, so no channel current
+        # passes it
+        test, other_pin, gate = "0", drive, "0"
+        meter = f"vfw_{name} {drive} {well} 0"
+    drain, source = (test, other_pin) if side == "d" else (other_pin, test)
+    model = devices["pmos"] if kind == "pnp" else devices["nmos"]
+    return [meter, f"xfw_{name} {drain} {gate} {source} {well} {model} {shape} {areas}"]
+
+
 def _node(net, ports):
     """The bench's name of a block net: ports keep their own name, inner nets go through xdut."""
     if net == "VSS":
@@ -82,29 +129,9 @@ def render_include(kit, topology):
     for name, kind, p_net, n_net, device, side in biased_junctions(topology):
         size = topology["size"][device["size"]]
         geometry = junction_geometry(kit, size)
-        other = "d" if side == "s" else "s"
-        areas = (f"a{side}={geometry[f'a{side}']:.4g}p p{side}={geometry[f'p{side}']:.4g}u "
-                 f"a{other}={NO_JUNCTION}p p{other}={NO_JUNCTION}u")
-        shape = f"w={size['w_um']}u l={size['l_um']}u ng={size.get('ng', 1)}"
-        p_node, n_node = _node(p_net, ports), _node(n_net, ports)
         # limited to 0.9 V, so that the operating point's first iterations cannot run away
-        lines.append(f"bfw_{name} fwa_{name} 0 v=min(0.9, v({p_node})-v({n_node}))")
-        if kind == "pnp":
-            # the p+ diffusion at the junction's voltage, the other one and the n-well at 0 V,
-            # the gate on the diffusion so that the channel is off; the meter is in the well
-            test, other, gate = f"fwa_{name}", "0", f"fwa_{name}"
-            well = f"fwb_{name}"
-            lines.append(f"vfw_{name} {well} 0 0")
-        else:
-            # the p-well and the other n+ diffusion at the junction's voltage, the tested one
-            # and the gate at 0 V; the meter is in the well alone, so no channel current
-            # passes it
-            test, other, gate = "0", f"fwa_{name}", "0"
-            well = f"fwb_{name}"
-            lines.append(f"vfw_{name} fwa_{name} {well} 0")
-        drain, source = (test, other) if side == "d" else (other, test)
-        model = devices["pmos"] if kind == "pnp" else devices["nmos"]
-        lines.append(f"xfw_{name} {drain} {gate} {source} {well} {model} {shape} {areas}")
+        lines.append(f"bfw_{name} fwa_{name} 0 v=min({SWEEP_TOP:g}, v({_node(p_net, ports)})-v({_node(n_net, ports)}))")
+        lines += _copy_lines(kit["devices"], size, side, kind, geometry, name, f"fwa_{name}")
     lines += [
         "* the current gain of the kit's vertical PNP at the bench's corner, from one device at 0.6 V",
         "vfw_beta_e fw_beta 0 0.6",
@@ -114,10 +141,60 @@ def render_include(kit, topology):
     return "\n".join(lines) + "\n"
 
 
+def render_sweep_include(kit, topology):
+    """Copies of each junction kind on one swept source, and the control block that sweeps them.
+
+    The deck includes this after its own control block, so that its control block runs after
+    the deck's transient: it writes the junctions' nets from the transient's current plot to
+    junction_nets.txt, then sweeps the copies and writes their currents and the reference
+    PNP's to junction_table.txt.
+    """
+    rule = kit["junctions"]
+    ports = topology["cell"]["crr_frontend"]["ports"]
+    lines = [
+        "* Junction currents for the transient benches: one copy of each junction kind on the",
+        "* swept source vfw_sweep, at 0 V during the transient. Written by python3 -m sorge.wells",
+        "* from designs/crr/topology.toml; do not edit.",
+        "vfw_sweep fw_sweep 0 0",
+    ]
+    kinds = {}
+    for junction in biased_junctions(topology):
+        kinds.setdefault(junction_kind(junction), junction)
+    for key, (_, kind, _, _, device, side) in kinds.items():
+        size = topology["size"][device["size"]]
+        lines += _copy_lines(kit["devices"], size, side, kind, junction_geometry(kit, size), key, "fw_sweep")
+    lines += [
+        "vfw_beta_e fw_beta 0 0.6",
+        "vfw_beta_c 0 fw_beta_c 0",
+        f"xfw_beta fw_beta_c 0 fw_beta {rule['nwell_pnp']}",
+        ".control",
+        "wrdata junction_nets.txt " + " ".join(f"v({_node(net, ports)})" for net in junction_nets(topology)),
+        "* a DC sweep right after a transient kept a stale state in the reference PNP (180 times",
+        "* its current at 27 C); reset clears it",
+        "reset",
+        f"dc vfw_sweep 0 {SWEEP_TOP:g} {SWEEP_STEP:g}",
+        "wrdata junction_table.txt " + " ".join(f"i(vfw_{key})" for key in kinds)
+        + " i(vfw_beta_e) i(vfw_beta_c)",
+        ".endc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_kinds(topology):
+    """The junction kinds of the sweep include, in its order."""
+    kinds = []
+    for junction in biased_junctions(topology):
+        if junction_kind(junction) not in kinds:
+            kinds.append(junction_kind(junction))
+    return kinds
+
+
 def main():
     kit = load_kit("ihp-sg13g2")
-    INCLUDE.write_text(render_include(kit, load_topology()))
-    print(f"wrote {INCLUDE}")
+    topology = load_topology()
+    INCLUDE.write_text(render_include(kit, topology))
+    SWEEP_INCLUDE.write_text(render_sweep_include(kit, topology))
+    print(f"wrote {INCLUDE} and {SWEEP_INCLUDE}")
     return 0
 
 

@@ -58,18 +58,21 @@ def spiceinit():
 
 
 def block_deck(topology, corner, title):
-    """The block at one point, with the dc bench's sources and the LO at rest."""
+    """The block at one point, with the dc bench's sources, its IBIAS pad diodes and the LO at rest."""
     process, vdd, temp = corner
     return f"""* {title}
 .lib {MODELS / "models" / "cornerMOSlv.lib"} mos_{process}
 .lib {MODELS / "models" / "cornerRES.lib"} res_typ
 .lib {MODELS / "models" / "cornerCAP.lib"} cap_typ
+.lib {MODELS / "models" / "cornerDIO.lib"} dio_{process}
 .temp {temp}
 .param vdd={vdd}
 {render(load_kit('ihp-sg13g2'), topology)}
 {XDUT}
 vdd vdd 0 {{vdd}}
 iref 0 ibias 10u
+xesd_up ibias vdd dpantenna l=10u w=10u
+xesd_down 0 ibias dantenna l=10u w=10u
 rsrcp rfp 0 25
 rsrcn rfn 0 25
 vlo0 lo0 0 0

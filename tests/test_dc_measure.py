@@ -126,10 +126,10 @@ def test_window_is_the_pairs_room_not_v_gs(tmp_path):
 def test_real_tt_run_worked_out():
     margins, terms, _ = measure(CASES / "dc_tt")
     by_role = {row[0]: row for row in margins}
-    # 1.2 - 0.95834142302 - 0.1651105441 from the two files
-    assert by_role["M_LP_P"][3] * 1e3 == pytest.approx(76.548, abs=0.001)
-    # 0.71611587374 - 0.21323545305 - 0.13720483644 - 0.05 - 0.08
-    assert terms["output"] * 1e3 == pytest.approx(235.676, abs=0.001)
+    # 1.2 - 0.95836122306 - 0.16509949994 from the two files
+    assert by_role["M_LP_P"][3] * 1e3 == pytest.approx(76.539, abs=0.001)
+    # 0.71580860484 - 0.21319821452 - 0.13719845961 - 0.05 - 0.08
+    assert terms["output"] * 1e3 == pytest.approx(235.412, abs=0.001)
 
 
 # limits inside the headroom terms, just either side

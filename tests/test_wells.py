@@ -7,7 +7,17 @@ import pytest
 
 from sorge.kits import load_kit
 from sorge.netlist import TopologyError, load_topology
-from sorge.wells import INCLUDE, biased_junctions, junction_geometry, render_include
+from sorge.wells import (
+    INCLUDE,
+    SWEEP_INCLUDE,
+    biased_junctions,
+    junction_geometry,
+    junction_kind,
+    junction_nets,
+    render_include,
+    render_sweep_include,
+    sweep_kinds,
+)
 
 KIT = load_kit("ihp-sg13g2")
 
@@ -75,6 +85,26 @@ def test_well_lines_without_devices_are_refused():
 
 def test_committed_include_is_the_generated_one():
     assert INCLUDE.read_text() == render_include(KIT, load_topology())
+
+
+def test_committed_sweep_include_is_the_generated_one():
+    assert SWEEP_INCLUDE.read_text() == render_sweep_include(KIT, load_topology())
+
+
+def test_sweep_holds_one_copy_of_each_kind_in_the_table_order():
+    topology = load_topology()
+    text = render_sweep_include(KIT, topology)
+    kinds = sweep_kinds(topology)
+    assert len(kinds) == len({junction_kind(j) for j in biased_junctions(topology)}) == 8
+    table = re.search(r"^wrdata junction_table.txt (.*)$", text, re.M).group(1).split()
+    assert table == [f"i(vfw_{kind})" for kind in kinds] + ["i(vfw_beta_e)", "i(vfw_beta_c)"]
+    nets = re.search(r"^wrdata junction_nets.txt (.*)$", text, re.M).group(1).split()
+    assert len(nets) == len(junction_nets(topology))
+
+
+def test_sweep_resets_before_its_dc_run():
+    text = render_sweep_include(KIT, load_topology())
+    assert text.index("\nreset\n") < text.index("\ndc vfw_sweep ")
 
 
 def test_ports_keep_their_names_and_inner_nets_go_through_the_instance():

@@ -14,16 +14,11 @@ from pathlib import Path
 
 from sorge.measure.values import MeasureError, read_values
 from sorge.netlist import load_topology
-from sorge.wells import biased_junctions
+from sorge.wells import NPN_TO_PNP_GAIN, biased_junctions
 
 VDSAT_NAME = re.compile(r"^@n\.xdut\.x(\w+)\.\w+\[vdss\]$")
 IDS_NAME = re.compile(r"^@n\.xdut\.x(\w+)\.\w+\[ids\]$")
 GROUND_NETS = ("VSS", "0")
-
-# The parasitic NPN of n+ in an isolated p-well has no model in the kit. Its current gain is
-# taken as three times that of the kit's vertical PNP at the same corner, the ratio of
-# electron to hole mobility in silicon, which errs on the high side for a deeper base.
-NPN_TO_PNP_GAIN = 3.0
 
 
 def _read_probes(path, pattern, what):

@@ -1,0 +1,263 @@
+"""Tests of the settling and overshoot measures and of the start-up and bias-step post scripts."""
+
+import math
+
+import numpy as np
+import pytest
+
+from sorge.measure import biasstep, startup
+from sorge.measure.settle import NotSettled, overshoot_pct, settling_time, step_response
+from sorge.measure.values import MeasureError
+from sorge.netlist import load_topology
+from sorge.wells import SWEEP_STEP, SWEEP_TOP, biased_junctions, junction_nets, sweep_kinds
+
+STEP = 5e-9
+TIME = np.arange(0, 40e-6 + STEP / 2, STEP)
+T_STEP = 2e-6
+
+
+def second_order_step(zeta, omega=2 * math.pi * 1e6, size=0.01, start=0.2):
+    """A unit-gain second-order step of size volts at T_STEP, from start volts."""
+    t = np.clip(TIME - T_STEP, 0, None)
+    damped = omega * math.sqrt(1 - zeta * zeta)
+    response = 1 - np.exp(-zeta * omega * t) * (np.cos(damped * t) + zeta / math.sqrt(1 - zeta * zeta) * np.sin(damped * t))
+    return start + size * response
+
+
+def overshoot_of(zeta):
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+
+
+def final(values):
+    return float(np.mean(values[TIME >= TIME[-1] - 2e-6]))
+
+
+# the overshoot measure
+
+@pytest.mark.parametrize("zeta", [0.3, 0.4, 0.6])
+def test_second_order_step_overshoot(zeta):
+    values = second_order_step(zeta)
+    after = values[TIME >= T_STEP]
+    assert overshoot_pct(after, final(values), 1e-3) == pytest.approx(overshoot_of(zeta), abs=0.3)
+
+
+def test_kick_and_return_follows_the_same_damping_law():
+    # a loop that holds the net: a disturbance kicks it by 10 mV and it rings back to where it
+    # was; successive swings shrink by the step overshoot's factor
+    zeta, omega = 0.4, 2 * math.pi * 1e6
+    t = np.clip(TIME - T_STEP, 0, None)
+    damped = omega * math.sqrt(1 - zeta * zeta)
+    values = 0.2 + 0.01 * np.exp(-zeta * omega * t) * np.sin(damped * t) / 0.55
+    after = values[TIME >= T_STEP]
+    assert overshoot_pct(after, 0.2, 1e-3) == pytest.approx(overshoot_of(zeta), abs=0.5)
+
+
+def test_first_order_step_has_none():
+    values = 0.2 + 0.01 * (1 - np.exp(-np.clip(TIME - T_STEP, 0, None) / 1e-6))
+    assert overshoot_pct(values[TIME >= T_STEP], final(values), 1e-3) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_kicked_one_way_and_drawn_slowly_the_other_has_none():
+    # a fast rise by 8 mV that a slow loop draws back to +5 mV without swinging past it
+    t = np.clip(TIME - T_STEP, 0, None)
+    values = 0.2 + 0.013 * (1 - np.exp(-t / 0.2e-6)) - 0.008 * (1 - np.exp(-t / 3e-6))
+    assert overshoot_pct(values[TIME >= T_STEP], final(values), 1e-3) == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("size, judged", [(1.01e-3, True), (0.99e-3, False)])
+def test_floor_either_side(size, judged):
+    values = second_order_step(0.4, size=size)
+    result = overshoot_pct(values[TIME >= T_STEP], final(values), 1e-3)
+    assert (result is not None) == judged
+
+
+@pytest.mark.parametrize("zeta, sign", [(0.4, -1), (0.403, 1)])
+def test_just_either_side_of_the_rows_25_percent(zeta, sign):
+    # zeta 0.4 gives 25.4 %, 0.403 gives 25.0 %
+    values = second_order_step(zeta)
+    measured = overshoot_pct(values[TIME >= T_STEP], final(values), 1e-3)
+    assert sign * (25.2 - measured) > 0
+
+
+# settling
+
+def test_first_order_settles_in_tau_ln_100():
+    tau = 1e-6
+    values = 0.2 + 0.01 * (1 - np.exp(-np.clip(TIME - T_STEP, 0, None) / tau))
+    settle = settling_time(TIME, values, T_STEP, 0.01 * 0.01, 4e-6, "net")
+    assert settle == pytest.approx(tau * math.log(100), abs=2 * STEP)
+
+
+def test_net_still_moving_at_the_end_fails():
+    values = 0.2 + 0.005 * np.sin(2 * math.pi * 1e6 * TIME)
+    with pytest.raises(NotSettled, match="still moving"):
+        settling_time(TIME, values, T_STEP, 1e-4, 4e-6, "net")
+
+
+def test_slow_tail_inside_the_hold_fails():
+    # a tail of 30 us still moves by 0.4 mV across the last 4 us, against a band of 0.1 mV
+    values = 0.2 + 0.01 * (1 - np.exp(-np.clip(TIME - T_STEP, 0, None) / 30e-6))
+    with pytest.raises(NotSettled):
+        settling_time(TIME, values, T_STEP, 1e-4, 4e-6, "net")
+
+
+def test_step_response_worked_out():
+    values = second_order_step(0.4, size=-0.02, start=0.3)
+    response = step_response(TIME, values, T_STEP, 0.5e-6, 4e-6, 1e-3, 0.01, 0.1e-3, "net")
+    assert response["step"] == pytest.approx(-0.02, abs=1e-6)
+    assert response["swing"] == pytest.approx(0.02, abs=1e-6)
+    assert response["overshoot_pct"] == pytest.approx(overshoot_of(0.4), abs=0.3)
+
+
+# the bias-step post script
+
+def write_step_run(folder, nets, bstep=1):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "biasstep_setup.txt").write_text(f"bstep = {bstep}\ntstep = {T_STEP}\n")
+    columns = []
+    for net in biasstep.LOOP_NETS:
+        columns += [TIME, nets[net]]
+    np.savetxt(folder / "biasstep_nodes.txt", np.column_stack(columns), fmt="%.10e")
+    return folder
+
+
+def quiet_nets(**moving):
+    nets = {net: np.full_like(TIME, 0.3) for net in biasstep.LOOP_NETS}
+    nets.update(moving)
+    return nets
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.3, 0.5, "vaib"), (0.5, 0.3, "vg")])
+def test_largest_overshoot_in_both_orders(tmp_path, first, second, worst):
+    nets = quiet_nets(vaib=second_order_step(first), vg=second_order_step(second))
+    figures, _, picked = biasstep.measure(write_step_run(tmp_path, nets))
+    assert picked[1] == worst
+    assert figures["overshoot_pct"] == pytest.approx(overshoot_of(min(first, second)), abs=0.3)
+
+
+def test_nets_under_the_floor_are_listed_not_judged(tmp_path):
+    nets = quiet_nets(vls=second_order_step(0.5), vg=second_order_step(0.2, size=0.5e-3))
+    figures, rows, _ = biasstep.measure(write_step_run(tmp_path, nets))
+    judged = {net for _, net, response in rows if response["overshoot_pct"] is not None}
+    assert judged == {"vls"}
+    assert "overshoot_vg_pct" not in figures
+
+
+def test_step_with_no_net_moving_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no net swung"):
+        biasstep.measure(write_step_run(tmp_path, quiet_nets()))
+
+
+def test_step_that_never_settles_fails(tmp_path):
+    nets = quiet_nets(vls=0.3 + 0.01 * np.sin(2 * math.pi * 3e5 * TIME))
+    with pytest.raises(NotSettled):
+        biasstep.measure(write_step_run(tmp_path, nets))
+
+
+def test_unknown_step_fails(tmp_path):
+    with pytest.raises(MeasureError, match="names no step"):
+        biasstep.measure(write_step_run(tmp_path, quiet_nets(vls=second_order_step(0.5)), bstep=7))
+
+
+def test_truncated_waveform_fails(tmp_path):
+    folder = write_step_run(tmp_path, quiet_nets(vls=second_order_step(0.5)))
+    rows = (folder / "biasstep_nodes.txt").read_text().splitlines()
+    (folder / "biasstep_nodes.txt").write_text("\n".join(rows[:-1] + [rows[-1][:40]]) + "\n")
+    with pytest.raises(MeasureError):
+        biasstep.measure(folder)
+
+
+def test_missing_setup_fails(tmp_path):
+    folder = write_step_run(tmp_path, quiet_nets(vls=second_order_step(0.5)))
+    (folder / "biasstep_setup.txt").unlink()
+    with pytest.raises(MeasureError, match="not found"):
+        biasstep.measure(folder)
+
+
+# the start-up post script
+
+RAMP = 1e-6
+
+
+def write_startup_run(folder, idd_end=2.15, idd_op=2.15, wiggle=0.0, pwl_over=0.2, beta=(5e-9, 2.5e-9)):
+    """A start-up run: nets that settle by 10 us, one junction voltage on PWL over Z_P."""
+    topology = load_topology()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "startup_setup.txt").write_text(f"tramp = {RAMP}\n")
+    (folder / "startup_op.txt").write_text(f"idd_op_ma = {idd_op}\n")
+    settle = 1 - np.exp(-np.clip(TIME - RAMP, 0, None) / 1e-6)
+    columns = []
+    for name in startup.VECTORS:
+        level = idd_end if name == "idd_ma" else 0.5
+        columns += [TIME, level * settle + wiggle * np.sin(2 * math.pi * 2e5 * TIME)]
+    np.savetxt(folder / "startup_nodes.txt", np.column_stack(columns), fmt="%.10e")
+    nets = junction_nets(topology)
+    columns = []
+    for net in nets:
+        # every junction reversed, except PWL over Z_P by pwl_over volts for 1 us after the ramp
+        level = np.full_like(TIME, 0.6)
+        if net in ("NWL",):
+            level = np.full_like(TIME, 0.9)
+        if net == "PWL":
+            level = np.where((TIME > 2e-6) & (TIME < 3e-6), 0.6 + pwl_over, 0.5)
+        columns += [TIME, level]
+    np.savetxt(folder / "junction_nets.txt", np.column_stack(columns), fmt="%.10e")
+    sweep = np.arange(0, SWEEP_TOP + SWEEP_STEP / 2, SWEEP_STEP)
+    columns = []
+    for kind in sweep_kinds(topology):
+        columns += [sweep, 1e-9 * sweep / SWEEP_TOP]
+    columns += [sweep, np.full_like(sweep, -beta[0]), sweep, np.full_like(sweep, -beta[1])]
+    np.savetxt(folder / "junction_table.txt", np.column_stack(columns), fmt="%.10e")
+    return folder, topology
+
+
+def test_startup_worked_out(tmp_path):
+    folder, topology = write_startup_run(tmp_path, idd_end=2.2, idd_op=2.15)
+    figures, _ = startup.measure(folder, topology)
+    assert figures["idd_error_pct"] == pytest.approx(100 * 0.05 / 2.15, rel=1e-3)
+    assert figures["pnp_beta"] == pytest.approx(1.0)
+    # every n+ junction on PWL sees 0.2 V for 1 us: 0.222 nA each on the table's line of 1 nA
+    # at 0.9 V, times 1 + 3 x 1; every p+ junction is reversed
+    forward = [j for j in biased_junctions(topology) if j[1] != "pnp"]
+    assert figures["fwd_ua"] == pytest.approx(len(forward) * 1e-9 * 0.2 / SWEEP_TOP * 4 * 1e6, rel=1e-3)
+    # a first-order settling of 1 us time constant to 1 % of 0.5 V
+    assert figures["settle_us"] == pytest.approx(math.log(100), abs=0.02)
+
+
+@pytest.mark.parametrize("idd_end, sign", [(2.15 * 1.0501, 1), (2.15 * 1.0499, -1)])
+def test_settled_current_either_side_of_5_percent(tmp_path, idd_end, sign):
+    folder, topology = write_startup_run(tmp_path, idd_end=idd_end)
+    figures, _ = startup.measure(folder, topology)
+    assert sign * (figures["idd_error_pct"] - 5.0) > 0
+
+
+def test_startup_junction_beyond_the_table_fails(tmp_path):
+    folder, topology = write_startup_run(tmp_path, pwl_over=0.95)
+    with pytest.raises(MeasureError, match="beyond the table"):
+        startup.measure(folder, topology)
+
+
+def test_startup_reference_pnp_without_gain_fails(tmp_path):
+    folder, topology = write_startup_run(tmp_path, beta=(2.5e-9, 5e-9))
+    with pytest.raises(MeasureError, match="reference PNP"):
+        startup.measure(folder, topology)
+
+
+def test_startup_that_never_settles_fails(tmp_path):
+    folder, topology = write_startup_run(tmp_path, wiggle=0.01)
+    with pytest.raises(NotSettled):
+        startup.measure(folder, topology)
+
+
+def test_startup_without_its_table_fails(tmp_path):
+    folder, topology = write_startup_run(tmp_path)
+    (folder / "junction_table.txt").unlink()
+    with pytest.raises(MeasureError, match="not found"):
+        startup.measure(folder, topology)
+
+
+def test_startup_garbled_operating_point_fails(tmp_path):
+    folder, topology = write_startup_run(tmp_path)
+    (folder / "startup_op.txt").write_text("idd_op_ma = nan\n")
+    with pytest.raises(MeasureError):
+        startup.measure(folder, topology)
