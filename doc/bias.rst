@@ -232,31 +232,101 @@ Loop gains
 inductor and drives it through 1 F, at the five points with typical passives. The broken
 deck starts its operating point from the closed loop's node voltages, because without them
 ngspice found a second solution with the servo's output on VSS; a transient from near that
-state returned to the normal one within 20 us. Whether such a state can hold the block at
-start-up is the subject of the start-up bench of the next issue.
+state returned to the normal one within 20 us, and the start-up bench below never found it.
 
 ============ ========= ========= ========= ============ ============
 Loop         tt        ss_cold   ff_hot    ss, -40 C,   ff, 125 C,
                                            1.32 V       1.08 V
 ============ ========= ========= ========= ============ ============
-clamp        off       off       53.7      off          53.6
-servo        60.9      57.0      80.9      52.1         78.5
-sink         66.1      66.2      66.2      65.4         66.9
-well         off       88.9      off       off          off
+clamp        off       off       71.3      off          71.5
+servo        60.9      57.1      80.9      52.1         78.5
+sink         67.3      66.9      68.4      66.0         68.2
+well         off       open      off       off          off
 ============ ========= ========= ========= ============ ============
 
-Phase margins in degrees at commit c16c7a0; "off" means the loop's output stage is off at
-that point, so its gain is under one. The DC loop gains are 23.5 to 27.9 (clamp), 7.9 to 66
-(servo), 7.2 to 114 (sink) and 11.0 (well loop at ss_cold). The well loop's R_WZ (1 Mohm)
-in series with C_W (2 pF) puts a zero near 80 kHz against the pole of NWL's rest resistors
-and the lines' capacitance. With C_W alone the margin was 39 degrees at ss_cold.
+Phase margins in degrees at commit c935d8a. "off" means the loop's output stage is off at
+that point, so its gain is under one; "open" means both well lines stand at their drive
+limits, which leaves the loop a gain of 0.55. The DC loop gains are 6.5 to 6.9 (clamp),
+7.9 to 66 (servo) and 6.7 to 20.5 (sink). The well loop's R_WZ (1 Mohm) in series with C_W
+(2 pF) puts a zero near 80 kHz against the pole of the lines; with the 1 Mohm lines of the
+first build it had 89 to 95 degrees at ss_cold, where it then regulated.
 
 The sink's loop is broken at its amplifier's IBIAS input. Its other path, through the sink
 and V_AIB into the amplifier's other input, stays closed inside the measurement, so the
 figure is the margin of the whole loop only as far as that inner path is stable by itself.
 Broken at NG instead, the driving side loses the three large gates and floats with a few
-fF, which gives no unity crossing at all; the bias-step bench of the next issue measures the
-closed loop's overshoot directly.
+fF, which gives no unity crossing at all; the bias-step bench below measures the closed
+loops directly.
+
+Start-up and steps
+------------------
+
+Nothing in the bias needs a start-up path. The order in which the loops come up after a
+VDD ramp from 0 (start-up bench, 1 us ramp, no LO, IBIAS on) is the same at every corner:
+
+1. IBIAS lifts NG through the sink's amplifier and its reference M_NREF, and NG sets VPB
+   and every mirror, within the ramp.
+2. The servo follows within 3 to 10 us (V_LS), once its replica TIA is biased.
+3. VG rises with C_GATE through R_PULLUP, and Z and Z_REP with it. Until the stack current
+   is up, V_AIB sits near 0 V, so the well loop drives both lines at their limits and holds
+   the gate clamp off; the p-well clamp keeps PWL within a threshold of the still low Z.
+4. As V_AIB passes its target, W falls, the lines return to Z and, at the hot corners, the
+   clamp takes VG down to the room it holds. The last net settles within 5 to 20 us.
+
+The figures at commit c935d8a (signoff run):
+
+========================== ======== ======== ======== ============= ==========
+Figure                     tt       ss_cold  ff_hot   ff_hot_lv_wcs Row
+========================== ======== ======== ======== ============= ==========
+settled current against    0.0005   0.0008   2e-7     1e-6          at most 5
+the operating point, %
+forward current after the  0.015    2e-5     1.37     2.29          at most 5
+ramp, uA
+last net settled, us       12.1     20.4     4.6      7.3
+(net)                      (V_AIB)  (NWL)    (V_AIB)  (V_AIB)
+========================== ======== ======== ======== ============= ==========
+
+The bias-step bench steps IBIAS by +5 % and -5 % and VDD by +20 mV and -20 mV, one run each,
+and takes the largest overshoot over V_AIB, V_LS, VG and both well lines:
+
+============== ======== ======== ======== ============= ==========
+Step           tt       ss_cold  ff_hot   ff_hot_lv_wcs Row
+============== ======== ======== ======== ============= ==========
+IBIAS +5 %     5.2      41.8     7.5      17.8          at most 25
+IBIAS -5 %     5.2      29.7     5.7      13.1
+VDD +20 mV     8.8      22.6     8.6      16.3
+VDD -20 mV     8.9      10.2     7.6      15.7
+============== ======== ======== ======== ============= ==========
+
+The row holds at tt and at the hot corners. At the hot corners the gate clamp set the
+largest overshoot, 28 to 37 % with its amplifier on a full unit of tail current, and half a
+unit brought it to 6 to 18 %. At ss_cold it is missed on V_AIB (IBIAS +5 %) and on PWL
+(IBIAS -5 %). There the well lines stand at their drive limits, so the well loop is open and
+does not damp them. A step of IBIAS moves V_AIB at once through the sink, and the lines,
+which a limit-bound driver and a rest resistor hold, follow it over a few us; V_AIB then
+settles 1.5 mV past its new value, which is 42 % of its 3.6 mV step. It is not ringing: no
+loop is near its margin there, and every net settles within 14 us.
+
+Four sizings of the lines were run at ss_cold, on working copies that differed from
+c935d8a in the lines alone (``signoff run`` for the first and the last, ``signoff sim
+biasstep --at bstep=3`` for the other two):
+
+========================================== ================ =================
+Lines                                      VDD +20 mV       worst of the four
+========================================== ================ =================
+two 2 Mohm rests, 1 uA limit               69.3 % (V_AIB)   69.3 %
+the same with 0.3 pF filter capacitors     64.9 % (V_AIB)   not run
+two 1 Mohm rests, about 1 uA limit         37.0 % (V_AIB)   not run
+two 0.5 Mohm rests, 2 uA limit (c935d8a)   22.6 % (PWL)     41.8 % (V_AIB)
+========================================== ================ =================
+
+Faster lines bring the VDD step under the row but leave the IBIAS steps over it, and a
+larger limit raises the wells' forward current at start-up and with the loop forced on. The
+row stays listed in signoff/pending with its best figure, 41.8 %.
+
+The servo's overshoot agrees with its phase margin: 60.9 degrees at tt makes a second-order
+loop overshoot by 8.0 %, and V_LS overshoots by 8.8 % on a VDD step at tt
+(tests/test_settle_measure.py holds the two within a factor of two).
 
 The benches' reference
 ----------------------

@@ -13,8 +13,9 @@ The project's own reviews follow the table: the cases of the second review of th
 review of the NF model and bench changes of issue 2, the review of the attempt-2 bias of
 issue 3a and the review of the attempt-3 bias of issue 3d.
 
-The state is that after issue 3d (attempt 3 of the corner study, on the schematic). Figures
-are from the runs of doc/operating_point.rst at commit c16c7a0.
+The state is that after issues 3d and 3e (attempt 3 of the corner study with its start-up
+and bias-step benches, on the schematic). Figures are from the runs of
+doc/operating_point.rst and doc/bias.rst at commit c935d8a.
 
 .. list-table::
    :header-rows: 1
@@ -148,10 +149,11 @@ are from the runs of doc/operating_point.rst at commit c16c7a0.
      - no
    * - 19
      - a negative rail that never starts could sign off
-     - the start-up bench without LO at the three corners and ff_hot_lv_wcs (issue 3e),
-       which must show that no zero-current state of the self-biased loops holds. Listed
-       as sorge:bench:startup.
-     - no
+     - the start-up bench without LO (benches/startup.sp) at the three corners and
+       ff_hot_lv_wcs in ``make check``: the settled supply current lies within 0.001 % of
+       the operating point's at every corner (row startup_current, at most 5 %), so no
+       zero-current state of the self-biased loops held.
+     - yes
    * - 20
      - the inverter window closed at the hot corner
      - the dc bench at ff_hot in ``make check`` and at (ff, 125 C, 1.08 V) with
@@ -181,8 +183,9 @@ are from the runs of doc/operating_point.rst at commit c16c7a0.
      - not needed while no rail is built
    * - 24
      - the power-on row could neither reach nor see the stuck state
-     - replaced by the start-up bench without LO (issue 3e, sorge:bench:startup).
-     - no
+     - replaced by the start-up bench without LO, which settles in 5 to 20 us and runs in
+       about 40 s of CI time (doc/ci_budget.rst).
+     - yes
    * - 25
      - transient-noise sources for the switches were wrong
      - the trnoise deck against the switch-frozen ``.noise`` at tt. Waits for the trnoise
@@ -216,9 +219,10 @@ are from the runs of doc/operating_point.rst at commit c16c7a0.
      - with the gate clamp's room no longer growing with the resistor corner, the sink at
        ff_hot_lv_wcs keeps 72 mV without forward bias and the well loop rests there. The
        junction current is the dc bench's well_fwd_ua, held to 5 uA by the project row
-       well_forward at every corner: at most 0.12 uA over the points run, and 2.5 uA with
-       the well loop forced on at 125 C (study/forced_wells.sh). The start-up bench's worst
-       instant waits for issue 3e.
+       well_forward at every corner (at most 0.012 uA over the points run), and the start-up
+       bench's fwd_ua after the ramp by the row startup_forward (at most 2.29 uA). With the
+       well loop forced on at 125 C (study/forced_wells.sh) it is 8.0 to 9.0 uA, listed as
+       sorge:bias:forced_wells.
      - in part
    * - 30
      - the gate clamp undoes the M_LN well line
@@ -440,7 +444,9 @@ faults. Each was checked against the block before it was fixed.
        294 mV of forward bias, where the junctions and the rest resistors share the
        limit. The limit stays at 1 uA, which the cold corner needs to reach the rails.
      - study/forced_wells.sh at tt, ss_cold, ff_hot and (ff, 125 C, 1.08 V) with both
-       passive corners, outside CI. The start-up bench's worst instant (issue 3e).
+       passive corners, outside CI, and the start-up bench's row startup_forward in CI. The
+       drive later went to 2 uA into 0.25 Mohm lines for the bias-step row, and the forced
+       case then gives 8.0 to 9.0 uA at 125 C (sorge:bias:forced_wells).
      - in part
    * - C2
      - The estimate read far below the simulator's own junction current: the kit's
@@ -461,17 +467,21 @@ faults. Each was checked against the block before it was fixed.
        the servo's output on VSS. At power-up W rises first and turns the clamp off, which
        at the hot corner leaves the window shut (the forced run above: sat_margin -115 mV)
        and drives both lines to their limits.
-     - The start-up bench without LO is issue 3e, taken next. A transient from near the
-       servo's second solution returned to the normal one within 20 us at ss_cold.
-     - the start-up bench at the three corners and ff_hot_lv_wcs (sorge:bench:startup).
-     - no
+     - The start-up bench showed both hazards: the bias always starts, but without a
+       limit on PWL the wells carried 7 to 10 uA at tt and the hot corners after the ramp.
+       M_PWC_P and M_PWC_N now hold PWL within an NMOS threshold of Z, and the drives are
+       current-limited. A transient from near the servo's second solution returned to the
+       normal one within 20 us at ss_cold, and no start-up run found it.
+     - the start-up bench at the three corners and ff_hot_lv_wcs in ``make check``: settled
+       current within 0.001 %, wells at most 2.29 uA after the ramp.
+     - yes
    * - C4
      - The interlock M_CLX (10 um by 0.5 um) leaked 0.46 uA from the clamp's output at ff,
        125 C with W at rest, where the clamp must pull.
      - Confirmed on the block: 0.43 uA at ff_hot, and without M_CLX the clamp pulled
        50 mV more. M_CLX is 2 um by 2 um now (35 nA at ff_hot), and the room was retrimmed
-       (R_ROOM 78 kohm). The same check showed that M_CLX is also what keeps the block out
-       of a state with the gate line pulled 0.65 to 0.79 V down, where the clamp's room,
+       (R_ROOM 78 kohm, 83 kohm since the clamp amplifier got half its tail). The same
+       check showed that M_CLX is also what keeps the block out of a state with the gate line pulled 0.65 to 0.79 V down, where the clamp's room,
        set by a mirror copy of IBIAS, and the sink's gate feed each other; with M_CLX the
        state does not hold.
      - the dc bench at the five points and the passive crossings (doc/operating_point.rst):
@@ -494,3 +504,9 @@ the sink's loop at one amplifier input leaves its other path closed; a break at 
 left the driving side without the three gates' load and gave no unity crossing, so the
 margin is quoted for the input break, and the bias-step bench of issue 3e measures the whole
 loop. It could not judge the noise or the servo's other margins from the page.
+
+The start-up and bias-step benches of issue 3e rest on the same plan and page, and they
+changed the bias further (doc/bias.rst): a clamp on the p-well line after the start-up
+bench showed the wells at 7 to 10 uA, well drives of 2 uA into 0.25 Mohm lines for the step
+response at ss_cold, and half the tail current in the gate clamp's amplifier for its step
+response at the hot corners. Those changes were not given to a fresh reviewer.

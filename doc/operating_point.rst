@@ -16,14 +16,14 @@ The operating point as measured
 -------------------------------
 
 The plan's first-cut operating point was a hand estimate. Attempt 3 measures, on the
-schematic (dc bench, signoff sim at commit c16c7a0), in mV:
+schematic (dc bench, signoff sim at commit c935d8a), in mV:
 
 ================== ===== ===== ===== ===== ======= =========
 Corner             VDD   OUT   Z     X     AI room AI margin
 ================== ===== ===== ===== ===== ======= =========
-tt, 27 C           1200  213   740   958   503     366
-ss, -40 C          1080  227   583   854   330     219
-ff, 125 C          1320  228   828   1061  578     407
+tt, 27 C           1200  213   739   958   503     365
+ss, -40 C          1080  227   574   854   322     210
+ff, 125 C          1320  228   826   1062  576     405
 ================== ===== ===== ===== ===== ======= =========
 
 AI room is the AI device's V_SD (Z less the R_S drop less OUT), and AI margin that less its
@@ -362,14 +362,14 @@ close the gate chain and the hot corners' budget without it (doc/bias.rst):
 * an amplifier holds the reference M_NREF's drain at V_AIB, so the sink carries IBIAS in or
   out of saturation (review finding 28);
 * a loop moves the AI and NC n-wells down and M_LN's p-wells up, with current-limited
-  drivers, only while V_AIB sits under its target, a copy of the sink's saturation edge
-  plus a PTAT offset (findings 29 and 32), and holds the gate clamp off while it drives
-  (finding 30);
+  drivers and a clamp on the p-well line, only while V_AIB sits under its target, a copy of
+  the sink's saturation edge plus a PTAT offset (findings 29 and 32), and holds the gate
+  clamp off while it drives (finding 30);
 * the clamp's room is a PTAT voltage times a resistor ratio, so it grows with temperature
   and ignores the resistor corner (review finding B1);
 * M_SH is narrower (104 um against 160 um), which gives M_LN 18 mV of M_LP's spare V_SD.
 
-The sizes that moved, at commit c16c7a0:
+The sizes that moved, at commit c935d8a:
 
 ================ ================== ================= ======================================
 Device           Attempt 2          Attempt 3         Why
@@ -377,15 +377,17 @@ Device           Attempt 2          Attempt 3         Why
 M_NREF, M_AI_    16 um x 4 um       48 um x 4 um      V_DSAT near 100 mV at ss_cold, under
 SINK                                                  V_AIB of 0.12 V
 M_SH             160 um x 0.13      104 um x 0.13     18 mV from M_LP's room to M_LN's
-R_ROOM           42.5 kohm, 10 uA   78 kohm, PTAT     room follows temperature, not the
+R_ROOM           42.5 kohm, 10 uA   83 kohm, PTAT     room follows temperature, not the
                                     current           resistor corner
+clamp tail       1 uA               0.5 uA            the clamp's step response at the hot
+                                                      corners
 ================ ================== ================= ======================================
 
 Results at the five points and the passive crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each point is one run of ``signoff sim signoff/crr_sg13g2.toml dc --corner CORNER [--at
-vdd=V]`` on the schematic at commit c16c7a0, and the passive crossings are
+vdd=V]`` on the schematic at commit c935d8a, and the passive crossings are
 ``sh study/passive_crossings.sh`` at the same commit, which now also runs ss devices at
 -40 C and 1.08 V with worst-case passives. Every point solved its operating point directly,
 without ngspice's transient fallback. Node voltages of the P half and the IP branch, in mV
@@ -394,16 +396,16 @@ without ngspice's transient fallback. Node voltages of the P half and the IP bra
 ====================== ==== === ==== === ==== ===== === === ===== === ==== ==== ==== ===
 Point                  VG   Z   X    GLP S_AI V_AIB OUT IN  OUT_R REF VLS  NWL  PWL  W
 ====================== ==== === ==== === ==== ===== === === ===== === ==== ==== ==== ===
-tt, 27 C, 1.20 V       1200 740 958  683 716  274   213 280 231   226 558  740  740  1
-ss, -40 C, 1.08 V      1080 583 854  454 557  126   227 367 220   213 220  104  1026 416
-ff, 125 C, 1.32 V      1160 828 1061 945 806  499   228 165 233   248 1008 744  848  0
+tt, 27 C, 1.20 V       1200 739 958  683 716  273   213 280 231   226 558  739  740  1
+ss, -40 C, 1.08 V      1080 574 854  454 549  115   227 367 221   214 220  106  953  480
+ff, 125 C, 1.32 V      1159 826 1062 945 804  485   228 165 233   248 1008 797  831  0
 ss, -40 C, 1.32 V      1320 772 1095 693 746  224   234 368 229   223 467  772  772  1
-ff, 125 C, 1.08 V      928  597 822  707 575  262   230 164 239   244 774  537  618  6
-ff, 125 C, 1.32 V, wcs 1134 805 1060 944 781  474   231 166 241   259 1031 712  830  0
-ff, 125 C, 1.08 V, wcs 903  574 822  705 551  237   234 164 248   256 798  507  603  11
-ss, -40 C, 1.08 V, bcs 1080 582 855  455 557  124   193 369 211   202 194  121  1013 453
-ss, -40 C, 1.32 V, bcs 1320 773 1096 693 748  227   200 369 219   212 441  773  773  1
-ss, -40 C, 1.08 V, wcs 1080 583 853  453 557  127   249 366 230   223 241  93   1034 397
+ff, 125 C, 1.08 V      928  595 823  707 573  251   230 163 240   245 774  575  601  8
+ff, 125 C, 1.32 V, wcs 1124 793 1061 944 770  451   231 166 242   260 1031 760  800  0
+ff, 125 C, 1.08 V, wcs 895  565 822  706 542  219   234 164 249   257 798  540  573  17
+ss, -40 C, 1.08 V, bcs 1080 573 855  455 549  107   194 369 213   204 195  152  940  489
+ss, -40 C, 1.32 V, bcs 1320 773 1096 693 748  227   200 369 219   211 441  773  773  1
+ss, -40 C, 1.08 V, wcs 1080 574 853  453 548  119   250 367 230   224 241  82   959  473
 ====================== ==== === ==== === ==== ===== === === ===== === ==== ==== ==== ===
 
 Margins V_DS / V_DSAT / margin in mV (the AI and TIA columns give the least device of their
@@ -414,74 +416,77 @@ the TIA's loop gain at 10 MHz, the clamp's pull in mV and the wells' forward cur
 Point                  idd   ils   M_LP        M_LN        AI and NC   TIA         gate output window sat   headroom A    VG    wells
                        mA    mA                                                                                           drop  uA
 ====================== ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ===== =======
-tt, 27 C, 1.20 V       2.146 0.079 242/165/77  219/141/78  503/137/366 213/129/84  147  235.7  54.6   76.5  54.6     12.5 0.1   1.1e-09
-ss, -40 C, 1.08 V      2.222 0.106 226/138/88  271/113/159 331/112/219 227/104/122 23   89.0   146.4  87.9  23.4     13.3 0.0   2.0e-05
-ff, 125 C, 1.32 V      2.087 0.031 259/201/58  233/173/60  578/171/407 228/166/62  336  277.3  17.3   57.5  17.3     11.0 160.0 0.098
-ss, -40 C, 1.32 V      2.272 0.104 225/139/86  323/112/211 513/113/400 234/105/129 122  269.6  196.9  86.0  121.9    14.1 0.0   1.0e-13
-ff, 125 C, 1.08 V      2.046 0.029 258/200/57  225/173/52  345/171/174 230/165/65  97   44.1   9.2    52.0  9.2      10.5 151.8 0.053
-ff, 125 C, 1.32 V, wcs 2.107 0.023 260/201/58  256/173/83  550/171/379 231/166/65  311  248.8  40.8   58.0  40.8     11.3 185.7 0.12
-ff, 125 C, 1.08 V, wcs 2.065 0.021 258/201/58  248/173/75  317/172/146 234/166/68  72   15.7   32.2   57.5  15.7     10.7 177.5 0.064
-ss, -40 C, 1.08 V, bcs 2.241 0.142 225/138/88  273/112/160 364/111/253 193/105/88  21   122.7  148.0  87.5  20.8     12.9 0.0   1.3e-05
-ss, -40 C, 1.32 V, bcs 2.289 0.141 224/139/86  323/112/211 548/113/435 200/105/95  125  305.1  196.9  85.7  124.7    13.6 0.0   1.1e-13
-ss, -40 C, 1.08 V, wcs 2.221 0.083 227/139/88  270/113/157 307/112/195 249/104/145 24   65.3   145.5  88.3  24.1     13.7 0.0   2.5e-05
+tt, 27 C, 1.20 V       2.144 0.079 242/165/77  219/140/78  503/137/365 213/129/84  147  235.4  54.9   76.5  54.9     12.5 0.5   3.4e-10
+ss, -40 C, 1.08 V      2.226 0.105 226/138/88  280/113/167 322/112/210 227/104/123 13   80.2   154.9  87.8  12.5     13.3 0.0   1.2e-05
+ff, 125 C, 1.32 V      2.082 0.031 258/201/57  236/173/62  576/171/405 228/166/62  322  275.0  19.7   57.3  19.7     11.0 160.6 0.0081
+ss, -40 C, 1.32 V      2.270 0.104 225/139/86  323/112/211 513/113/400 234/105/129 122  269.7  196.9  86.0  122.0    14.1 0.0   1.0e-13
+ff, 125 C, 1.08 V      2.041 0.029 257/200/57  228/173/54  344/171/172 230/165/64  86   42.3   11.3   54.4  11.3     10.4 152.0 2.5e-05
+ff, 125 C, 1.32 V, wcs 2.104 0.023 259/201/58  268/173/95  539/172/367 231/166/65  287  237.3  52.2   57.7  52.2     11.3 195.6 0.012
+ff, 125 C, 1.08 V, wcs 2.060 0.021 258/201/57  258/173/85  308/172/136 234/166/68  53   6.2    41.9   57.1  6.2      10.6 185.2 0.0023
+ss, -40 C, 1.08 V, bcs 2.244 0.142 225/138/87  282/112/169 355/112/244 194/105/89  4    113.7  156.4  87.2  3.5      12.9 0.0   4.3e-06
+ss, -40 C, 1.32 V, bcs 2.287 0.141 224/139/86  323/112/211 548/113/435 200/105/95  125  305.2  196.9  85.7  124.8    13.5 0.0   1.1e-13
+ss, -40 C, 1.08 V, wcs 2.225 0.083 227/139/88  279/113/166 298/112/186 250/104/146 16   56.4   154.1  88.2  15.9     13.6 0.0   2.2e-05
 ====================== ===== ===== =========== =========== =========== =========== ==== ====== ====== ===== ======== ==== ===== =======
 
-Every point meets sat_margin (at least 50 mV, least 52.0 mV at (ff, 125 C, 1.08 V)),
-headroom (at least 0 mV, least 9.2 mV at the same point), the supply row (at most 2.5 mA,
-greatest 2.289 mA), clamp_off_cold at ss_cold with all three resistor corners (under
-0.01 mV), well_rail (least 53.8 mV in signoff's run, 46 mV at the crossings) and
-well_forward (at most 0.12 uA against 5 uA). The gate term is the sink's slack against VSS
-now, so it is smaller than attempt 2's against V_NEG: at ss_cold the well loop holds it at
-23 mV, 21 to 24 mV with the three resistor corners.
+Every point meets sat_margin (at least 50 mV, least 54.4 mV at (ff, 125 C, 1.08 V)),
+headroom (at least 0 mV, least 3.5 mV at ss_cold with best-case passives), the supply row
+(at most 2.5 mA, greatest 2.287 mA), clamp_off_cold at ss_cold with all three resistor
+corners (under 0.01 mV), well_rail (least 82 mV) and well_forward (at most 0.012 uA against
+5 uA). The gate term is the sink's slack against VSS now, so it is smaller than attempt 2's
+against V_NEG: 12.5 mV at ss_cold, 3.5 to 15.9 mV with the other two resistor corners. The
+well lines stand at their drive limits at ss_cold, so the well loop is open there and the
+sink gets what the limits give rather than its target.
 
 The tightest budget is still (ff, 125 C, 1.08 V). Its 1.08 V holds four devices at V_DSAT of
 0.17 to 0.2 V with their margins, R_S, the 80 mV output peak and the window's 100 mV. What
 the clamp's room gives M_LN there it takes from the AI's output slack. The room was trimmed
-(R_ROOM 78 kohm) until that point kept 9.2 mV of window and 52 mV of M_LN margin with
-typical passives and 15.7 mV of output slack with worst-case ones. The crossing with
+(R_ROOM 83 kohm) until that point kept 11.3 mV of window and 54 mV of M_LN margin with
+typical passives and 6.2 mV of output slack with worst-case ones. The crossing with
 worst-case passives stays a corner of the project's configuration.
 
 Junction currents
 ~~~~~~~~~~~~~~~~~
 
-The wells' forward current at every point is in the table above: 1e-13 to 0.12 uA. At the
-cold points the lines are forward-biased by 0.45 to 0.47 V, but a junction at -40 C carries
-picoamperes there. At the hot points the loop rests, and the 20 to 60 mV of forward bias
-that leakage leaves on the lines draws at most 0.12 uA. With the well loop forced on
-(``sh study/forced_wells.sh``), which a start-up or a short sink would reach, the figure is
-2.25 to 2.52 uA at 125 C with the lines 245 to 294 mV forward, 0.35 uA at tt and under 1 nA
-at ss_cold. The reference PNP's gain is 0.51 at -40 C, 1.09 at 27 C and 2.18 at 125 C.
+The wells' forward current at every point is in the table above: 1e-13 to 0.012 uA. At the
+cold points the lines are forward-biased by 0.38 to 0.47 V, but a junction at -40 C carries
+picoamperes there. At the hot points the loop rests, and the tens of mV of forward bias that
+leakage leaves on the lines draw at most 0.012 uA. The start-up bench (doc/bias.rst) finds
+at most 2.3 uA after the ramp. With the well loop forced on (``sh study/forced_wells.sh``),
+a state no bench reached, the figure is 8.0 to 9.0 uA at 125 C, 2.3 uA at tt and under 1 nA
+at ss_cold; doc/bias.rst and signoff/pending say why. The reference PNP's gain is 0.51 at
+-40 C, 1.09 at 27 C and 2.18 at 125 C.
 
 The benches at the three corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures come from ``signoff run signoff/crr_sg13g2.toml`` on the schematic at commit
-c16c7a0, at the three corners and the crossing corner ff_hot_lv_wcs:
+c935d8a, at the three corners and the crossing corner ff_hot_lv_wcs:
 
 =========================== ======= ======= ======= ============= ====================
 Figure                      tt      ss_cold ff_hot  ff_hot_lv_wcs Row
 =========================== ======= ======= ======= ============= ====================
-conversion gain, dB         31.37   32.91   29.67   29.76         at least 28
-IF bandwidth, MHz           45.60   46.35   43.47   40.47         at least 20
+conversion gain, dB         31.35   32.88   29.64   29.72         at least 28
+IF bandwidth, MHz           45.60   46.42   43.45   40.53         at least 20
 peaking, dB                 0       0       0       0             at most 1
-IIP3, dBm                   -21.31  -17.96  -24.05  -24.07        at least -32
-DSB NF, dB                  5.96    4.68    7.67    7.56          at most 10
+IIP3, dBm                   -21.29  -17.56  -24.06  -24.16        at least -32
+DSB NF, dB                  5.97    4.68    7.69    7.56          at most 10
 flicker corner, MHz         0.36    0.45    0.28    0.28          at most 1 (stretch)
-LO feedthrough, mV          5.0e-7  8.5e-7  6.3e-7  7.7e-7        at most 10 (stretch)
-supply current, mA          2.146   2.222   2.087   2.065         at most 2.5
+LO feedthrough, mV          5.0e-7  5.9e-7  7.0e-7  7.6e-7        at most 10 (stretch)
+supply current, mA          2.144   2.226   2.082   2.060         at most 2.5
 =========================== ======= ======= ======= ============= ====================
 
-twotone ran once at the two voltage crossings with ``signoff sim --at vdd=V`` at the same
-commit: 33.37 dB and -12.86 dBm at (ss, -40 C, 1.32 V), and 29.15 dB and -23.52 dBm at (ff,
-125 C, 1.08 V), both inside their rows. Attempt 2 read 33.51 dB and -14.98 dBm, and
-29.27 dB and -23.33 dBm there.
+twotone ran once at the two voltage crossings with ``signoff sim --at vdd=V`` at commit
+c16c7a0, whose bias differs from this page's in the well drivers, the p-well clamp and the
+gate clamp's amplifier: 33.37 dB and -12.86 dBm at (ss, -40 C, 1.32 V), and 29.15 dB and
+-23.52 dBm at (ff, 125 C, 1.08 V), both inside their rows. Attempt 2 read 33.51 dB and
+-14.98 dBm, and 29.27 dB and -23.33 dBm there. It was not run again at c935d8a.
 
 The three attempts side by side
 -------------------------------
 
 The same figures for each attempt at the three corners and at ff_hot_lv_wcs. Attempt 1 is
 the e46bce4 run (dc at three corners, benches at tt only, on the ideal-LO first cut),
-attempt 2 the b4c0102 runs and attempt 3 the c16c7a0 runs of this page. Every stack node of
+attempt 2 the b4c0102 runs and attempt 3 the c935d8a runs of this page. Every stack node of
 each attempt is in its own section above. A dash marks what was not run.
 
 ================== ======= ======= ====== ====== ====== ======== ===== ===== ====== =====
@@ -490,15 +495,15 @@ Point, attempt     idd mA  sat mV  gate   output window headroom gain  BW    IIP
 ================== ======= ======= ====== ====== ====== ======== ===== ===== ====== =====
 tt, 1              2.207   56.9    45     23     96     23.3     24.13 43.54 -10.05 6.91
 tt, 2              2.171   85.2    253    165.0  122.6  122.6    31.57 45.69 -21.77 5.87
-tt, 3              2.146   76.5    147    235.7  54.6   54.6     31.37 45.60 -21.31 5.96
+tt, 3              2.144   76.5    147    235.4  54.9   54.9     31.35 45.60 -21.29 5.97
 ss_cold, 1         0.983   -3.6    -100   -134   223    -133.6   \-    \-    \-     \-
 ss_cold, 2         2.018   102.3   74     54.8   198.0  54.8     32.40 45.88 -18.82 4.85
-ss_cold, 3         2.222   87.9    23     89.0   146.4  23.4     32.91 46.35 -17.96 4.68
+ss_cold, 3         2.226   87.8    13     80.2   154.9  12.5     32.88 46.42 -17.56 4.68
 ff_hot, 1          2.480   -7.3    319    311    -73    -72.9    \-    \-    \-     \-
 ff_hot, 2          2.254   73.5    411    196.1  77.9   77.9     30.22 43.94 -23.36 7.40
-ff_hot, 3          2.087   57.5    336    277.3  17.3   17.3     29.67 43.47 -24.05 7.67
+ff_hot, 3          2.082   57.3    322    275.0  19.7   19.7     29.64 43.45 -24.06 7.69
 ff_hot_lv_wcs, 2   2.086   70.4    163    -48.4  92.1   -48.4    29.61 41.17 -25.38 7.45
-ff_hot_lv_wcs, 3   2.065   57.5    72     15.7   32.2   15.7     29.76 40.47 -24.07 7.56
+ff_hot_lv_wcs, 3   2.060   57.1    53     6.2    41.9   6.2      29.72 40.53 -24.16 7.56
 ================== ======= ======= ====== ====== ====== ======== ===== ===== ====== =====
 
 Attempt 2's gate term is measured against V_NEG at -0.2 V, the others' against VSS.
@@ -508,9 +513,9 @@ ff_hot. Attempt 2 meets them at the three corners but needs a V_NEG that no LO-d
 delivered with its junctions reverse-biased (doc/neg_rail.rst), makes the bias depend on the
 LO, and misses headroom at ff_hot_lv_wcs. Attempt 3 meets every row at every point run, with
 every node inside the rails and no dependence on the LO. It pays at ff_hot, where the pair's
-window is held at 17 mV rather than 78 mV: the gain is 0.55 dB lower and the NF 0.27 dB
-higher than attempt 2's there, still 1.67 dB and 2.33 dB inside their rows. The cause of the
-0.55 dB was not analysed.
+window is held at 20 mV rather than 78 mV: the gain is 0.58 dB lower and the NF 0.29 dB
+higher than attempt 2's there, still 1.64 dB and 2.31 dB inside their rows. The cause of the
+0.58 dB was not analysed. Its bias-step row is missed at ss_cold (doc/bias.rst).
 
 Not covered yet
 ~~~~~~~~~~~~~~~
@@ -519,4 +524,4 @@ No mismatch was simulated, and the dc bench still reads V_DSAT by device name. T
 crossings ran with typical models for the HBT and diode sections, and at the crossings only
 dc ran, with twotone at the two voltage crossings. The loops' phase margins come from
 ``python3 -m study.bias_probe loops`` at the five points with typical passives (doc/bias.rst);
-their start-up and their response to a step are the next issue's benches.
+their start-up and their response to a step are in doc/bias.rst.

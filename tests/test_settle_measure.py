@@ -261,3 +261,30 @@ def test_startup_garbled_operating_point_fails(tmp_path):
     (folder / "startup_op.txt").write_text("idd_op_ma = nan\n")
     with pytest.raises(MeasureError):
         startup.measure(folder, topology)
+
+
+# one loop's overshoot against its phase margin
+
+def damping_from_phase_margin(degrees):
+    """Damping of the second-order loop whose open loop has this phase margin."""
+    target = math.radians(degrees)
+    low, high = 0.01, 1.0
+    for _ in range(60):
+        zeta = (low + high) / 2
+        margin = math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2))
+        low, high = (zeta, high) if margin < target else (low, zeta)
+    return zeta
+
+
+def test_servo_overshoot_against_its_phase_margin():
+    # python3 -m study.bias_probe loops gives the servo 60.9 degrees at tt (doc/bias.rst); a
+    # second-order loop with that margin has zeta 0.63 and overshoots by 8.0 %. The servo's
+    # output V_LS in the recorded tt run with VDD stepped by +20 mV overshoots by 8.8 %.
+    # Agreement within a factor of two is what this comparison can ask of a loop with more
+    # than two poles; a factor of two or a wrong sense fails it.
+    from pathlib import Path
+
+    predicted = overshoot_of(damping_from_phase_margin(60.9))
+    figures, _, _ = biasstep.measure(Path(__file__).parent / "cases" / "biasstep_tt")
+    assert predicted == pytest.approx(8.0, abs=0.1)
+    assert predicted / 2 < figures["overshoot_vls_pct"] < predicted * 2

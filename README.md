@@ -26,19 +26,21 @@ The pieces can be run one at a time:
     signoff sim signoff/crr_sg13g2.toml dc --corner ss_cold
     signoff sim signoff/crr_sg13g2.toml twotone --corner tt --at prf_dbm=-54
 
-The benches are dc (operating point, margins and headroom, the bias circuits' figures and
-the TIA's loop gain), twotone (conversion gain, in-band IIP3 and LO feedthrough), ifbw (IF
-bandwidth and peaking) and noise (DSB NF by the model of doc/nf_model.rst, and the flicker
-corner). doc/benches.rst describes them and gives their figures, and doc/ci_budget.rst
+The benches are dc (operating point, margins and headroom, the bias circuits' and the well
+lines' figures and the TIA's loop gain), startup (a VDD ramp from 0 without LO), biasstep
+(steps of IBIAS and VDD), twotone (conversion gain, in-band IIP3 and LO feedthrough), ifbw
+(IF bandwidth and peaking) and noise (DSB NF by the model of doc/nf_model.rst, and the
+flicker corner). doc/benches.rst describes them and gives their figures, and doc/ci_budget.rst
 their run times. The bias keeps every node between VSS and VDD: an amplifier under the
 AI-gate replica's sink and an adaptive well bias close the gate chain at the cold corner
-(doc/bias.rst). benches/wells.inc, which the dc bench includes, is written by
-``python3 -m sorge.wells`` from the topology.
+(doc/bias.rst). benches/wells.inc and benches/wells_sweep.inc, which the dc and start-up
+benches include, are written by ``python3 -m sorge.wells`` from the topology.
 
 The corner study's runs outside signoff are in study/: ``sh study/passive_crossings.sh``
-runs the dc bench with worst-case and best-case resistors and capacitors, and
-``python3 -m study.bias_probe`` gives the phase margins of the four bias loops
-(doc/bias.rst). The scripts of attempt 2's prototype and of the negative-rail study are in
+runs the dc bench with worst-case and best-case resistors and capacitors,
+``sh study/forced_wells.sh`` runs it with the well loop forced on, and ``python3 -m
+study.bias_probe loops|target`` gives the phase margins of the four bias loops and the well
+loop's target (doc/bias.rst). The scripts of attempt 2's prototype and of the negative-rail study are in
 the history at commit fa93a6d (doc/operating_point.rst, doc/neg_rail.rst).
 
 An unknown kit name stops with the list of known kits and writes nothing.
