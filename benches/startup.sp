@@ -23,11 +23,16 @@ vlo270 lo270 0 0
 .csparam vsupply={vdd}
 
 .control
-* the operating point at the full supply, for the settled current's reference
+* the operating point at the full supply, for the settled current's and loop nets' reference
 alter vdd dc = $&vsupply
 op
 let idd_op_ma = (-i(vdd) + 10e-6) * 1e3
-print idd_op_ma > startup_op.txt
+let vaib_op = v(xdut.vaib)
+let vls_op = v(xdut.vls)
+let vg_op = v(xdut.vg)
+let nwl_op = v(xdut.nwl)
+let pwl_op = v(xdut.pwl)
+print idd_op_ma vaib_op vls_op vg_op nwl_op pwl_op > startup_op.txt
 
 echo "tramp = $&tramp" > startup_setup.txt
 tran 10n $&tstop

@@ -20,10 +20,10 @@ dc           operating point, margins from probed nets                    idd_ma
                                                                           tia_loop_gain,
                                                                           well_rail_mv,
                                                                           well_fwd_ua
-startup      VDD ramp from 0 in 1 us without LO, 40 us transient, then    idd_error_pct, fwd_ua,
-             a DC table of the well junctions                              settle_us
-biasstep     one step of IBIAS (+-5 %) or VDD (+-20 mV) from the          overshoot_pct, settle_us
-             operating point without LO, 42 us transient, four runs
+startup      VDD ramp from 0 in 1 us without LO, 30 us transient, then    idd_error_pct, fwd_ua,
+             a DC table of the well junctions                              state_mv, settle_us
+biasstep     one step of IBIAS (+-5 %) or VDD (+-20 mV) from the          overshoot_pct,
+             operating point without LO, 42 us transient, four runs       ringing_pct, settle_us
 twotone      transient, two -60 dBm tones at 1.31 and 1.311 GHz, 1 us     gain_db, iip3_dbm,
              window of the I output 300 ns after the operating point      lo_feedthrough_mv
 ifbw         transient, 40 tones of -70 dBm at f_LO + k x 5 MHz with      bw_mhz, peaking_db
@@ -229,8 +229,9 @@ startup
 -------
 
 VDD ramps from 0 to the corner's value in 1 us, with 10 uA into IBIAS from the start and
-the LO pins at 0 V, and the run goes on to 40 us. Before the ramp the deck solves the
-operating point at the full supply for the reference current. The post script prints:
+the LO pins at 0 V, and the run goes on to 30 us. Before the ramp the deck solves the
+operating point at the full supply for the reference current and the loop nets' values.
+The post script prints:
 
 ================ =================================================================
 Figure           Meaning
@@ -241,6 +242,11 @@ fwd_ua           the largest forward current of the biased wells after the ramp 
                  the parasitic bipolars included (project row startup_forward, at most 5)
 settle_NET_us    each loop net's settling time after the ramp, to 1 % of its final
                  value or 1 mV: V_AIB, V_LS, VG, NWL and PWL
+state_mv         the largest distance of a loop net's value over the last 1 us from its
+                 operating-point value, in mV, with state_NET_mv for each (project row
+                 startup_state, at most 5): a loop resting in a second state settles
+                 too, and the servo's second state moves the supply current by only 2 %
+                 at ff_hot
 ================ =================================================================
 
 The wells' current comes from benches/wells_sweep.inc, which the deck includes after its own
@@ -267,3 +273,11 @@ back, it is the swing back past the final value against the kick. Both follow th
 damping law in a second-order loop, about 25 % near 45 degrees of phase margin. A net whose
 largest excursion is under 1 mV is printed as not judged, and a run in which no net moved
 by 1 mV, or a net is still moving in its last 4 us, fails.
+
+The ringing is the net's second swing past the final value against its first, in %
+(project row bias_ringing, at most 25). A fast path that carries part of a net's move and
+has finished moving scales both swings alike, so the ratio is the loop's own damping where
+the overshoot would be diluted, and for a second-order loop it equals the step overshoot. A
+net without a first swing past its final value, or with one under a tenth of its largest
+excursion, reads 0; such a first swing is too small for its ratio to say anything of the
+loop, and a 10 ns coupling glitch on a VDD step crosses the final value by 5 % of the move.

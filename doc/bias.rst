@@ -73,28 +73,41 @@ W drives both lines through current-limited drivers:
   Z. That threshold falls with temperature: at ss_cold it holds PWL 0.38 V over Z, a little
   under the 0.45 V the line reached without it, and at 125 C it is about 0.3 V.
 
-A driver is a MOS switch to a rail, so no line leaves the rails, and 2 uA through the lines'
-0.25 Mohm is the 0.5 V the cold corner needs. The clamp matters at start-up. Until the stack
+A driver is a MOS switch to a rail, so no line leaves the rails. 2 uA through the lines'
+0.25 Mohm would be 0.5 V, but the n-well driver loses current as NWL nears VSS: at ss_cold
+the line stops 106 mV over VSS and 443 mV under Z (the dc bench's well_rail and nwl_fwd_mv
+in the a73227a CI run), and the p-well line stands on its clamp 387 mV over Z. The plan's
+drivers reach the rails; these do not, which is a departure from the plan, and it is why the
+sink keeps 12.5 mV at ss_cold where its target is 29 mV (sorge:bias:well_loop_open_cold). The clamp matters at start-up. Until the stack
 current is up, V_AIB sits near 0 V, the loop drives both lines as hard as it can, and Z is
 still low; without the clamp PWL rose 0.65 V over Z, and the NPN under M_LN took the wells'
 forward current to 7 to 10 uA at tt and at the hot corners (review finding C3). The n-well
 line needs no clamp there, because its forward current stays under 1 uA at start-up. With
 the loop forced on at 125 C, however, which no bench run reached, the n-well line's 2 uA
-would flow through the AI junctions and give 8 to 9 uA with the PNPs' gain
-(``sh study/forced_wells.sh``).
+would flow through the AI junctions and give 8.0 to 9.0 uA with the PNPs' gain
+(``sh study/forced_wells.sh``, rerun on the design of a73227a). The plan asks for a limit
+that falls with temperature; the n-well line has only the fixed 2 uA. One attempt, on a copy
+of the block: PMOS diodes of 2 um by 1 um from Z_P and Z_N to NWL, the p-well clamp's
+counterpart, brought the forced case to 4.2 to 4.6 uA at 125 C, but they conduct at ss_cold
+before the line reaches its cold value and cut the sink's headroom there from 12.5 to
+6.0 mV (``signoff sim dc`` on the copy). It was not taken into the block
+(sorge:bias:forced_wells).
 
 The limit and the rests were first 1 uA and 2 Mohm. The lines then released so slowly that
 a 20 mV step of VDD at ss_cold made V_AIB overshoot its new value by 69 %, the slow lines
-correcting a fast path from VDD to Z; 0.25 Mohm lines release within about 1 us.
+correcting a fast path from VDD to Z. The 0.25 Mohm lines are faster; the capacitance on
+NWL has not been measured on the block (the review's stand-in devices put 6 to 20 pF on it,
+2.3 to 5.3 us with 0.25 Mohm), and NWL is the last net to settle at ss_cold in the start-up
+bench, 20.4 us after the ramp.
 
 The loop applies only what the sink needs. At ss_cold the lines stand at their drive limits,
 so the loop is open there, and V_AIB sits 12.5 mV over the sink's V_DSAT, short of its
 29 mV target. At the other points run V_AIB is at least 78 mV over its target (at
-ff_hot_lv_wcs), W rests within 12 mV of VSS and both lines rest near Z. At 125 C NWL sits 60
-to 85 mV under Z all the same, because the AI drains' reverse leakage flows out of the
-n-well through the 1 Mohm rest, and PWL sits 20 mV over Z from the leakage of its driver.
-The sources are forward-biased by 35 to 60 mV and 20 mV, which the dc bench reports as
-nwl_fwd_mv and pwl_fwd_mv.
+ff_hot_lv_wcs), W rests within 12 mV of VSS and both lines rest near Z. At 125 C NWL sits 2.0
+to 7.0 mV under Z all the same, because the AI drains' reverse leakage flows out of the
+n-well through the two rests' 0.25 Mohm, and PWL sits 5.6 to 9.6 mV over Z from the leakage
+of its driver; the dc bench reports these as nwl_fwd_mv and pwl_fwd_mv (a73227a CI run, at
+ff_hot and ff_hot_lv_wcs).
 
 C_NWF and C_PWF (1 pF each) hold the lines at AC ground. Without them an output couples
 through its drains' junctions onto NWL and from there into all eight AI and NC bodies,
@@ -143,8 +156,8 @@ include also measures, and an n+ junction's by one plus three times that gain, s
 kit has no model of the NPN and three is the ratio of electron to hole mobility.
 
 The project row well_forward holds the sum to 5 uA. Over the points run it is at most
-0.12 uA (ff, 125 C, 1.32 V with worst-case passives), and 2.5 uA with the well loop forced
-on at 125 C (``sh study/forced_wells.sh``). The kit's pnpMPA and dantenna at the same voltage
+0.12 uA (ff, 125 C, 1.32 V with worst-case passives), and 8.0 to 9.0 uA with the well loop
+forced on at 125 C (``sh study/forced_wells.sh``). The kit's pnpMPA and dantenna at the same voltage
 and area, the first estimate, carried 1/50 to 1/2 of the MOS model's junction current at
 125 C, because they lack its perimeter terms (review finding C2). tests/test_bias_hand.py
 holds each copy to the block's own device's junction current, which the deck prints by name
@@ -232,7 +245,12 @@ Loop gains
 inductor and drives it through 1 F, at the five points with typical passives. The broken
 deck starts its operating point from the closed loop's node voltages, because without them
 ngspice found a second solution with the servo's output on VSS; a transient from near that
-state returned to the normal one within 20 us, and the start-up bench below never found it.
+state returned to the normal one within 20 us. The start-up bench's supply-current row
+cannot see that state at the hot corners: with OTE held on VSS through the run the settled
+current is only 2.1 % off at ff_hot (7.1 % at tt). The row startup_state therefore holds
+every loop net's settled value within 5 mV of its operating-point value, and with OTE held
+on VSS through the ramp and released at 5 us the servo returned to its operating point at
+all four points (``sh study/servo_release.sh``; review finding E1).
 
 ============ ========= ========= ========= ============ ============
 Loop         tt        ss_cold   ff_hot    ss, -40 C,   ff, 125 C,
@@ -249,7 +267,11 @@ that point, so its gain is under one; "open" means both well lines stand at thei
 limits, which leaves the loop a gain of 0.55. The DC loop gains are 6.5 to 6.9 (clamp),
 7.9 to 66 (servo) and 6.7 to 20.5 (sink). The well loop's R_WZ (1 Mohm) in series with C_W
 (2 pF) puts a zero near 80 kHz against the pole of the lines; with the 1 Mohm lines of the
-first build it had 89 to 95 degrees at ss_cold, where it then regulated.
+first build it had 89 to 95 degrees at ss_cold, where it then regulated. With the
+0.25 Mohm lines the loop regulates at none of the five points, so no margin of it has been
+measured; the points where W sits mid-range lie at ss, -40 C, between 1.08 and 1.32 V, and
+neither the probe nor the bias-step bench runs there yet (sorge:bias:well_loop_margin,
+review finding E3).
 
 The sink's loop is broken at its amplifier's IBIAS input. Its other path, through the sink
 and V_AIB into the amplifier's other input, stays closed inside the measurement, so the
@@ -284,7 +306,13 @@ forward current after the  0.015    2e-5     1.37     2.29          at most 5
 ramp, uA
 last net settled, us       12.1     20.4     4.6      7.3
 (net)                      (V_AIB)  (NWL)    (V_AIB)  (V_AIB)
+settled loop nets off      0.0008   0.066    6e-6     0.0009        at most 5
+their operating point, mV
 ========================== ======== ======== ======== ============= ==========
+
+The last row is the start-up state row, added after the review of these changes; its
+figures are from ``signoff sim startup`` at each point on the design of a73227a, which is
+that of c935d8a.
 
 The bias-step bench steps IBIAS by +5 % and -5 % and VDD by +20 mV and -20 mV, one run each,
 and takes the largest overshoot over V_AIB, V_LS, VG and both well lines:
@@ -304,8 +332,32 @@ unit brought it to 6 to 18 %. At ss_cold it is missed on V_AIB (IBIAS +5 %) and 
 (IBIAS -5 %). There the well lines stand at their drive limits, so the well loop is open and
 does not damp them. A step of IBIAS moves V_AIB at once through the sink, and the lines,
 which a limit-bound driver and a rest resistor hold, follow it over a few us; V_AIB then
-settles 1.5 mV past its new value, which is 42 % of its 3.6 mV step. It is not ringing: no
-loop is near its margin there, and every net settles within 14 us.
+settles 1.5 mV past its new value, which is 42 % of its 3.6 mV step, and every net settles
+within 14 us.
+
+The overshoot does not judge damping alone: a fast path that carries part of a net's move
+dilutes a ringing loop's overshoot, and a fast kick with a slow return reads as overshoot
+without any ringing (review finding E2). The row bias_ringing therefore takes, for every
+loop net, its second swing past the final value against its first; a fast path that has
+finished moving scales both alike, so the ratio is the loop's own, and for a second-order
+loop it equals the step overshoot. A first swing under a tenth of the net's largest
+excursion is not judged. Applied to the waveforms of the a73227a CI run:
+
+============== ======== ======== ======== ============= ==========
+Step           tt       ss_cold  ff_hot   ff_hot_lv_wcs Row
+============== ======== ======== ======== ============= ==========
+IBIAS +5 %     0        8.7      0        0.4           at most 25
+IBIAS -5 %     0        33.9     0        5.7
+VDD +20 mV     0        14.4     0        8.9
+VDD -20 mV     0        0        0        4.3
+============== ======== ======== ======== ============= ==========
+
+So the V_AIB overshoot at ss_cold is not ringing, but PWL on the IBIAS -5 % step is: it
+swings 1.4 mV under its final value and 0.49 mV back over it at about 550 kHz before a slow
+tail, a ratio of 33.9 %. PWL stands on its clamp over Z there, so it follows Z through
+the clamp's diodes; neither the servo nor the sink is near its margin at ss_cold (57.1 and
+66.9 degrees by the loop probe), and which loop rings has not been found. The row is listed as missed at
+ss_cold.
 
 Four sizings of the lines were run at ss_cold, on working copies that differed from
 c935d8a in the lines alone (``signoff run`` for the first and the last, ``signoff sim

@@ -10,25 +10,29 @@ the other.
 Per bench on the schematic
 --------------------------
 
-Run: the ``signoff run`` inside ``.ci/run`` on a fresh clone of commit d618d78, under
-``taskset -c 0,1`` with an empty HOME, on the schematic of crr_frontend (attempt-2 sizes of
-the corner study) at the three corners of the specification and the project's crossing
-corner ff_hot_lv_wcs. A bench's time runs from its command file to the last file it wrote.
+Run: the ``signoff run`` inside ``.ci/run`` on a fresh clone of commit a73227a, under
+``taskset -c 0,1`` with an empty HOME, on the schematic of crr_frontend (attempt 3 of the
+corner study) at the three corners of the specification and the project's crossing corner
+ff_hot_lv_wcs. Other jobs ran on the machine's remaining six cores during the run. A bench's
+time runs from its command file to the last file it wrote; the start-up and bias-step times
+are per run, and the bias-step bench makes four runs per corner (bstep 1 to 4), of 8 to 11 s
+each.
 
 ======== ====== ======= ====== ============= ====================================================
 Bench    tt     ss_cold ff_hot ff_hot_lv_wcs What it simulates
 ======== ====== ======= ====== ============= ====================================================
-dc       1 s    1 s     1 s    1 s           operating point and one AC point
-twotone  230 s  235 s   246 s  241 s         1.3 us transient (300 ns settling, 1 us window)
-ifbw     92 s   97 s    97 s   94 s          500 ns transient with 40 tones
-noise    69 s   73 s    68 s   71 s          400 ns transient, RF and baseband .noise, checks
+dc       4 s    4 s     1 s    1 s           operating point, one AC point, junction copies
+twotone  309 s  313 s   330 s  313 s         1.3 us transient (300 ns settling, 1 us window)
+ifbw     142 s  136 s   121 s  122 s         500 ns transient with 40 tones
+noise    107 s  109 s   104 s  101 s         400 ns transient, RF and baseband .noise, checks
+startup  6 s    9 s     5 s    4 s           30 us transient from a VDD ramp, junction table
+biasstep 42 s   40 s    32 s   33 s          four 42 us transients, one step each
 ======== ====== ======= ====== ============= ====================================================
 
-The benches add up to 1618 s of simulation, which the two cores share. signoff's checks
-took, side by side: drc 229 s, lvs 1 s, pex 1 s, spec 812 s and faults 14 s. Against the
-first-cut schematic of commit 5eb9988 (three corners), twotone takes about 35 % longer per
-corner (the servo, the clamp and their replicas add nodes) and the fourth corner adds a
-quarter to the spec check.
+The benches add up to 2390 s of simulation (twotone 1265 s, ifbw 521 s, noise 421 s,
+biasstep 147 s, startup 25 s, dc 11 s), which the two cores share. The ``minutes`` bound of
+the start-up and bias-step benches is 3 per run. signoff's checks took, side by side: drc
+308 s, lvs 0 s, pex 1 s, spec 1197 s and faults 191 s.
 
 Whole CI run
 ------------
@@ -36,14 +40,16 @@ Whole CI run
 ========================================================= ===========
 Step                                                      Time
 ========================================================= ===========
-pytest (283 cases, of which 10 run the benches on the     62 s
-ideal stand-in through ``signoff sim``)
-``signoff run`` (above), the rest of the run              about 13.5 min
-``.ci/run`` on a fresh clone of commit d618d78 with an    14 min 51 s
+pytest (352 passed and 1 expected failure, of which 10    53 s
+run the benches on the ideal stand-in through
+``signoff sim``)
+``signoff run`` (above), the rest of the run              about 22 min
+``.ci/run`` on a fresh clone of commit a73227a with an    24 min 4 s
 empty HOME, ``taskset -c 0,1``, all of the above, the
 gain agreement check and the package installs
 ========================================================= ===========
 
-The extracted netlist of the assembled block will be slower than the schematic, and so
-will twotone, the longest bench. Its budget is set again from the first timed run on an
-extracted netlist.
+The run of commit 070260b, before the start-up and bias-step benches, took 19 min 2 s the
+same way. The extracted netlist of the assembled block will be slower than the schematic,
+and so will twotone, the longest bench. Its budget is set again from the first timed run
+on an extracted netlist.

@@ -11,7 +11,8 @@ committed and is run by ``make check``, or the run was made and its figures are 
 the named document. Where a covering test exists only in part, the missing part is said.
 The project's own reviews follow the table: the cases of the second review of the plan, the
 review of the NF model and bench changes of issue 2, the review of the attempt-2 bias of
-issue 3a and the review of the attempt-3 bias of issue 3d.
+issue 3a, the review of the attempt-3 bias of issue 3d and the review of the bias changes of
+issue 3e.
 
 The state is that after issues 3d and 3e (attempt 3 of the corner study with its start-up
 and bias-step benches, on the schematic). Figures are from the runs of
@@ -505,8 +506,112 @@ left the driving side without the three gates' load and gave no unity crossing, 
 margin is quoted for the input break, and the bias-step bench of issue 3e measures the whole
 loop. It could not judge the noise or the servo's other margins from the page.
 
-The start-up and bias-step benches of issue 3e rest on the same plan and page, and they
-changed the bias further (doc/bias.rst): a clamp on the p-well line after the start-up
-bench showed the wells at 7 to 10 uA, well drives of 2 uA into 0.25 Mohm lines for the step
-response at ss_cold, and half the tail current in the gate clamp's amplifier for its step
-response at the hot corners. Those changes were not given to a fresh reviewer.
+Review of the bias changes of issue 3e
+--------------------------------------
+
+The start-up and bias-step benches of issue 3e changed the bias further (doc/bias.rst): a
+clamp on the p-well line after the start-up bench showed the wells at 7 to 10 uA, well
+drives of 2 uA into 0.25 Mohm lines for the step response at ss_cold, and half the tail
+current in the gate clamp's amplifier for its step response at the hot corners. A fresh
+reviewer got the locked limits file, the plan, doc/bias.rst and doc/benches.rst as they
+stood at commit a73227a, without the netlist. It ran ngspice decks of its own with the
+kit's models and stand-in sizes for the AI and NC devices (findings 3 and 4), Python on
+synthetic responses (finding 2), and reasoned findings 1 and 5 from the page's numbers.
+Each finding was checked against the block before anything was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 30 12
+
+   * - #
+     - Finding and failing case
+     - Fix or analysis
+     - Covering test or run
+     - State
+   * - E1
+     - The start-up bench cannot see the servo's second state (OTE on VSS, V_LS at VDD,
+       every M_LS off) at the hot corners: the supply falls by the M_LS currents only, about
+       1.1 % at ff_hot by the reviewer's hand sum, inside the 5 % row, and a net stuck at a
+       rail settles at once.
+     - Confirmed on the block: with OTE held on VSS through the run, the settled supply
+       current is 2.1 % off at ff_hot (7.1 % at tt), so startup_current passes there. The
+       bench now also prints each loop net's operating-point value, and the new row
+       startup_state holds every loop net's settled value within 5 mV of it. With OTE held
+       on VSS until 5 us and then released, the servo returned to its operating point at
+       all four points (``sh study/servo_release.sh``), so the state is not reached from
+       that start.
+     - tests/faults/servo_second_state.patch ([[fault]], must fail spec:startup_state; by
+       ``signoff sim startup`` on a patched copy: 524.5 mV at tt, 203.6 mV at ff_hot);
+       tests/test_settle_measure.py: the state row either side of 5 mV, its worst net in
+       both orders, an operating point without a net or with one not a number.
+     - yes
+   * - E2
+     - The overshoot passes a ringing loop when a fast path carries part of the net's move:
+       a loop at 30 degrees of phase margin reads 42.3 % alone but 26.3 % with a fast share
+       of 0.3 and 15.7 % with 0.5; a fast kick with a slow, overdamped return reads 67.8 %.
+     - The overshoot row stays as the issue asks. Beside it the new row bias_ringing takes,
+       for every loop net, the second swing past the final value against the first, in %.
+       A fast path that has finished moving scales both swings alike, so the ratio is the
+       loop's own damping, and for a second-order loop it equals the step overshoot. A
+       first swing under a tenth of the net's largest excursion is not judged, since on the
+       real runs the ratio of such small swings read up to 36 % on a 5 % overshoot at tt
+       and 1560 % on a 10 ns coupling glitch at ss_cold. Applied to the waveforms of the
+       bias-step runs of the a73227a CI it reads 0 at tt and ff_hot, at most 8.9 % at
+       ff_hot_lv_wcs, and at ss_cold 14.4 % on V_LS (VDD +20 mV) and 33.9 % on PWL
+       (IBIAS -5 %), where PWL swings 1.4 mV under and 0.49 mV back over its final value
+       at about 550 kHz before a slow tail: a miss, listed.
+     - tests/test_settle_measure.py: second-order steps at three dampings, the reviewer's
+       30-degree loop with a fast share of 0.5 (overshoot under 25 %, ringing 37 %, fails),
+       the fast kick with an overdamped return (no ringing), a disturbance ringing back,
+       either side of 25 %, the first swing either side of its share, a coupling glitch
+       under the share, the worst net in both orders. A loop whose fast share keeps its
+       first swing under a tenth of the move is not judged: a stated limit of the measure.
+     - in part (the ss_cold miss is listed)
+   * - E3
+     - The well loop regulates at none of the checked points, so neither the probe nor the
+       bias-step bench ever sees it closed; its only phase margin, 89 to 95 degrees, is from
+       the 1 Mohm lines of the first build. With stand-in AI and NC devices the reviewer put
+       6 to 20 pF on NWL, a line time constant of 2.3 to 5.3 us on 0.25 Mohm, not the
+       "about 1 us" the page gave; the page's own start-up table has NWL last at 20.4 us at
+       ss_cold.
+     - Accepted without a run on the block: the line capacitance was not measured, R_WZ
+       and C_W were not placed again, and no point where W sits mid-range (ss, -40 C, at a
+       supply between 1.08 and 1.32 V) was added to the probe or the bias-step bench. The
+       page no longer gives a release time.
+     - none; sorge:bias:well_loop_margin in signoff/pending
+     - no
+   * - E4
+     - The n-well line has no forward-bias limit that falls with temperature, only a fixed
+       2 uA, and the page gave two figures for the same forced-on case, "8 to 9 uA" and
+       "2.5 uA". With the kit's pnpMPA and stand-in devices the reviewer found 3.6 to 6.5 uA
+       from the n-well alone at ff, 125 C, over 5 uA with the limit 35 % high.
+     - The 2.5 uA figure was stale, from the 1 uA build; the study gives 8.0 to 9.0 uA at
+       125 C at a73227a and the page now says so. One attempt at a limit that falls with
+       temperature: PMOS diodes of 2 um by 1 um from Z_P and Z_N to NWL, in a copy, brought
+       the forced-on case to 4.2 to 4.6 uA at 125 C, but they leak at ss_cold and cut the
+       cold corner's headroom from 12.5 to 6.0 mV. It was not taken into the block.
+     - ``sh study/forced_wells.sh`` (outside CI); sorge:bias:forced_wells in
+       signoff/pending with both figures
+     - no
+   * - E5
+     - The cold reach is not the 0.5 V that 2 uA through 0.25 Mohm gives: the driver loses
+       current near VSS, and the plan's "the drivers must reach the rails" is not met and
+       not listed as a departure. The reach is not reported with best-case passives at the
+       ss crossing, and the page still spoke of a 1 Mohm rest and 60 to 85 mV of n-well
+       offset at 125 C.
+     - doc/bias.rst now states the reach as measured (NWL 106 mV over VSS at ss_cold) and
+       lists the rails as a departure from the plan; the offsets at 125 C now come from the
+       a73227a CI run (NWL 2.0 to 7.0 mV under Z, PWL 5.6 to 9.6 mV over it). The reach with
+       best-case passives at the ss crossing was not run.
+     - the dc bench's rows well_rail and headroom in CI; sorge:bias:well_loop_open_cold in
+       signoff/pending
+     - in part
+
+The reviewer also found the p-well clamp consistent on its own decks (0.387 V at ss_cold,
+0.22 to 0.29 V at 125 C, about 1 nA in the M_LN junctions at start-up), the clamp's cost at
+ss_cold near the plan's 7 mV, and the page's arithmetic (0.25 Mohm for the two rests, the
+80 kHz zero, the 38 mV offset of the well pair, 42 % as 1.5 mV over 3.6 mV, 8.0 % for 60.9
+degrees). It could not judge without the netlist whether the halved clamp tail starves its
+amplifier or moves the nulling zero into the right half-plane, whether the self-biased sink
+amplifier needs a start-up path when IBIAS comes from a reference of limited compliance,
+or the NPN factor of 1 + 3 beta; none of the three was run here either.

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from sorge.measure import biasstep, startup
-from sorge.measure.settle import NotSettled, overshoot_pct, settling_time, step_response
+from sorge.measure.settle import RING_SHARE, NotSettled, overshoot_pct, ringing_pct, settling_time, step_response
 from sorge.measure.values import MeasureError
 from sorge.netlist import load_topology
 from sorge.wells import SWEEP_STEP, SWEEP_TOP, biased_junctions, junction_nets, sweep_kinds
@@ -79,6 +79,85 @@ def test_just_either_side_of_the_rows_25_percent(zeta, sign):
     assert sign * (25.2 - measured) > 0
 
 
+# the ringing measure
+
+def two_path_step(zeta, share, size=0.01, start=0.2, tau_fast=20e-9):
+    """A net that share of its move takes at once through a fast path and the rest through a
+    second-order loop."""
+    t = np.clip(TIME - T_STEP, 0, None)
+    loop = (second_order_step(zeta, size=1.0, start=0.0))
+    return start + size * (share * (1 - np.exp(-t / tau_fast)) + (1 - share) * loop)
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.4, 0.5])
+def test_second_order_ringing_equals_its_overshoot(zeta):
+    values = second_order_step(zeta)
+    after = values[TIME >= T_STEP]
+    assert ringing_pct(after, final(values), 1e-3, RING_SHARE) == pytest.approx(overshoot_of(zeta), abs=0.5)
+
+
+def test_fast_share_dilutes_the_overshoot_but_not_the_ringing():
+    # a loop at 30 degrees of phase margin with half of the net's move through a fast path:
+    # the overshoot reads under the row's 25 %, the ringing reads the loop's own 37 %
+    zeta = damping_from_phase_margin(30)
+    values = two_path_step(zeta, 0.5)
+    after = values[TIME >= T_STEP]
+    assert overshoot_pct(after, final(values), 1e-3) < 25
+    assert ringing_pct(after, final(values), 1e-3, RING_SHARE) == pytest.approx(overshoot_of(zeta), abs=0.5)
+    assert ringing_pct(after, final(values), 1e-3, RING_SHARE) > 25
+
+
+def test_fast_kick_and_slow_overdamped_return_has_no_ringing():
+    # a fast step of 10 mV and a slow, overdamped relaxation of -4.2 mV: the overshoot reads
+    # 72 %, and there is no second swing
+    t = np.clip(TIME - T_STEP, 0, None)
+    values = 0.2 + 0.01 * (1 - np.exp(-t / 20e-9)) - 0.0042 * (1 - np.exp(-t / 2e-6))
+    after = values[TIME >= T_STEP]
+    assert overshoot_pct(after, final(values), 1e-3) > 25
+    assert ringing_pct(after, final(values), 1e-3, RING_SHARE) == pytest.approx(0.0, abs=0.01)
+
+
+def test_kick_and_return_rings_at_the_same_damping_law():
+    zeta, omega = 0.4, 2 * math.pi * 1e6
+    t = np.clip(TIME - T_STEP, 0, None)
+    damped = omega * math.sqrt(1 - zeta * zeta)
+    values = 0.2 + 0.01 * np.exp(-zeta * omega * t) * np.sin(damped * t) / 0.55
+    after = values[TIME >= T_STEP]
+    assert ringing_pct(after, 0.2, 1e-3, RING_SHARE) == pytest.approx(overshoot_of(zeta), abs=0.5)
+
+
+@pytest.mark.parametrize("zeta, sign", [(0.4, -1), (0.403, 1)])
+def test_ringing_just_either_side_of_25_percent(zeta, sign):
+    values = second_order_step(zeta)
+    measured = ringing_pct(values[TIME >= T_STEP], final(values), 1e-3, RING_SHARE)
+    assert sign * (25.2 - measured) > 0
+
+
+@pytest.mark.parametrize("zeta, rings", [(0.58, True), (0.60, False)])
+def test_first_swing_either_side_of_its_share(zeta, rings):
+    # the first swing past final is 10.8 % of the step at zeta 0.58 and 9.5 % at 0.60
+    values = second_order_step(zeta)
+    measured = ringing_pct(values[TIME >= T_STEP], final(values), 1e-3, RING_SHARE)
+    assert (measured > 0) == rings
+
+
+def test_coupling_glitch_under_the_share_is_not_ringing():
+    # the net sits 10 mV from its final value at the step, the edge kicks it 5 % of that past
+    # the final value for one sample, and it relaxes without crossing again, as PWL does at
+    # ss_cold on a VDD step: the return from the glitch is no second swing
+    t = np.clip(TIME - T_STEP, 0, None)
+    values = 0.2 + 0.01 * np.exp(-t / 3e-6)
+    values[np.searchsorted(TIME, T_STEP) + 1] = 0.2 - 0.0005
+    after = values[TIME >= T_STEP]
+    assert ringing_pct(after, final(values), 1e-3, RING_SHARE) == 0.0
+    assert ringing_pct(after, final(values), 1e-3, 0.04) > 1000
+
+
+def test_ringing_under_the_floor_is_not_judged():
+    values = second_order_step(0.3, size=0.5e-3)
+    assert ringing_pct(values[TIME >= T_STEP], final(values), 1e-3, RING_SHARE) is None
+
+
 # settling
 
 def test_first_order_settles_in_tau_ln_100():
@@ -135,6 +214,14 @@ def test_largest_overshoot_in_both_orders(tmp_path, first, second, worst):
     assert figures["overshoot_pct"] == pytest.approx(overshoot_of(min(first, second)), abs=0.3)
 
 
+@pytest.mark.parametrize("first, second, worst", [(0.3, 0.4, "vaib"), (0.4, 0.3, "pwl")])
+def test_largest_ringing_in_both_orders(tmp_path, first, second, worst):
+    nets = quiet_nets(vaib=two_path_step(first, 0.5), pwl=two_path_step(second, 0.5))
+    figures, _, _ = biasstep.measure(write_step_run(tmp_path, nets))
+    assert figures["ringing_pct"] == pytest.approx(overshoot_of(min(first, second)), abs=0.5)
+    assert figures[f"ringing_{worst}_pct"] == figures["ringing_pct"]
+
+
 def test_nets_under_the_floor_are_listed_not_judged(tmp_path):
     nets = quiet_nets(vls=second_order_step(0.5), vg=second_order_step(0.2, size=0.5e-3))
     figures, rows, _ = biasstep.measure(write_step_run(tmp_path, nets))
@@ -179,12 +266,18 @@ def test_missing_setup_fails(tmp_path):
 RAMP = 1e-6
 
 
-def write_startup_run(folder, idd_end=2.15, idd_op=2.15, wiggle=0.0, pwl_over=0.2, beta=(5e-9, 2.5e-9)):
-    """A start-up run: nets that settle by 10 us, one junction voltage on PWL over Z_P."""
+def write_startup_run(folder, idd_end=2.15, idd_op=2.15, wiggle=0.0, pwl_over=0.2, beta=(5e-9, 2.5e-9), nets_op=None):
+    """A start-up run: nets that settle by 10 us to 0.5 V, one junction voltage on PWL over Z_P.
+
+    nets_op gives a loop net's operating-point value where it is not 0.5 V.
+    """
     topology = load_topology()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "startup_setup.txt").write_text(f"tramp = {RAMP}\n")
-    (folder / "startup_op.txt").write_text(f"idd_op_ma = {idd_op}\n")
+    values_op = {net: 0.5 for net in startup.LOOP_NETS}
+    values_op.update(nets_op or {})
+    (folder / "startup_op.txt").write_text(f"idd_op_ma = {idd_op}\n"
+                                           + "".join(f"{net}_op = {value}\n" for net, value in values_op.items()))
     settle = 1 - np.exp(-np.clip(TIME - RAMP, 0, None) / 1e-6)
     columns = []
     for name in startup.VECTORS:
@@ -229,6 +322,42 @@ def test_settled_current_either_side_of_5_percent(tmp_path, idd_end, sign):
     folder, topology = write_startup_run(tmp_path, idd_end=idd_end)
     figures, _ = startup.measure(folder, topology)
     assert sign * (figures["idd_error_pct"] - 5.0) > 0
+
+
+@pytest.mark.parametrize("shift, sign", [(5.05e-3, 1), (4.95e-3, -1)])
+def test_settled_state_either_side_of_5_mv(tmp_path, shift, sign):
+    folder, topology = write_startup_run(tmp_path, nets_op={"vls": 0.5 - shift})
+    figures, _ = startup.measure(folder, topology)
+    assert sign * (figures["state_mv"] - 5.0) > 0
+
+
+@pytest.mark.parametrize("vls_op, nwl_op, worst", [(0.49, 0.52, "nwl"), (0.48, 0.51, "vls")])
+def test_settled_state_worst_net_in_both_orders(tmp_path, vls_op, nwl_op, worst):
+    folder, topology = write_startup_run(tmp_path, nets_op={"vls": vls_op, "nwl": nwl_op})
+    figures, _ = startup.measure(folder, topology)
+    assert figures["state_mv"] == pytest.approx(20.0, abs=0.01)
+    assert figures[f"state_{worst}_mv"] == figures["state_mv"]
+
+
+def test_servo_resting_on_its_second_state_fails_the_state_row(tmp_path):
+    # the servo's output on VSS leaves V_LS at VDD: a settled net 0.64 V from its operating point
+    folder, topology = write_startup_run(tmp_path, nets_op={"vls": 0.5 - 0.64})
+    figures, _ = startup.measure(folder, topology)
+    assert figures["state_mv"] > 5.0
+
+
+def test_startup_operating_point_without_a_net_fails(tmp_path):
+    folder, topology = write_startup_run(tmp_path)
+    text = (folder / "startup_op.txt").read_text()
+    (folder / "startup_op.txt").write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("vg_op")))
+    with pytest.raises(MeasureError, match="lacks vg_op"):
+        startup.measure(folder, topology)
+
+
+def test_startup_operating_point_not_a_number_fails(tmp_path):
+    folder, topology = write_startup_run(tmp_path, nets_op={"pwl": "nan"})
+    with pytest.raises(MeasureError):
+        startup.measure(folder, topology)
 
 
 def test_startup_junction_beyond_the_table_fails(tmp_path):

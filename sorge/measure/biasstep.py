@@ -3,10 +3,11 @@
 Each run of the deck steps the block once from its operating point (IBIAS by +5 % or -5 %,
 VDD by +20 mV or -20 mV, chosen by the parameter bstep) and writes the loop nets on a
 uniform grid. For every net the post script works out the step, the overshoot and the
-settling time (sorge/measure/settle.py); a net whose first swing is under 1 mV is listed
-as not judged. The figure
-overshoot_pct is the largest overshoot judged, and the run fails if any net never settles
-or if no net moved by 1 mV.
+ringing and the settling time (sorge/measure/settle.py); a net whose first swing is under
+1 mV is listed as not judged. The figure overshoot_pct is the largest overshoot judged,
+ringing_pct the largest ringing judged, and the run fails if any net never settles or if no
+net moved by 1 mV. The overshoot is the row the issue asks for; the ringing stands beside
+it because a fast path sharing a net's move dilutes the overshoot of a ringing loop.
 """
 
 import os
@@ -46,10 +47,13 @@ def measure(run_dir):
     figures = {}
     for _, net, response in judged:
         figures[f"overshoot_{net}_pct"] = response["overshoot_pct"]
+        figures[f"ringing_{net}_pct"] = response["ringing_pct"]
     for _, net, response in rows:
         figures[f"settle_{net}_us"] = response["settle"] * 1e6
     worst = max(judged, key=lambda row: row[2]["overshoot_pct"])
     figures["overshoot_pct"] = worst[2]["overshoot_pct"]
+    ringing = max(judged, key=lambda row: row[2]["ringing_pct"])
+    figures["ringing_pct"] = ringing[2]["ringing_pct"]
     figures["settle_us"] = max(row[2]["settle"] for row in rows) * 1e6
     return figures, rows, worst
 
@@ -61,12 +65,13 @@ def main():
     except MeasureError as error:
         print(f"biasstep post: {error}", file=sys.stderr)
         return 1
-    print("step        net    step mV  swing mV  overshoot %  settle us")
+    print("step        net    step mV  swing mV  overshoot %  ringing %  settle us")
     for step, net, response in rows:
         overshoot = response["overshoot_pct"]
         shown = "not judged" if overshoot is None else f"{overshoot:11.1f}"
+        ring = "" if overshoot is None else f"{response['ringing_pct']:9.1f}"
         print(f"{step:<11} {net:<5} {response['step'] * 1e3:8.3f}  {response['swing'] * 1e3:8.3f}  {shown:>11}"
-              f"  {response['settle'] * 1e6:9.2f}")
+              f"  {ring:>9}  {response['settle'] * 1e6:9.2f}")
     print(f"largest overshoot on {worst[0]} at {worst[1]}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

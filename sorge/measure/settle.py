@@ -12,11 +12,29 @@ no net step; there the measure is the swing back past the final value against th
 which for a second-order loop follows the same damping law. A net that is kicked one way
 and then drawn slowly the other way, with no swing back after its largest excursion, has
 none. A net whose largest excursion is under a floor is reported as not judged.
+
+The overshoot mixes the loop's damping with any fast path that moves the net at once: a
+fast share of the move dilutes a ringing loop's overshoot, and a fast kick followed by a
+slow relaxation reads as overshoot with no ringing at all. The ringing is the damping
+alone: the second swing past the final value against the first, in %. A fast path that
+has finished moving scales both swings alike, so the ratio stays that of the loop, and for
+a second-order loop it equals the loop's own step overshoot. A net with no first swing
+past its final value, or with one under a tenth of its largest excursion, is not judged for
+ringing and reads 0. A loop whose fast share keeps its first swing under a tenth of the
+move goes unjudged this way, and a coupling glitch past the final value of more than a
+tenth would be taken for a first swing.
 """
 
 import numpy as np
 
 from sorge.measure.values import MeasureError
+
+
+# a first swing past the final value under this share of the largest excursion is not judged
+# for ringing: the ratio of two small swings says little of a loop's damping, and a step's
+# coupling glitch crosses the final value for a few ns (PWL by 5 % of its move at ss_cold
+# on a VDD step)
+RING_SHARE = 0.10
 
 
 class NotSettled(MeasureError):
@@ -64,6 +82,36 @@ def overshoot_pct(values, final, floor):
     return 100.0 * max(float(np.max(back)), 0.0) / largest
 
 
+def ringing_pct(values, final, floor, share):
+    """The second swing past final against the first, after the largest excursion, in %.
+
+    A swing starts when the net crosses final and is the largest distance from final before
+    it crosses back. A first swing under share of the largest excursion
+    counts as none and gives 0. Returns None when the largest excursion is under floor.
+    """
+    error = values - final
+    peak = int(np.argmax(np.abs(error)))
+    largest = float(abs(error[peak]))
+    if largest < floor:
+        return None
+    sense = np.sign(error[peak])
+    rest = -sense * error[peak:]
+    crossed = np.nonzero(rest > 0)[0]
+    if len(crossed) == 0:
+        return 0.0
+    rest = rest[crossed[0]:]
+    back = np.nonzero(rest <= 0)[0]
+    first = float(np.max(rest[:back[0]] if len(back) else rest))
+    if first < share * largest:
+        return 0.0
+    if len(back) == 0:
+        return 0.0
+    rest = -rest[back[0]:]
+    ahead = np.nonzero(rest < 0)[0]
+    second = float(np.max(rest[:ahead[0]] if len(ahead) else rest))
+    return 100.0 * max(second, 0.0) / first
+
+
 def step_response(time, values, step_time, before, hold, floor, share, least_band, name):
     """Step, overshoot in %, settling time and the first swing of a net after a step at step_time.
 
@@ -82,4 +130,4 @@ def step_response(time, values, step_time, before, hold, floor, share, least_ban
     band = max(share * swing, least_band)
     settle = settling_time(time, values, step_time, band, hold, name)
     return {"step": final - initial, "swing": swing, "overshoot_pct": overshoot_pct(after, final, floor),
-            "settle": settle}
+            "ringing_pct": ringing_pct(after, final, floor, RING_SHARE), "settle": settle}

@@ -5,7 +5,10 @@ current and the bias loops' nets, and the supply current of an operating point a
 supply. benches/wells_sweep.inc adds the junctions' nets over the run and a DC table of
 each junction kind's current. The wells' forward current at each instant is read off that
 table, which leaves out the junction capacitances' currents. The run must end with every
-loop net settled.
+loop net settled, and settled where the operating point puts it: a self-biased loop that
+rests in a second state settles too, and may move the supply current by less than its row
+allows (design review, 3e finding 1), so each loop net's settled value is held against its
+value at the operating point.
 """
 
 import os
@@ -63,7 +66,10 @@ def measure(run_dir, topology=None):
     topology = topology or load_topology()
     setup = read_values(run_dir / "startup_setup.txt")
     (ramp,) = require(setup, ["tramp"], "startup_setup.txt")
-    (idd_op,) = require(read_values(run_dir / "startup_op.txt"), ["idd_op_ma"], "startup_op.txt")
+    operating_point = read_values(run_dir / "startup_op.txt")
+    idd_op, *nets_op = require(operating_point, ["idd_op_ma"] + [f"{net}_op" for net in LOOP_NETS], "startup_op.txt")
+    if not np.all(np.isfinite([idd_op] + nets_op)):
+        raise MeasureError("startup_op.txt holds a value that is not a number")
     if idd_op <= 0:
         raise MeasureError(f"the operating point draws {idd_op:g} mA")
     time, vectors = read_waveform(run_dir / "startup_nodes.txt", VECTORS)
@@ -85,13 +91,17 @@ def measure(run_dir, topology=None):
     figures["fwd_ua"] = float(forward[time >= ramp].max())
     figures["pnp_beta"] = beta
     times = {}
-    for net in LOOP_NETS:
+    off = {}
+    for net, value_op in zip(LOOP_NETS, nets_op):
         values = vectors[net]
         final = float(values[settled].mean())
+        off[net] = abs(final - value_op) * 1e3
+        figures[f"state_{net}_mv"] = off[net]
         times[net] = settling_time(time, values, ramp, max(SHARE * abs(final), LEAST_BAND), HOLD, net)
         figures[f"settle_{net}_us"] = times[net] * 1e6
     worst = max(times, key=times.get)
     figures["settle_us"] = times[worst] * 1e6
+    figures["state_mv"] = max(off.values())
     return figures, worst
 
 
