@@ -252,26 +252,36 @@ every loop net's settled value within 5 mV of its operating-point value, and wit
 on VSS through the ramp and released at 5 us the servo returned to its operating point at
 all four points (``sh study/servo_release.sh``; review finding E1).
 
-============ ========= ========= ========= ============ ============
-Loop         tt        ss_cold   ff_hot    ss, -40 C,   ff, 125 C,
-                                           1.32 V       1.08 V
-============ ========= ========= ========= ============ ============
-clamp        off       off       71.3      off          71.5
-servo        60.9      57.1      80.9      52.1         78.5
-sink         67.3      66.9      68.4      66.0         68.2
-well         off       open      off       off          off
-============ ========= ========= ========= ============ ============
+============ ========= ========= ========= ============ ============ ============
+Loop         tt        ss_cold   ff_hot    ss, -40 C,   ss, -40 C,   ff, 125 C,
+                                           1.16 V       1.32 V       1.08 V
+============ ========= ========= ========= ============ ============ ============
+clamp        off       off       71.3      off          off          71.2
+servo        60.9      57.1      80.9      50.8         52.1         78.5
+sink         67.3      67.0      68.4      65.4         66.0         68.2
+well         off       open      off       71.6         off          off
+============ ========= ========= ========= ============ ============ ============
 
-Phase margins in degrees at commit c935d8a. "off" means the loop's output stage is off at
-that point, so its gain is under one; "open" means both well lines stand at their drive
-limits, which leaves the loop a gain of 0.55. The DC loop gains are 6.5 to 6.9 (clamp),
-7.9 to 66 (servo) and 6.7 to 20.5 (sink). The well loop's R_WZ (1 Mohm) in series with C_W
-(2 pF) puts a zero near 80 kHz against the pole of the lines; with the 1 Mohm lines of the
-first build it had 89 to 95 degrees at ss_cold, where it then regulated. With the
-0.25 Mohm lines the loop regulates at none of the five points, so no margin of it has been
-measured; the points where W sits mid-range lie at ss, -40 C, between 1.08 and 1.32 V, and
-neither the probe nor the bias-step bench runs there yet (sorge:bias:well_loop_margin,
-review finding E3).
+Phase margins in degrees (``python3 -m study.bias_probe loops`` on the design of this page,
+R_WZ at 0.25 Mohm). "off" means the loop's output stage is off at that point, so its gain
+is under one; "open" means both well lines stand at their drive limits, which leaves the
+loop a gain of 0.55. The DC loop gains are 6.5 to 6.9 (clamp), 7.9 to 66 (servo), 6.7 to
+93 (sink) and 21.6 (well, at 1.16 V).
+
+The well loop regulates, with W mid-range, only at ss, -40 C between about 1.1 and 1.2 V;
+at the corners' own supplies its lines stand at their limits (1.08 V) or rest at Z. Its
+margin was first taken on the 1 Mohm lines of the first build, at ss_cold, where it then
+regulated (89 to 95 degrees), and the 3e review found that no point measured it on the
+0.25 Mohm lines (review finding E3). Measured there with R_WZ at 1 Mohm, the loop had
+43.4, 22.4, 23.6, 33.6 and 52.9 degrees at 1.12, 1.14, 1.16, 1.18 and 1.20 V: W's gain
+above the zero of R_WZ and C_W set a crossing near 1.2 MHz, where the lines' poles take the
+phase. R_WZ is now 0.25 Mohm, which moves the zero to about 320 kHz and the crossing to
+0.29 to 0.50 MHz, and the loop has 71.6 to 80.0 degrees over the same supplies (C_W at 8 pF
+with 0.25 Mohm gave 96.5 to 119.8 degrees with crossings at 0.16 to 0.44 MHz, and 20 pF with
+0.1 Mohm 111 to 121 degrees at 35 to 83 kHz; the smallest change was taken). The probe's
+point at 1.16 V and the bias-step rows bias_overshoot_well and bias_ringing_well at ss_cold
+and 1.16 V now hold the loop where it regulates. The line capacitance on NWL itself has not
+been measured.
 
 The sink's loop is broken at its amplifier's IBIAS input. Its other path, through the sink
 and V_AIB into the amplifier's other input, stays closed inside the measurement, so the
@@ -295,45 +305,47 @@ VDD ramp from 0 (start-up bench, 1 us ramp, no LO, IBIAS on) is the same at ever
 4. As V_AIB passes its target, W falls, the lines return to Z and, at the hot corners, the
    clamp takes VG down to the room it holds. The last net settles within 5 to 20 us.
 
-The figures at commit c935d8a (signoff run):
+The figures below are from ``signoff run -j 6`` on the design of commit 2dfaa1d with R_WZ at
+0.25 Mohm, the design of the commit that follows it, run before that commit:
 
 ========================== ======== ======== ======== ============= ==========
 Figure                     tt       ss_cold  ff_hot   ff_hot_lv_wcs Row
 ========================== ======== ======== ======== ============= ==========
-settled current against    0.0005   0.0008   2e-7     1e-6          at most 5
+settled current against    0.0006   0.0005   3e-7     2e-7          at most 5
 the operating point, %
-forward current after the  0.015    2e-5     1.37     2.29          at most 5
+forward current after the  0.018    2e-5     1.26     2.39          at most 5
 ramp, uA
-last net settled, us       12.1     20.4     4.6      7.3
-(net)                      (V_AIB)  (NWL)    (V_AIB)  (V_AIB)
-settled loop nets off      0.0008   0.066    6e-6     0.0009        at most 5
+last net settled, us       12.2     19.4     4.5      6.2
+(net)                      (V_AIB)  (NWL)    (V_AIB)  (PWL)
+settled loop nets off      0.004    0.035    1e-6     4e-6          at most 5
 their operating point, mV
 ========================== ======== ======== ======== ============= ==========
 
-The last row is the start-up state row, added after the review of these changes; its
-figures are from ``signoff sim startup`` at each point on the design of a73227a, which is
-that of c935d8a.
+The last row is the start-up state row, added after the review of the 3e changes (review
+finding E1).
 
 The bias-step bench steps IBIAS by +5 % and -5 % and VDD by +20 mV and -20 mV, one run each,
-and takes the largest overshoot over V_AIB, V_LS, VG and both well lines:
+and takes the largest overshoot over V_AIB, V_LS, VG and both well lines. The column
+"ss, 1.16 V" is the bias-step bench at ss_cold with VDD at 1.16 V, where the well loop
+regulates (rows bias_overshoot_well and bias_ringing_well):
 
-============== ======== ======== ======== ============= ==========
-Step           tt       ss_cold  ff_hot   ff_hot_lv_wcs Row
-============== ======== ======== ======== ============= ==========
-IBIAS +5 %     5.2      41.8     7.5      17.8          at most 25
-IBIAS -5 %     5.2      29.7     5.7      13.1
-VDD +20 mV     8.8      22.6     8.6      16.3
-VDD -20 mV     8.9      10.2     7.6      15.7
-============== ======== ======== ======== ============= ==========
+============== ======== ======== ========== ======== ============= ==========
+Step           tt       ss_cold  ss, 1.16 V ff_hot   ff_hot_lv_wcs Row
+============== ======== ======== ========== ======== ============= ==========
+IBIAS +5 %     5.2      47.0     21.7       7.5      21.1          at most 25
+IBIAS -5 %     5.2      12.3     17.8       5.7      14.0
+VDD +20 mV     8.8      15.1     16.3       8.6      17.1
+VDD -20 mV     8.9      10.1     16.4       7.6      17.6
+============== ======== ======== ========== ======== ============= ==========
 
-The row holds at tt and at the hot corners. At the hot corners the gate clamp set the
-largest overshoot, 28 to 37 % with its amplifier on a full unit of tail current, and half a
-unit brought it to 6 to 18 %. At ss_cold it is missed on V_AIB (IBIAS +5 %) and on PWL
-(IBIAS -5 %). There the well lines stand at their drive limits, so the well loop is open and
-does not damp them. A step of IBIAS moves V_AIB at once through the sink, and the lines,
-which a limit-bound driver and a rest resistor hold, follow it over a few us; V_AIB then
-settles 1.5 mV past its new value, which is 42 % of its 3.6 mV step, and every net settles
-within 14 us.
+The row holds at tt, at the hot corners and where the well loop regulates. At the hot
+corners the gate clamp set the largest overshoot, 28 to 37 % with its amplifier on a full
+unit of tail current, and half a unit brought it to 6 to 21 %. At ss_cold it is missed on
+V_AIB with IBIAS +5 %. There the well lines stand at their drive limits, so the well loop
+is open. A step of IBIAS moves V_AIB at once through the sink, and the lines, which a
+limit-bound driver and a rest resistor hold, follow it over a few us, so V_AIB settles past
+its new value; at c935d8a, with R_WZ at 1 Mohm, that was 1.5 mV, 42 % of its 3.6 mV step.
+Every net settles within 13 us.
 
 The overshoot does not judge damping alone: a fast path that carries part of a net's move
 dilutes a ringing loop's overshoot, and a fast kick with a slow return reads as overshoot
@@ -341,40 +353,43 @@ without any ringing (review finding E2). The row bias_ringing therefore takes, f
 loop net, its second swing past the final value against its first; a fast path that has
 finished moving scales both alike, so the ratio is the loop's own, and for a second-order
 loop it equals the step overshoot. A first swing under a tenth of the net's largest
-excursion is not judged. Applied to the waveforms of the a73227a CI run:
+excursion is not judged, nor is a run past the final value shorter than 100 ns, which is a
+coupling glitch from the step's edge (PWL at ss_cold on VDD -20 mV, 10 ns).
 
-============== ======== ======== ======== ============= ==========
-Step           tt       ss_cold  ff_hot   ff_hot_lv_wcs Row
-============== ======== ======== ======== ============= ==========
-IBIAS +5 %     0        8.7      0        0.4           at most 25
-IBIAS -5 %     0        33.9     0        5.7
-VDD +20 mV     0        14.4     0        8.9
-VDD -20 mV     0        0        0        4.3
-============== ======== ======== ======== ============= ==========
+============== ======== ======== ========== ======== ============= ==========
+Step           tt       ss_cold  ss, 1.16 V ff_hot   ff_hot_lv_wcs Row
+============== ======== ======== ========== ======== ============= ==========
+IBIAS +5 %     0        6.8      17.0       0        7.4           at most 25
+IBIAS -5 %     0        1.7      15.9       0        8.6
+VDD +20 mV     0        14.9     17.7       0        10.7
+VDD -20 mV     0        0        17.6       0        9.3
+============== ======== ======== ========== ======== ============= ==========
 
-So the V_AIB overshoot at ss_cold is not ringing, but PWL on the IBIAS -5 % step is: it
-swings 1.4 mV under its final value and 0.49 mV back over it at about 550 kHz before a slow
-tail, a ratio of 33.9 %. PWL stands on its clamp over Z there, so it follows Z through
-the clamp's diodes; neither the servo nor the sink is near its margin at ss_cold (57.1 and
-66.9 degrees by the loop probe), and which loop rings has not been found. The row is listed as missed at
-ss_cold.
+So the V_AIB overshoot at ss_cold is not ringing. The same measure applied to the waveforms
+of the a73227a CI run, with R_WZ at 1 Mohm, found PWL ringing at ss_cold on IBIAS -5 %: it
+swung 1.4 mV under its final value and 0.49 mV back over it at about 550 kHz, a ratio of
+33.9 %, and its overshoot read 29.7 %. With R_WZ at 0.25 Mohm the same step reads 1.7 %
+ringing and 12.3 % overshoot.
 
-Four sizings of the lines were run at ss_cold, on working copies that differed from
-c935d8a in the lines alone (``signoff run`` for the first and the last, ``signoff sim
-biasstep --at bstep=3`` for the other two):
+Five sizings were run at ss_cold, on working copies that differed from c935d8a in the lines
+or in R_WZ alone (``signoff run`` for the first and the last two, ``signoff sim biasstep
+--at bstep=3`` for the other two):
 
 ========================================== ================ =================
-Lines                                      VDD +20 mV       worst of the four
+Lines and R_WZ                             VDD +20 mV       worst of the four
 ========================================== ================ =================
-two 2 Mohm rests, 1 uA limit               69.3 % (V_AIB)   69.3 %
+two 2 Mohm rests, 1 uA limit, 1 Mohm       69.3 % (V_AIB)   69.3 %
 the same with 0.3 pF filter capacitors     64.9 % (V_AIB)   not run
 two 1 Mohm rests, about 1 uA limit         37.0 % (V_AIB)   not run
 two 0.5 Mohm rests, 2 uA limit (c935d8a)   22.6 % (PWL)     41.8 % (V_AIB)
+the same with R_WZ at 0.25 Mohm            15.1 % (PWL)     47.0 % (V_AIB)
 ========================================== ================ =================
 
-Faster lines bring the VDD step under the row but leave the IBIAS steps over it, and a
+Faster lines bring the VDD step under the row but leave the IBIAS +5 % step over it, and a
 larger limit raises the wells' forward current at start-up and with the loop forced on. The
-row stays listed in signoff/pending with its best figure, 41.8 %.
+lower R_WZ, taken for the well loop's margin where it regulates, costs 5 points of this
+step's overshoot. The row stays listed in signoff/pending; its best figure, 41.8 % at
+c935d8a, came with a well loop of 22 degrees at ss, -40 C, 1.14 V.
 
 The servo's overshoot agrees with its phase margin: 60.9 degrees at tt makes a second-order
 loop overshoot by 8.0 %, and V_LS overshoots by 8.8 % on a VDD step at tt

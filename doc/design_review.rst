@@ -540,7 +540,7 @@ Each finding was checked against the block before anything was changed.
        on VSS until 5 us and then released, the servo returned to its operating point at
        all four points (``sh study/servo_release.sh``), so the state is not reached from
        that start.
-     - tests/faults/servo_second_state.patch ([[fault]], must fail spec:startup_state; by
+     - tests/faults/servo_second_state.patch ([[fault]], must fail spec:startup_state/schematic; by
        ``signoff sim startup`` on a patched copy: 524.5 mV at tt, 203.6 mV at ff_hot);
        tests/test_settle_measure.py: the state row either side of 5 mV, its worst net in
        both orders, an operating point without a net or with one not a number.
@@ -559,14 +559,17 @@ Each finding was checked against the block before anything was changed.
        bias-step runs of the a73227a CI it reads 0 at tt and ff_hot, at most 8.9 % at
        ff_hot_lv_wcs, and at ss_cold 14.4 % on V_LS (VDD +20 mV) and 33.9 % on PWL
        (IBIAS -5 %), where PWL swings 1.4 mV under and 0.49 mV back over its final value
-       at about 550 kHz before a slow tail: a miss, listed.
+       at about 550 kHz before a slow tail. A run past the final value under 100 ns is a
+       coupling glitch and is left out. With R_WZ at 0.25 Mohm (the fix of E3) the row is
+       met: 14.9 % at most at the corners (ss_cold, V_LS) and 17.7 % where the well loop
+       regulates.
      - tests/test_settle_measure.py: second-order steps at three dampings, the reviewer's
        30-degree loop with a fast share of 0.5 (overshoot under 25 %, ringing 37 %, fails),
        the fast kick with an overdamped return (no ringing), a disturbance ringing back,
-       either side of 25 %, the first swing either side of its share, a coupling glitch
-       under the share, the worst net in both orders. A loop whose fast share keeps its
+       either side of 25 %, the first swing either side of its share, a one-sample glitch,
+       a run past final either side of 100 ns, the worst net in both orders. A loop whose fast share keeps its
        first swing under a tenth of the move is not judged: a stated limit of the measure.
-     - in part (the ss_cold miss is listed)
+     - yes
    * - E3
      - The well loop regulates at none of the checked points, so neither the probe nor the
        bias-step bench ever sees it closed; its only phase margin, 89 to 95 degrees, is from
@@ -574,12 +577,15 @@ Each finding was checked against the block before anything was changed.
        6 to 20 pF on NWL, a line time constant of 2.3 to 5.3 us on 0.25 Mohm, not the
        "about 1 us" the page gave; the page's own start-up table has NWL last at 20.4 us at
        ss_cold.
-     - Accepted without a run on the block: the line capacitance was not measured, R_WZ
-       and C_W were not placed again, and no point where W sits mid-range (ss, -40 C, at a
-       supply between 1.08 and 1.32 V) was added to the probe or the bias-step bench. The
-       page no longer gives a release time.
-     - none; sorge:bias:well_loop_margin in signoff/pending
-     - no
+     - Confirmed on the block: at ss, -40 C the loop regulates between about 1.1 and
+       1.2 V, and there it had 22.4 to 52.9 degrees with R_WZ at 1 Mohm (23.6 at 1.16 V),
+       its crossing near 1.2 MHz. R_WZ is 0.25 Mohm now, which lowers W's gain above the
+       zero, and the loop has 71.6 to 80.0 degrees at 1.12 to 1.20 V (doc/bias.rst, Loop
+       gains). The line capacitance on NWL itself was not measured.
+     - ``python3 -m study.bias_probe loops`` with the point ss, -40 C, 1.16 V (outside CI);
+       the rows bias_overshoot_well and bias_ringing_well, the bias-step bench at ss_cold
+       and 1.16 V, in CI
+     - yes, but for the line capacitance (sorge:bias:well_loop_margin)
    * - E4
      - The n-well line has no forward-bias limit that falls with temperature, only a fixed
        2 uA, and the page gave two figures for the same forced-on case, "8 to 9 uA" and

@@ -30,6 +30,8 @@ POINTS = {
     "ff_hot": ("ff", 1.32, 125),
     "ss_cold_1.32": ("ss", 1.32, -40),
     "ff_hot_1.08": ("ff", 1.08, 125),
+    # the well loop regulates, with W mid-range, only at ss, -40 C between about 1.1 and 1.2 V
+    "ss_cold_1.16": ("ss", 1.16, -40),
 }
 XDUT = "xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend"
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from sorge.measure import biasstep, startup
-from sorge.measure.settle import RING_SHARE, NotSettled, overshoot_pct, ringing_pct, settling_time, step_response
+from sorge.measure.settle import GLITCH, RING_SHARE, NotSettled, overshoot_pct, ringing_pct, settling_time, step_response
 from sorge.measure.values import MeasureError
 from sorge.netlist import load_topology
 from sorge.wells import SWEEP_STEP, SWEEP_TOP, biased_junctions, junction_nets, sweep_kinds
@@ -81,6 +81,11 @@ def test_just_either_side_of_the_rows_25_percent(zeta, sign):
 
 # the ringing measure
 
+def ring(values, final_value, share=RING_SHARE, shortest=GLITCH):
+    after = TIME >= T_STEP
+    return ringing_pct(TIME[after], values[after], final_value, 1e-3, share, shortest)
+
+
 def two_path_step(zeta, share, size=0.01, start=0.2, tau_fast=20e-9):
     """A net that share of its move takes at once through a fast path and the rest through a
     second-order loop."""
@@ -93,7 +98,7 @@ def two_path_step(zeta, share, size=0.01, start=0.2, tau_fast=20e-9):
 def test_second_order_ringing_equals_its_overshoot(zeta):
     values = second_order_step(zeta)
     after = values[TIME >= T_STEP]
-    assert ringing_pct(after, final(values), 1e-3, RING_SHARE) == pytest.approx(overshoot_of(zeta), abs=0.5)
+    assert ring(values, final(values), RING_SHARE) == pytest.approx(overshoot_of(zeta), abs=0.5)
 
 
 def test_fast_share_dilutes_the_overshoot_but_not_the_ringing():
@@ -103,8 +108,8 @@ def test_fast_share_dilutes_the_overshoot_but_not_the_ringing():
     values = two_path_step(zeta, 0.5)
     after = values[TIME >= T_STEP]
     assert overshoot_pct(after, final(values), 1e-3) < 25
-    assert ringing_pct(after, final(values), 1e-3, RING_SHARE) == pytest.approx(overshoot_of(zeta), abs=0.5)
-    assert ringing_pct(after, final(values), 1e-3, RING_SHARE) > 25
+    assert ring(values, final(values), RING_SHARE) == pytest.approx(overshoot_of(zeta), abs=0.5)
+    assert ring(values, final(values), RING_SHARE) > 25
 
 
 def test_fast_kick_and_slow_overdamped_return_has_no_ringing():
@@ -114,7 +119,7 @@ def test_fast_kick_and_slow_overdamped_return_has_no_ringing():
     values = 0.2 + 0.01 * (1 - np.exp(-t / 20e-9)) - 0.0042 * (1 - np.exp(-t / 2e-6))
     after = values[TIME >= T_STEP]
     assert overshoot_pct(after, final(values), 1e-3) > 25
-    assert ringing_pct(after, final(values), 1e-3, RING_SHARE) == pytest.approx(0.0, abs=0.01)
+    assert ring(values, final(values), RING_SHARE) == pytest.approx(0.0, abs=0.01)
 
 
 def test_kick_and_return_rings_at_the_same_damping_law():
@@ -123,13 +128,13 @@ def test_kick_and_return_rings_at_the_same_damping_law():
     damped = omega * math.sqrt(1 - zeta * zeta)
     values = 0.2 + 0.01 * np.exp(-zeta * omega * t) * np.sin(damped * t) / 0.55
     after = values[TIME >= T_STEP]
-    assert ringing_pct(after, 0.2, 1e-3, RING_SHARE) == pytest.approx(overshoot_of(zeta), abs=0.5)
+    assert ring(values, 0.2, RING_SHARE) == pytest.approx(overshoot_of(zeta), abs=0.5)
 
 
 @pytest.mark.parametrize("zeta, sign", [(0.4, -1), (0.403, 1)])
 def test_ringing_just_either_side_of_25_percent(zeta, sign):
     values = second_order_step(zeta)
-    measured = ringing_pct(values[TIME >= T_STEP], final(values), 1e-3, RING_SHARE)
+    measured = ring(values, final(values), RING_SHARE)
     assert sign * (25.2 - measured) > 0
 
 
@@ -137,25 +142,39 @@ def test_ringing_just_either_side_of_25_percent(zeta, sign):
 def test_first_swing_either_side_of_its_share(zeta, rings):
     # the first swing past final is 10.8 % of the step at zeta 0.58 and 9.5 % at 0.60
     values = second_order_step(zeta)
-    measured = ringing_pct(values[TIME >= T_STEP], final(values), 1e-3, RING_SHARE)
+    measured = ring(values, final(values), RING_SHARE)
     assert (measured > 0) == rings
 
 
-def test_coupling_glitch_under_the_share_is_not_ringing():
-    # the net sits 10 mV from its final value at the step, the edge kicks it 5 % of that past
-    # the final value for one sample, and it relaxes without crossing again, as PWL does at
-    # ss_cold on a VDD step: the return from the glitch is no second swing
+def glitched_relaxation(glitch_time, glitch_size):
+    """A net 10 mV from its final value at the step that relaxes without crossing it, except
+    for a glitch of glitch_size volts past it lasting glitch_time from the sample after the
+    step, as PWL does at ss_cold on a VDD step."""
     t = np.clip(TIME - T_STEP, 0, None)
     values = 0.2 + 0.01 * np.exp(-t / 3e-6)
-    values[np.searchsorted(TIME, T_STEP) + 1] = 0.2 - 0.0005
-    after = values[TIME >= T_STEP]
-    assert ringing_pct(after, final(values), 1e-3, RING_SHARE) == 0.0
-    assert ringing_pct(after, final(values), 1e-3, 0.04) > 1000
+    start = np.searchsorted(TIME, T_STEP) + 1
+    values[start:start + int(round(glitch_time / STEP)) + 1] = 0.2 - glitch_size
+    return values
+
+
+def test_one_sample_glitch_is_not_ringing():
+    values = glitched_relaxation(0.0, 0.5e-3)
+    assert ring(values, final(values)) == 0.0
+    assert ring(values, final(values), share=0.04) == 0.0
+    # without the glitch rule the return from the glitch reads as a second swing 20 times the first
+    assert ring(values, final(values), share=0.04, shortest=0.0) > 1000
+
+
+@pytest.mark.parametrize("glitch_time, rings", [(95e-9, False), (105e-9, True)])
+def test_run_past_final_either_side_of_the_glitch_time(glitch_time, rings):
+    # a run 2 mV past the final value, a fifth of the move, lasting either side of 100 ns
+    values = glitched_relaxation(glitch_time, 2e-3)
+    assert (ring(values, final(values)) > 100) == rings
 
 
 def test_ringing_under_the_floor_is_not_judged():
     values = second_order_step(0.3, size=0.5e-3)
-    assert ringing_pct(values[TIME >= T_STEP], final(values), 1e-3, RING_SHARE) is None
+    assert ring(values, final(values), RING_SHARE) is None
 
 
 # settling

@@ -20,9 +20,10 @@ alone: the second swing past the final value against the first, in %. A fast pat
 has finished moving scales both swings alike, so the ratio stays that of the loop, and for
 a second-order loop it equals the loop's own step overshoot. A net with no first swing
 past its final value, or with one under a tenth of its largest excursion, is not judged for
-ringing and reads 0. A loop whose fast share keeps its first swing under a tenth of the
-move goes unjudged this way, and a coupling glitch past the final value of more than a
-tenth would be taken for a first swing.
+ringing and reads 0; a loop whose fast share keeps its first swing under a tenth of the
+move goes unjudged this way. A step's edge can kick a net past its final value for a few
+tens of ns through the junctions, after which the loops bring it back from the far side;
+such a run under 100 ns is a glitch, not a swing, and is left out.
 """
 
 import numpy as np
@@ -31,10 +32,13 @@ from sorge.measure.values import MeasureError
 
 
 # a first swing past the final value under this share of the largest excursion is not judged
-# for ringing: the ratio of two small swings says little of a loop's damping, and a step's
-# coupling glitch crosses the final value for a few ns (PWL by 5 % of its move at ss_cold
-# on a VDD step)
+# for ringing: the ratio of two small swings says little of a loop's damping (36 % after a
+# 5 % overshoot of V_LS at tt)
 RING_SHARE = 0.10
+# a run past the final value shorter than this is a coupling glitch, in s: the glitches on
+# the bias-step runs last 65 ns at most, and the fastest loop, the sink's at 2.4 MHz, swings
+# for about 200 ns
+GLITCH = 100e-9
 
 
 class NotSettled(MeasureError):
@@ -68,48 +72,63 @@ def settling_time(time, values, start, band, hold, name):
     return float(time[min(last + 1, len(time) - 1)] - start)
 
 
+def largest_excursion(values, final):
+    """The net's distance from final, the index of its largest excursion and that excursion."""
+    error = values - final
+    peak = int(np.argmax(np.abs(error)))
+    return error, peak, float(abs(error[peak]))
+
+
 def overshoot_pct(values, final, floor):
     """The largest swing past final after the largest excursion, in % of that excursion.
 
     Returns None when the largest excursion is under floor.
     """
-    error = values - final
-    peak = int(np.argmax(np.abs(error)))
-    largest = float(abs(error[peak]))
+    error, peak, largest = largest_excursion(values, final)
     if largest < floor:
         return None
     back = -np.sign(error[peak]) * error[peak:]
     return 100.0 * max(float(np.max(back)), 0.0) / largest
 
 
-def ringing_pct(values, final, floor, share):
+def swings(time, error, shortest):
+    """The runs of one sign of error, each as (sign, largest distance), without glitches.
+
+    A run shorter than shortest is a glitch, not a loop's swing: it is dropped, and the runs
+    on either side of it, which then have the same sign, are merged.
+    """
+    sign = np.sign(error)
+    starts = np.r_[0, np.nonzero(np.diff(sign))[0] + 1]
+    ends = np.r_[starts[1:], len(error)]
+    runs = []
+    for first, last in zip(starts, ends):
+        if sign[first] == 0:
+            continue
+        if first > 0 and time[last - 1] - time[first] < shortest:
+            continue
+        size = float(np.max(np.abs(error[first:last])))
+        if runs and runs[-1][0] == sign[first]:
+            runs[-1] = (sign[first], max(runs[-1][1], size))
+        else:
+            runs.append((sign[first], size))
+    return runs
+
+
+def ringing_pct(time, values, final, floor, share, shortest):
     """The second swing past final against the first, after the largest excursion, in %.
 
-    A swing starts when the net crosses final and is the largest distance from final before
-    it crosses back. A first swing under share of the largest excursion
-    counts as none and gives 0. Returns None when the largest excursion is under floor.
+    A swing is a run on one side of final, taken at its largest distance from it; runs
+    shorter than shortest are glitches and do not count. A first swing under share of the
+    largest excursion counts as none and gives 0, as does a net with no second swing.
+    Returns None when the largest excursion is under floor.
     """
-    error = values - final
-    peak = int(np.argmax(np.abs(error)))
-    largest = float(abs(error[peak]))
+    error, peak, largest = largest_excursion(values, final)
     if largest < floor:
         return None
-    sense = np.sign(error[peak])
-    rest = -sense * error[peak:]
-    crossed = np.nonzero(rest > 0)[0]
-    if len(crossed) == 0:
+    runs = swings(time[peak:], error[peak:], shortest)
+    if len(runs) < 3 or runs[1][1] < share * largest:
         return 0.0
-    rest = rest[crossed[0]:]
-    back = np.nonzero(rest <= 0)[0]
-    first = float(np.max(rest[:back[0]] if len(back) else rest))
-    if first < share * largest:
-        return 0.0
-    if len(back) == 0:
-        return 0.0
-    rest = -rest[back[0]:]
-    ahead = np.nonzero(rest < 0)[0]
-    second = float(np.max(rest[:ahead[0]] if len(ahead) else rest))
-    return 100.0 * max(second, 0.0) / first
+    return 100.0 * runs[2][1] / runs[1][1]
 
 
 def step_response(time, values, step_time, before, hold, floor, share, least_band, name):
@@ -130,4 +149,5 @@ def step_response(time, values, step_time, before, hold, floor, share, least_ban
     band = max(share * swing, least_band)
     settle = settling_time(time, values, step_time, band, hold, name)
     return {"step": final - initial, "swing": swing, "overshoot_pct": overshoot_pct(after, final, floor),
-            "ringing_pct": ringing_pct(after, final, floor, RING_SHARE), "settle": settle}
+            "ringing_pct": ringing_pct(time[time >= step_time], after, final, floor, RING_SHARE, GLITCH),
+            "settle": settle}
