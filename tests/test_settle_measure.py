@@ -41,15 +41,18 @@ def test_second_order_step_overshoot(zeta):
     assert overshoot_pct(after, final(values), 1e-3) == pytest.approx(overshoot_of(zeta), abs=0.3)
 
 
-def test_kick_and_return_follows_the_same_damping_law():
-    # a loop that holds the net: a disturbance kicks it by 10 mV and it rings back to where it
-    # was; successive swings shrink by the step overshoot's factor
-    zeta, omega = 0.4, 2 * math.pi * 1e6
+def kick_and_return(zeta, omega=2 * math.pi * 1e6):
+    """A loop that holds the net at 0.2 V: a disturbance kicks it by 10 mV and it rings back
+    to where it was; successive swings shrink by the step overshoot's factor."""
     t = np.clip(TIME - T_STEP, 0, None)
     damped = omega * math.sqrt(1 - zeta * zeta)
-    values = 0.2 + 0.01 * np.exp(-zeta * omega * t) * np.sin(damped * t) / 0.55
+    return 0.2 + 0.01 * np.exp(-zeta * omega * t) * np.sin(damped * t) / 0.55
+
+
+def test_kick_and_return_follows_the_same_damping_law():
+    values = kick_and_return(0.4)
     after = values[TIME >= T_STEP]
-    assert overshoot_pct(after, 0.2, 1e-3) == pytest.approx(overshoot_of(zeta), abs=0.5)
+    assert overshoot_pct(after, 0.2, 1e-3) == pytest.approx(overshoot_of(0.4), abs=0.5)
 
 
 def test_first_order_step_has_none():
@@ -123,12 +126,7 @@ def test_fast_kick_and_slow_overdamped_return_has_no_ringing():
 
 
 def test_kick_and_return_rings_at_the_same_damping_law():
-    zeta, omega = 0.4, 2 * math.pi * 1e6
-    t = np.clip(TIME - T_STEP, 0, None)
-    damped = omega * math.sqrt(1 - zeta * zeta)
-    values = 0.2 + 0.01 * np.exp(-zeta * omega * t) * np.sin(damped * t) / 0.55
-    after = values[TIME >= T_STEP]
-    assert ring(values, 0.2, RING_SHARE) == pytest.approx(overshoot_of(zeta), abs=0.5)
+    assert ring(kick_and_return(0.4), 0.2) == pytest.approx(overshoot_of(0.4), abs=0.5)
 
 
 @pytest.mark.parametrize("zeta, sign", [(0.4, -1), (0.403, 1)])
