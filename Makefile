@@ -4,9 +4,9 @@ PYTHON ?= python3
 KIT ?= ihp-sg13g2
 CONFIG ?= signoff/crr_sg13g2.toml
 
-.PHONY: all netlist layout signoff check test pending clean
+.PHONY: all netlist layout tables bench-tables plots signoff check test pending clean
 
-all: signoff
+all: tables signoff
 
 netlist:
 	$(PYTHON) -m sorge netlist --kit $(KIT)
@@ -14,10 +14,21 @@ netlist:
 layout:
 	$(PYTHON) -m sorge layout --kit $(KIT)
 
+# gm/ID tables of both kits; a table whose key still matches is kept
+tables:
+	$(PYTHON) -m sorge.gmid.build --kit ihp-sg13g2 --kit sky130A
+
+# a full rebuild of both kits on two cores, timed; not a test
+bench-tables:
+	taskset -c 0,1 $(PYTHON) -m sorge.gmid.bench
+
+plots: tables
+	$(PYTHON) -m sorge.gmid.plots
+
 signoff: netlist layout
 	signoff run $(CONFIG)
 
-test: netlist layout
+test: netlist layout tables
 	$(PYTHON) -m pytest -q tests
 
 check: test

@@ -5,21 +5,28 @@ PDKs ihp-sg13g2 and sky130A. From a kit name it writes the block's SPICE netlist
 kit-neutral topology and Jinja2 templates, draws its layout with gdstk, and hands both to
 the sign-off. The first block is the current-reuse receiver front-end (CRR), a four-high
 current stack of an inverter LNTA, an active-inductor load, a passive quadrature mixer and
-four TIAs, sized for a 1.3 GHz LO. Today only ihp-sg13g2 is described in kits/.
+four TIAs, sized for a 1.3 GHz LO. SORGE builds its own gm/ID tables of both kits
+(doc/tables.rst); the block itself is so far described on ihp-sg13g2 only, and kits/sky130A.toml
+holds just the table set-up.
 
 ## Set-up and use
 
 On a fresh machine with the tools below, two commands do everything:
 
-    make          # netlist and layout of the CRR on ihp-sg13g2, then its sign-off
-    make check    # the tests: pytest, signoff run signoff/crr_sg13g2.toml, the gain
-                  # agreement of the ifbw and twotone benches, then signoff/pending
+    make          # gm/ID tables of both kits, netlist and layout of the CRR on
+                  # ihp-sg13g2, then its sign-off
+    make check    # the tests: the tables, pytest, signoff run signoff/crr_sg13g2.toml,
+                  # the gain agreement of the ifbw and twotone benches, then signoff/pending
 
 `.ci/run` installs the Python packages of requirements.txt (gdstk, jinja2, numpy, pytest,
-klayout) and any missing Debian package, then calls `make check`.
+klayout, matplotlib) and any missing Debian package, then calls `make check`.
 
 The pieces can be run one at a time:
 
+    make tables                                    # build/tables/KIT/*.npz, 36 tables
+    make bench-tables                              # timed full rebuild on two cores
+    make plots                                     # build/plots/*.png, gm/ID design charts
+    python3 -m study.table_checks                  # the tables against direct ngspice runs
     python3 -m sorge netlist --kit ihp-sg13g2      # build/ihp-sg13g2/crr_frontend.spice
     python3 -m sorge layout --kit ihp-sg13g2       # build/ihp-sg13g2/mixer_quad.gds
     python3 -m sorge check-layout build/ihp-sg13g2/mixer_quad.gds
@@ -49,11 +56,12 @@ An unknown kit name stops with the list of known kits and writes nothing.
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with gdstk, jinja2, numpy, klayout, pytest | the package, the layout generators, the layout check, the tests |
-| ngspice 45 | every bench, through signoff |
+| Python 3.11 with gdstk, jinja2, numpy, klayout, pytest, matplotlib | the package, the layout generators, the layout check, the tests, the table charts |
+| ngspice 45 | the gm/ID tables, and every bench through signoff |
 | Magic, Netgen, KLayout | extraction, LVS and DRC, through signoff |
 | `signoff` | the project's sign-off; the machine provides it |
 | the ihp-sg13g2 PDK under $PDK_ROOT | models, rule deck, LVS set-up |
+| the sky130A PDK under $PDK_ROOT | the MOS models of its gm/ID tables |
 
 Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means
 that every failing item is listed in signoff/pending, which `make check` prints.
@@ -62,11 +70,11 @@ that every failing item is listed in signoff/pending, which `make check` prints.
 
 | Path | Contents |
 |---|---|
-| sorge/ | the Python package: kits, netlist, layout, checks, design equations, bench measurements, command line |
+| sorge/ | the Python package: kits, gm/ID tables (sorge/gmid), netlist, layout, checks, design equations, bench measurements, command line |
 | kits/ | one TOML file per PDK: device names, model set-up, layer map, design rules |
 | designs/crr/ | topology.toml (devices by role, kind and nets, with the sizes of attempt 3 of the corner study) and the templates |
 | benches/ | ngspice decks of the sign-off benches, the shared rig, the LO drivers and the wells' junction estimate |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the operating point study, the bias, the negative-rail study of attempt 2, the benches, the NF model, the CI budget, the mixer_quad layout and the design-review table |
-| study/ | scripts of the corner study's runs outside signoff |
+| doc/ | the gm/ID tables, the operating point study, the bias, the negative-rail study of attempt 2, the benches, the NF model, the CI budget, the mixer_quad layout and the design-review table |
+| study/ | scripts of the corner study's runs outside signoff, and the tables' comparisons with direct runs |
 | tests/ | pytest tests, their cases and the deliberate test bugs in tests/faults/ |
