@@ -2,11 +2,12 @@
 
 PYTHON ?= python3
 KIT ?= ihp-sg13g2
+SPEC ?= specs/crr_lband.toml
 CONFIG ?= signoff/crr_sg13g2.toml
 
-.PHONY: all netlist layout tables bench-tables plots signoff check test pending clean
+.PHONY: all design netlist layout tables bench-tables plots signoff report check test pending clean
 
-all: tables signoff
+all: signoff report
 
 netlist:
 	$(PYTHON) -m sorge netlist --kit $(KIT)
@@ -24,16 +25,26 @@ bench-tables:
 
 plots: tables
 	$(PYTHON) -m sorge.gmid.plots
+	$(PYTHON) -m sorge.sizing.plots
 
-signoff: netlist layout
+# predictions, sizes, netlist, layout and their manifest
+design: tables
+	$(PYTHON) -m sorge design $(SPEC) --kit $(KIT)
+
+signoff: design
 	signoff run $(CONFIG)
 
-test: netlist layout tables
+# the run refused unless complete and newer than the manifest; predictions against it
+report:
+	$(PYTHON) -m sorge report $(SPEC) --kit $(KIT)
+
+test: design
 	$(PYTHON) -m pytest -q tests
 
 check: test
 	signoff run $(CONFIG)
 	$(PYTHON) -m sorge.measure.agree $(CONFIG) build/signoff/crr_sg13g2
+	$(PYTHON) -m sorge report $(SPEC) --kit $(KIT)
 	$(MAKE) --no-print-directory pending
 
 pending:

@@ -3,7 +3,11 @@
 import argparse
 import sys
 
-from sorge.kits import UnknownKit, load_kit
+from sorge.kits import KitError, load_kit
+from sorge.netlist import TopologyError
+from sorge.gmid.table import TableError
+from sorge.sizing.device import SizingError
+from sorge.spec import SpecError
 
 
 class KitIncomplete(Exception):
@@ -34,6 +38,20 @@ def _layout(args):
     kit = _block_kit(args.kit)
     for path in write_layouts(kit):
         print(f"wrote {path}")
+
+
+def _design(args):
+    from sorge.design import design
+
+    kit = _block_kit(args.kit)
+    path = design(args.spec, kit)
+    print(f"wrote {path.parent / 'sizes.toml'}, predictions.csv, the netlist, the layout and {path.name}")
+
+
+def _report(args):
+    from sorge.report import main as report_main
+
+    return report_main([args.spec, "--kit", args.kit])
 
 
 def _tables(args):
@@ -67,6 +85,16 @@ def main(argv=None):
     layout.add_argument("--kit", required=True)
     layout.set_defaults(run=_layout)
 
+    design = commands.add_parser("design", help="predict the figures and write sizes, netlist, layout and manifest")
+    design.add_argument("spec")
+    design.add_argument("--kit", required=True)
+    design.set_defaults(run=_design)
+
+    report = commands.add_parser("report", help="the last sign-off run beside the predictions")
+    report.add_argument("spec")
+    report.add_argument("--kit", required=True)
+    report.set_defaults(run=_report)
+
     tables = commands.add_parser("tables", help="build the kit's gm/ID tables")
     tables.add_argument("--kit", required=True)
     tables.add_argument("--force", action="store_true")
@@ -80,6 +108,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (UnknownKit, KitIncomplete) as error:
+    except (KitError, KitIncomplete, TopologyError, SpecError, SizingError, TableError) as error:
         print(f"sorge: {error}", file=sys.stderr)
         return 2

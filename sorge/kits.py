@@ -9,20 +9,36 @@ from sorge import ROOT
 KIT_DIR = ROOT / "kits"
 
 
-class UnknownKit(Exception):
+# what every kit file must hold; the block's own sections are asked for where they are used
+REQUIRED = ("vdd", "devices.nmos", "devices.pmos", "devices.mos_pins", "tables")
+
+
+class KitError(Exception):
     pass
 
 
-def known_kits():
-    return sorted(path.stem for path in KIT_DIR.glob("*.toml"))
+class UnknownKit(KitError):
+    pass
 
 
-def load_kit(name):
-    known = known_kits()
+def known_kits(kit_dir=None):
+    return sorted(path.stem for path in Path(kit_dir or KIT_DIR).glob("*.toml"))
+
+
+def load_kit(name, kit_dir=None):
+    known = known_kits(kit_dir)
     if name not in known:
         raise UnknownKit(f"unknown kit '{name}'; known kits: {', '.join(known)}")
-    with open(KIT_DIR / f"{name}.toml", "rb") as handle:
-        kit = tomllib.load(handle)
+    path = Path(kit_dir or KIT_DIR) / f"{name}.toml"
+    try:
+        with open(path, "rb") as handle:
+            kit = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: garbled kit file ({error})") from None
+    for field in REQUIRED:
+        section, _, key = field.partition(".")
+        if section not in kit or (key and key not in kit[section]):
+            raise KitError(f"{path}: {field} is missing")
     kit["name"] = name
     return kit
 

@@ -22,19 +22,31 @@ class TopologyError(Exception):
     pass
 
 
+SIZE_FIELDS = {"nmos": ("w_um", "l_um"), "pmos": ("w_um", "l_um"), "resistor": ("r_ohm",),
+               "resistor_high": ("r_ohm",), "mim": ("c_pf",)}
+
+
 def load_topology(path=None):
     path = Path(path or DESIGN_DIR / "topology.toml")
-    with open(path, "rb") as handle:
-        topology = tomllib.load(handle)
-    _check_topology(topology)
+    try:
+        with open(path, "rb") as handle:
+            topology = tomllib.load(handle)
+    except FileNotFoundError:
+        raise TopologyError(f"{path}: no such topology file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TopologyError(f"{path}: garbled topology file ({error})") from None
+    try:
+        _check_topology(topology)
+    except TopologyError as error:
+        raise TopologyError(f"{path}: {error}") from None
     return topology
 
 
 def _check_topology(topology):
     sizes = topology.get("size", {})
     cells = topology.get("cell", {})
-    if not cells:
-        raise TopologyError("topology has no [cell] tables")
+    if not isinstance(sizes, dict) or not isinstance(cells, dict) or not cells:
+        raise TopologyError("no [cell] tables")
     for cell_name, cell in cells.items():
         roles = set()
         for device in cell.get("devices", []):
@@ -49,6 +61,11 @@ def _check_topology(topology):
                 raise TopologyError(f"{cell_name}: {role} needs {KINDS[kind]} nets")
             if device.get("size") not in sizes:
                 raise TopologyError(f"{cell_name}: {role} has unknown size {device.get('size')!r}")
+            size = sizes[device["size"]]
+            for field in SIZE_FIELDS[kind]:
+                value = size.get(field) if isinstance(size, dict) else None
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                    raise TopologyError(f"size.{device['size']}.{field} is missing or not a positive number")
         for instance in cell.get("instances", []):
             child = cells.get(instance["cell"])
             if child is None:
@@ -115,9 +132,9 @@ def render(kit, topology=None):
     return template.render(kit=kit, cells=cells, device_template=f"kit_{kit['name']}.j2")
 
 
-def write_netlist(kit, out_dir=None):
+def write_netlist(kit, out_dir=None, topology=None):
     out_dir = Path(out_dir or build_dir(kit["name"]))
-    text = render(kit)
+    text = render(kit, topology)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / "crr_frontend.spice"
     temporary = path.with_suffix(".spice.tmp")

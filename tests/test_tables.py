@@ -398,3 +398,11 @@ def test_block_commands_stop_on_a_kit_with_tables_only(tmp_path):
     assert main(["netlist", "--kit", "sky130A"]) == 2
     assert main(["layout", "--kit", "sky130A"]) == 2
     assert set(Path(build.ROOT, "build").glob("*")) == before
+
+
+def test_vgs_for_current_inverts_the_lookup():
+    lookup = made_up(np.linspace(25, 2, 40))
+    current = lookup.at("id", 0.2, 0.6, -0.1, 0.333)
+    assert lookup.vgs_for_current(current, 0.2, 0.6, -0.1) == pytest.approx(0.333, abs=1e-9)
+    with pytest.raises(table.OutsideTable, match="outside the gate sweep"):
+        lookup.vgs_for_current(lookup.at("id", 0.2, 0.6, -0.1, 0.78) * 1.001, 0.2, 0.6, -0.1)

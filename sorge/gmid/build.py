@@ -19,7 +19,7 @@ from sorge.gmid import sweep, table
 from sorge.gmid.families import family
 from sorge.gmid.raw import RawError, read_plots
 from sorge import ROOT
-from sorge.kits import UnknownKit, load_kit
+from sorge.kits import KitError, load_kit
 
 # a hung ngspice fails its table instead of stalling the build
 RUN_TIMEOUT_S = 600
@@ -198,7 +198,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         kits = [load_kit(name) for name in args.kit]
-    except UnknownKit as error:
+    except KitError as error:
         print(f"tables: {error}", file=sys.stderr)
         return 2
     start = time.monotonic()

@@ -190,6 +190,32 @@ class Table:
                                f"V_GS = {vgs:g} V needs a point where the model gave no value")
         return _interpolate(block, (body_weights, drain_weights, gate_weights))
 
+    def vgs_for_current(self, current, l_um, vds, vsb):
+        """The V_GS at which the table's device carries `current`, by bisection on the
+        same interpolation as at(): log I_D contracted over V_SB and V_DS first."""
+        data = self._data("id")[self.length_index(l_um)]
+        bodies, body_weights = _weights(self.axes["vsb"], vsb, "V_SB")
+        drains, drain_weights = _weights(self.axes["vds"], vds, "V_DS")
+        block = data[np.ix_(bodies, drains)]
+        if not np.all(block > 0):
+            raise OutsideTable(f"I_D is not positive near V_DS = {vds:g} V, V_SB = {vsb:g} V")
+        column = _contract(np.log(block), (body_weights, drain_weights))
+        gates = self.axes["vgs"]
+        target = np.log(current)
+        if not column[0] <= target <= column[-1]:
+            raise OutsideTable(f"I_D = {current:.3g} A lies outside the gate sweep at L = {l_um:g} um, "
+                               f"V_DS = {vds:g} V, V_SB = {vsb:g} V")
+        above = int(np.searchsorted(column, target))
+        low, high = float(gates[max(above - 1, 0)]), float(gates[min(above, len(gates) - 1)])
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            indices, weights = _weights(gates, middle, "V_GS")
+            if weights @ column[indices] < target:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
     def vgs_for_gmid(self, gmid, l_um, vds, vsb):
         """The V_GS at which g_m/I_D equals gmid.
 

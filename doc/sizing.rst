@@ -1,0 +1,110 @@
+Sizing and predictions
+======================
+
+``python3 -m sorge design specs/crr_lband.toml --kit ihp-sg13g2`` (or ``make design``)
+reads the specification, the topology and the kit, predicts every figure of the CRR at
+each corner of the sign-off configuration from the gm/ID tables (doc/tables.rst), checks
+the headroom condition there, and writes into build/ihp-sg13g2/:
+
+=================  ==================================================================
+File               Contents
+=================  ==================================================================
+sizes.toml         the sizes the netlist takes, each marked with where it came from
+predictions.csv    the predicted figures and the terms behind them, one row a corner
+crr_frontend.spice the netlist
+mixer_quad.gds     the layout of what is drawn so far
+manifest.json      the sha256 of the four files above, and when they were written
+=================  ==================================================================
+
+The sizes are still the hand sizes of attempt 3 of the corner study. The sizer predicts
+and checks them, and the part of it that chooses sizes for a 2 dB margin is not written
+yet (signoff/pending, sorge:sizing). A garbled or incomplete specification, topology or
+kit file stops the command with the file and the field, and nothing is written.
+
+``python3 -m sorge report specs/crr_lband.toml --kit ihp-sg13g2`` (the last step of
+``make check``) then puts the predictions beside the last sign-off run.
+
+How a corner is predicted
+-------------------------
+
+One half of the stack is solved first (sorge/sizing/bias.py). Each AI or NC device carries
+N times IBIAS, where N is the replica's ratio R_S,replica / R_S = 25, so a half carries
+1 mA. M_LN's gate is on VDD, so Z is one V_GS,LN below it, unless the gate clamp pulls
+the gate line down to keep VDD - Z over its room. X sits at VDD - V_SG,LP + V_GS,SH,
+because M_LP's gate follows X down by the follower's V_GS. Each TIA carries two AI or NC
+currents and its I_LS, and the servo holds its output 0.1 V over V_DSAT,TIA. The drain
+voltages and the gate voltages depend on each other, so the half is solved by twelve
+rounds of substitution, every device read from the tables at its own V_DS and V_SB. Where
+the replica's sink would have less than its 29 mV of room, the well loop is modelled as
+forward-biasing M_LN and the AI devices by as much as brings it there, up to the
+specification's range of 0.5 V.
+
+The figures then follow the plan's design equations, one module a part:
+
+=============  ===========================================================================
+Module         What it gives
+=============  ===========================================================================
+lnta.py        g_m,eff = g_m,p k_IN,p + g_m,n k_IN,n k_Z, the gate dividers
+               C_IN / (C_IN + C_gg + (1 + A_X) C_gd), k_Z = 1 / (1 + g_m,n Z_CZ), and the
+               LNTA's output impedance at X with C_gd of both devices and the follower's gate
+mixer.py       R_on of a switch at the LO's high level (three quarters of the coupled swing
+               over V_LOB), and the input impedance at X, R_on + (4/pi^2) Z_in,TIA. Each TIA
+               input takes current from both halves, so the reflection is twice a single
+               25 % mixer's 2/pi^2. k_X divides the RF current between that and the LNTA
+tia.py         k_TIA, the loop gain, Z_in at the IF, and the IF response from a two-node
+               solution with C_RF, the TIA's own capacitances, C_FB and the 0.5 pF load
+ai.py          Z_AI of the thesis's equation 4.5 ("Low-Power Wideband Receiver Front-End
+               Design for Short-Range IoT Applications", Chapter 4), for ``make plots``
+linearity.py   IIP3, the lower of the LNTA term (from g_m3) and the output-room term
+figures.py     gain = (sqrt 2/pi) g_m,eff R_FB k_TIA k_X; NF from the LNTA term of the plan
+               plus R_FB, the fixed sink, the I_LS source, the TIA and the AI drains at each
+               output, in double-sideband form; the supply current of both stacks, four
+               I_LS and the plan's 0.1 mA of bias
+headroom.py    the plan's headroom condition with the well range, and the dc bench's three
+               terms (sink room, AI margin less 130 mV, inverter window)
+=============  ===========================================================================
+
+The design stops when any part of the headroom condition fails at any corner. With the
+well range set to zero (bodies on their sources and V_AIB at or above ground, the plan's
+first cut) the gate chain misses by 10.5 mV at ss_cold, and tests/test_sizing.py holds
+that stop.
+
+Predicted beside measured
+-------------------------
+
+The figures below are the predictions of this design against signoff run of commit
+ce247a1's CI (the same netlist, sha256 c2fe80f3), on the schematic. The prediction check
+holds only the tt column, to 3 dB for figures in dB and 30 % for the others.
+
+=================  ===============  ===============  ===============  ===============
+Row                tt               ss_cold          ff_hot           ff_hot_lv_wcs
+=================  ===============  ===============  ===============  ===============
+gain (dB)          33.67 / 31.35    34.24 / 32.88    32.52 / 29.64    31.58 / 29.72
+IF bandwidth (MHz) 59.15 / 45.60    56.80 / 46.42    57.96 / 43.45    60.35 / 40.53
+NF DSB (dB)        6.09 / 5.97      5.88 / 4.68      6.52 / 7.69      6.67 / 7.56
+IIP3 (dBm)         -22.85 / -21.29  -26.24 / -17.81  -21.61 / -24.06  -30.73 / -24.16
+supply (mA)        2.13 / 2.14      2.16 / 2.23      2.11 / 2.08      2.11 / 2.06
+sat margin (mV)    61.7 / 76.5      91.9 / 87.8      44.1 / 57.3      44.1 / 57.1
+headroom (mV)      51.0 / 55.0      20.9 / 12.5      28.4 / 19.7      -19.8 / 6.2
+peaking (dB)       0 / 0            0 / 0            0 / 0            0 / 0
+=================  ===============  ===============  ===============  ===============
+
+At tt every row is within its bar. The bandwidth is the closest, 29.7 % high. The model
+leaves out the junction capacitance of the AI, NC and TIA drains at each output and of
+the switches at each TIA input, which the tables do not hold, so it reads high at every
+corner. The gain reads 1.4 to 2.9 dB high, likely for the same reason and because the
+reflection leaves out the mixer's harmonic shunting. ff_hot_lv_wcs runs with
+worst-case resistors and capacitors, which the predictions do not model, so its output
+term reads negative where the bench finds 6.2 mV. The well loop at ss_cold is modelled
+as regulating, while on the schematic it is open at its drive limits
+(sorge:bias:well_loop_open_cold), so the headroom there reads 8 mV high.
+
+Three inputs of the model are measured rather than predicted: the gate clamp's room
+against temperature (0.40, 0.47 and 0.57 V at -40, 27 and 125 C, less the 65 mV it holds
+Z over it, doc/bias.rst), the well loop's 29 mV target, and the plan's 0.1 mA bias budget.
+
+The width fault (M_LP and M_LN halved in both halves, bias unchanged) is predicted at
+34.59, 35.33, 32.75 and 31.88 dB at the four corners, 0.2 to 1.1 dB above the clean
+design: in the model, halving the devices at the same current costs less g_m than it
+saves in gate divider and X-node loss. The gain row cannot catch it, as signoff/pending records for
+attempt 2's measurement (sorge:fault:lnta_width).

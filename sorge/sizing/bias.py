@@ -1,0 +1,103 @@
+"""The DC operating point of one half of the CRR's stack at a corner, from the tables.
+
+The stack current is set at the AI gates by the replica, so each AI or NC device
+carries its share of N times IBIAS. M_LN's gate sits at VDD, which puts Z one V_GS,LN
+below it, unless the gate clamp pulls it down to keep VDD - Z over its room. M_LP's gate follows X down by the level-shift follower's V_GS, which puts X
+at VDD - V_SG,LP + V_GS,SH. Each TIA carries two AI or NC currents and its I_LS, and the
+servo holds its output a fixed step over V_DSAT,TIA. The drain voltages and the bias
+points depend on each other, so the half is solved by a few rounds of substitution.
+"""
+
+from dataclasses import dataclass
+
+from sorge.sizing.device import SizingError, clamp_vds, point_at_current
+
+# per TIA output, over V_DSAT,TIA: the servo's fixed step (R_REF at 10 uA)
+SERVO_STEP_V = 0.1
+SHIFT_CURRENT_A = 5e-6
+ROUNDS = 12
+# The gate clamp's threshold VDD - V(ROOM) against temperature, and how far over it the
+# clamp holds Z, as doc/bias.rst measures them on the schematic; not yet from the tables.
+CLAMP_DROP_V = ((-40.0, 0.40), (27.0, 0.47), (125.0, 0.57))
+CLAMP_HOLD_V = 0.065
+
+
+def clamp_room(temperature):
+    """The least VDD - Z that the gate clamp lets through, at a temperature."""
+    (t0, d0), (t1, d1), (t2, d2) = CLAMP_DROP_V
+    drop = d0 + (d1 - d0) * (temperature - t0) / (t1 - t0) if temperature <= t1 \
+        else d1 + (d2 - d1) * (temperature - t1) / (t2 - t1)
+    return drop - CLAMP_HOLD_V
+
+
+@dataclass
+class Stack:
+    corner: dict
+    vdd: float
+    z: float
+    x: float
+    out: float
+    source_ai: float
+    v_aib: float
+    vg_ln: float
+    i_half: float
+    i_ai: float
+    i_tia: float
+    i_ls: float
+    lp: object
+    ln: object
+    sh: object
+    ai: object
+    tia: object
+
+    def margins(self):
+        """V_DS - V_DSAT of each stack device, in V."""
+        return {
+            "M_LP": self.lp.vds - self.lp["vdsat"],
+            "M_LN": self.ln.vds - self.ln["vdsat"],
+            "M_AI": self.ai.vds - self.ai["vdsat"],
+            "M_TIA": self.tia.vds - self.tia["vdsat"],
+        }
+
+
+def solve(design, corner, tables, well_forward_v=0.0):
+    """The half's operating point; well_forward_v forward-biases M_LN and the AI devices."""
+    sizes = design["size"]
+    nmos, pmos = tables["nmos"], tables["pmos"]
+    vdd = corner["vdd"]
+    i_ai = design["ratio_ai"] * design["ibias_a"]
+    i_half = 4 * i_ai
+    r_s = sizes["r_s"]["r_ohm"]
+    r_fb = sizes["r_fb"]["r_ohm"]
+    vsb = -well_forward_v
+
+    vds_ln = vsd_lp = vsd_ai = vds_tia = 0.3
+    i_ls = 0.0
+    for _ in range(ROUNDS):
+        ln = point_at_current(nmos, sizes["m_ln"]["w_um"], sizes["m_ln"]["l_um"], i_half,
+                              clamp_vds(nmos, vds_ln), vsb, "M_LN")
+        # M_LN's gate is on VDD unless the clamp pulls it down to keep the room
+        z = vdd - max(ln.vgs, clamp_room(corner["temp"]))
+        lp = point_at_current(pmos, sizes["m_lp"]["w_um"], sizes["m_lp"]["l_um"], i_half,
+                              clamp_vds(pmos, vsd_lp), 0.0, "M_LP")
+        x_guess = z + vds_ln
+        sh = point_at_current(nmos, sizes["m_shift"]["w_um"], sizes["m_shift"]["l_um"],
+                              SHIFT_CURRENT_A, clamp_vds(nmos, vdd - x_guess + 0.2), 0.0, "M_SH")
+        x = vdd - lp.vgs + sh.vgs
+        source_ai = z - i_ai * r_s
+        ai = point_at_current(pmos, sizes["m_ai"]["w_um"], sizes["m_ai"]["l_um"], i_ai,
+                              clamp_vds(pmos, vsd_ai), vsb, "M_AI")
+        i_tia = 2 * i_ai + i_ls
+        tia = point_at_current(nmos, sizes["m_tia"]["w_um"], sizes["m_tia"]["l_um"], i_tia,
+                               clamp_vds(nmos, vds_tia), 0.0, "M_TIA")
+        out = tia["vdsat"] + SERVO_STEP_V
+        i_ls = max((tia.vgs - out) / r_fb, 0.0)
+        vds_ln, vsd_lp, vsd_ai, vds_tia = x - z, vdd - x, source_ai - out, out
+    if vds_ln <= 0 or vsd_lp <= 0 or vsd_ai <= 0:
+        raise SizingError(f"{corner['name']}: the stack has no room (V_DS of M_LN {vds_ln:.3f} V, "
+                          f"M_LP {vsd_lp:.3f} V, M_AI {vsd_ai:.3f} V)")
+    # the points above were taken at the clamped guesses; report them at the solved voltages
+    ln.vds, lp.vds, ai.vds, tia.vds = vds_ln, vsd_lp, vsd_ai, vds_tia
+    return Stack(corner=corner, vdd=vdd, z=z, x=x, out=out, source_ai=source_ai,
+                 v_aib=source_ai - ai.vgs, vg_ln=z + ln.vgs, i_half=i_half, i_ai=i_ai, i_tia=i_tia, i_ls=i_ls,
+                 lp=lp, ln=ln, sh=sh, ai=ai, tia=tia)

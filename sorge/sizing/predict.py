@@ -1,0 +1,127 @@
+"""Predicted figures of a sized CRR at every corner of its sign-off configuration."""
+
+import tomllib
+from pathlib import Path
+
+from sorge import ROOT
+from sorge.gmid import build
+from sorge.sizing import bias, figures, headroom
+from sorge.sizing.device import SizingError
+
+# a row of the sign-off and the predicted figure that stands for it
+ROWS = {
+    "conversion_gain": "gain_db",
+    "if_bandwidth": "bw_mhz",
+    "nf_dsb": "nf_dsb_db",
+    "iip3": "iip3_dbm",
+    "supply_current": "idd_ma",
+    "sat_margin": "sat_margin_mv",
+    "headroom": "headroom_mv",
+    "peaking": "peaking_db",
+}
+
+
+def signoff_corners(config_path):
+    """Every [[corner]] of a configuration and the limits file it includes."""
+    config_path = Path(config_path)
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    corners = []
+    if "include" in config:
+        corners = signoff_corners(config_path.parent / Path(config["include"]).name)
+    return corners + list(config.get("corner", []))
+
+
+def design_of(topology, spec):
+    sizes = topology["size"]
+    return {
+        "size": sizes,
+        "headroom": topology["headroom"],
+        "ibias_a": spec["signal"]["ibias_ua"] * 1e-6,
+        # the AI replica runs at 1/N of an AI device's current, its R_S N times larger
+        "ratio_ai": sizes["r_s_replica"]["r_ohm"] / sizes["r_s"]["r_ohm"],
+    }
+
+
+def corner_tables(tables, corner):
+    return {kind: tables[(kind, corner["process"], float(corner["temp"]))] for kind in ("nmos", "pmos")}
+
+
+# the well loop's target for the replica sink's room over V_DSAT (doc/bias.rst)
+WELL_TARGET_V = 0.029
+
+
+def well_bias(design, corner, tables, spec):
+    """The operating point with the forward bias the well loop applies: none while the
+    replica's sink keeps its target room, else what brings it there, up to the range."""
+    half = bias.solve(design, corner, tables)
+    if headroom.bench_terms(half, design, tables)["gate"] >= WELL_TARGET_V:
+        return half, 0.0
+    low, high = 0.0, spec["sizing"]["well_forward_v"]
+    top = bias.solve(design, corner, tables, well_forward_v=high)
+    if headroom.bench_terms(top, design, tables)["gate"] < WELL_TARGET_V:
+        return top, high
+    for _ in range(20):
+        middle = 0.5 * (low + high)
+        trial = bias.solve(design, corner, tables, well_forward_v=middle)
+        if headroom.bench_terms(trial, design, tables)["gate"] < WELL_TARGET_V:
+            low = middle
+        else:
+            high, top = middle, trial
+    return top, high
+
+
+def predict_corner(design, corner, tables, spec):
+    half, forward = well_bias(design, corner, tables, spec)
+    result = figures.predict(half, design, spec, tables)
+    result["well_forward_mv"] = 1e3 * forward
+    slacks = headroom.check(design, corner, tables, spec, 10 ** (result["gain_db"] / 20))
+    result.update({f"{name}_mv": 1e3 * value for name, value in slacks.items()})
+    terms = headroom.bench_terms(half, design, tables)
+    result.update({f"headroom_{name}_mv": 1e3 * value for name, value in terms.items()})
+    result["headroom_mv"] = 1e3 * min(terms.values())
+    result["z_v"], result["x_v"], result["out_v"] = half.z, half.x, half.out
+    result["i_ls_ua"] = half.i_ls * 1e6
+    return result
+
+
+def width_fault(design):
+    """The design with M_LP and M_LN halved in both halves and the bias unchanged."""
+    sizes = {name: dict(size) for name, size in design["size"].items()}
+    for name in ("m_lp", "m_ln"):
+        sizes[name]["w_um"] = sizes[name]["w_um"] / 2
+        sizes[name]["ng"] = max(1, sizes[name].get("ng", 1) // 2)
+    return dict(design, size=sizes)
+
+
+def require_headroom(corner, figures):
+    """Stops on the first part of the headroom condition that the corner misses."""
+    for part in ("gate_chain", "output_chain", "inverter_window"):
+        slack = figures[f"{part}_mv"]
+        if slack < 0:
+            raise SizingError(f"{corner}: the headroom condition's {part.replace('_', ' ')} "
+                              f"misses by {-slack:.1f} mV")
+
+
+def predict(topology, spec, kit, config_path, table_root=None):
+    """{corner name: figures} for every corner of the configuration, with the width
+    fault's gain beside each; stops when the headroom condition fails anywhere."""
+    tables = build.load_tables(kit, table_root)
+    design = design_of(topology, spec)
+    faulted = width_fault(design)
+    predictions = {}
+    for corner in signoff_corners(config_path):
+        here = corner_tables(tables, corner)
+        try:
+            figures_here = predict_corner(design, corner, here, spec)
+            figures_here["fault_gain_db"] = predict_corner(faulted, corner, here, spec)["gain_db"]
+        except SizingError as error:
+            raise SizingError(f"{corner['name']}: {error}") from None
+        require_headroom(corner["name"], figures_here)
+        predictions[corner["name"]] = figures_here
+    return predictions
+
+
+def default_config(kit):
+    names = {"ihp-sg13g2": "crr_sg13g2", "sky130A": "crr_sky130"}
+    return ROOT / "signoff" / f"{names[kit['name']]}.toml"

@@ -1,0 +1,4 @@
+name = "broken"
+vdd = 1.2
+[devices
+nmos = "n"

@@ -1,0 +1,3 @@
+block = "crr"
+[signal
+lo_hz = 1.3e9

@@ -1,0 +1,106 @@
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from sorge import ROOT
+from sorge.kits import load_kit
+from sorge.netlist import load_topology
+from sorge.sizing import ai, linearity, mixer, predict, tia
+from sorge.sizing.device import SizingError
+from sorge.spec import load_spec
+
+CASES = Path(__file__).resolve().parent / "cases"
+SPEC = ROOT / "specs" / "crr_lband.toml"
+
+
+# each part's equation against a hand figure
+
+def test_iip3_takes_the_lower_term_in_either_order():
+    assert linearity.iip3(-10.0, -25.0) == -25.0
+    assert linearity.iip3(-25.0, -10.0) == -25.0
+
+
+def test_room_term_by_hand():
+    # 0.1 V of room, 10 dB to the intercept, 30 dB of gain: 20 mV of EMF into 50 ohm
+    assert linearity.room_term(0.1, 10 ** 1.5, 50) == pytest.approx(-30.0, abs=1e-9)
+
+
+def test_lnta_term_by_hand():
+    # a1 / a3 = 4 V^-2 gives 2.309 V at each gate, 4.619 V of EMF
+    assert linearity.lnta_term(0.03, 0.0075, 1.0, 50) == pytest.approx(17.27, abs=0.01)
+    assert linearity.lnta_term(0.03, 0.0, 1.0, 50) == math.inf
+
+
+def test_ai_impedance_of_the_thesis_example():
+    # g_m 3.5 mS, C_AI 1 pF, R_AI 30 kohm, R_S 200 ohm, C_par 30 fF
+    low, high = ai.impedance([1e3, 1e11], 3.5e-3, 200, 30e3, 1e-12, 0.0)
+    assert abs(low) == pytest.approx(200, rel=1e-3)
+    assert abs(high) == pytest.approx(30e3, rel=1e-2)
+    # far above the resonance the parasitic alone is left
+    far = ai.impedance(1e12, 3.5e-3, 200, 30e3, 1e-12, 30e-15)
+    assert abs(far) == pytest.approx(1 / (2 * math.pi * 1e12 * 30e-15), rel=0.01)
+
+
+def test_mixer_reflection_by_hand():
+    assert mixer.input_impedance(25.0, 500.0) == pytest.approx(25 + 4 / math.pi ** 2 * 500)
+    assert mixer.current_share(100.0, 100.0) == pytest.approx(0.5)
+    assert mixer.current_share(300.0, 100.0) > mixer.current_share(100.0, 300.0)
+
+
+def fake_stack(gm=0.2, gds=1e-9):
+    device = {"gm": gm, "gds": gds, "cgg": 1e-18, "cgd": 0.0}
+    return SimpleNamespace(tia=device, ai={"gds": 0.0})
+
+
+def test_tia_with_a_strong_device_is_its_feedback_pole():
+    design = {"size": {"r_fb": {"r_ohm": 10e3}, "c_fb": {"c_pf": 1.0}, "c_rf": {"c_pf": 1e-6}}}
+    spec = {"signal": {"load_pf": 1e-6, "if_hz": 1e6}}
+    bw, peaking = tia.bandwidth(fake_stack(), design, spec, 0.0)
+    assert bw == pytest.approx(1 / (2 * math.pi * 10e3 * 1e-12), rel=0.03)
+    assert peaking < 0.01
+    loop = tia.tia(fake_stack(gm=5e-3, gds=1e-4), design, spec, 0.0)
+    assert loop["k_tia"] == pytest.approx((50 - 1) / (50 + 1))
+    assert abs(loop["z_in"]) == pytest.approx((1 + 1e-4 * 10e3) / (1e-4 + 5e-3), rel=1e-6)
+
+
+# the sizer on the tables
+
+def test_sizer_rejects_the_first_cut_bias_at_the_cold_corner():
+    # bodies on their sources and V_AIB at or above ground: the plan's first cut
+    spec = load_spec(CASES / "spec" / "no_well_bias.toml")
+    kit = load_kit("ihp-sg13g2")
+    with pytest.raises(SizingError, match="ss_cold: the headroom condition's gate chain misses"):
+        predict.predict(load_topology(), spec, kit, predict.default_config(kit))
+
+
+def test_sizer_predicts_every_corner_with_the_well_bias():
+    kit = load_kit("ihp-sg13g2")
+    predictions = predict.predict(load_topology(), load_spec(SPEC), kit, predict.default_config(kit))
+    assert set(predictions) == {"tt", "ss_cold", "ff_hot", "ff_hot_lv_wcs"}
+    for figures in predictions.values():
+        assert figures["gate_chain_mv"] >= 0 and figures["output_chain_mv"] >= 0
+        assert 20 < figures["gain_db"] < 45 and figures["iip3_dbm"] == min(
+            figures["iip3_lnta_dbm"], figures["iip3_room_dbm"])
+
+
+def test_sizer_on_the_sky130_tables_gives_a_point_or_names_the_condition():
+    kit = load_kit("sky130A")
+    try:
+        predictions = predict.predict(load_topology(), load_spec(SPEC), kit,
+                                      ROOT / "signoff" / "crr_sky130.limits.toml")
+    except SizingError as error:
+        assert "headroom condition" in str(error) or "needs more than" in str(error)
+    else:
+        assert set(predictions) >= {"tt", "ss_cold", "ff_hot"}
+
+
+def test_width_fault_halves_both_lnta_devices_only():
+    design = predict.design_of(load_topology(), load_spec(SPEC))
+    faulted = predict.width_fault(design)
+    assert faulted["size"]["m_lp"]["w_um"] == design["size"]["m_lp"]["w_um"] / 2
+    assert faulted["size"]["m_ln"]["w_um"] == design["size"]["m_ln"]["w_um"] / 2
+    assert faulted["size"]["m_ai"] == design["size"]["m_ai"]
+    assert design["size"]["m_lp"]["w_um"] == 240

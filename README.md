@@ -13,19 +13,25 @@ holds just the table set-up.
 
 On a fresh machine with the tools below, two commands do everything:
 
-    make          # gm/ID tables of both kits, netlist and layout of the CRR on
-                  # ihp-sg13g2, then its sign-off
-    make check    # the tests: the tables, pytest, signoff run signoff/crr_sg13g2.toml,
-                  # the gain agreement of the ifbw and twotone benches, then signoff/pending
+    make          # gm/ID tables of both kits, then sorge design on specs/crr_lband.toml
+                  # for ihp-sg13g2, its sign-off and sorge report
+    make check    # the tests: the tables, sorge design, pytest, signoff run
+                  # signoff/crr_sg13g2.toml, the gain agreement of the ifbw and twotone
+                  # benches, sorge report, then signoff/pending
 
 `.ci/run` installs the Python packages of requirements.txt (gdstk, jinja2, numpy, pytest,
 klayout, matplotlib) and any missing Debian package, then calls `make check`.
 
 The pieces can be run one at a time:
 
+    python3 -m sorge design specs/crr_lband.toml --kit ihp-sg13g2
+                                                   # predictions, sizes, netlist, layout, manifest
+    python3 -m sorge report specs/crr_lband.toml --kit ihp-sg13g2
+                                                   # refuses a stale or partial run, then
+                                                   # predictions against its tt figures
     make tables                                    # build/tables/KIT/*.npz, 36 tables
     make bench-tables                              # timed full rebuild on two cores
-    make plots                                     # build/plots/*.png, gm/ID design charts
+    make plots                                     # build/plots/*.png, gm/ID charts and |Z_AI|
     python3 -m study.table_checks                  # the tables against direct ngspice runs
     python3 -m sorge netlist --kit ihp-sg13g2      # build/ihp-sg13g2/crr_frontend.spice
     python3 -m sorge layout --kit ihp-sg13g2       # build/ihp-sg13g2/mixer_quad.gds
@@ -70,11 +76,12 @@ that every failing item is listed in signoff/pending, which `make check` prints.
 
 | Path | Contents |
 |---|---|
-| sorge/ | the Python package: kits, gm/ID tables (sorge/gmid), netlist, layout, checks, design equations, bench measurements, command line |
+| sorge/ | the Python package: spec reading, kits, gm/ID tables (sorge/gmid), sizing and predictions (sorge/sizing), netlist, layout, checks, report, bench measurements, command line |
 | kits/ | one TOML file per PDK: device names, model set-up, layer map, design rules |
+| specs/ | specification files; crr_lband.toml is the default |
 | designs/crr/ | topology.toml (devices by role, kind and nets, with the sizes of attempt 3 of the corner study) and the templates |
 | benches/ | ngspice decks of the sign-off benches, the shared rig, the LO drivers and the wells' junction estimate |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the gm/ID tables, the operating point study, the bias, the negative-rail study of attempt 2, the benches, the NF model, the CI budget, the mixer_quad layout and the design-review table |
+| doc/ | the gm/ID tables, the sizing and predictions, the operating point study, the bias, the negative-rail study of attempt 2, the benches, the NF model, the CI budget, the mixer_quad layout and the design-review table |
 | study/ | scripts of the corner study's runs outside signoff, and the tables' comparisons with direct runs |
 | tests/ | pytest tests, their cases and the deliberate test bugs in tests/faults/ |
