@@ -27,17 +27,8 @@ op
 let idd_ma = (-i(vdd) + 10e-6) * 1e3
 print idd_ma
 
-* node and branch values, V_DSAT of the stack devices and the replica's sink, for the post script
+* node and branch values for the post script, which reads V_DSAT from the gm/ID tables
 print all > dc_nodes.txt
-print @n.xdut.xm_lp_p.nsg13_lv_pmos[vdss] @n.xdut.xm_ln_p.nsg13_lv_nmos[vdss] > dc_vdsat.txt
-print @n.xdut.xm_lp_n.nsg13_lv_pmos[vdss] @n.xdut.xm_ln_n.nsg13_lv_nmos[vdss] >> dc_vdsat.txt
-print @n.xdut.xm_ai_ip.nsg13_lv_pmos[vdss] @n.xdut.xm_ai_qp.nsg13_lv_pmos[vdss] >> dc_vdsat.txt
-print @n.xdut.xm_nc_in.nsg13_lv_pmos[vdss] @n.xdut.xm_nc_qn.nsg13_lv_pmos[vdss] >> dc_vdsat.txt
-print @n.xdut.xm_ai_in.nsg13_lv_pmos[vdss] @n.xdut.xm_ai_qn.nsg13_lv_pmos[vdss] >> dc_vdsat.txt
-print @n.xdut.xm_nc_ip.nsg13_lv_pmos[vdss] @n.xdut.xm_nc_qp.nsg13_lv_pmos[vdss] >> dc_vdsat.txt
-print @n.xdut.xm_tia_ip.nsg13_lv_nmos[vdss] @n.xdut.xm_tia_in.nsg13_lv_nmos[vdss] >> dc_vdsat.txt
-print @n.xdut.xm_tia_qp.nsg13_lv_nmos[vdss] @n.xdut.xm_tia_qn.nsg13_lv_nmos[vdss] >> dc_vdsat.txt
-print @n.xdut.xm_ai_sink.nsg13_lv_nmos[vdss] >> dc_vdsat.txt
 
 * junction currents of one device on each well line, for the hand check of the bench copies
 print @n.xdut.xm_ai_ip.nsg13_lv_pmos[ijs] @n.xdut.xm_ai_ip.nsg13_lv_pmos[ijd] > dc_junctions.txt

@@ -77,21 +77,16 @@ VDSAT = {"M_LP_P": 0.15, "M_LN_P": 0.16, "M_AI_IP": 0.12, "M_AI_QP": 0.12, "M_TI
 IDS = {"M_LS_IP": 2.0e-5, "M_LS_QP": 3.0e-5}
 
 
-def write_run(folder, nodes=NODES, vdsat=VDSAT, ids=IDS):
+def write_run(folder, nodes=NODES, ids=IDS):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "dc_nodes.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in nodes.items()))
-    lines = []
-    for role, value in vdsat.items():
-        kind = "pmos" if role.startswith(("M_LP", "M_AI_I", "M_AI_Q")) else "nmos"
-        lines.append(f"@n.xdut.x{role.lower()}.nsg13_lv_{kind}[vdss] = {value:.10e}\n")
-    (folder / "dc_vdsat.txt").write_text("".join(lines))
     (folder / "dc_ids.txt").write_text(
         "".join(f"@n.xdut.x{role.lower()}.nsg13_lv_pmos[ids] = {value:.10e}\n" for role, value in ids.items()))
     return folder
 
 
-def margins_mv(folder):
-    margins, terms, _ = measure(folder, TOPOLOGY)
+def margins_mv(folder, vdsat=VDSAT):
+    margins, terms, _ = measure(folder, TOPOLOGY, vdsat=vdsat)
     return {row[0]: round(row[3] * 1e3, 3) for row in margins}, {k: round(v * 1e3, 3) for k, v in terms.items()}
 
 
@@ -126,10 +121,47 @@ def test_window_is_the_pairs_room_not_v_gs(tmp_path):
 def test_real_tt_run_worked_out():
     margins, terms, _ = measure(CASES / "dc_tt")
     by_role = {row[0]: row for row in margins}
-    # 1.2 - 0.95836122306 - 0.16509949994 from the two files
-    assert by_role["M_LP_P"][3] * 1e3 == pytest.approx(76.539, abs=0.001)
-    # 0.71580860484 - 0.21319821452 - 0.13719845961 - 0.05 - 0.08
-    assert terms["output"] * 1e3 == pytest.approx(235.412, abs=0.001)
+    # 1.2 - 0.95836122306 V of the node file, less the table's V_DSAT of about 0.1651 V
+    assert by_role["M_LP_P"][3] * 1e3 == pytest.approx(76.54, abs=0.1)
+    # 0.71580860484 - 0.21319821452 - 0.1372 (the table's) - 0.05 - 0.08
+    assert terms["output"] * 1e3 == pytest.approx(235.41, abs=0.1)
+
+
+def device_vdsat(folder):
+    """The devices' own V_DSAT that an earlier form of the deck printed, by role."""
+    values = read_values(folder / "dc_vdsat.txt")
+    return {name.split(".")[2][1:].upper(): value for name, value in values.items()}
+
+
+@pytest.mark.parametrize("case", ["dc_tt", "dc_ss_cold", "dc_ff_hot"])
+def test_table_vdsat_against_the_devices_own(case):
+    # lengths on the tables' grid agree closely; M_TIA (0.52 um, read at 0.5) and the sink
+    # (4 um, read at 2) read a few millivolts under, M_LN (8 um fingers) a little over
+    folder = CASES / case
+    table = dc.table_vdsat(folder, dc.load_topology(), read_values(folder / "dc_nodes.txt"))
+    for role, own in device_vdsat(folder).items():
+        bound = 0.005 if role.startswith(("M_LP", "M_AI_I", "M_AI_Q", "M_NC")) else 0.07
+        assert table[role] == pytest.approx(own, rel=bound), role
+
+
+def test_run_corner_of_a_real_deck():
+    kit, corner, temperature = dc.run_corner(CASES / "dc_ff_hot")
+    assert (kit["name"], corner, temperature) == ("ihp-sg13g2", "ff", 125.0)
+
+
+@pytest.mark.parametrize("change, words", [
+    ((".temp 27\n", ""), "0 times"),
+    ((".temp 27\n", ".temp 27\n.temp 30\n"), "2 times"),
+    ((".temp 27\n", ".temp hot\n"), "no number"),
+    (("cornerMOSlv.lib mos_tt", "cornerMOSlv.lib mos_xx"), "0 MOS corner sections"),
+    (("cornerMOSlv.lib mos_tt", "nokit.lib mos_tt"), "0 MOS corner sections"),
+])
+def test_run_corner_refuses_a_deck_it_cannot_place(tmp_path, change, words):
+    text = (CASES / "dc_tt" / "run.sp").read_text()
+    assert change[0] in text
+    (tmp_path / "run.sp").write_text(text.replace(change[0], change[1]))
+    with pytest.raises(MeasureError, match=words):
+        dc.run_corner(tmp_path)
 
 
 # limits inside the headroom terms, just either side
@@ -143,7 +175,7 @@ def test_output_chain_either_side_of_zero(tmp_path, source_v, sign):
 
 @pytest.mark.parametrize("lp_vdsat, sign", [(0.2899, 1), (0.2901, -1)])
 def test_window_either_side_of_zero(tmp_path, lp_vdsat, sign):
-    _, terms = margins_mv(write_run(tmp_path, vdsat=dict(VDSAT, M_LP_P=lp_vdsat)))
+    _, terms = margins_mv(write_run(tmp_path), vdsat=dict(VDSAT, M_LP_P=lp_vdsat))
     assert terms["window"] == pytest.approx(sign * 0.1, abs=1e-6)
 
 
@@ -157,15 +189,16 @@ def test_gate_chain_either_side_of_zero(tmp_path, vaib, sign):
 
 @pytest.mark.parametrize("first, second", [(0.12, 0.2), (0.2, 0.12)])
 def test_least_output_slack_in_both_orders(tmp_path, first, second):
-    _, terms = margins_mv(write_run(tmp_path, vdsat=dict(VDSAT, M_AI_IP=first, M_AI_QP=second)))
+    _, terms = margins_mv(write_run(tmp_path), vdsat=dict(VDSAT, M_AI_IP=first, M_AI_QP=second))
     assert terms["output"] == 40.0 - 80.0
 
 
 @pytest.mark.parametrize("first, second, worst", [(0.12, 0.25, "M_AI_QP"), (0.25, 0.12, "M_AI_IP")])
 def test_least_stack_margin_in_both_orders(tmp_path, first, second, worst, capsys, monkeypatch):
-    folder = write_run(tmp_path, vdsat=dict(VDSAT, M_AI_IP=first, M_AI_QP=second))
+    folder = write_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setattr(dc, "load_topology", lambda: copy.deepcopy(TOPOLOGY))
+    monkeypatch.setattr(dc, "table_vdsat", lambda *_: dict(VDSAT, M_AI_IP=first, M_AI_QP=second))
     assert dc.main() == 0
     printed = capsys.readouterr().out
     assert "sat_margin_mv = 40.00" in printed
@@ -181,17 +214,22 @@ def test_pmos_sense(tmp_path):
 
 # inputs the script must refuse
 
-@pytest.mark.parametrize("name", ["dc_nodes.txt", "dc_vdsat.txt", "dc_ids.txt"])
+@pytest.mark.parametrize("name", ["dc_nodes.txt", "dc_ids.txt"])
 def test_missing_file_fails(tmp_path, name):
     folder = write_run(tmp_path)
     (folder / name).unlink()
     with pytest.raises(MeasureError, match=f"{name} not found"):
-        measure(folder, TOPOLOGY)
+        measure(folder, TOPOLOGY, vdsat=VDSAT)
+
+
+def test_missing_deck_fails_the_table_lookup(tmp_path):
+    with pytest.raises(MeasureError, match="run.sp not found"):
+        measure(write_run(tmp_path), TOPOLOGY)
 
 
 def test_missing_source_current_fails(tmp_path):
     with pytest.raises(MeasureError, match="no drain current for M_LS_QP"):
-        measure(write_run(tmp_path, ids={"M_LS_IP": 2.0e-5}), TOPOLOGY)
+        measure(write_run(tmp_path, ids={"M_LS_IP": 2.0e-5}), TOPOLOGY, vdsat=VDSAT)
 
 
 def test_foreign_current_probe_fails(tmp_path):
@@ -199,7 +237,7 @@ def test_foreign_current_probe_fails(tmp_path):
     with open(folder / "dc_ids.txt", "a") as handle:
         handle.write("@n.xdut.xm_ls_ip.nsg13_lv_pmos[gm] = 1.0e-04\n")
     with pytest.raises(MeasureError, match="no drain-current probe"):
-        measure(folder, TOPOLOGY)
+        measure(folder, TOPOLOGY, vdsat=VDSAT)
 
 
 @pytest.mark.parametrize("line", ["xdut.x_p = nan", "xdut.x_p = 0.9.5", "xdut.x_p 0.95", "Error: no such vector"])
@@ -213,29 +251,21 @@ def test_garbled_line_fails(tmp_path, line):
 
 def test_empty_file_fails(tmp_path):
     folder = write_run(tmp_path)
-    (folder / "dc_vdsat.txt").write_text("")
+    (folder / "dc_ids.txt").write_text("")
     with pytest.raises(MeasureError, match="empty"):
-        measure(folder, TOPOLOGY)
+        measure(folder, TOPOLOGY, vdsat=VDSAT)
 
 
 def test_missing_device_fails(tmp_path):
     vdsat = {role: value for role, value in VDSAT.items() if role != "M_AI_QP"}
     with pytest.raises(MeasureError, match="no V_DSAT for M_AI_QP"):
-        measure(write_run(tmp_path, vdsat=vdsat), TOPOLOGY)
+        measure(write_run(tmp_path), TOPOLOGY, vdsat=vdsat)
 
 
 def test_missing_node_fails(tmp_path):
     nodes = {name: value for name, value in NODES.items() if name != "xdut.z_p"}
     with pytest.raises(MeasureError, match="net Z_P"):
-        measure(write_run(tmp_path, nodes), TOPOLOGY)
-
-
-def test_foreign_probe_fails(tmp_path):
-    folder = write_run(tmp_path)
-    with open(folder / "dc_vdsat.txt", "a") as handle:
-        handle.write("@m.x1.m2[vdss] = 1.0e-01\n")
-    with pytest.raises(MeasureError, match="no V_DSAT probe"):
-        measure(folder, TOPOLOGY)
+        measure(write_run(tmp_path, nodes), TOPOLOGY, vdsat=VDSAT)
 
 
 def test_main_fails_without_files(tmp_path, monkeypatch, capsys):
@@ -261,7 +291,7 @@ def test_headroom_needs_its_section(tmp_path):
 # figures of the bias circuits
 
 def test_bias_figures_worked_out(tmp_path):
-    _, _, bias = measure(write_run(tmp_path), TOPOLOGY)
+    _, _, bias = measure(write_run(tmp_path), TOPOLOGY, vdsat=VDSAT)
     # 20 uA and 30 uA from VDD
     assert bias["ils_ma"] == pytest.approx(0.05)
     # the replica's output 0.24 V over the TIA's V_DSAT of 0.13 V
@@ -273,14 +303,14 @@ def test_bias_figures_worked_out(tmp_path):
 
 def test_bias_figures_follow_their_nets(tmp_path):
     nodes = dict(NODES, **{"xdut.vg": 1.05, "xdut.out_r": 0.2})
-    _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY)
+    _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY, vdsat=VDSAT)
     assert bias["vg_drop_mv"] == pytest.approx(150.0)
     assert bias["servo_margin_mv"] == pytest.approx(70.0)
 
 
 def test_pmos_source_current_counts_by_size(tmp_path):
     # PSP reports a PMOS drain current with either sign; the supply share is its size
-    _, _, bias = measure(write_run(tmp_path, ids={"M_LS_IP": -2.0e-5, "M_LS_QP": 3.0e-5}), TOPOLOGY)
+    _, _, bias = measure(write_run(tmp_path, ids={"M_LS_IP": -2.0e-5, "M_LS_QP": 3.0e-5}), TOPOLOGY, vdsat=VDSAT)
     assert bias["ils_ma"] == pytest.approx(0.05)
 
 
@@ -293,7 +323,7 @@ def test_gate_sink_measured_against_vss(tmp_path):
 # figures of the well lines
 
 def test_well_figures_worked_out(tmp_path):
-    _, _, bias = measure(write_run(tmp_path), TOPOLOGY)
+    _, _, bias = measure(write_run(tmp_path), TOPOLOGY, vdsat=VDSAT)
     assert bias["nwl_mv"] == pytest.approx(300.0)
     assert bias["pwl_mv"] == pytest.approx(900.0)
     # the n-well line 0.3 V over VSS, the p-well line 0.3 V under VDD
@@ -312,14 +342,14 @@ def test_well_figures_worked_out(tmp_path):
 @pytest.mark.parametrize("first, second, largest", [(0.5, 0.6, 300.0), (0.6, 0.5, 300.0)])
 def test_largest_forward_bias_in_both_orders(tmp_path, first, second, largest):
     nodes = dict(NODES, **{"xdut.s_ip": first, "xdut.s_qp": second})
-    _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY)
+    _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY, vdsat=VDSAT)
     assert bias["nwl_fwd_mv"] == pytest.approx(largest)
 
 
 @pytest.mark.parametrize("nwl, pwl, least", [(0.1, 0.9, 100.0), (0.5, 1.15, 50.0)])
 def test_least_distance_to_a_rail_in_both_orders(tmp_path, nwl, pwl, least):
     nodes = dict(NODES, **{"xdut.nwl": nwl, "xdut.pwl": pwl})
-    _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY)
+    _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY, vdsat=VDSAT)
     assert bias["well_rail_mv"] == pytest.approx(least)
 
 
@@ -330,27 +360,27 @@ def test_forward_current_either_side_of_the_row(tmp_path, current_a, sign):
     junctions = {name: -1.0e-15 for name in JUNCTIONS if not name.startswith("beta")}
     nodes = dict(NODES, **{f"vfw_{name}#branch": value for name, value in junctions.items()})
     nodes["vfw_m_ai_ip_s#branch"] = current_a
-    _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY)
+    _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY, vdsat=VDSAT)
     assert sign * (bias["well_fwd_ua"] - 5.0) > 0
 
 
 def test_missing_junction_current_fails(tmp_path):
     nodes = {name: value for name, value in NODES.items() if name != "vfw_m_ai_qp_d#branch"}
     with pytest.raises(MeasureError, match="vfw_m_ai_qp_d"):
-        measure(write_run(tmp_path, nodes), TOPOLOGY)
+        measure(write_run(tmp_path, nodes), TOPOLOGY, vdsat=VDSAT)
 
 
 @pytest.mark.parametrize("emitter, collector", [(-5.0e-7, 0.0), (-3.0e-7, -5.0e-7), (1.0e-7, -1.0e-7)])
 def test_reference_pnp_without_gain_fails(tmp_path, emitter, collector):
     nodes = dict(NODES, **{"vfw_beta_e#branch": emitter, "vfw_beta_c#branch": collector})
     with pytest.raises(MeasureError, match="reference PNP"):
-        measure(write_run(tmp_path, nodes), TOPOLOGY)
+        measure(write_run(tmp_path, nodes), TOPOLOGY, vdsat=VDSAT)
 
 
 def test_missing_well_line_fails(tmp_path):
     nodes = {name: value for name, value in NODES.items() if name != "xdut.pwl"}
     with pytest.raises(MeasureError, match="net PWL"):
-        measure(write_run(tmp_path, nodes), TOPOLOGY)
+        measure(write_run(tmp_path, nodes), TOPOLOGY, vdsat=VDSAT)
 
 
 def test_wells_need_their_section():

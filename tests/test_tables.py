@@ -240,6 +240,8 @@ def test_builder_refuses_a_run_with_a_sweep_missing(tmp_path):
     run = sweep.Run(kit, "nmos", "tt", 27.0)
     build.build_one(run, root=tmp_path)
     folder = tmp_path / "ihp-sg13g2" / "runs" / run.name
+    assert not list(folder.glob("*.raw"))
+    build._simulate(run, folder)
     raw = folder / "dc.raw"
     raw.write_bytes(raw.read_bytes()[: len(raw.read_bytes()) // 2 + 100])
     with pytest.raises((build.BuildError, RawError)):

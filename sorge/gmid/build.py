@@ -2,7 +2,8 @@
 
 Each run has a folder of its own under build/tables/KIT/runs/ and one ngspice thread.
 Its table is written under a temporary name, read back and checked, and only then
-renamed into place. A table whose key still matches is kept; any other is rebuilt.
+renamed into place; the run's raw files are deleted after that, its deck and log kept.
+A table whose key still matches is kept; any other is rebuilt.
 """
 
 import argparse
@@ -150,6 +151,9 @@ def build_one(run, root=None, version=None, force=False):
         temporary.unlink()
         raise
     os.replace(temporary, path)
+    # the table holds everything of the raw files, which would only weigh on copies of build/
+    for raw in folder.glob("*.raw"):
+        raw.unlink()
     return path, True
 
 
@@ -177,6 +181,12 @@ def build_kits(kits, root=None, jobs=None, force=False):
         paths.append(path)
         summary[run.kit["name"]] = (paths, count + built)
     return summary
+
+
+def load_table(kit, kind, corner, temperature, root=None):
+    """One table, checked against the current key."""
+    run = sweep.Run(kit, kind, corner, float(temperature))
+    return table.load(table_path(run, root), grid=sweep.grid(kit), key=sweep.key(run, sweep.ngspice_version()))
 
 
 def load_tables(kit, root=None):

@@ -1,10 +1,12 @@
 """Saturation margins and headroom slack of the CRR stack at the dc bench's operating point.
 
-The dc deck leaves every node voltage and branch current in dc_nodes.txt, each stack
-device's V_DSAT in dc_vdsat.txt and the drain currents of the I_LS devices in dc_ids.txt.
-This script reads them, works out V_DS - V_DSAT for the stack devices listed in the
-topology, the three terms of the headroom condition, the bias circuits' figures and the
-well lines' figures, and prints them.
+The dc deck leaves every node voltage and branch current in dc_nodes.txt and the drain
+currents of the I_LS devices in dc_ids.txt. Each device's V_DSAT comes from the gm/ID
+tables at its probed V_GS, V_DS and V_SB, at the process and temperature that the run's
+deck names, so that the margins do not need device names, which extraction removes. This
+script works out V_DS - V_DSAT for the stack devices listed in the topology, the three
+terms of the headroom condition, the bias circuits' figures and the well lines' figures,
+and prints them.
 """
 
 import os
@@ -12,11 +14,14 @@ import re
 import sys
 from pathlib import Path
 
+from sorge.gmid import build
+from sorge.gmid.table import OutsideTable, TableError
+from sorge.kits import known_kits, load_kit
 from sorge.measure.values import MeasureError, read_values
 from sorge.netlist import load_topology
+from sorge.sizing.device import grid_length
 from sorge.wells import NPN_TO_PNP_GAIN, biased_junctions
 
-VDSAT_NAME = re.compile(r"^@n\.xdut\.x(\w+)\.\w+\[vdss\]$")
 IDS_NAME = re.compile(r"^@n\.xdut\.x(\w+)\.\w+\[ids\]$")
 GROUND_NETS = ("VSS", "0")
 
@@ -29,11 +34,6 @@ def _read_probes(path, pattern, what):
             raise MeasureError(f"{Path(path).name}: {name} is no {what} probe of the block")
         probes[match.group(1).upper()] = value
     return probes
-
-
-def read_vdsat(path):
-    """V_DSAT by device role, from the deck's @n.xdut.x<role>...[vdss] lines."""
-    return _read_probes(path, VDSAT_NAME, "V_DSAT")
 
 
 def read_ids(path):
@@ -56,8 +56,81 @@ def _voltage(nodes, net):
 
 def _vdsat(vdsat, role):
     if role not in vdsat:
-        raise MeasureError(f"no V_DSAT for {role} in dc_vdsat.txt")
+        raise MeasureError(f"no V_DSAT for {role}")
     return vdsat[role]
+
+
+def run_corner(run_dir):
+    """The kit, process corner and temperature of the run's deck (run.sp)."""
+    path = Path(run_dir) / "run.sp"
+    if not path.is_file():
+        raise MeasureError(f"{path} not found")
+    text = path.read_text(errors="replace")
+    temperatures = re.findall(r"^\.temp\s+(\S+)", text, flags=re.MULTILINE | re.IGNORECASE)
+    if len(temperatures) != 1:
+        raise MeasureError(f"{path} sets the temperature {len(temperatures)} times, where once is expected")
+    try:
+        temperature = float(temperatures[0])
+    except ValueError:
+        raise MeasureError(f"{path}: .temp {temperatures[0]} is no number") from None
+    libraries = re.findall(r"^\.lib\s+(\S+)\s+(\S+)", text, flags=re.MULTILINE | re.IGNORECASE)
+    found = []
+    for name in known_kits():
+        kit = load_kit(name)
+        spec = kit["tables"]
+        corners = {section.lower(): corner for corner, section in spec["sections"].items()}
+        library = Path(spec["section_file"]).name
+        for library_path, section in libraries:
+            if Path(library_path).name == library and section.lower() in corners:
+                found.append((kit, corners[section.lower()]))
+    if len(found) != 1:
+        raise MeasureError(f"{path} names {len(found)} MOS corner sections of a known kit, where one is expected")
+    kit, corner = found[0]
+    return kit, corner, temperature
+
+
+def needed_roles(topology):
+    """The devices whose V_DSAT the figures use."""
+    roles = list(topology["stack"]["devices"])
+    rule = topology["headroom"]
+    roles.append(rule["gate_sink"])
+    roles += [role for pair in rule["windows"] for role in pair]
+    if "bias" in topology:
+        roles.append(topology["bias"]["servo_tia"])
+    return list(dict.fromkeys(roles))
+
+
+def table_vdsat(run_dir, topology, nodes):
+    """V_DSAT by device role from the gm/ID tables at each device's probed bias. A device
+    whose length is off the tables' grid is read at the nearest grid length."""
+    kit, corner, temperature = run_corner(run_dir)
+    devices = _devices(topology)
+    tables = {}
+    vdsat = {}
+    for role in needed_roles(topology):
+        if role not in devices:
+            raise MeasureError(f"{role} is not in crr_frontend")
+        device = devices[role]
+        kind = device["kind"]
+        if kind not in ("nmos", "pmos"):
+            raise MeasureError(f"{role} is no transistor")
+        if kind not in tables:
+            try:
+                tables[kind] = build.load_table(kit, kind, corner, temperature)
+            except TableError as error:
+                raise MeasureError(str(error)) from None
+        lookup = tables[kind]
+        drain, gate, source, body = (_voltage(nodes, net) for net in device["nets"])
+        sign = 1.0 if kind == "nmos" else -1.0
+        vgs, vds, vsb = sign * (gate - source), sign * (drain - source), sign * (source - body)
+        axis = lookup.axes["vds"]
+        vds = min(max(vds, float(axis[0])), float(axis[-1]))
+        length = grid_length(lookup, topology["size"][device["size"]]["l_um"])
+        try:
+            vdsat[role] = lookup.at("vdsat", length, vds, vsb, vgs)
+        except OutsideTable as error:
+            raise MeasureError(f"{role}: {error}") from None
+    return vdsat
 
 
 def device_margin(device, nodes, vdsat):
@@ -179,10 +252,12 @@ def well_figures(topology, nodes):
     return figures
 
 
-def measure(run_dir, topology=None):
+def measure(run_dir, topology=None, vdsat=None):
+    """The figures of one run; vdsat, by role, stands in for the tables' in tests."""
     topology = topology or load_topology()
     nodes = read_values(Path(run_dir) / "dc_nodes.txt")
-    vdsat = read_vdsat(Path(run_dir) / "dc_vdsat.txt")
+    if vdsat is None:
+        vdsat = table_vdsat(run_dir, topology, nodes)
     ids = read_ids(Path(run_dir) / "dc_ids.txt")
     margins = stack_margins(topology, nodes, vdsat)
     terms = headroom_terms(topology, nodes, vdsat)
