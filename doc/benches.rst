@@ -68,12 +68,12 @@ dc
 The post script takes each device's V_DSAT from the gm/ID tables (doc/tables.rst) at the
 device's V_GS, V_DS and V_SB from the node voltages, at the process corner and temperature
 that the run's deck names. Device names do not survive extraction, so the margins then need
-none. A device whose length is off the tables' grid is read at the nearest grid length with
-its W/L kept: M_TIA (0.52 um, read at 0.5 um) then reads 5 to 7 mV and the replica's sink
-(4 um, read at 2 um) 2 to 5 mV under the model's own V_DSAT, M_LN 1 to 2 mV over it, and the
-devices on the grid agree to the 0.1 mV printed (tests/test_dc_measure.py holds them within
-0.5 % on the three runs of tests/cases). The deck's junction, small-signal, loop-gain and I_LS probes still go by
-device name.
+none. The tables hold one 10 um finger, and the block's devices have other finger widths,
+which likely explains why the tables' V_DSAT differs a little from the model's own:
+M_TIA (20 um fingers) reads 5 to 6 mV under it, M_LN (8 um fingers) and the replica's sink
+1 to 2 mV over it, and M_LP and the AI and NC devices agree to the 0.1 mV printed
+(tests/test_dc_measure.py, on the three runs of tests/cases). The deck's junction,
+small-signal, loop-gain and I_LS probes still go by device name.
 
 Besides the margins and headroom of doc/operating_point.rst, the dc post script prints the
 bias circuits' figures of doc/bias.rst: ils_ma (the four I_LS sources' current from VDD,

@@ -17,17 +17,19 @@ Each device is 10 um wide with one finger, its source at ground. The grid is
 =============  ==========================================  ==========================================
 Axis           ihp-sg13g2                                  sky130A
 =============  ==========================================  ==========================================
-L (um)         0.13, 0.2, 0.3, 0.5, 1, 2                   0.15, 0.25, 0.35, 0.5, 1, 2
+L (um)         0.13, 0.2, 0.3, 0.52, 1, 2, 4               0.15, 0.25, 0.35, 0.5, 1, 2
 V_SB (V)       -0.6 to -0.1 in 0.1 steps, 0, 0.2, 0.4      the same
 V_DS (V)       0.05, then 0.1 to 1.2 in 0.1 steps          0.05, 0.1, 0.2, then 0.35 to 1.4 in 0.15
                                                            steps, 1.6, 1.8
 V_GS (V)       0 to 1.2 in 0.02 steps                      0 to 1.8 in 0.02 steps
-points         42,822 a table                              63,882 a table
+points         49,959 a table                              63,882 a table
 =============  ==========================================  ==========================================
 
 V_SB below zero is forward body bias, which the adaptive well bias of attempt 3 uses
 down to about -0.5 V. Every value is a magnitude, so a PMOS table reads like an NMOS
-one with V_GS, V_DS and V_SB taken as source-gate, source-drain and body-source.
+one with V_GS, V_DS and V_SB taken as source-gate, source-drain and body-source. The
+ihp-sg13g2 lengths include the block's 0.52 um (the TIA and its replicas) and 4 um (the
+replica's sink), so the dc bench reads their V_DSAT without a substitute length.
 
 ==========  =====================================================================================
 Quantity    Meaning
