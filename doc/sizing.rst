@@ -64,6 +64,13 @@ headroom.py    the plan's headroom condition with the well range, and the dc ben
                terms (sink room, AI margin less 130 mV, inverter window)
 =============  ===========================================================================
 
+The command also prints each row's predicted margin at each corner and lists those under
+the specification's 2 dB on the gain, NF and IIP3 rows, or under their target on the
+others. For the hand sizes it lists four: IIP3 at ff_hot_lv_wcs (1.2 dB over the target),
+the saturation margin at both hot corners (5.9 mV under its 50 mV) and the headroom at
+ff_hot_lv_wcs (19.7 mV under zero). The schematic meets all four (table below), so they
+are the model's misses at the hot corners, not the design's.
+
 The design stops when any part of the headroom condition fails at any corner. With the
 well range set to zero (bodies on their sources and V_AIB at or above ground, the plan's
 first cut) the gate chain misses by 10.5 mV at ss_cold, and tests/test_sizing.py holds

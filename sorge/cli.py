@@ -43,9 +43,18 @@ def _layout(args):
 def _design(args):
     from sorge.design import design
 
+    from sorge.sizing.predict import short_of
+    from sorge.spec import load_spec
+
     kit = _block_kit(args.kit)
-    path = design(args.spec, kit)
+    path, margins = design(args.spec, kit)
     print(f"wrote {path.parent / 'sizes.toml'}, predictions.csv, the netlist, the layout and {path.name}")
+    wanted = load_spec(args.spec)["sizing"]["margin_db"]
+    short = short_of(margins, wanted)
+    print(f"predicted rows under {wanted:g} dB of margin (gain, NF, IIP3) or under their target: "
+          f"{len(short)} of {len(margins)}")
+    for row, corner, value, unit in short:
+        print(f"  {row} at {corner}: {value:+.2f} {unit}")
 
 
 def _report(args):

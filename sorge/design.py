@@ -61,7 +61,8 @@ def _replace(path, text):
 
 
 def design(spec_path, kit, out_dir=None, config_path=None, table_root=None, topology_path=None):
-    """Writes the design set of one kit and returns the manifest's path."""
+    """Writes the design set of one kit; returns the manifest's path and the predicted
+    margin of every row at every corner."""
     spec = load_spec(spec_path)
     topology = load_topology(topology_path)
     predictions = predictor.predict(topology, spec, kit, config_path or predictor.default_config(kit),
@@ -84,4 +85,4 @@ def design(spec_path, kit, out_dir=None, config_path=None, table_root=None, topo
     }
     path = out_dir / "manifest.json"
     _replace(path, json.dumps(manifest, indent=2, sort_keys=True) + "\n")
-    return path
+    return path, predictor.margins(predictions, spec)

@@ -19,23 +19,13 @@ from pathlib import Path
 from sorge import ROOT
 from sorge.design import sha256
 from sorge.kits import KitError, build_dir, load_kit
+from sorge.sizing.predict import ROWS
 
 REQUIRED_CHECKS = ("drc", "lvs", "pex")
 ACCEPTED_VERDICTS = ("PASS", "OPEN")
 TYPICAL = "tt"
 DB_BAR = 3.0
 RELATIVE_BAR = 0.30
-# a sign-off row and its predicted figure
-ROWS = {
-    "conversion_gain": ("gain_db", "dB"),
-    "if_bandwidth": ("bw_mhz", "MHz"),
-    "nf_dsb": ("nf_dsb_db", "dB"),
-    "iip3": ("iip3_dbm", "dBm"),
-    "supply_current": ("idd_ma", "mA"),
-    "sat_margin": ("sat_margin_mv", "mV"),
-    "headroom": ("headroom_mv", "mV"),
-    "peaking": ("peaking_db", "dB"),
-}
 RUN_NAMES = {"ihp-sg13g2": "crr_sg13g2", "sky130A": "crr_sky130"}
 
 

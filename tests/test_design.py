@@ -81,7 +81,8 @@ def test_a_broken_kit_names_its_file_and_field(name, field):
 # sorge design
 
 def test_design_writes_the_set_with_its_manifest(tmp_path):
-    manifest = design(DEFAULT_SPEC, load_kit("ihp-sg13g2"), out_dir=tmp_path)
+    manifest, margins = design(DEFAULT_SPEC, load_kit("ihp-sg13g2"), out_dir=tmp_path)
+    assert len(margins) == 8 * 4
     written = json.loads(manifest.read_text())
     assert set(written["sha256"]) == {"sizes.toml", "predictions.csv", "crr_frontend.spice", "mixer_quad.gds"}
     header = (tmp_path / "predictions.csv").read_text().splitlines()[0]

@@ -104,3 +104,18 @@ def test_width_fault_halves_both_lnta_devices_only():
     assert faulted["size"]["m_ln"]["w_um"] == design["size"]["m_ln"]["w_um"] / 2
     assert faulted["size"]["m_ai"] == design["size"]["m_ai"]
     assert design["size"]["m_lp"]["w_um"] == 240
+
+
+# predicted margins
+
+@pytest.mark.parametrize("value, target, expected", [
+    (30.5, {"min": 28}, 2.5), (27.5, {"min": 28}, -0.5), (2.1, {"max": 2.5}, 0.4), (2.6, {"max": 2.5}, -0.1)])
+def test_margin_in_both_senses(value, target, expected):
+    assert predict.margin(value, target) == pytest.approx(expected)
+
+
+def test_short_rows_just_either_side_of_the_wanted_margin():
+    rows = [("conversion_gain", "tt", 1.999, "dB"), ("conversion_gain", "ss_cold", 2.001, "dB"),
+            ("headroom", "tt", -0.001, "mV"), ("headroom", "ss_cold", 0.001, "mV"),
+            ("peaking", "tt", 0.5, "dB")]
+    assert predict.short_of(rows, 2.0) == [rows[0], rows[2]]

@@ -8,17 +8,46 @@ from sorge.gmid import build
 from sorge.sizing import bias, figures, headroom
 from sorge.sizing.device import SizingError
 
-# a row of the sign-off and the predicted figure that stands for it
+# a row of the sign-off, the predicted figure that stands for it, and its unit
 ROWS = {
-    "conversion_gain": "gain_db",
-    "if_bandwidth": "bw_mhz",
-    "nf_dsb": "nf_dsb_db",
-    "iip3": "iip3_dbm",
-    "supply_current": "idd_ma",
-    "sat_margin": "sat_margin_mv",
-    "headroom": "headroom_mv",
-    "peaking": "peaking_db",
+    "conversion_gain": ("gain_db", "dB"),
+    "if_bandwidth": ("bw_mhz", "MHz"),
+    "nf_dsb": ("nf_dsb_db", "dB"),
+    "iip3": ("iip3_dbm", "dBm"),
+    "supply_current": ("idd_ma", "mA"),
+    "sat_margin": ("sat_margin_mv", "mV"),
+    "headroom": ("headroom_mv", "mV"),
+    "peaking": ("peaking_db", "dB"),
 }
+
+
+# the rows on which the sizer aims for the specification's margin in dB; the others
+# need only to be met
+MARGIN_ROWS = ("conversion_gain", "nf_dsb", "iip3")
+
+
+def margin(value, target):
+    """How far a predicted figure is inside its target, in the figure's unit."""
+    if "min" in target:
+        return value - target["min"]
+    return target["max"] - value
+
+
+def margins(predictions, spec):
+    """[(row, corner, margin, unit)] of every predicted row that has a target."""
+    rows = []
+    for row, (figure, unit) in ROWS.items():
+        target = spec["target"].get(row)
+        if target is None:
+            continue
+        for corner, figures in predictions.items():
+            rows.append((row, corner, margin(figures[figure], target), "dB" if unit == "dBm" else unit))
+    return rows
+
+
+def short_of(margin_rows, wanted_db):
+    """The rows under the wanted margin (MARGIN_ROWS) or under their target (the rest)."""
+    return [row for row in margin_rows if row[2] < (wanted_db if row[0] in MARGIN_ROWS else 0.0)]
 
 
 def signoff_corners(config_path):
