@@ -39,6 +39,8 @@ gm, gds     the model's own transconductances, in S
 gmb         body transconductance, in S
 cgg         gate capacitance, intrinsic plus both overlaps, in F
 cgd         gate-drain capacitance (-dQ_G/dV_D), intrinsic plus overlap, in F
+cdb         drain-body capacitance, the drain junction of a single 10 um finger plus the
+            intrinsic part, in F
 vth, vdsat  threshold and saturation voltage as the model reports them, in V
 sid         channel thermal noise current density at the drain, in A^2/Hz
 gm3         d^2 g_m / dV_GS^2 = d^3 I_D / dV_GS^3, in A/V^3 (the Taylor coefficient is gm3/6)
@@ -116,7 +118,7 @@ Accuracy
 runs of a single device. The on-grid point is (L, V_DS, V_SB, V_GS) = (0.2 um, 0.6 V,
 0, 0.6 V) on ihp-sg13g2 and (0.25 um, 0.95 V, 0, 0.9 V) on sky130A. The off-grid point is
 (0.2 um, 0.45 V, -0.15 V, 0.613 V) and (0.25 um, 0.575 V, -0.15 V, 0.913 V). The worst
-error is taken over all nine quantities.
+error is taken over all ten quantities.
 
 =========================  =========  =========  ============  ============
 Comparison                 sg13 NMOS  sg13 PMOS  sky130 NMOS   sky130 PMOS
@@ -128,13 +130,14 @@ V_TH shift at V_SB = -0.5  -65.45 mV  -95.13 mV  -168.79 mV    -184.81 mV
 V (V_GS off-grid)          exact      exact      exact         exact
 C_gg against AC            0.000 %    -0.020 %   +0.92 %       +0.12 %
 C_gd against AC            0.000 %    0.000 %    -0.15 %       -0.06 %
+C_db against AC            0.000 %    0.000 %    -0.07 %       -0.01 %
 noise by another route     0.0000 %   -0.0003 %  +0.057 %      -0.10 %
 g_m3 against the current   +0.03 %    +0.74 %    +1.14 %       +1.03 %
 =========================  =========  =========  ============  ============
 
 At V_SB = -0.5 V, I_D, g_m and g_mb agree within 0.001 % as well. The other routes are
-these. The capacitances come from an AC analysis of the gate current, with the gate and
-then the drain driven. The ihp-sg13g2 noise is the .noise output of PSP's two channel
+these. The capacitances come from an AC analysis: C_gg from the gate current with the gate
+driven, C_gd and C_db from the gate's and the body's current with the drain driven. The ihp-sg13g2 noise is the .noise output of PSP's two channel
 generators (``idid`` and ``igig``, which together make ``sid``) through a zero-volt
 sense source. The sky130A noise comes from a .noise analysis with the drain fed through
 an inductor, divided by the drain impedance that an AC current injection measures, at the

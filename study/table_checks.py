@@ -1,5 +1,5 @@
 """Prints the gm/ID tables' comparisons with direct ngspice runs at tt, 27 C: the worst
-error over the nine quantities at the on-grid and off-grid points of tests/test_tables.py,
+error over the ten quantities at the on-grid and off-grid points of tests/test_tables.py,
 the forward body effect at V_SB = -0.5 V, and the second simulations (AC capacitances,
 noise by another route, g_m3 against a current stencil). Needs make tables first."""
 
@@ -44,8 +44,8 @@ def main():
                   f"({100 * (shift / direct_shift - 1):+.3f} %), worst of I_D, g_m, g_mb {worst(errors)}")
             point = POINTS[kit_name]["on"]
             capacitances = verify.ac_capacitances(run, *point, folder / "ac")
-            print(f"  AC: C_gg {100 * (lookup.at('cgg', *point) / capacitances['cgg'] - 1):+.3f} %, "
-                  f"C_gd {100 * (lookup.at('cgd', *point) / capacitances['cgd'] - 1):+.3f} %")
+            print("  AC: " + ", ".join(f"{name} {100 * (lookup.at(name, *point) / capacitances[name] - 1):+.3f} %"
+                                     for name in ("cgg", "cgd", "cdb")))
             if kit_name == "ihp-sg13g2":
                 prefix = f"onoise_n.x1.n{run.device}"
                 density = verify.noise_density(run, *point, folder / "noise",

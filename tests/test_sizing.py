@@ -8,7 +8,7 @@ import pytest
 from sorge import ROOT
 from sorge.kits import load_kit
 from sorge.netlist import load_topology
-from sorge.sizing import ai, linearity, mixer, predict, tia
+from sorge.sizing import ai, device, linearity, mixer, predict, tia
 from sorge.sizing.device import SizingError
 from sorge.spec import load_spec
 
@@ -44,6 +44,16 @@ def test_ai_impedance_of_the_thesis_example():
     assert abs(far) == pytest.approx(1 / (2 * math.pi * 1e12 * 30e-15), rel=0.01)
 
 
+def test_drain_share_of_multi_finger_devices():
+    junctions = {"z1_um": 0.34, "z2_um": 0.38}
+    assert device.drain_share(junctions, 1) == 1.0
+    # an even count shares every drain between two fingers: z2/2 per width against z1
+    assert device.drain_share(junctions, 24) == pytest.approx(0.19 / 0.34)
+    # three fingers: one outer diffusion and one inner of z2 over three widths
+    assert device.drain_share(junctions, 3) == pytest.approx((0.34 + 0.38) / 3 / 0.34)
+    assert device.drain_share(None, 24) == 1.0
+
+
 def test_mixer_reflection_by_hand():
     assert mixer.input_impedance(25.0, 500.0) == pytest.approx(25 + 4 / math.pi ** 2 * 500)
     assert mixer.current_share(100.0, 100.0) == pytest.approx(0.5)
@@ -51,8 +61,8 @@ def test_mixer_reflection_by_hand():
 
 
 def fake_stack(gm=0.2, gds=1e-9):
-    device = {"gm": gm, "gds": gds, "cgg": 1e-18, "cgd": 0.0}
-    return SimpleNamespace(tia=device, ai={"gds": 0.0})
+    device = {"gm": gm, "gds": gds, "cgg": 1e-18, "cgd": 0.0, "cdb": 0.0}
+    return SimpleNamespace(tia=device, ai={"gds": 0.0, "cdb": 0.0, "cgd": 0.0})
 
 
 def test_tia_with_a_strong_device_is_its_feedback_pole():
@@ -69,7 +79,7 @@ def test_tia_with_a_strong_device_is_its_feedback_pole():
 # the sizer on the tables
 
 def test_sizer_rejects_the_first_cut_bias_at_the_cold_corner():
-    # bodies on their sources and V_AIB at or above ground: the plan's first cut
+    # bodies on their sources and V_AIB at or above ground, as in the first cut
     spec = load_spec(CASES / "spec" / "no_well_bias.toml")
     kit = load_kit("ihp-sg13g2")
     with pytest.raises(SizingError, match="ss_cold: the headroom condition's gate chain misses"):

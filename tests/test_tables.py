@@ -77,7 +77,7 @@ def made_up(gmid_curve):
     shape = (2, 2, 2, len(vgs))
     arrays = {"lengths_um": np.array([0.2, 1.0]), "vsb": np.array([-0.2, 0.0]),
               "vds": np.array([0.2, 1.0]), "vgs": vgs}
-    for name in ("id", "gm", "gds", "gmb", "cgg", "cgd", "vth", "vdsat", "sid", "gm3", "gm3_error"):
+    for name in ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdb", "vth", "vdsat", "sid", "gm3", "gm3_error"):
         arrays[name] = np.ones(shape)
     arrays["id"] = np.broadcast_to(current, shape).copy()
     arrays["gm"] = np.broadcast_to(current * gmid_curve, shape).copy()
@@ -264,7 +264,7 @@ POINTS = {
     "ihp-sg13g2": {"on": (0.2, 0.6, 0.0, 0.6), "off": (0.2, 0.45, -0.15, 0.613)},
     "sky130A": {"on": (0.25, 0.95, 0.0, 0.9), "off": (0.25, 0.575, -0.15, 0.913)},
 }
-QUANTITY_NAMES = ("id", "gm", "gds", "gmb", "cgg", "cgd", "vth", "vdsat", "sid")
+QUANTITY_NAMES = ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdb", "vth", "vdsat", "sid")
 
 
 def compare(run, lookup, point, folder):
@@ -319,6 +319,7 @@ def test_capacitances_match_an_ac_analysis(kit_name, kind, tmp_path):
     measured = verify.ac_capacitances(run, *point, tmp_path)
     assert lookup.at("cgg", *point) == pytest.approx(measured["cgg"], rel=0.02)
     assert lookup.at("cgd", *point) == pytest.approx(measured["cgd"], rel=0.02)
+    assert lookup.at("cdb", *point) == pytest.approx(measured["cdb"], rel=0.02)
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])

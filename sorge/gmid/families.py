@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgd", "vth", "vdsat", "sid", "gm3", "gm3_error")
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdb", "vth", "vdsat", "sid", "gm3", "gm3_error")
 
 
 @dataclass(frozen=True)
@@ -26,6 +26,8 @@ class Psp(Family):
             # intrinsic gate charge plus both overlaps
             "cgg": v["cgg"] + v["cgsol"] + v["cgdol"],
             "cgd": v["cgd"] + v["cgdol"],
+            # drain junction plus the intrinsic drain-body charge
+            "cdb": v["cjd"] + v["cbd"],
             "vth": np.abs(v["vth"]),
             "vdsat": np.abs(v["vdss"]),
             "sid": v["sid"],
@@ -42,14 +44,17 @@ class Bsim4(Family):
             "cgg": v["cgg"] + v["cgso"] + v["cgdo"],
             # BSIM4's cgd is dQg/dVd, negative for a positive capacitance
             "cgd": v["cgdo"] - v["cgd"],
+            "cdb": v["capbd"] - v["cbd"],
             "vth": np.abs(v["vth"]),
             "vdsat": np.abs(v["vdsat"]),
         }
 
 
 FAMILIES = {
-    "psp": Psp(("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "cgd", "vth", "vdss", "sid"), False),
-    "bsim4": Bsim4(("id", "gm", "gds", "gmbs", "cgg", "cgso", "cgdo", "cgd", "vth", "vdsat"), True),
+    "psp": Psp(("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "cgd", "cjd", "cbd", "vth", "vdss",
+                "sid"), False),
+    "bsim4": Bsim4(("id", "gm", "gds", "gmbs", "cgg", "cgso", "cgdo", "cgd", "capbd", "cbd", "vth",
+                    "vdsat"), True),
 }
 
 

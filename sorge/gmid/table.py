@@ -17,7 +17,7 @@ import numpy as np
 from sorge.gmid.families import QUANTITIES
 from sorge.gmid.sweep import AXES
 
-FORMAT = 1
+FORMAT = 2
 BOLTZMANN = 1.380649e-23
 
 

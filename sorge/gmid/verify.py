@@ -119,15 +119,17 @@ def noise_density(run, l_um, vds, vsb, vgs, folder, frequency=1e8, sources=None)
 
 
 def ac_capacitances(run, l_um, vds, vsb, vgs, folder, frequency=1e6):
-    """C_gg from the gate current with the gate driven, C_gd from it with the drain driven."""
+    """C_gg from the gate current with the gate driven; C_gd and C_db from the gate's and
+    the body's current with the drain driven."""
     omega = 2 * np.pi * frequency
     lines = _header(run, vgs, vds, vsb, l_um)
     lines += [".control", "alter vg ac = 1", f"ac lin 1 {frequency} {frequency}",
               f"let q_cgg = -imag(i(vg)) / {omega}", "print q_cgg",
               "alter vg ac = 0", "alter vd ac = 1", f"ac lin 1 {frequency} {frequency}",
-              f"let q_cgd = imag(i(vg)) / {omega}", "print q_cgd", ".endc", ".end"]
+              f"let q_cgd = imag(i(vg)) / {omega}", "print q_cgd",
+              f"let q_cdb = imag(i(vb)) / {omega}", "print q_cdb", ".endc", ".end"]
     values = _run(run, lines, folder)
-    return {"cgg": values["cgg"], "cgd": values["cgd"]}
+    return {"cgg": values["cgg"], "cgd": values["cgd"], "cdb": values["cdb"]}
 
 
 def gm3_stencil(run, l_um, vds, vsb, vgs, folder, step=0.01):

@@ -71,25 +71,24 @@ def solve(design, corner, tables, well_forward_v=0.0):
     r_fb = sizes["r_fb"]["r_ohm"]
     vsb = -well_forward_v
 
+    def device(table, name, current, vds, vsb, role):
+        size = sizes[name]
+        return point_at_current(table, size["w_um"], size["l_um"], current, clamp_vds(table, vds), vsb,
+                                role, size.get("ng", 1), design.get("junctions"))
+
     vds_ln = vsd_lp = vsd_ai = vds_tia = 0.3
     i_ls = 0.0
     for _ in range(ROUNDS):
-        ln = point_at_current(nmos, sizes["m_ln"]["w_um"], sizes["m_ln"]["l_um"], i_half,
-                              clamp_vds(nmos, vds_ln), vsb, "M_LN")
+        ln = device(nmos, "m_ln", i_half, vds_ln, vsb, "M_LN")
         # M_LN's gate is on VDD unless the clamp pulls it down to keep the room
         z = vdd - max(ln.vgs, clamp_room(corner["temp"]))
-        lp = point_at_current(pmos, sizes["m_lp"]["w_um"], sizes["m_lp"]["l_um"], i_half,
-                              clamp_vds(pmos, vsd_lp), 0.0, "M_LP")
-        x_guess = z + vds_ln
-        sh = point_at_current(nmos, sizes["m_shift"]["w_um"], sizes["m_shift"]["l_um"],
-                              SHIFT_CURRENT_A, clamp_vds(nmos, vdd - x_guess + 0.2), 0.0, "M_SH")
+        lp = device(pmos, "m_lp", i_half, vsd_lp, 0.0, "M_LP")
+        sh = device(nmos, "m_shift", SHIFT_CURRENT_A, vdd - (z + vds_ln) + 0.2, 0.0, "M_SH")
         x = vdd - lp.vgs + sh.vgs
         source_ai = z - i_ai * r_s
-        ai = point_at_current(pmos, sizes["m_ai"]["w_um"], sizes["m_ai"]["l_um"], i_ai,
-                              clamp_vds(pmos, vsd_ai), vsb, "M_AI")
+        ai = device(pmos, "m_ai", i_ai, vsd_ai, vsb, "M_AI")
         i_tia = 2 * i_ai + i_ls
-        tia = point_at_current(nmos, sizes["m_tia"]["w_um"], sizes["m_tia"]["l_um"], i_tia,
-                               clamp_vds(nmos, vds_tia), 0.0, "M_TIA")
+        tia = device(nmos, "m_tia", i_tia, vds_tia, 0.0, "M_TIA")
         out = tia["vdsat"] + SERVO_STEP_V
         i_ls = max((tia.vgs - out) / r_fb, 0.0)
         vds_ln, vsd_lp, vsd_ai, vds_tia = x - z, vdd - x, source_ai - out, out

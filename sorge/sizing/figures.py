@@ -7,7 +7,7 @@ which is the switch resistance plus the TIA input impedance reflected by the 25 
 mixer. Each TIA input takes current from both halves, so the reflection factor is
 twice the single-ended 2/pi^2. The IF response comes from a nodal solution of the TIA
 with its input and load capacitances. IIP3 is the lower of the LNTA's g_m3 term and the
-output-room term. NF is the LNTA term of the plan plus the baseband resistors and
+output-room term. NF is the LNTA term 2 gamma/(g_m,eff R_S) plus the baseband resistors and
 devices referred to the input, in double-sideband form.
 """
 
@@ -16,7 +16,7 @@ import math
 from sorge.sizing import linearity, lnta, mixer, tia
 
 BOLTZMANN = 1.380649e-23
-# bias branches outside the stacks: the plan's budget
+# bias branches outside the stacks, as budgeted
 BIAS_CURRENT_A = 0.1e-3
 
 
@@ -29,7 +29,9 @@ def predict(stack, design, spec, tables):
     r_fb = sizes["r_fb"]["r_ohm"]
     corner = stack.corner
     kelvin = _kelvin(corner)
-    front = lnta.lnta(stack, design, spec)
+    # each X node feeds four switches through C_M, each TIA input takes two
+    c_switch = mixer.switch_capacitance(stack, design, tables)
+    front = lnta.lnta(stack, design, spec, c_mixer=4 * c_switch)
     r_on, _ = mixer.switch_resistance(stack, design, tables)
     back = tia.tia(stack, design, spec, spec["signal"]["if_hz"])
     z_in_x = mixer.input_impedance(r_on, back["z_in"])
@@ -38,7 +40,7 @@ def predict(stack, design, spec, tables):
     gain_db = 20 * math.log10(gain)
 
     source_conductance = mixer.REFLECTION / (r_on + abs(front["z_out"]))
-    bw_hz, peaking_db = tia.bandwidth(stack, design, spec, source_conductance)
+    bw_hz, peaking_db = tia.bandwidth(stack, design, spec, source_conductance, c_input=2 * c_switch)
 
     # noise: the LNTA term, then the baseband at each output, both outputs of the pair
     source_ohm = spec["signal"]["source_ohm"]

@@ -1,4 +1,4 @@
-"""In-band IIP3: the lower of the LNTA's term and the output-room term (review finding 5).
+"""In-band IIP3: the lower of the LNTA's term and the output-room term.
 
 Both are given as the available power of the differential source, whose EMF reaches
 the pins unloaded because the gates draw little current.

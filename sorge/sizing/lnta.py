@@ -4,8 +4,9 @@ output impedance at X, at the RF tone."""
 import math
 
 
-def lnta(stack, design, spec):
-    """g_m,eff, the gate dividers, k_Z and the LNTA output impedance at the RF tone."""
+def lnta(stack, design, spec, c_mixer=0.0):
+    """g_m,eff, the gate dividers, k_Z and the LNTA output impedance at the RF tone;
+    c_mixer is what the mixer's switches add at X through C_M."""
     sizes = design["size"]
     omega = 2 * math.pi * spec["signal"]["rf_hz"][0]
     lp, ln = stack.lp, stack.ln
@@ -13,7 +14,7 @@ def lnta(stack, design, spec):
     z_cz = 1 / (1j * omega * sizes["c_z"]["c_pf"] * 1e-12)
     k_z = abs(1 / (1 + (ln["gm"] + ln["gmb"]) * z_cz))
     g_out = lp["gds"] + ln["gds"] * k_z
-    c_x = lp["cgd"] + ln["cgd"] + stack.sh["cgg"]
+    c_x = lp["cgd"] + ln["cgd"] + lp["cdb"] + ln["cdb"] + stack.sh["cgg"] + c_mixer
     z_out = 1 / (g_out + 1j * omega * c_x)
     gm_raw = lp["gm"] + ln["gm"] * k_z
     gain_x = gm_raw * abs(z_out)

@@ -30,6 +30,17 @@ def switch_resistance(stack, design, tables):
     return 1 / on["gds"], on
 
 
+def switch_capacitance(stack, design, tables):
+    """Drain junction and gate-drain charge of one switch while it is off, at the TIA
+    input's level; the switches are symmetric, so it stands for either side."""
+    switch = design["size"]["m_switch"]
+    nmos = tables["nmos"]
+    body = min(stack.tia.vgs, float(nmos.axes["vsb"][-1]))
+    off = point_at_vgs(nmos, switch["w_um"], switch["l_um"], 0.0, 0.05, body,
+                       switch.get("ng", 1), design.get("junctions"))
+    return off["cdb"] + off["cgd"]
+
+
 def input_impedance(r_on, z_in_tia):
     return r_on + REFLECTION * z_in_tia
 

@@ -21,7 +21,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 def z_ai_curves(kit, spec, topology, frequencies, table_root=None):
     tables = build.load_tables(kit, table_root)
-    design = predict.design_of(topology, spec)
+    design = predict.design_of(topology, spec, kit)
     sizes = design["size"]
     corners = {corner["name"]: corner for corner in predict.signoff_corners(predict.default_config(kit))}
     curves = {}

@@ -21,7 +21,7 @@ ROWS = {
 }
 
 
-# the rows on which the sizer aims for the specification's margin in dB; the others
+# the rows on which the sizer aims for the spec file's margin in dB; the others
 # need only to be met
 MARGIN_ROWS = ("conversion_gain", "nf_dsb", "iip3")
 
@@ -61,11 +61,12 @@ def signoff_corners(config_path):
     return corners + list(config.get("corner", []))
 
 
-def design_of(topology, spec):
+def design_of(topology, spec, kit=None):
     sizes = topology["size"]
     return {
         "size": sizes,
         "headroom": topology["headroom"],
+        "junctions": (kit or {}).get("junctions"),
         "ibias_a": spec["signal"]["ibias_ua"] * 1e-6,
         # the AI replica runs at 1/N of an AI device's current, its R_S N times larger
         "ratio_ai": sizes["r_s_replica"]["r_ohm"] / sizes["r_s"]["r_ohm"],
@@ -136,7 +137,7 @@ def predict(topology, spec, kit, config_path, table_root=None):
     """{corner name: figures} for every corner of the configuration, with the width
     fault's gain beside each; stops when the headroom condition fails anywhere."""
     tables = build.load_tables(kit, table_root)
-    design = design_of(topology, spec)
+    design = design_of(topology, spec, kit)
     faulted = width_fault(design)
     predictions = {}
     for corner in signoff_corners(config_path):

@@ -15,7 +15,7 @@ def tia(stack, design, spec, frequency):
     gm_t = stack.tia["gm"]
     # the output node holds the TIA drain, one AI and one NC drain and the load
     g_o = stack.tia["gds"] + 2 * stack.ai["gds"]
-    c_out = spec["signal"]["load_pf"] * 1e-12 + stack.tia["cgd"]
+    c_out = output_capacitance(stack, spec)
     omega = 2 * math.pi * frequency
     y_f = 1 / r_fb + 1j * omega * c_fb
     y_o = g_o + 1j * omega * c_out
@@ -25,7 +25,14 @@ def tia(stack, design, spec, frequency):
     return {"k_tia": k_tia, "z_in": z_in, "loop_gain": loop_gain, "g_o": g_o}
 
 
-def transimpedance(stack, design, spec, frequencies, source_conductance):
+def output_capacitance(stack, spec):
+    """The load, the TIA's drain junction, and the drain junction and gate-drain charge of
+    the one AI and one NC device on each output (their gates sit behind C_AI)."""
+    return (spec["signal"]["load_pf"] * 1e-12 + stack.tia["cdb"]
+            + 2 * (stack.ai["cdb"] + stack.ai["cgd"]))
+
+
+def transimpedance(stack, design, spec, frequencies, source_conductance, c_input=0.0):
     """|V_out / I_in| of the TIA with its input capacitance, load and feedback network."""
     sizes = design["size"]
     r_fb = sizes["r_fb"]["r_ohm"]
@@ -33,8 +40,8 @@ def transimpedance(stack, design, spec, frequencies, source_conductance):
     c_rf = sizes["c_rf"]["c_pf"] * 1e-12
     gm_t = stack.tia["gm"]
     g_o = stack.tia["gds"] + 2 * stack.ai["gds"]
-    c_in = c_rf + stack.tia["cgg"] - stack.tia["cgd"]
-    c_out = spec["signal"]["load_pf"] * 1e-12
+    c_in = c_rf + stack.tia["cgg"] - stack.tia["cgd"] + c_input
+    c_out = output_capacitance(stack, spec)
     s = 2j * math.pi * np.asarray(frequencies)
     y_f = 1 / r_fb + s * (c_fb + stack.tia["cgd"])
     y_i = source_conductance + s * c_in
@@ -44,10 +51,10 @@ def transimpedance(stack, design, spec, frequencies, source_conductance):
     return np.abs(-(gm_t - y_f) / determinant)
 
 
-def bandwidth(stack, design, spec, source_conductance):
+def bandwidth(stack, design, spec, source_conductance, c_input=0.0):
     """-3 dB point against the IF reference, and the peaking over it, of the transimpedance."""
-    response = transimpedance(stack, design, spec, FREQUENCIES_HZ, source_conductance)
-    reference = transimpedance(stack, design, spec, [spec["signal"]["if_hz"]], source_conductance)[0]
+    response = transimpedance(stack, design, spec, FREQUENCIES_HZ, source_conductance, c_input)
+    reference = transimpedance(stack, design, spec, [spec["signal"]["if_hz"]], source_conductance, c_input)[0]
     relative = 20 * np.log10(response / reference)
     beyond = np.nonzero((FREQUENCIES_HZ > spec["signal"]["if_hz"]) & (relative < -3.0))[0]
     bw = float(FREQUENCIES_HZ[beyond[0]]) if len(beyond) else math.inf

@@ -33,6 +33,7 @@ def device():
     values = {
         "id": current, "gm": gm, "gds": 0.05 * gm + 1e-9, "gmb": 0.2 * gm,
         "cgg": 1e-15 * length * (1 + vgs), "cgd": 3e-16 * np.ones_like(vgs),
+        "cdb": 2e-15 * np.ones_like(vgs),
         "vth": vth, "vdsat": overdrive / 2 + 0.05, "sid": 4 * 1.38e-23 * 300 * gm + 1e-30,
     }
     values["gm3"], values["gm3_error"] = table.derived(gm, 0.1)
