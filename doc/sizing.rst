@@ -16,10 +16,38 @@ mixer_quad.gds     the layout of what is drawn so far
 manifest.json      the sha256 of the four files above, and when they were written
 =================  ==================================================================
 
-The sizes are still the hand sizes of attempt 3 of the corner study. The sizer predicts
-and checks them, and the part of it that chooses sizes for a 2 dB margin is not written
-yet (signoff/pending, sorge:sizing). A garbled or incomplete specification, topology or
+The signal path's sizes are still the hand sizes of attempt 3 of the corner study. The
+bias copies follow from them by rule (below), the sizer predicts and checks the result,
+and the part of it that chooses sizes for a 2 dB margin is not written yet
+(signoff/pending, sorge:sizing:choice). A garbled or incomplete specification, topology or
 kit file stops the command with the file and the field, and nothing is written.
+
+Bias copies by rule
+-------------------
+
+Fourteen bias devices are copies of others at a fixed ratio, and sorge/sizing/rules.py
+derives them from their masters, so that a change to a signal device carries over to the
+bias that tracks it:
+
+======================================  ===============================================
+Copies                                  Rule
+======================================  ===============================================
+M_LN_REP                                1/100 of M_LN (10 uA for 1 mA a half)
+M_AI_REP, R_S_REP                       1/25 of an AI device's current, the replica's
+                                        width 1.2 times wider because its lone finger
+                                        ran 20 % strong at its own V_SD; R_S 25 times
+M_TIA_REP, R_FB_REP, M_LS_REP,          1/16 of the TIA's current: widths 1/16,
+R_LSS_REP, R_D_REP                      resistors 16 times
+half, three, four and 0.4 sink units    from the 16 um by 4 um NMOS mirror unit
+three PMOS units, one PMOS unit         from the 16 um by 2 um PMOS mirror unit
+======================================  ===============================================
+
+The rules give exactly the hand sizes of attempt 3, so the netlist that ``sorge design``
+writes is the one of the hand design, byte for byte (sha256 c2fe80f3), and sizes.toml
+names the rule beside each copy. Where a hand size departs from its rule,
+``rules.departures`` lists it. The fault of the LNTA's width halves M_LN with its bias
+unchanged, so it patches the hand sizes, which the ``sorge netlist`` command writes
+without the rules.
 
 ``python3 -m sorge report specs/crr_lband.toml --kit ihp-sg13g2`` (the last step of
 ``make check``) then puts the predictions beside the last sign-off run.

@@ -1,8 +1,9 @@
 """sorge design SPEC --kit KIT: sizes, predicted figures, netlist, layout and manifest.
 
-The sizes are still the hand sizes of attempt 3 in designs/crr/topology.toml; the
-sizer here predicts their figures at every corner from the gm/ID tables and checks the
-headroom condition, and the sizes table says where each size came from. Everything is
+The signal path's sizes are still the hand sizes of attempt 3 in designs/crr/topology.toml,
+and the bias copies follow from them by rule. The sizer predicts their figures at every
+corner from the gm/ID tables and checks the headroom condition, and the sizes table says
+where each size came from. Everything is
 written under a temporary name and renamed once the whole set is ready, so a stop
 leaves the previous set untouched.
 """
@@ -18,6 +19,7 @@ from sorge.kits import build_dir
 from sorge.layout import write_layouts
 from sorge.netlist import load_topology, write_netlist
 from sorge.sizing import predict as predictor
+from sorge.sizing import rules
 from sorge.spec import load_spec
 
 FIGURE_ORDER = ("gain_db", "bw_mhz", "peaking_db", "nf_dsb_db", "iip3_dbm", "iip3_lnta_dbm",
@@ -32,15 +34,16 @@ def sha256(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def sizes_text(topology):
-    lines = ["# Sizes of the CRR as the netlist takes them. Written by sorge design from",
-             "# designs/crr/topology.toml: hand sizes of attempt 3, not yet chosen by the sizer.", ""]
-    for name, size in topology["size"].items():
+def sizes_text(sizes, sources):
+    lines = ["# Sizes of the CRR as the netlist takes them. Written by sorge design: the hand",
+             "# sizes of attempt 3 from designs/crr/topology.toml, and the bias copies that",
+             "# follow from them by the rules of sorge/sizing/rules.py.", ""]
+    for name, size in sizes.items():
         lines.append(f"[{name}]")
         for key, value in size.items():
             if key != "why":
                 lines.append(f"{key} = {value!r}")
-        lines.append('source = "hand, attempt 3"')
+        lines.append(f"source = {sources[name]!r}")
         lines.append("")
     return "\n".join(lines)
 
@@ -64,14 +67,16 @@ def design(spec_path, kit, out_dir=None, config_path=None, table_root=None, topo
     """Writes the design set of one kit; returns the manifest's path and the predicted
     margin of every row at every corner."""
     spec = load_spec(spec_path)
-    topology = load_topology(topology_path)
+    hand = load_topology(topology_path)
+    sizes, sources = rules.apply(hand["size"])
+    topology = dict(hand, size=sizes)
     predictions = predictor.predict(topology, spec, kit, config_path or predictor.default_config(kit),
                                     table_root)
     out_dir = Path(out_dir or build_dir(kit["name"]))
     out_dir.mkdir(parents=True, exist_ok=True)
 
-    sizes = out_dir / "sizes.toml"
-    _replace(sizes, sizes_text(topology))
+    sizes_path = out_dir / "sizes.toml"
+    _replace(sizes_path, sizes_text(sizes, sources))
     table = out_dir / "predictions.csv"
     _replace(table, predictions_text(predictions))
     netlist = write_netlist(kit, out_dir, topology)
@@ -81,7 +86,7 @@ def design(spec_path, kit, out_dir=None, config_path=None, table_root=None, topo
         "spec": str(spec_path),
         "kit": kit["name"],
         "written": time.time(),
-        "sha256": {str(path.name): sha256(path) for path in (sizes, table, netlist, *layouts)},
+        "sha256": {str(path.name): sha256(path) for path in (sizes_path, table, netlist, *layouts)},
     }
     path = out_dir / "manifest.json"
     _replace(path, json.dumps(manifest, indent=2, sort_keys=True) + "\n")

@@ -129,3 +129,45 @@ def test_short_rows_just_either_side_of_the_wanted_margin():
             ("headroom", "tt", -0.001, "mV"), ("headroom", "ss_cold", 0.001, "mV"),
             ("peaking", "tt", 0.5, "dB")]
     assert predict.short_of(rows, 2.0) == [rows[0], rows[2]]
+
+
+# bias copies by rule
+
+def test_rules_give_the_hand_sizes_of_attempt_3():
+    from sorge.sizing import rules
+
+    assert rules.departures(load_topology()["size"]) == []
+
+
+def test_a_master_carries_to_its_copies():
+    from sorge.sizing import rules
+
+    sizes = load_topology()["size"]
+    sizes["m_ln"]["w_um"] = 300
+    sizes["r_fb"]["r_ohm"] = 20000
+    derived, sources = rules.apply(sizes)
+    assert derived["m_ln_replica"]["w_um"] == 3 and derived["m_ln_replica"]["ng"] == 1
+    assert derived["r_fb_replica"]["r_ohm"] == 320000
+    assert sources["r_fb_replica"].startswith("rule: 16 x r_fb")
+    assert sources["m_ln"] == "hand, attempt 3"
+
+
+@pytest.mark.parametrize("hand", [2.5, 3.5])
+def test_a_hand_copy_off_its_rule_is_found_either_way(hand):
+    from sorge.sizing import rules
+
+    sizes = load_topology()["size"]
+    sizes["m_ln_replica"]["w_um"] = hand
+    assert rules.departures(sizes) == [("m_ln_replica", "w_um", hand, 2.88)]
+
+
+def test_design_netlist_takes_the_ruled_copies(tmp_path):
+    from sorge.design import design
+
+    text = (ROOT / "designs" / "crr" / "topology.toml").read_text()
+    start = text.index("[size.m_ln]")
+    changed = text[:start] + text[start:].replace("w_um = 288", "w_um = 300", 1)
+    (tmp_path / "topology.toml").write_text(changed)
+    design(SPEC, load_kit("ihp-sg13g2"), out_dir=tmp_path / "out", topology_path=tmp_path / "topology.toml")
+    netlist = (tmp_path / "out" / "crr_frontend.spice").read_text()
+    assert "sg13_lv_nmos w=3u l=0.13u ng=1" in netlist and "w=2.88u" not in netlist
