@@ -25,21 +25,25 @@ kit file stops the command with the file and the field, and nothing is written.
 Bias copies by rule
 -------------------
 
-Fourteen bias devices are copies of others at a fixed ratio, and sorge/sizing/rules.py
-derives them from their masters, so that a change to a signal device carries over to the
-bias that tracks it:
+Fourteen sizes of the bias are copies of others at a fixed ratio, and
+sorge/sizing/rules.py derives them from their masters, so that a change to a signal device
+carries over to the bias that tracks it:
 
 ======================================  ===============================================
-Copies                                  Rule
+Devices                                 Rule
 ======================================  ===============================================
 M_LN_REP                                1/100 of M_LN (10 uA for 1 mA a half)
-M_AI_REP, R_S_REP                       1/25 of an AI device's current, the replica's
-                                        width 1.2 times wider because its lone finger
-                                        ran 20 % strong at its own V_SD; R_S 25 times
-M_TIA_REP, R_FB_REP, M_LS_REP,          1/16 of the TIA's current: widths 1/16,
-R_LSS_REP, R_D_REP                      resistors 16 times
-half, three, four and 0.4 sink units    from the 16 um by 4 um NMOS mirror unit
-three PMOS units, one PMOS unit         from the 16 um by 2 um PMOS mirror unit
+M_AI_REP, R_S_REP                       1/25 of an AI device's current: the replica
+                                        1.2 times wider than 1/25, because its lone
+                                        finger ran 20 % strong at its own V_SD; R_S 25
+                                        times
+M_TIA_REP, R_FB_REP, M_LS_REP, M_LSD,   1/16 of the TIA's current: widths 1/16,
+R_LSS_REP, R_LSS_D, R_D_REP             resistors 16 times
+M_SHS_P and M_SHS_N, M_PREF_SINK,       half, three, four and 0.4 units of the 16 um by
+M_AI_SINK, M_NREF, M_SD, M_ROOM_PTAT,   4 um NMOS mirror unit
+M_NW_LIM, M_PW_LIM
+M_TIA_REP_SRC, M_LOB_SRC                three units and one unit of the 16 um by 2 um
+                                        PMOS mirror unit
 ======================================  ===============================================
 
 The rules give exactly the hand sizes of attempt 3, so the netlist that ``sorge design``
