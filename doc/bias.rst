@@ -102,7 +102,8 @@ bench, 20.4 us after the ramp.
 
 The loop applies only what the sink needs. At ss_cold the lines stand at their drive limits,
 so the loop is open there, and V_AIB sits 12.5 mV over the sink's V_DSAT, short of its
-29 mV target. At the other points run V_AIB is at least 78 mV over its target (at
+29 mV target. (That is the device's own V_DSAT. Since the dc bench reads V_DSAT from the
+gm/ID tables, it prints 10.4 mV there, in the CI run of ed1b8fb.) At the other points run V_AIB is at least 78 mV over its target (at
 ff_hot_lv_wcs), W rests within 12 mV of VSS and both lines rest near Z. At 125 C NWL sits 2.0
 to 7.0 mV under Z all the same, because the AI drains' reverse leakage flows out of the
 n-well through the two rests' 0.25 Mohm, and PWL sits 5.6 to 9.6 mV over Z from the leakage

@@ -98,10 +98,10 @@ headroom.py    the plan's headroom condition with the well range, and the dc ben
 
 The command also prints each row's predicted margin at each corner and lists those under
 the specification's 2 dB on the gain, NF and IIP3 rows, or under their target on the
-others. For the hand sizes it lists four: IIP3 at ff_hot_lv_wcs (1.2 dB over the target),
-the saturation margin at both hot corners (5.9 mV under its 50 mV) and the headroom at
-ff_hot_lv_wcs (19.7 mV under zero). The schematic meets all four (table below), so they
-are the model's misses at the hot corners, not the design's.
+others. For the hand sizes it lists three: the saturation margin at both hot corners
+(5.9 mV under its 50 mV) and the headroom at ff_hot_lv_wcs (19.7 mV under zero). The
+schematic meets all three (table below), so they are the model's misses at the hot
+corners, not the design's.
 
 The design stops when any part of the headroom condition fails at any corner. With the
 well range set to zero (bodies on their sources and V_AIB at or above ground, the plan's
@@ -111,39 +111,40 @@ that stop.
 Predicted beside measured
 -------------------------
 
-The figures below are the predictions of this design against signoff run of commit
-ce247a1's CI (the same netlist, sha256 c2fe80f3), on the schematic. The prediction check
-holds only the tt column, to 3 dB for figures in dB and 30 % for the others.
+The figures below are the predictions of this design (commit 2d201c5's sorge design, with
+the junction capacitances) against the signoff run of commit ed1b8fb's CI, on the
+schematic. The netlist is the same in both (sha256 c2fe80f3). The prediction check holds
+only the tt column, to 3 dB for figures in dB and 30 % for the others.
 
 =================  ===============  ===============  ===============  ===============
 Row                tt               ss_cold          ff_hot           ff_hot_lv_wcs
 =================  ===============  ===============  ===============  ===============
-gain (dB)          33.67 / 31.35    34.24 / 32.88    32.52 / 29.64    31.58 / 29.72
-IF bandwidth (MHz) 59.15 / 45.60    56.80 / 46.42    57.96 / 43.45    60.35 / 40.53
-NF DSB (dB)        6.09 / 5.97      5.88 / 4.68      6.52 / 7.69      6.67 / 7.56
-IIP3 (dBm)         -22.85 / -21.29  -26.24 / -17.81  -21.61 / -24.06  -30.73 / -24.16
+gain (dB)          32.77 / 31.35    33.13 / 32.88    31.55 / 29.64    30.50 / 29.72
+IF bandwidth (MHz) 55.67 / 45.60    54.56 / 46.42    53.47 / 43.45    55.67 / 40.53
+NF DSB (dB)        6.01 / 5.97      5.76 / 4.68      6.48 / 7.69      6.69 / 7.56
+IIP3 (dBm)         -21.95 / -21.29  -25.12 / -17.81  -20.64 / -24.06  -29.65 / -24.16
 supply (mA)        2.13 / 2.14      2.16 / 2.23      2.11 / 2.08      2.11 / 2.06
-sat margin (mV)    61.7 / 76.5      91.9 / 87.8      44.1 / 57.3      44.1 / 57.1
-headroom (mV)      51.0 / 55.0      20.9 / 12.5      28.4 / 19.7      -19.8 / 6.2
+sat margin (mV)    61.7 / 76.5      91.8 / 87.8      44.1 / 57.3      44.1 / 57.1
+headroom (mV)      51.0 / 53.5      21.8 / 10.4      28.4 / 18.8      -19.7 / 6.2
 peaking (dB)       0 / 0            0 / 0            0 / 0            0 / 0
 =================  ===============  ===============  ===============  ===============
 
-At tt every row is within its bar. The bandwidth is the closest, 29.7 % high. The model
-leaves out the junction capacitance of the AI, NC and TIA drains at each output and of
-the switches at each TIA input, which the tables do not hold, so it reads high at every
-corner. The gain reads 1.4 to 2.9 dB high, likely for the same reason and because the
-reflection leaves out the mixer's harmonic shunting. ff_hot_lv_wcs runs with
-worst-case resistors and capacitors, which the predictions do not model, so its output
-term reads negative where the bench finds 6.2 mV. The well loop at ss_cold is modelled
-as regulating, while on the schematic it is open at its drive limits
-(sorge:bias:well_loop_open_cold), so the headroom there reads 8 mV high.
+At tt every row is within its bar. The IF bandwidth reads 18 to 37 % high and the gain
+0.25 to 1.9 dB high. Before the drain-body capacitances of the LNTA, the switches, the TIA
+and the AI devices were put on their nodes, they read 22 to 49 % and 0.3 to 2.9 dB high.
+What is still left out is likely the mixer's harmonic shunting and the capacitances of
+M_LS, R_D and the MIM bottom plates. ff_hot_lv_wcs runs with worst-case resistors and
+capacitors, which the predictions do not model, so its output term reads negative where
+the bench finds 6.2 mV. The well loop at ss_cold is modelled as regulating, while on the
+schematic it is open at its drive limits (sorge:bias:well_loop_open_cold), so the headroom
+there reads 11 mV high.
 
 Three inputs of the model are measured rather than predicted: the gate clamp's room
 against temperature (0.40, 0.47 and 0.57 V at -40, 27 and 125 C, less the 65 mV it holds
 Z over it, doc/bias.rst), the well loop's 29 mV target, and the plan's 0.1 mA bias budget.
 
 The width fault (M_LP and M_LN halved in both halves, bias unchanged) is predicted at
-34.59, 35.33, 32.75 and 31.88 dB at the four corners, 0.2 to 1.1 dB above the clean
+33.96, 34.50, 32.17 and 31.23 dB at the four corners, 0.6 to 1.4 dB above the clean
 design: in the model, halving the devices at the same current costs less g_m than it
 saves in gate divider and X-node loss. The gain row cannot catch it, as signoff/pending records for
 attempt 2's measurement (sorge:fault:lnta_width).

@@ -160,17 +160,18 @@ Build time
 ----------
 
 ``make bench-tables`` rebuilds both kits in a scratch folder under ``taskset -c 0,1``.
-On 2026-12-23 on this machine it printed:
+On 2026-12-23 on this machine, with nothing else running, the faster of two runs printed
+(the other took 51.0 s in all):
 
 ==========  ======  =========  =======  ========
 Kit         Tables  Points     Seconds  Points/s
 ==========  ======  =========  =======  ========
-ihp-sg13g2  18      770,796    8.7      88,919
-sky130A     18      1,149,876  32.2     35,743
-both        36      1,920,672  40.8     47,030
+ihp-sg13g2  18      899,262    10.7     83,661
+sky130A     18      1,149,876  36.5     31,512
+both        36      2,049,138  47.2     43,378
 ==========  ======  =========  =======  ========
 
-The peak memory was 121 MiB, for the builder and for the largest ngspice run alike. The
+The peak memory was 127 MiB for the builder and 126 MiB for the largest ngspice run. The
 reference point is the JKU analog course's techsweep, which runs one ngspice ``run``
 per point and takes 41.0 s for one device at one PVT point (119,072 points) on one
 thread of a machine of this kind, or 24.6 minutes for 36 tables. We gain by sweeping
@@ -182,7 +183,8 @@ The target of 20 s for all 36 is met by ihp-sg13g2 alone and missed by sky130A. 
 sky130A run takes about 3.5 s on one core: 0.9 s for loading and the DC sweeps, 2.4 s for
 its 481 .noise analyses and 0.15 s in Python. A noise analysis costs about 5 ms for 54
 devices, most of it in ngspice's per-device summary, which is the only way we found to
-get one device's noise out of a shared circuit. Writing the whole noise plot instead of picking 54 vectors out of it by name took the
-build from 68.9 to 40.8 s. A 100 mV noise grid would save about another 10 s, at 3.6 to
-35 % interpolation error, and leaving drain voltages out of the noise grid gave 14 to
-180 %, so neither was taken. signoff/pending carries the miss (sorge:tables:build_time).
+get one device's noise out of a shared circuit. Writing the whole noise plot instead of
+picking 54 vectors out of it by name took the build from 68.9 to 40.8 s, on the grid as it
+then was (six ihp-sg13g2 lengths, no C_db). A 100 mV noise grid would save about another
+10 s, at 3.6 to 35 % interpolation error, and leaving drain voltages out of the noise grid
+gave 14 to 180 %, so neither was taken. signoff/pending carries the miss (sorge:tables:build_time).
