@@ -1,8 +1,8 @@
 CI time budget
 ==============
 
-CI runs ``make check`` once (pytest, ``signoff run`` of crr_sg13g2, the gain agreement
-check and the pending list) and must end within 60 minutes on a 2-core machine. The
+CI runs ``make check`` once (the tables, ``sorge design``, pytest, ``signoff run`` of
+crr_sg13g2, the gain agreement check, ``sorge report`` and the pending list) and must end within 60 minutes on a 2-core machine. The
 figures below are wall-clock times on two cores. Every bench runs one ngspice thread, and
 signoff runs two benches side by side, so a bench's time includes sharing the machine with
 the other.
@@ -48,6 +48,11 @@ run the benches on the ideal stand-in through
 empty HOME, ``taskset -c 0,1``, all of the above, the
 gain agreement check and the package installs
 ========================================================= ===========
+
+``make check`` now builds the gm/ID tables of both kits and runs ``sorge design`` before
+pytest, and ``sorge report`` after the gain agreement check. The run of commit ed1b8fb the
+same way took 23 min 29 s: the tables 44.8 s, pytest 88 s (513 passed and 1 expected
+failure), and signoff's checks drc 290 s, spec 1080 s and faults 186 s.
 
 The run of commit 070260b, before the start-up and bias-step benches, took 19 min 2 s the
 same way. The extracted netlist of the assembled block will be slower than the schematic,
