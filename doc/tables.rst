@@ -106,7 +106,12 @@ A cubic rule on log L gave 2.4 % error in g_ds midway between 0.2 and 0.3 um on 
 ihp-sg13g2 NMOS at tt, and 32 % midway between 0.25 and 0.35 um on the sky130A PMOS at
 ss (at V_DS = 0.4 V, itself off that grid). The other three
 axes are interpolated by cubic Lagrange polynomials on four neighbours each, on the
-logarithm where all the points used are positive. Nothing is extrapolated.
+logarithm where all the points used are positive. Nothing is extrapolated. The stated
+error of a lookup, ``Table.error``, is how far the cubic lies from the quadratic through
+three of the same points: zero on the grid, and at the off-grid test points of every
+device at tt the direct run lies within three times it plus 0.1 % (tests/test_tables.py).
+It covers the interpolation between the table's points, not the 50 mV noise grid of
+sky130A underneath them (below).
 ``Table.vgs_for_gmid`` finds the V_GS of a given g_m/I_D. The SKY130 PMOS has a hump in
 weak inversion, so the curve can cross a value twice, and the crossing at the higher
 V_GS (more current per width) is taken.

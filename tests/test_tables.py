@@ -409,3 +409,15 @@ def test_vgs_for_current_inverts_the_lookup():
     assert lookup.vgs_for_current(current, 0.2, 0.6, -0.1) == pytest.approx(0.333, abs=1e-9)
     with pytest.raises(table.OutsideTable, match="outside the gate sweep"):
         lookup.vgs_for_current(lookup.at("id", 0.2, 0.6, -0.1, 0.78) * 1.001, 0.2, 0.6, -0.1)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_stated_error_against_a_direct_point(kit_name, kind, tmp_path):
+    run, lookup = built(kit_name, kind)
+    assert lookup.error("gds", *POINTS[kit_name]["on"]) == 0.0
+    point = POINTS[kit_name]["off"]
+    direct = verify.operating_point(run, *point, tmp_path)
+    for name in QUANTITY_NAMES:
+        value = lookup.at(name, *point)
+        assert abs(value - direct[name]) <= 3 * lookup.error(name, *point) + 1e-3 * abs(direct[name]), name

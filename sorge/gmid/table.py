@@ -125,14 +125,14 @@ def load(path, grid=None, key=None):
     return Table(arrays, meta, path)
 
 
-def _weights(axis, value, name):
-    """Indices and cubic Lagrange weights of the (up to) four grid points around value."""
+def _weights(axis, value, name, order=4):
+    """Indices and Lagrange weights of the `order` grid points around value (cubic for four)."""
     low, high = axis[0], axis[-1]
     span = max(abs(high - low), 1e-12)
     if value < low - 1e-9 * span or value > high + 1e-9 * span:
         raise OutsideTable(f"{name} = {value:g} is outside the table's {low:g} to {high:g}")
     count = len(axis)
-    order = min(4, count)
+    order = min(order, count)
     nearest = int(np.searchsorted(axis, value))
     start = min(max(nearest - order // 2, 0), count - order)
     indices = np.arange(start, start + order)
@@ -179,16 +179,22 @@ class Table:
             raise KeyError(f"no quantity {quantity!r}; the tables hold {', '.join(QUANTITIES)}")
         return self.arrays[quantity]
 
-    def at(self, quantity, l_um, vds, vsb, vgs):
+    def at(self, quantity, l_um, vds, vsb, vgs, order=4):
         data = self._data(quantity)[self.length_index(l_um)]
-        bodies, body_weights = _weights(self.axes["vsb"], vsb, "V_SB")
-        drains, drain_weights = _weights(self.axes["vds"], vds, "V_DS")
-        gates, gate_weights = _weights(self.axes["vgs"], vgs, "V_GS")
+        bodies, body_weights = _weights(self.axes["vsb"], vsb, "V_SB", order)
+        drains, drain_weights = _weights(self.axes["vds"], vds, "V_DS", order)
+        gates, gate_weights = _weights(self.axes["vgs"], vgs, "V_GS", order)
         block = data[np.ix_(bodies, drains, gates)]
         if not np.all(np.isfinite(block)):
             raise OutsideTable(f"{quantity} at L = {l_um:g} um, V_DS = {vds:g} V, V_SB = {vsb:g} V, "
                                f"V_GS = {vgs:g} V needs a point where the model gave no value")
         return _interpolate(block, (body_weights, drain_weights, gate_weights))
+
+    def error(self, quantity, l_um, vds, vsb, vgs):
+        """The stated error of a lookup: how far the cubic interpolation lies from the
+        quadratic one through three of the same points. It is zero on the grid and, where
+        the quantity is smooth, larger than the cubic's own error."""
+        return abs(self.at(quantity, l_um, vds, vsb, vgs) - self.at(quantity, l_um, vds, vsb, vgs, order=3))
 
     def vgs_for_current(self, current, l_um, vds, vsb):
         """The V_GS at which the table's device carries `current`, by bisection on the
