@@ -83,7 +83,8 @@ def solve(design, corner, tables, well_forward_v=0.0):
         # M_LN's gate is on VDD unless the clamp pulls it down to keep the room
         z = vdd - max(ln.vgs, clamp_room(corner["temp"]))
         lp = device(pmos, "m_lp", i_half, vsd_lp, 0.0, "M_LP")
-        sh = device(nmos, "m_shift", SHIFT_CURRENT_A, vdd - (z + vds_ln) + 0.2, 0.0, "M_SH")
+        # the follower's drain is on VDD and its source on M_LP's gate
+        sh = device(nmos, "m_shift", SHIFT_CURRENT_A, lp.vgs, 0.0, "M_SH")
         x = vdd - lp.vgs + sh.vgs
         source_ai = z - i_ai * r_s
         ai = device(pmos, "m_ai", i_ai, vsd_ai, vsb, "M_AI")
