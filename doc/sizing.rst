@@ -98,10 +98,9 @@ headroom.py    the plan's headroom condition with the well range, and the dc ben
 
 The command also prints each row's predicted margin at each corner and lists those under
 the specification's 2 dB on the gain, NF and IIP3 rows, or under their target on the
-others. For the hand sizes it lists three: the saturation margin at both hot corners
-(5.9 mV under its 50 mV) and the headroom at ff_hot_lv_wcs (19.7 mV under zero). The
-schematic meets all three (table below), so they are the model's misses at the hot
-corners, not the design's.
+others. For the hand sizes it lists one, the headroom at ff_hot_lv_wcs (19.7 mV under
+zero). The schematic meets it with 6.2 mV (table below), so it is the model's miss at the
+low-supply hot corner, whose worst-case passives it does not model, not the design's.
 
 The design stops when any part of the headroom condition fails at any corner. With the
 well range set to zero (bodies on their sources and V_AIB at or above ground, the plan's
@@ -111,21 +110,21 @@ that stop.
 Predicted beside measured
 -------------------------
 
-The figures below are the predictions of this design (commit 2d201c5's sorge design, with
-the junction capacitances) against the signoff run of commit ed1b8fb's CI, on the
-schematic. The netlist is the same in both (sha256 c2fe80f3). The prediction check holds
+The figures below are the predictions of this design (commit 5ec36ea's sorge design)
+against the signoff run of commit ed1b8fb's CI, on the schematic. The netlist is the same
+in both (sha256 c2fe80f3). The prediction check holds
 only the tt column, to 3 dB for figures in dB and 30 % for the others.
 
 =================  ===============  ===============  ===============  ===============
 Row                tt               ss_cold          ff_hot           ff_hot_lv_wcs
 =================  ===============  ===============  ===============  ===============
-gain (dB)          32.77 / 31.35    33.13 / 32.88    31.55 / 29.64    30.50 / 29.72
+gain (dB)          32.77 / 31.35    33.16 / 32.88    31.55 / 29.64    30.50 / 29.72
 IF bandwidth (MHz) 55.67 / 45.60    54.56 / 46.42    53.47 / 43.45    55.67 / 40.53
-NF DSB (dB)        6.01 / 5.97      5.76 / 4.68      6.48 / 7.69      6.69 / 7.56
-IIP3 (dBm)         -21.95 / -21.29  -25.12 / -17.81  -20.64 / -24.06  -29.65 / -24.16
+NF DSB (dB)        6.00 / 5.97      5.74 / 4.68      6.48 / 7.69      6.69 / 7.56
+IIP3 (dBm)         -21.95 / -21.29  -25.17 / -17.81  -20.64 / -24.06  -29.65 / -24.16
 supply (mA)        2.13 / 2.14      2.16 / 2.23      2.11 / 2.08      2.11 / 2.06
-sat margin (mV)    61.7 / 76.5      91.8 / 87.8      44.1 / 57.3      44.1 / 57.1
-headroom (mV)      51.0 / 53.5      21.8 / 10.4      28.4 / 18.8      -19.7 / 6.2
+sat margin (mV)    58.7 / 76.5      99.3 / 87.8      50.9 / 57.3      50.8 / 57.1
+headroom (mV)      51.3 / 53.5      21.4 / 10.4      28.4 / 18.8      -19.7 / 6.2
 peaking (dB)       0 / 0            0 / 0            0 / 0            0 / 0
 =================  ===============  ===============  ===============  ===============
 
@@ -144,7 +143,7 @@ against temperature (0.40, 0.47 and 0.57 V at -40, 27 and 125 C, less the 65 mV 
 Z over it, doc/bias.rst), the well loop's 29 mV target, and the plan's 0.1 mA bias budget.
 
 The width fault (M_LP and M_LN halved in both halves, bias unchanged) is predicted at
-33.96, 34.50, 32.17 and 31.23 dB at the four corners, 0.6 to 1.4 dB above the clean
+33.95, 34.52, 32.29 and 31.34 dB at the four corners, 0.7 to 1.4 dB above the clean
 design: in the model, halving the devices at the same current costs less g_m than it
 saves in gate divider and X-node loss. The gain row cannot catch it, as signoff/pending records for
 attempt 2's measurement (sorge:fault:lnta_width).
