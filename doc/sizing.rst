@@ -129,7 +129,7 @@ peaking (dB)       0 / 0            0 / 0            0 / 0            0 / 0
 =================  ===============  ===============  ===============  ===============
 
 At tt every row is within its bar. The IF bandwidth reads 18 to 37 % high and the gain
-0.25 to 1.9 dB high. Before the drain-body capacitances of the LNTA, the switches, the TIA
+0.3 to 1.9 dB high. Before the drain-body capacitances of the LNTA, the switches, the TIA
 and the AI devices were put on their nodes, they read 22 to 49 % and 0.3 to 2.9 dB high.
 What is still left out is likely the mixer's harmonic shunting and the capacitances of
 M_LS, R_D and the MIM bottom plates. ff_hot_lv_wcs runs with worst-case resistors and
