@@ -102,6 +102,14 @@ others. For the hand sizes it lists one, the headroom at ff_hot_lv_wcs (19.7 mV 
 zero). The schematic meets it with 6.2 mV (table below), so it is the model's miss at the
 low-supply hot corner, whose worst-case passives it does not model, not the design's.
 
+The sizer's first choice is R_FB. The gain grows with it at every corner, so it finds by
+bisection the least R_FB on a 0.5 kohm grid whose predicted gain clears 28 dB by the
+2 dB margin at every corner, with the well bias of each corner held and R_FB's replica
+following by rule. For the design of this page it gives 14 kohm, against the hand
+16 kohm. The choice is printed and not taken into the netlist: the predicted gain still
+reads up to 1.9 dB high (below), so 2 dB of predicted margin could leave almost none on
+the schematic.
+
 The design stops when any part of the headroom condition fails at any corner. With the
 well range set to zero (bodies on their sources and V_AIB at or above ground, the plan's
 first cut) the gate chain misses by 10.5 mV at ss_cold, and tests/test_sizing.py holds

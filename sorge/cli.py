@@ -41,7 +41,7 @@ def _layout(args):
 
 
 def _design(args):
-    from sorge.design import design
+    from sorge.design import advice, design
 
     from sorge.sizing.predict import short_of
     from sorge.spec import load_spec
@@ -55,6 +55,9 @@ def _design(args):
           f"{len(short)} of {len(margins)}")
     for row, corner, value, unit in short:
         print(f"  {row} at {corner}: {value:+.2f} {unit}")
+    chosen, kept = advice(args.spec, kit)
+    print(f"the sizer's R_FB for {wanted:g} dB over the gain target at every corner: {chosen / 1e3:g} kohm; "
+          f"the netlist keeps {kept / 1e3:g} kohm")
 
 
 def _report(args):

@@ -91,3 +91,13 @@ def design(spec_path, kit, out_dir=None, config_path=None, table_root=None, topo
     path = out_dir / "manifest.json"
     _replace(path, json.dumps(manifest, indent=2, sort_keys=True) + "\n")
     return path, predictor.margins(predictions, spec)
+
+
+def advice(spec_path, kit, config_path=None, table_root=None, topology_path=None):
+    """The sizer's R_FB for the wanted gain margin, beside the netlist's."""
+    spec = load_spec(spec_path)
+    hand = load_topology(topology_path)
+    sizes, _ = rules.apply(hand["size"])
+    topology = dict(hand, size=sizes)
+    chosen = predictor.sizer_r_fb(topology, spec, kit, config_path or predictor.default_config(kit), table_root)
+    return chosen, sizes["r_fb"]["r_ohm"]

@@ -171,3 +171,48 @@ def test_design_netlist_takes_the_ruled_copies(tmp_path):
     design(SPEC, load_kit("ihp-sg13g2"), out_dir=tmp_path / "out", topology_path=tmp_path / "topology.toml")
     netlist = (tmp_path / "out" / "crr_frontend.spice").read_text()
     assert "sg13_lv_nmos w=3u l=0.13u ng=1" in netlist and "w=2.88u" not in netlist
+
+
+# the sizer's R_FB
+
+def fake_gain(monkeypatch, at_10k):
+    """Gains of an ideal stage: at_10k dB at 10 kohm, 6 dB more for each doubling."""
+    from sorge.sizing import choose
+
+    def predict_gain(half, design, spec, tables):
+        return {"gain_db": at_10k[half] + 20 * math.log10(design["size"]["r_fb"]["r_ohm"] / 10e3)}
+
+    monkeypatch.setattr(choose.figures, "predict", predict_gain)
+    return [{"name": name} for name in at_10k]
+
+
+def choose_with(monkeypatch, at_10k, target=28.0, margin=2.0):
+    from sorge.sizing import choose
+
+    corners = fake_gain(monkeypatch, at_10k)
+    spec = {"target": {"conversion_gain": {"min": target}}, "sizing": {"margin_db": margin}}
+    design = predict.design_of(load_topology(), load_spec(SPEC))
+    return choose.r_fb_for_margin(design, corners, spec, lambda candidate, corner: (corner["name"], None))
+
+
+@pytest.mark.parametrize("at_10k", [{"a": 27.0, "b": 29.0}, {"a": 29.0, "b": 27.0}])
+def test_r_fb_meets_the_worst_corner_in_either_order(monkeypatch, at_10k):
+    # 27 dB at 10 kohm needs 3 dB more: 14.13 kohm, so 14.5 kohm on the 0.5 kohm grid
+    assert choose_with(monkeypatch, at_10k) == 14500
+
+
+def test_r_fb_exactly_on_a_grid_step(monkeypatch):
+    # 30 - 20 log10(1.2) dB at 10 kohm reaches 30 dB at exactly 12 kohm
+    assert choose_with(monkeypatch, {"a": 30 - 20 * math.log10(1.2)}) == 12000
+
+
+def test_r_fb_out_of_reach_stops(monkeypatch):
+    with pytest.raises(SizingError, match="no R_FB up to 200 kohm"):
+        choose_with(monkeypatch, {"a": 0.0})
+
+
+def test_r_fb_copy_follows_the_choice():
+    from sorge.sizing import choose
+
+    design = predict.design_of(load_topology(), load_spec(SPEC))
+    assert choose.with_r_fb(design, 14000)["size"]["r_fb_replica"]["r_ohm"] == 224000

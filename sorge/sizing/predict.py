@@ -5,7 +5,7 @@ from pathlib import Path
 
 from sorge import ROOT
 from sorge.gmid import build
-from sorge.sizing import bias, figures, headroom
+from sorge.sizing import bias, choose, figures, headroom
 from sorge.sizing.device import SizingError
 
 # a row of the sign-off, the predicted figure that stands for it, and its unit
@@ -155,3 +155,20 @@ def predict(topology, spec, kit, config_path, table_root=None):
 def default_config(kit):
     names = {"ihp-sg13g2": "crr_sg13g2", "sky130A": "crr_sky130"}
     return ROOT / "signoff" / f"{names[kit['name']]}.toml"
+
+
+def sizer_r_fb(topology, spec, kit, config_path, table_root=None):
+    """The R_FB the sizer would choose for the wanted gain margin at every corner. R_FB
+    leaves the gate chain alone, so each corner keeps the well bias of the given design."""
+    tables = build.load_tables(kit, table_root)
+    design = design_of(topology, spec, kit)
+    corners = signoff_corners(config_path)
+    forward = {}
+    for corner in corners:
+        _, forward[corner["name"]] = well_bias(design, corner, corner_tables(tables, corner), spec)
+
+    def solve(candidate, corner):
+        here = corner_tables(tables, corner)
+        return bias.solve(candidate, corner, here, well_forward_v=forward[corner["name"]]), here
+
+    return choose.r_fb_for_margin(design, corners, spec, solve)
