@@ -63,7 +63,9 @@ def predict(stack, design, spec, tables):
     room = stack.source_ai - stack.ai["vdsat"] - stack.out
     iip3_room = linearity.room_term(room, gain, source_ohm)
 
-    idd = 2 * stack.i_half + 4 * stack.i_ls + BIAS_CURRENT_A + design["ibias_a"]
+    # each I_LS source feeds R_FB and the fixed sink R_D at its TIA input
+    i_source = stack.i_ls + stack.tia.vgs / sizes["r_sink"]["r_ohm"]
+    idd = 2 * stack.i_half + 4 * i_source + BIAS_CURRENT_A + design["ibias_a"]
     margins = stack.margins()
     return {
         "gain_db": gain_db,
@@ -74,6 +76,7 @@ def predict(stack, design, spec, tables):
         "iip3_lnta_dbm": iip3_lnta,
         "iip3_room_dbm": iip3_room,
         "idd_ma": idd * 1e3,
+        "i_ls_ua": i_source * 1e6,
         "sat_margin_mv": 1e3 * min(margins.values()),
         "gm_eff_ms": front["gm_eff"] * 1e3,
         "k_x": k_x,

@@ -111,7 +111,6 @@ def predict_corner(design, corner, tables, spec):
     result.update({f"headroom_{name}_mv": 1e3 * value for name, value in terms.items()})
     result["headroom_mv"] = 1e3 * min(terms.values())
     result["z_v"], result["x_v"], result["out_v"] = half.z, half.x, half.out
-    result["i_ls_ua"] = half.i_ls * 1e6
     return result
 
 
