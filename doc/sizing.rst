@@ -118,7 +118,7 @@ that stop.
 Predicted beside measured
 -------------------------
 
-The figures below are the predictions of this design (commit 5ec36ea's sorge design)
+The figures below are the predictions of this design (commit fe0db7d's sorge design)
 against the signoff run of commit ed1b8fb's CI, on the schematic. The netlist is the same
 in both (sha256 c2fe80f3). The prediction check holds
 only the tt column, to 3 dB for figures in dB and 30 % for the others.
@@ -130,7 +130,7 @@ gain (dB)          32.77 / 31.35    33.16 / 32.88    31.55 / 29.64    30.50 / 29
 IF bandwidth (MHz) 55.67 / 45.60    54.56 / 46.42    53.47 / 43.45    55.67 / 40.53
 NF DSB (dB)        6.00 / 5.97      5.74 / 4.68      6.48 / 7.69      6.69 / 7.56
 IIP3 (dBm)         -21.95 / -21.29  -25.17 / -17.81  -20.64 / -24.06  -29.65 / -24.16
-supply (mA)        2.13 / 2.14      2.16 / 2.23      2.11 / 2.08      2.11 / 2.06
+supply (mA)        2.19 / 2.14      2.24 / 2.23      2.15 / 2.08      2.15 / 2.06
 sat margin (mV)    58.7 / 76.5      99.3 / 87.8      50.9 / 57.3      50.8 / 57.1
 headroom (mV)      51.3 / 53.5      21.4 / 10.4      28.4 / 18.8      -19.7 / 6.2
 peaking (dB)       0 / 0            0 / 0            0 / 0            0 / 0
