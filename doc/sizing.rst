@@ -120,8 +120,8 @@ Predicted beside measured
 
 The figures below are the predictions of this design (commit fe0db7d's sorge design)
 against the signoff run of commit ed1b8fb's CI, on the schematic. The netlist is the same
-in both (sha256 c2fe80f3). The prediction check holds
-only the tt column, to 3 dB for figures in dB and 30 % for the others.
+in both (sha256 c2fe80f3). The prediction check holds only the tt column, to 3 dB for
+figures in dB and 30 % for the others.
 
 =================  ===============  ===============  ===============  ===============
 Row                tt               ss_cold          ff_hot           ff_hot_lv_wcs
