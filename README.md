@@ -25,7 +25,9 @@ klayout, matplotlib) and any missing Debian package, then calls `make check`.
 The pieces can be run one at a time:
 
     python3 -m sorge design specs/crr_lband.toml --kit ihp-sg13g2
-                                                   # predictions, sizes, netlist, layout, manifest
+                                                   # predictions, sizes, netlist, layout,
+                                                   # manifest; prints the rows short of
+                                                   # margin and the sizer's R_FB
     python3 -m sorge report specs/crr_lband.toml --kit ihp-sg13g2
                                                    # refuses a stale or partial run, then
                                                    # predictions against its tt figures
