@@ -192,4 +192,6 @@ get one device's noise out of a shared circuit. Writing the whole noise plot ins
 picking 54 vectors out of it by name took the build from 68.9 to 40.8 s, on the grid as it
 then was (six ihp-sg13g2 lengths, no C_db). A 100 mV noise grid would save about another
 10 s, at 3.6 to 35 % interpolation error, and leaving drain voltages out of the noise grid
-gave 14 to 180 %, so neither was taken. signoff/pending carries the miss (sorge:tables:build_time).
+gave 14 to 180 %, so neither was taken. The KLU solver was tried as well: ngspice 45 runs
+no noise analysis under it, and the DC sweeps of an ihp-sg13g2 table took 1.11 s with it
+against 1.09 s without, with the same values to 1e-10. signoff/pending carries the miss (sorge:tables:build_time).
