@@ -146,6 +146,12 @@ the bench finds 6.2 mV. The well loop at ss_cold is modelled as regulating, whil
 schematic it is open at its drive limits (sorge:bias:well_loop_open_cold), so the headroom
 there reads 11 mV high.
 
+IIP3 is right at tt and wrong in its trend over the corners. The model's output-room term
+follows the AI devices' room at each output (405, 365 and 210 mV at ff_hot, tt and
+ss_cold in the ed1b8fb run's dc bench), while the measured IIP3 (-24.1, -21.3 and
+-17.8 dBm) follows the LNTA's saturation margin (M_LP's 57, 77 and 88 mV). The next form
+of the model should take the swing at X against that margin as its limiting term.
+
 Three inputs of the model are measured rather than predicted: the gate clamp's room
 against temperature (0.40, 0.47 and 0.57 V at -40, 27 and 125 C, less the 65 mV it holds
 Z over it, doc/bias.rst), the well loop's 29 mV target, and the plan's 0.1 mA bias budget.
