@@ -123,6 +123,8 @@ def table_vdsat(run_dir, topology, nodes):
         drain, gate, source, body = (_voltage(nodes, net) for net in device["nets"])
         sign = 1.0 if kind == "nmos" else -1.0
         vgs, vds, vsb = sign * (gate - source), sign * (drain - source), sign * (source - body)
+        # a device outside the grid's V_DS (deep in triode, or reversed) is read at its edge;
+        # its margin still takes the probed V_DS
         axis = lookup.axes["vds"]
         vds = min(max(vds, float(axis[0])), float(axis[-1]))
         length = grid_length(lookup, topology["size"][device["size"]]["l_um"])
