@@ -1,4 +1,5 @@
 import copy
+import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -138,15 +139,24 @@ def test_gap_refuses_a_lookup_that_needs_it():
 
 # raw files
 
-def test_raw_reader_reads_every_plot():
-    plots = read_plots(CASES / "raw" / "good.raw")
+@pytest.fixture
+def raw_cases(tmp_path):
+    spec = importlib.util.spec_from_file_location("make_cases", CASES / "tables" / "make_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    module.write_raw_cases(tmp_path)
+    return tmp_path
+
+
+def test_raw_reader_reads_every_plot(raw_cases):
+    plots = read_plots(raw_cases / "good.raw")
     assert len(plots) == 2 and plots[1]["@m.x0_0.mcase[id]"][4] == pytest.approx(4e-6)
 
 
 @pytest.mark.parametrize("name", ["truncated.raw", "garbled_header.raw", "no_binary.raw", "absent.raw"])
-def test_raw_reader_refuses_a_broken_file(name):
+def test_raw_reader_refuses_a_broken_file(raw_cases, name):
     with pytest.raises(RawError, match=name):
-        read_plots(CASES / "raw" / name)
+        read_plots(raw_cases / name)
 
 
 # keys and sweep definitions

@@ -1,7 +1,8 @@
-"""Writes the table and raw-file cases of tests/test_tables.py (PYTHONPATH=.
+"""Writes the table cases of tests/test_tables.py (PYTHONPATH=.
 python3 tests/cases/tables/make_cases.py). The tables come from a smooth made-up device on a
 small grid, so they are not any kit's figures; every file but good.npz and good.raw
-is broken in one way that the readers must refuse."""
+is broken in one way that the readers must refuse. The raw files are written by the
+tests themselves through write_raw_cases."""
 
 import json
 from pathlib import Path
@@ -12,7 +13,6 @@ from sorge.gmid import table
 from sorge.gmid.families import QUANTITIES
 
 HERE = Path(__file__).resolve().parent
-RAW = HERE.parent / "raw"
 
 AXES = {
     "lengths_um": np.array([0.2, 1.0]),
@@ -50,6 +50,17 @@ def write_raw(path, plots, truncate=0, count_offset=0):
         data += ("\n".join(header) + "\nBinary:\n").encode()
         data += np.asarray(rows, dtype="<f8").tobytes()
     path.write_bytes(data[:len(data) - truncate] if truncate else data)
+
+
+def write_raw_cases(folder):
+    """The raw-file cases, written where a test asks: waveform files are not committed."""
+    folder = Path(folder)
+    names = ["v(v-sweep)", "v(d)", "i(@m.x0_0.mcase[id])"]
+    rows = [[0.1 * index, 0.4, 1e-6 * index] for index in range(5)]
+    write_raw(folder / "good.raw", [(names, rows), (names, rows)])
+    write_raw(folder / "truncated.raw", [(names, rows), (names, rows)], truncate=12)
+    write_raw(folder / "garbled_header.raw", [(names, rows)], count_offset=1)
+    (folder / "no_binary.raw").write_text("Title: case\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tx\tvoltage\n")
 
 
 def main():
@@ -92,12 +103,7 @@ def main():
     arrays["meta"] = np.array(json.dumps(dict(meta_text, format=0)))
     np.savez(HERE / "old_format.npz", **arrays)
 
-    names = ["v(v-sweep)", "v(d)", "i(@m.x0_0.mcase[id])"]
-    rows = [[0.1 * index, 0.4, 1e-6 * index] for index in range(5)]
-    write_raw(RAW / "good.raw", [(names, rows), (names, rows)])
-    write_raw(RAW / "truncated.raw", [(names, rows), (names, rows)], truncate=12)
-    write_raw(RAW / "garbled_header.raw", [(names, rows)], count_offset=1)
-    (RAW / "no_binary.raw").write_text("Title: case\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tx\tvoltage\n")
+
 
 
 if __name__ == "__main__":
