@@ -216,3 +216,13 @@ def test_r_fb_copy_follows_the_choice():
 
     design = predict.design_of(load_topology(), load_spec(SPEC))
     assert choose.with_r_fb(design, 14000)["size"]["r_fb_replica"]["r_ohm"] == 224000
+
+
+def test_z_ai_curves_start_at_r_s():
+    from sorge.sizing import plots
+
+    curves = plots.z_ai_curves(load_kit("ihp-sg13g2"), load_spec(SPEC), load_topology(), np.array([1e4, 1.3e9]))
+    r_s = load_topology()["size"]["r_s"]["r_ohm"]
+    for corner, values in curves.items():
+        assert abs(values[0]) == pytest.approx(r_s, rel=0.02), corner
+        assert abs(values[1]) > 2 * r_s, corner
