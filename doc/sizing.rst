@@ -25,7 +25,7 @@ kit file stops the command with the file and the field, and nothing is written.
 Bias copies by rule
 -------------------
 
-Fourteen sizes of the bias are copies of others at a fixed ratio, and
+Sixteen sizes of the bias are copies of others at a fixed ratio, and
 sorge/sizing/rules.py derives them from their masters, so that a change to a signal device
 carries over to the bias that tracks it:
 
@@ -44,7 +44,13 @@ M_AI_SINK, M_NREF, M_SD, M_ROOM_PTAT,   4 um NMOS mirror unit
 M_NW_LIM, M_PW_LIM
 M_TIA_REP_SRC, M_LOB_SRC                three units and one unit of the 16 um by 2 um
                                         PMOS mirror unit
+the gate clamp's and the well           half and a quarter of the servo amplifier's
+amplifier's tails                       1.6 um by 2 um tail
 ======================================  ===============================================
+
+Other bias sizes follow their reasons only roughly (the V_LOB replica and the servo's
+reference pair at the TIA's current density, M_SS at 10/9 of three units), so rules
+for them would move the design, and they stay hand sizes.
 
 The rules give exactly the hand sizes of attempt 3, so the netlist that ``sorge design``
 writes is the one of the hand design, byte for byte (sha256 c2fe80f3), and sizes.toml

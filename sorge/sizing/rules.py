@@ -37,6 +37,8 @@ RULES = (
     Rule("m_well_limit", "m_sink", 0.4, "four tenths of a mirror unit"),
     Rule("m_pbias3", "m_pbias", 3, "three PMOS mirror units"),
     Rule("m_lob_source", "m_pbias", 1, "one PMOS mirror unit"),
+    Rule("m_clamp_tail", "m_ota_tail", 1 / 2, "half the amplifiers' tail, for the gate clamp's slower loop"),
+    Rule("m_well_tail", "m_ota_tail", 1 / 4, "a quarter of the amplifiers' tail, for the well loop's low crossing"),
 )
 
 
