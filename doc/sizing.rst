@@ -44,8 +44,8 @@ M_AI_SINK, M_NREF, M_SD, M_ROOM_PTAT,   4 um NMOS mirror unit
 M_NW_LIM, M_PW_LIM
 M_TIA_REP_SRC, M_LOB_SRC                three units and one unit of the 16 um by 2 um
                                         PMOS mirror unit
-the gate clamp's and the well           half and a quarter of the servo amplifier's
-amplifier's tails                       1.6 um by 2 um tail
+M_CL_TAIL, M_WA_TAIL                    half and a quarter of the servo amplifier's
+                                        1.6 um by 2 um tail
 ======================================  ===============================================
 
 Other bias sizes follow their reasons only roughly (the V_LOB replica and the servo's
