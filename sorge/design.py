@@ -23,8 +23,8 @@ from sorge.sizing import rules
 from sorge.spec import load_spec
 
 FIGURE_ORDER = ("gain_db", "bw_mhz", "peaking_db", "nf_dsb_db", "iip3_dbm", "iip3_lnta_dbm",
-                "iip3_room_dbm", "idd_ma", "sat_margin_mv", "headroom_mv", "headroom_gate_mv", "headroom_output_mv",
-                "headroom_window_mv", "gate_chain_mv",
+                "iip3_swing_dbm", "iip3_room_dbm", "idd_ma", "sat_margin_mv", "headroom_mv",
+                "headroom_gate_mv", "headroom_output_mv", "headroom_window_mv", "gate_chain_mv",
                 "output_chain_mv", "inverter_window_mv", "gm_eff_ms", "k_x", "k_tia", "k_in_p",
                 "k_in_n", "k_z", "tia_loop_gain", "r_on_ohm", "z_in_x_ohm", "z_v", "x_v", "out_v",
                 "i_ls_ua", "well_forward_mv", "fault_gain_db")

@@ -1,3 +1,4 @@
+import itertools
 import math
 from pathlib import Path
 from types import SimpleNamespace
@@ -18,9 +19,15 @@ SPEC = ROOT / "specs" / "crr_lband.toml"
 
 # each part's equation against a hand figure
 
-def test_iip3_takes_the_lower_term_in_either_order():
-    assert linearity.iip3(-10.0, -25.0) == -25.0
-    assert linearity.iip3(-25.0, -10.0) == -25.0
+@pytest.mark.parametrize("terms", list(itertools.permutations((-10.0, -25.0, -18.0))))
+def test_iip3_takes_the_lowest_term_in_any_order(terms):
+    assert linearity.iip3(*terms) == -25.0
+
+
+def test_swing_term_by_hand():
+    # margins of 60 and 80 mV leave 70 mV of room at X; 2 V at X per volt of EMF puts IP3
+    # at 35 mV of EMF, 3.0625 uW into 50 ohm
+    assert linearity.swing_term(0.06, 0.08, 2.0, 50) == pytest.approx(10 * math.log10(3.0625e-3), abs=1e-9)
 
 
 def test_room_term_by_hand():
@@ -93,7 +100,7 @@ def test_sizer_predicts_every_corner_with_the_well_bias():
     for figures in predictions.values():
         assert figures["gate_chain_mv"] >= 0 and figures["output_chain_mv"] >= 0
         assert 20 < figures["gain_db"] < 45 and figures["iip3_dbm"] == min(
-            figures["iip3_lnta_dbm"], figures["iip3_room_dbm"])
+            figures["iip3_lnta_dbm"], figures["iip3_swing_dbm"], figures["iip3_room_dbm"])
 
 
 def test_sizer_on_the_sky130_tables_gives_a_point_or_names_the_condition():

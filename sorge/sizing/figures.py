@@ -6,8 +6,8 @@ current at X between the LNTA's own output impedance and the mixer's input imped
 which is the switch resistance plus the TIA input impedance reflected by the 25 %
 mixer. Each TIA input takes current from both halves, so the reflection factor is
 twice the single-ended 2/pi^2. The IF response comes from a nodal solution of the TIA
-with its input and load capacitances. IIP3 is the lower of the LNTA's g_m3 term and the
-output-room term. NF is the LNTA term 2 gamma/(g_m,eff R_S) plus the baseband resistors and
+with its input and load capacitances. IIP3 is the lowest of the LNTA's g_m3 term, its
+swing term at X and the output-room term. NF is the LNTA term 2 gamma/(g_m,eff R_S) plus the baseband resistors and
 devices referred to the input, in double-sideband form.
 """
 
@@ -56,24 +56,28 @@ def predict(stack, design, spec, tables):
     factor = 1 + (lnta_noise + baseband_in) / (thermal * source_ohm)
     nf_db = 10 * math.log10(factor)
 
-    # IIP3: LNTA term from g_m3, output term from the room above the AI's edge
+    # IIP3: the LNTA's g_m3 and its swing at X, and the room above the AI's edge at the output
     a1 = stack.lp["gm"] + stack.ln["gm"]
     a3 = (stack.lp["gm3"] + stack.ln["gm3"]) / 6
     iip3_lnta = linearity.lnta_term(a1, a3, front["gm_eff"] / a1, source_ohm)
+    margins = stack.margins()
+    # each half's gates see half the EMF; the mixer's share of the RF current sets X
+    x_per_emf = front["gm_eff"] * k_x * abs(z_in_x) / 2
+    iip3_swing = linearity.swing_term(margins["M_LP"], margins["M_LN"], x_per_emf, source_ohm)
     room = stack.source_ai - stack.ai["vdsat"] - stack.out
     iip3_room = linearity.room_term(room, gain, source_ohm)
 
     # each I_LS source feeds R_FB and the fixed sink R_D at its TIA input
     i_source = stack.i_ls + stack.tia.vgs / sizes["r_sink"]["r_ohm"]
     idd = 2 * stack.i_half + 4 * i_source + BIAS_CURRENT_A + design["ibias_a"]
-    margins = stack.margins()
     return {
         "gain_db": gain_db,
         "bw_mhz": bw_hz / 1e6,
         "peaking_db": peaking_db,
         "nf_dsb_db": nf_db,
-        "iip3_dbm": linearity.iip3(iip3_lnta, iip3_room),
+        "iip3_dbm": linearity.iip3(iip3_lnta, iip3_swing, iip3_room),
         "iip3_lnta_dbm": iip3_lnta,
+        "iip3_swing_dbm": iip3_swing,
         "iip3_room_dbm": iip3_room,
         "idd_ma": idd * 1e3,
         "i_ls_ua": i_source * 1e6,

@@ -1,7 +1,10 @@
-"""In-band IIP3: the lower of the LNTA's term and the output-room term.
+"""In-band IIP3: the lowest of the LNTA's g_m3 term, its swing term at X and the
+output-room term.
 
-Both are given as the available power of the differential source, whose EMF reaches
-the pins unloaded because the gates draw little current.
+All are given as the available power of the differential source, whose EMF reaches the
+pins unloaded because the gates draw little current. The swing term takes IP3 where the
+RF swing at X reaches the room that M_LP and M_LN leave between their saturation edges,
+the mean of their two margins.
 """
 
 import math
@@ -30,5 +33,11 @@ def room_term(room_v, gain, source_ohm):
     return _dbm(oip3_amplitude / gain, source_ohm)
 
 
-def iip3(lnta_dbm, room_dbm):
-    return min(lnta_dbm, room_dbm)
+def swing_term(margin_p, margin_n, x_per_emf, source_ohm):
+    """From the room at X: x_per_emf is the RF amplitude at X per volt of source EMF."""
+    room = max((margin_p + margin_n) / 2, 1e-6)
+    return _dbm(room / x_per_emf, source_ohm)
+
+
+def iip3(*terms_dbm):
+    return min(terms_dbm)
