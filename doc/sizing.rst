@@ -93,7 +93,8 @@ tia.py         k_TIA, the loop gain, Z_in at the IF, and the IF response from a 
                solution with C_RF, the TIA's own capacitances, C_FB and the 0.5 pF load
 ai.py          Z_AI of the thesis's equation 4.5 ("Low-Power Wideband Receiver Front-End
                Design for Short-Range IoT Applications", Chapter 4), for ``make plots``
-linearity.py   IIP3, the lower of the LNTA term (from g_m3) and the output-room term
+linearity.py   IIP3, the lowest of the LNTA's g_m3 term, its swing term at X and the
+               output-room term
 figures.py     gain = (sqrt 2/pi) g_m,eff R_FB k_TIA k_X; NF from the LNTA term of the plan
                plus R_FB, the fixed sink, the I_LS source, the TIA and the AI drains at each
                output, in double-sideband form; the supply current of both stacks, four
@@ -124,7 +125,7 @@ that stop.
 Predicted beside measured
 -------------------------
 
-The figures below are the predictions of this design (commit fe0db7d's sorge design)
+The figures below are the predictions of this design (commit 6563043's sorge design)
 against the signoff run of commit ed1b8fb's CI, on the schematic. The netlist is the same
 in both (sha256 c2fe80f3). The prediction check holds only the tt column, to 3 dB for
 figures in dB and 30 % for the others.
@@ -135,7 +136,7 @@ Row                tt               ss_cold          ff_hot           ff_hot_lv_
 gain (dB)          32.77 / 31.35    33.16 / 32.88    31.55 / 29.64    30.50 / 29.72
 IF bandwidth (MHz) 55.67 / 45.60    54.56 / 46.42    53.47 / 43.45    55.67 / 40.53
 NF DSB (dB)        6.00 / 5.97      5.74 / 4.68      6.48 / 7.69      6.69 / 7.56
-IIP3 (dBm)         -21.95 / -21.29  -25.17 / -17.81  -20.64 / -24.06  -29.65 / -24.16
+IIP3 (dBm)         -22.57 / -21.29  -25.17 / -17.81  -23.28 / -24.06  -29.65 / -24.16
 supply (mA)        2.19 / 2.14      2.24 / 2.23      2.15 / 2.08      2.15 / 2.06
 sat margin (mV)    58.7 / 76.5      99.3 / 87.8      50.9 / 57.3      50.8 / 57.1
 headroom (mV)      51.3 / 53.5      21.4 / 10.4      28.4 / 18.8      -19.7 / 6.2
@@ -152,11 +153,19 @@ the bench finds 6.2 mV. The well loop at ss_cold is modelled as regulating, whil
 schematic it is open at its drive limits (sorge:bias:well_loop_open_cold), so the headroom
 there reads 11 mV high.
 
-IIP3 is right at tt and wrong in its trend over the corners. The model's output-room term
-follows the AI devices' room at each output (405, 365 and 210 mV at ff_hot, tt and
-ss_cold in the ed1b8fb run's dc bench), while the measured IIP3 (-24.1, -21.3 and
--17.8 dBm) follows the LNTA's saturation margin (M_LP's 57, 77 and 88 mV). The next form
-of the model should take the swing at X against that margin as its limiting term.
+IIP3 has three terms. The LNTA's g_m3 term reads +4 dBm and never limits. The swing term
+takes IP3 where the RF swing at X reaches the room between M_LP's and M_LN's saturation
+edges (the mean of their margins), and the output-room term takes it 10 dB above the point
+where the output swing reaches the room over the AI's saturation edge, the plan's form of
+the output limit. The swing term was added after reading the ed1b8fb run: its measured
+IIP3 (-24.1, -21.3 and -17.8 dBm at ff_hot, tt and ss_cold) follows the LNTA's margins
+(M_LP's 57, 77 and 88 mV) and not the AI's room (405, 365 and 210 mV). Put the other way,
+the predicted swing at X at the measured IIP3 is 0.84 to 1.16 times the mean margin at the
+four corners. So IIP3 at tt is no longer a blind prediction. The swing term gives -22.6,
+-19.8, -23.3 and -23.5 dBm at the four corners against -21.3, -17.8, -24.1 and -24.2 dBm.
+The output-room term still limits at ss_cold and ff_hot_lv_wcs (-25.2 and -29.6 dBm), 7.4
+and 5.5 dB under the measured figures, so on this design the output room does not limit
+IIP3 the way its 10 dB rule assumes.
 
 Three inputs of the model are measured rather than predicted: the gate clamp's room
 against temperature (0.40, 0.47 and 0.57 V at -40, 27 and 125 C, less the 65 mV it holds
