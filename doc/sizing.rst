@@ -160,8 +160,8 @@ where the output swing reaches the room over the AI's saturation edge, the plan'
 the output limit. The swing term was added after reading the ed1b8fb run: its measured
 IIP3 (-24.1, -21.3 and -17.8 dBm at ff_hot, tt and ss_cold) follows the LNTA's margins
 (M_LP's 57, 77 and 88 mV) and not the AI's room (405, 365 and 210 mV). Put the other way,
-the predicted swing at X at the measured IIP3 is 0.84 to 1.16 times the mean margin at the
-four corners. So IIP3 at tt is no longer a blind prediction. The swing term gives -22.6,
+the swing at X that the model predicts at the measured IIP3 is 0.84 to 1.16 times the mean
+of the dc bench's two LNTA margins at the four corners. So IIP3 at tt is no longer a blind prediction. The swing term gives -22.6,
 -19.8, -23.3 and -23.5 dBm at the four corners against -21.3, -17.8, -24.1 and -24.2 dBm.
 The output-room term still limits at ss_cold and ff_hot_lv_wcs (-25.2 and -29.6 dBm), 7.4
 and 5.5 dB under the measured figures, so on this design the output room does not limit
