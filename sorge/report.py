@@ -98,6 +98,8 @@ def read_values(path):
                 raise ReportError(f"{path}:{number}: {line[2]!r} is no number") from None
             if not math.isfinite(value):
                 raise ReportError(f"{path}:{number}: {line[2]!r} is not finite")
+            if (line[0], line[1]) in values:
+                raise ReportError(f"{path}:{number}: {line[0]} at {line[1]} a second time")
             values[(line[0], line[1])] = value
     if not values:
         raise ReportError(f"{path}: no values")
@@ -113,9 +115,14 @@ def read_predictions(path):
     predictions = {}
     for row in rows:
         try:
-            predictions[row["corner"]] = {key: float(value) for key, value in row.items() if key != "corner"}
+            figures = {key: float(value) for key, value in row.items() if key != "corner"}
+            corner = row["corner"]
         except (KeyError, ValueError, TypeError) as error:
             raise ReportError(f"{path}: garbled predictions ({error})") from None
+        bad = [key for key, value in figures.items() if not math.isfinite(value)]
+        if bad:
+            raise ReportError(f"{path}: {', '.join(bad)} at {corner} is not finite")
+        predictions[corner] = figures
     return predictions
 
 

@@ -91,6 +91,7 @@ def test_a_run_of_another_netlist_is_refused(tmp_path):
 @pytest.mark.parametrize("case, words", [
     ("values_garbled.csv", "is no number"),
     ("values_short_line.csv", "4 fields"),
+    ("values_repeated.csv", "iip3 at tt a second time"),
     ("absent.csv", "no values.csv"),
 ])
 def test_a_garbled_values_file_is_refused(case, words):
@@ -123,6 +124,11 @@ def test_relative_bar_just_inside_and_past_in_both_senses(ratio, within):
     relative = (predicted["idd_ma"] - value) / value
     assert abs(relative) == pytest.approx(abs(ratio - 1), rel=1e-9)
     assert verdicts(predicted, measured(supply_current=value))["supply_current"] is within
+
+
+def test_a_non_finite_prediction_is_refused():
+    with pytest.raises(report.ReportError, match="bw_mhz at tt is not finite"):
+        report.read_predictions(CASES / "predictions_nan.csv")
 
 
 def test_a_missing_row_is_refused():

@@ -38,23 +38,28 @@ def read_figure(path, name):
     return found[0]
 
 
-def corners(config_path, root=Path(".")):
-    """Corner names of a configuration, those of the file it includes first."""
+def corner_entries(config_path, root=Path(".")):
+    """Every [[corner]] table of a configuration, those of the file it includes first."""
     with open(config_path, "rb") as handle:
         config = tomllib.load(handle)
-    names = []
+    entries = []
     if "include" in config:
-        names = corners(Path(root) / config["include"], root)
+        entries = corner_entries(Path(root) / config["include"], root)
     listed = config.get("corner", [])
     if not isinstance(listed, list):
         raise MeasureError(f"{config_path} has a corner table that is no list")
     for corner in listed:
         if not isinstance(corner, dict) or not isinstance(corner.get("name"), str):
             raise MeasureError(f"{config_path} has a [[corner]] without a name")
-        names.append(corner["name"])
-    if not names:
+        entries.append(corner)
+    if not entries:
         raise MeasureError(f"{config_path} names no corner")
-    return names
+    return entries
+
+
+def corners(config_path, root=Path(".")):
+    """Corner names of a configuration, those of the file it includes first."""
+    return [corner["name"] for corner in corner_entries(config_path, root)]
 
 
 def compare(run_dir, corner_names, limit_db=LIMIT_DB):

@@ -13,7 +13,7 @@ devices referred to the input, in double-sideband form.
 
 import math
 
-from sorge.sizing import linearity, lnta, mixer, tia
+from sorge.sizing import equations, linearity, lnta, mixer, tia
 
 BOLTZMANN = 1.380649e-23
 # bias branches outside the stacks, as budgeted
@@ -36,7 +36,8 @@ def predict(stack, design, spec, tables):
     back = tia.tia(stack, design, spec, spec["signal"]["if_hz"])
     z_in_x = mixer.input_impedance(r_on, back["z_in"])
     k_x = mixer.current_share(front["z_out"], z_in_x)
-    gain = math.sqrt(2) / math.pi * front["gm_eff"] * r_fb * back["k_tia"] * k_x
+    # g_m,eff already carries k_IN and k_Z
+    gain = equations.conversion_gain(front["gm_eff"], r_fb, k_tia=back["k_tia"], k_x=k_x)
     gain_db = 20 * math.log10(gain)
 
     source_conductance = mixer.REFLECTION / (r_on + abs(front["z_out"]))

@@ -1,10 +1,8 @@
 """Predicted figures of a sized CRR at every corner of its sign-off configuration."""
 
-import tomllib
-from pathlib import Path
-
 from sorge import ROOT
 from sorge.gmid import build
+from sorge.measure import agree
 from sorge.sizing import bias, choose, figures, headroom
 from sorge.sizing.device import SizingError
 
@@ -52,13 +50,7 @@ def short_of(margin_rows, wanted_db):
 
 def signoff_corners(config_path):
     """Every [[corner]] of a configuration and the limits file it includes."""
-    config_path = Path(config_path)
-    with open(config_path, "rb") as handle:
-        config = tomllib.load(handle)
-    corners = []
-    if "include" in config:
-        corners = signoff_corners(config_path.parent / Path(config["include"]).name)
-    return corners + list(config.get("corner", []))
+    return agree.corner_entries(config_path, ROOT)
 
 
 def design_of(topology, spec, kit=None):
