@@ -16,16 +16,65 @@ mixer_quad.gds     the layout of what is drawn so far
 manifest.json      the sha256 of the four files above, and when they were written
 =================  ==================================================================
 
-The signal path's sizes are still the hand sizes of attempt 3 of the corner study. The
-bias copies follow from them by rule (below), the sizer predicts and checks the result,
-and the part of it that chooses sizes for a 2 dB margin is not written yet
-(signoff/pending, sorge:sizing:choice). A garbled or incomplete specification, topology or
-kit file stops the command with the file and the field, and nothing is written.
+The sizer chooses the signal path from the topology's ``[choice]`` entries, the bias
+copies follow by rule (below), and every other size is a hand size of the topology with
+its reason. A garbled or incomplete specification, topology or kit file stops the command
+with the file and the field, and nothing is written. ``sorge netlist`` and ``sorge layout``
+take the sizes.toml that ``sorge design`` last wrote, and stop if there is none.
+
+What the sizer chooses
+----------------------
+
+The four stack devices are sized by the gm/ID method. Their inversion level and length
+are our choice, and the sizer reads from the typical table the current per width at that
+g_m/I_D and at the device's own V_DS, so the width is the device's current over that
+density, rounded to whole fingers. The V_DS come from the solved stack, so the sizing and
+the stack solution take three rounds together. The other choices each trade one thing
+against another at every corner of the sign-off, and the sizer takes them in this order:
+
+==============  ===================================  ===============================================
+Size            Choice                               What it gives for specs/crr_lband.toml
+==============  ===================================  ===============================================
+M_LP            g_m/I_D 13, L 0.13 um, 10 um         240 um in 24 fingers at 1 mA
+                fingers
+M_LN            g_m/I_D 18, L 0.13 um, 8 um fingers  288 um in 36 fingers at 1 mA
+M_AI            g_m/I_D 16.5, L 0.3 um, 10 um        240 um in 24 fingers at 0.25 mA
+                fingers
+M_TIA           g_m/I_D 18.5, L 0.52 um, 20 um       300 um in 15 fingers at 0.5 mA
+                fingers
+M_SH            the finger count (8 um fingers)      64 um in 8 fingers: its V_GS sets X, and this
+                with the best worst-corner           count leaves M_LP and M_LN 60.6 mV each at
+                saturation margin of M_LP and M_LN   ff_hot, where they are tightest
+M_SW            the finger count (2 um fingers)      24 um in 12 fingers: R_on against the
+                with the highest worst-corner        switches' capacitance at X
+                predicted gain
+R_FB            where the worst margin of the rows   14 kohm: gain 2.49 dB, NF 3.46 dB, IIP3
+                that rise with it (gain, NF) meets   2.26 dB, IF bandwidth 9.24 dB at their worst
+                that of the rows that fall (IIP3,    corners
+                IF bandwidth), on a 0.5 kohm grid
+C_FB            the least value on a 0.01 pF grid    0.12 pF, the pole at 94.7 MHz
+                that puts the R_FB C_FB pole at or
+                under 100 MHz
+==============  ===================================  ===============================================
+
+M_LP, M_LN and M_AI come out at the hand sizes of attempt 3, whose inversion levels the
+choices restate. M_TIA is 20 um narrower, the follower and the switch differ, and R_FB is
+2 kohm lower than the hand 16 kohm, because at the hand value the IIP3 margin at
+ff_hot_lv_wcs (its output-room term) was already under the gain margin. The follower is
+sized for its level rather than its inversion, because in weak inversion g_m/I_D hardly
+moves with width. The plan's f_T >= 10 f_RF rule is not applied: it belongs to the
+thesis's common-gate input, and the hand M_LP (6.9 GHz at g_m/I_D 13) would fail it while
+the gate divider already carries its C_gg.
+
+Where R_FB's balance leaves a traded row under the specification's 2 dB of predicted
+margin, the design stops and names the row. R_FB, C_FB and the switch leave the gate chain
+alone, so their searches hold each corner's well bias from the gm/ID-sized design with
+R_FB at its starting 16 kohm.
 
 Bias copies by rule
 -------------------
 
-Sixteen sizes of the bias are copies of others at a fixed ratio, and
+Nineteen sizes of the bias are copies of others at a fixed ratio, and
 sorge/sizing/rules.py derives them from their masters, so that a change to a signal device
 carries over to the bias that tracks it:
 
@@ -44,20 +93,19 @@ M_AI_SINK, M_NREF, M_SD, M_ROOM_PTAT,   4 um NMOS mirror unit
 M_NW_LIM, M_PW_LIM
 M_TIA_REP_SRC, M_LOB_SRC                three units and one unit of the 16 um by 2 um
                                         PMOS mirror unit
+M_LOB, M_REF_D, M_REF_F                 1/50, 1/100 and 1/25 of M_TIA: the V_LOB replica
+                                        at the TIA's density, and the servo's reference
+                                        pair at twice and half of it, at 10 uA each
 M_CL_TAIL, M_WA_TAIL                    half and a quarter of the servo amplifier's
                                         1.6 um by 2 um tail
 ======================================  ===============================================
 
-Other bias sizes follow their reasons only roughly (the V_LOB replica and the servo's
-reference pair at the TIA's current density, M_SS at 10/9 of three units), so rules
-for them would move the design, and they stay hand sizes.
-
-The rules give exactly the hand sizes of attempt 3, so the netlist that ``sorge design``
-writes is the one of the hand design, byte for byte (sha256 c2fe80f3), and sizes.toml
-names the rule beside each copy. Where a hand size departs from its rule,
-``rules.departures`` lists it. The fault of the LNTA's width halves M_LN with its bias
-unchanged, so it patches the hand sizes, which the ``sorge netlist`` command writes
-without the rules.
+The remaining bias sizes (the amplifiers, their compensation, the well loop and the
+room's PTAT cell) are hand sizes. The rules reproduce the hand sizes of attempt 3 but for
+two that sat a little off the TIA's density (M_LOB 6.5 um against 6.4, M_REF_F 13 um
+against 12.8), and ``rules.departures`` lists them. The fault of the LNTA's width halves
+M_LP and M_LN with the bias unchanged, so the sizer predicts it from the chosen sizes with
+the copies left where they were.
 
 ``python3 -m sorge report specs/crr_lband.toml --kit ihp-sg13g2`` (the last step of
 ``make check``) then puts the predictions beside the last sign-off run.

@@ -41,13 +41,13 @@ def _layout(args):
 
 
 def _design(args):
-    from sorge.design import advice, design
+    from sorge.design import design
 
     from sorge.sizing.predict import short_of
     from sorge.spec import load_spec
 
     kit = _block_kit(args.kit)
-    path, margins = design(args.spec, kit)
+    path, margins, balanced = design(args.spec, kit)
     print(f"wrote {path.parent / 'sizes.toml'}, predictions.csv, the netlist, the layout and {path.name}")
     wanted = load_spec(args.spec)["sizing"]["margin_db"]
     short = short_of(margins, wanted)
@@ -55,9 +55,8 @@ def _design(args):
           f"{len(short)} of {len(margins)}")
     for row, corner, value, unit in short:
         print(f"  {row} at {corner}: {value:+.2f} {unit}")
-    chosen, kept = advice(args.spec, kit)
-    print(f"the sizer's R_FB for {wanted:g} dB over the gain target at every corner: {chosen / 1e3:g} kohm; "
-          f"the netlist keeps {kept / 1e3:g} kohm")
+    print("worst predicted margins where R_FB balances them: "
+          + ", ".join(f"{row} {value:.2f} dB" for row, value in balanced.items()))
 
 
 def _report(args):

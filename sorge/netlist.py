@@ -26,7 +26,23 @@ SIZE_FIELDS = {"nmos": ("w_um", "l_um"), "pmos": ("w_um", "l_um"), "resistor": (
                "resistor_high": ("r_ohm",), "mim": ("c_pf",)}
 
 
-def load_topology(path=None):
+# what the sizer needs of each choice
+GM_ID_FIELDS = ("gm_id", "l_um", "finger_um")
+CHOICE_FIELDS = {
+    "m_lp": GM_ID_FIELDS, "m_ln": GM_ID_FIELDS, "m_ai": GM_ID_FIELDS, "m_tia": GM_ID_FIELDS,
+    "m_shift": ("l_um", "finger_um"),
+    "m_switch": ("l_um", "finger_um"),
+    "r_fb": ("start_ohm", "step_ohm", "lowest_ohm", "highest_ohm"),
+    "c_fb": ("pole_mhz", "step_pf"),
+}
+
+
+def _positive(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and value > 0
+
+
+def load_topology(path=None, choices=False):
+    """The topology file, checked; with choices, it must also hold the sizer's [choice] entries."""
     path = Path(path or DESIGN_DIR / "topology.toml")
     try:
         with open(path, "rb") as handle:
@@ -37,9 +53,32 @@ def load_topology(path=None):
         raise TopologyError(f"{path}: garbled topology file ({error})") from None
     try:
         _check_topology(topology)
+        if choices and "choice" not in topology:
+            raise TopologyError("no [choice] entries for the sizer")
     except TopologyError as error:
         raise TopologyError(f"{path}: {error}") from None
     return topology
+
+
+def _check_choices(choices):
+    if not isinstance(choices, dict):
+        raise TopologyError("[choice] is not a table")
+    for name, fields in CHOICE_FIELDS.items():
+        choice = choices.get(name)
+        if not isinstance(choice, dict):
+            raise TopologyError(f"choice.{name} is missing")
+        for field in fields:
+            if not _positive(choice.get(field)):
+                raise TopologyError(f"choice.{name}.{field} is missing or not a positive number")
+    for name in ("m_shift", "m_switch"):
+        fingers = choices[name].get("fingers")
+        whole = isinstance(fingers, list) and len(fingers) == 2 and all(
+            isinstance(count, int) and not isinstance(count, bool) for count in fingers)
+        if not whole or not 1 <= fingers[0] <= fingers[1]:
+            raise TopologyError(f"choice.{name}.fingers must be [least, most] whole counts from 1")
+    feedback = choices["r_fb"]
+    if not feedback["lowest_ohm"] <= feedback["start_ohm"] <= feedback["highest_ohm"]:
+        raise TopologyError("choice.r_fb.start_ohm must lie from lowest_ohm to highest_ohm")
 
 
 def _check_topology(topology):
@@ -47,6 +86,9 @@ def _check_topology(topology):
     cells = topology.get("cell", {})
     if not isinstance(sizes, dict) or not isinstance(cells, dict) or not cells:
         raise TopologyError("no [cell] tables")
+    choices = topology.get("choice", {})
+    if "choice" in topology:
+        _check_choices(choices)
     for cell_name, cell in cells.items():
         roles = set()
         for device in cell.get("devices", []):
@@ -59,12 +101,14 @@ def _check_topology(topology):
                 raise TopologyError(f"{cell_name}: {role} has unknown kind {kind!r}")
             if len(device.get("nets", [])) != KINDS[kind]:
                 raise TopologyError(f"{cell_name}: {role} needs {KINDS[kind]} nets")
+            if device.get("size") in choices:
+                continue
             if device.get("size") not in sizes:
                 raise TopologyError(f"{cell_name}: {role} has unknown size {device.get('size')!r}")
             size = sizes[device["size"]]
             for field in SIZE_FIELDS[kind]:
                 value = size.get(field) if isinstance(size, dict) else None
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                if not _positive(value):
                     raise TopologyError(f"size.{device['size']}.{field} is missing or not a positive number")
         for instance in cell.get("instances", []):
             child = cells.get(instance["cell"])
@@ -72,6 +116,34 @@ def _check_topology(topology):
                 raise TopologyError(f"{cell_name}: instance of unknown cell {instance['cell']}")
             if len(instance["nets"]) != len(child["ports"]):
                 raise TopologyError(f"{cell_name}: {instance['role']} has the wrong net count")
+
+
+def load_sizes(path):
+    """The sizes that sorge design wrote, without their sources."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            entries = tomllib.load(handle)
+    except FileNotFoundError:
+        raise TopologyError(f"{path}: no sizes; sorge design writes them") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TopologyError(f"{path}: garbled sizes file ({error})") from None
+    return {name: {key: value for key, value in entry.items() if key != "source"} for name, entry in entries.items()}
+
+
+def sized_topology(kit_name, sizes_path=None, topology_path=None):
+    """The topology with the sizes of the kit's last sorge design, each device's checked."""
+    topology = load_topology(topology_path)
+    path = Path(sizes_path or build_dir(kit_name) / "sizes.toml")
+    sizes = load_sizes(path)
+    for cell_name, cell in topology["cell"].items():
+        for device in cell.get("devices", []):
+            size = sizes.get(device["size"])
+            for field in SIZE_FIELDS[device["kind"]]:
+                if not _positive((size or {}).get(field)):
+                    raise TopologyError(f"{path}: {device['size']}.{field} of {cell_name}'s {device['role']} "
+                                        f"is missing or not a positive number")
+    return dict(topology, size=sizes)
 
 
 def _snap(value_um, grid_um):
@@ -107,7 +179,7 @@ def device_geometry(kit, device, size):
 
 
 def render(kit, topology=None):
-    topology = topology or load_topology()
+    topology = topology or sized_topology(kit["name"])
     cells = []
     for name, cell in topology["cell"].items():
         devices = []

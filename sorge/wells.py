@@ -18,7 +18,7 @@ import sys
 
 from sorge import ROOT
 from sorge.kits import load_kit
-from sorge.netlist import TopologyError, load_topology
+from sorge.netlist import TopologyError, sized_topology
 
 INCLUDE = ROOT / "benches" / "wells.inc"
 SWEEP_INCLUDE = ROOT / "benches" / "wells_sweep.inc"
@@ -191,7 +191,7 @@ def sweep_kinds(topology):
 
 def main():
     kit = load_kit("ihp-sg13g2")
-    topology = load_topology()
+    topology = sized_topology(kit["name"])
     INCLUDE.write_text(render_include(kit, topology))
     SWEEP_INCLUDE.write_text(render_sweep_include(kit, topology))
     print(f"wrote {INCLUDE} and {SWEEP_INCLUDE}")

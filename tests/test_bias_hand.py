@@ -11,10 +11,11 @@ from pathlib import Path
 import pytest
 
 from sorge.measure.dc import measure, read_values
-from sorge.netlist import load_topology
+from sorge.netlist import sized_topology
 
 RUN = Path(__file__).parent / "cases" / "dc_tt"
 COLD = Path(__file__).parent / "cases" / "dc_ss_cold"
+ATTEMPT3 = Path(__file__).parent / "cases" / "sizes" / "attempt3.toml"
 HOT = Path(__file__).parent / "cases" / "dc_ff_hot"
 
 # pnpMPA_mod of the kit's sg13g2_hbt_mod.lib at hbt_typ
@@ -27,7 +28,7 @@ def nodes(run=RUN):
 
 
 def resistance(name):
-    return load_topology()["size"][name]["r_ohm"]
+    return sized_topology("ihp-sg13g2", ATTEMPT3)["size"][name]["r_ohm"]
 
 
 def test_ls_current_against_its_two_paths():

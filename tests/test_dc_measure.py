@@ -18,6 +18,7 @@ from sorge.measure.dc import (
 )
 
 CASES = Path(__file__).parent / "cases"
+ATTEMPT3 = CASES / "sizes" / "attempt3.toml"
 
 # a half stack: M_LP over M_LN on the p-well line, two AI devices on the n-well line over
 # one TIA, and the replica's sink
@@ -138,7 +139,7 @@ def test_table_vdsat_against_the_devices_own(case):
     # lengths on the tables' grid agree closely; M_TIA (0.52 um, read at 0.5) and the sink
     # (4 um, read at 2) read a few millivolts under, M_LN (8 um fingers) a little over
     folder = CASES / case
-    table = dc.table_vdsat(folder, dc.load_topology(), read_values(folder / "dc_nodes.txt"))
+    table = dc.table_vdsat(folder, dc.sized_topology("ihp-sg13g2", ATTEMPT3), read_values(folder / "dc_nodes.txt"))
     for role, own in device_vdsat(folder).items():
         bound = 0.005 if role.startswith(("M_LP", "M_AI_I", "M_AI_Q", "M_NC")) else 0.07
         assert table[role] == pytest.approx(own, rel=bound), role
@@ -197,7 +198,7 @@ def test_least_output_slack_in_both_orders(tmp_path, first, second):
 def test_least_stack_margin_in_both_orders(tmp_path, first, second, worst, capsys, monkeypatch):
     folder = write_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setattr(dc, "load_topology", lambda: copy.deepcopy(TOPOLOGY))
+    monkeypatch.setattr(dc, "sized_topology", lambda *_: copy.deepcopy(TOPOLOGY))
     monkeypatch.setattr(dc, "table_vdsat", lambda *_: dict(VDSAT, M_AI_IP=first, M_AI_QP=second))
     assert dc.main() == 0
     printed = capsys.readouterr().out

@@ -1,4 +1,5 @@
 import json
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,7 @@ from sorge import ROOT
 from sorge.cli import main
 from sorge.design import design
 from sorge.kits import KitError, load_kit
-from sorge.netlist import TopologyError, load_topology
+from sorge.netlist import TopologyError, load_topology, sized_topology, write_netlist
 from sorge.spec import SpecError, load_spec, looser_than
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -80,14 +81,53 @@ def test_a_broken_kit_names_its_file_and_field(name, field):
 
 # sorge design
 
-def test_design_writes_the_set_with_its_manifest(tmp_path):
-    manifest, margins = design(DEFAULT_SPEC, load_kit("ihp-sg13g2"), out_dir=tmp_path)
+@pytest.fixture(scope="module")
+def designed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("design")
+    manifest, margins, balanced = design(DEFAULT_SPEC, load_kit("ihp-sg13g2"), out_dir=folder)
+    return folder, manifest, margins, balanced
+
+
+def test_design_writes_the_set_with_its_manifest(designed):
+    folder, manifest, margins, balanced = designed
     assert len(margins) == 8 * 4
+    assert set(balanced) == {"conversion_gain", "nf_dsb", "iip3", "if_bandwidth"}
     written = json.loads(manifest.read_text())
     assert set(written["sha256"]) == {"sizes.toml", "predictions.csv", "crr_frontend.spice", "mixer_quad.gds"}
-    header = (tmp_path / "predictions.csv").read_text().splitlines()[0]
+    header = (folder / "predictions.csv").read_text().splitlines()[0]
     assert header.startswith("corner,gain_db,bw_mhz")
-    assert len((tmp_path / "predictions.csv").read_text().splitlines()) == 5
+    assert len((folder / "predictions.csv").read_text().splitlines()) == 5
+
+
+def test_design_takes_the_sizers_choices_and_their_copies(designed):
+    folder = designed[0]
+    sizes = tomllib.loads((folder / "sizes.toml").read_text())
+    for name in ("m_lp", "m_ln", "m_ai", "m_tia", "m_shift", "m_switch", "r_fb", "c_fb"):
+        assert sizes[name]["source"].startswith("choice: "), name
+    assert sizes["m_ln_replica"]["w_um"] == pytest.approx(sizes["m_ln"]["w_um"] / 100)
+    assert sizes["r_fb_replica"]["r_ohm"] == 16 * sizes["r_fb"]["r_ohm"]
+    assert sizes["m_lp"]["w_um"] == sizes["m_lp"]["ng"] * 10
+    # the topology holds no hand size of a chosen device
+    assert not set(load_topology()["size"]) & {"m_lp", "m_ln", "m_ai", "m_tia", "m_shift", "m_switch", "r_fb", "c_fb"}
+
+
+def test_netlist_from_the_written_sizes_is_the_designs(designed, tmp_path):
+    folder = designed[0]
+    kit = load_kit("ihp-sg13g2")
+    again = write_netlist(kit, tmp_path, sized_topology("ihp-sg13g2", folder / "sizes.toml"))
+    assert again.read_text() == (folder / "crr_frontend.spice").read_text()
+
+
+def test_design_needs_the_choices(tmp_path):
+    text = (ROOT / "designs" / "crr" / "topology.toml").read_text()
+    start, end = text.index("[choice.m_lp]"), text.index("# sizes")
+    (tmp_path / "topology.toml").write_text(text[:start] + text[end:])
+    with pytest.raises(TopologyError, match="unknown size 'm_switch'"):
+        design(DEFAULT_SPEC, load_kit("ihp-sg13g2"), out_dir=tmp_path / "out", topology_path=tmp_path / "topology.toml")
+    # a topology whose every device has a hand size still gives the sizer nothing to choose from
+    with pytest.raises(TopologyError, match="no \\[choice\\] entries"):
+        design(DEFAULT_SPEC, load_kit("ihp-sg13g2"), out_dir=tmp_path / "out", topology_path=CASES / "topology" / "good.toml")
+    assert not (tmp_path / "out").exists()
 
 
 @pytest.mark.parametrize("spec, topology", [

@@ -1,6 +1,7 @@
 """Tests of the drawn mixer_quad layout."""
 
 from collections import Counter
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -9,16 +10,17 @@ from sorge.checks.shield import check_shield
 from sorge.kits import layer, load_kit, rule
 from sorge.layout import write_layouts
 from sorge.layout.mos import interdigitated
-from sorge.netlist import load_topology
+from sorge.netlist import sized_topology
 
 KIT = load_kit("ihp-sg13g2")
-TOPOLOGY = load_topology()
+ATTEMPT3 = Path(__file__).parent / "cases" / "sizes" / "attempt3.toml"
+TOPOLOGY = sized_topology("ihp-sg13g2", ATTEMPT3)
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
 
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
-    paths = write_layouts(KIT, out_dir=tmp_path_factory.mktemp("layout"))
+    paths = write_layouts(KIT, out_dir=tmp_path_factory.mktemp("layout"), topology=TOPOLOGY)
     assert [path.name for path in paths] == ["mixer_quad.gds"]
     return paths[0]
 

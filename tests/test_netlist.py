@@ -15,10 +15,14 @@ from sorge.netlist import (
     mim_geometry,
     render,
     resistor_geometry,
+    sized_topology,
     write_netlist,
 )
 
 KIT = load_kit("ihp-sg13g2")
+# the sizes of attempt 3, so that these tests hold one fixed design
+ATTEMPT3 = ROOT / "tests" / "cases" / "sizes" / "attempt3.toml"
+TOPOLOGY = sized_topology("ihp-sg13g2", ATTEMPT3)
 
 
 def subcircuit(text, name):
@@ -49,8 +53,8 @@ def test_cli_unknown_kit_writes_nothing(tmp_path, capsys, monkeypatch):
 # the written block
 
 def test_every_device_once_with_kit_names(tmp_path):
-    text = write_netlist(KIT, tmp_path).read_text()
-    topology = load_topology()
+    text = write_netlist(KIT, tmp_path, TOPOLOGY).read_text()
+    topology = TOPOLOGY
     for cell_name, cell in topology["cell"].items():
         ports, body = subcircuit(text, cell_name)
         assert ports == cell["ports"]
@@ -65,7 +69,7 @@ def test_every_device_once_with_kit_names(tmp_path):
 
 
 def test_no_multiplier_and_no_ideal_element():
-    text = render(KIT)
+    text = render(KIT, TOPOLOGY)
     for line in text.splitlines():
         if line and line[0].upper() in "XMRCLVIEGFHBD":
             assert not re.search(r"\bm\s*=", line, re.I), line
@@ -73,7 +77,7 @@ def test_no_multiplier_and_no_ideal_element():
 
 
 def test_mixer_quad_precedes_its_use():
-    text = render(KIT)
+    text = render(KIT, TOPOLOGY)
     assert text.index(".subckt mixer_quad") < text.index(".subckt crr_frontend")
 
 
@@ -83,7 +87,7 @@ def test_geometry_worked_out():
     # cap_cmim: 1.5 s^2 + 4 * 0.04 s = 600 fF gives s = 19.947 um, on the grid
     assert mim_geometry(KIT, 0.6) == {"w_um": 19.945, "l_um": 19.945}
     # R_FB of 16 kohm: (16000 - 70) / 256.9 = 62.009 um
-    text = render(KIT)
+    text = render(KIT, TOPOLOGY)
     assert re.search(r"^XR_FB_IP OUT_IP IN_IP VSS rppd w=1.0u l=62.01u", text, re.M)
 
 
@@ -114,6 +118,36 @@ def test_instance_net_count_checked():
         _check_topology(topology)
 
 
+@pytest.mark.parametrize("damage, message", [
+    (lambda choices: choices.pop("m_tia"), "choice.m_tia is missing"),
+    (lambda choices: choices["m_lp"].update(gm_id=0), "choice.m_lp.gm_id"),
+    (lambda choices: choices["m_ln"].update(l_um="0.13"), "choice.m_ln.l_um"),
+    (lambda choices: choices["m_switch"].update(fingers=[8, 4]), "choice.m_switch.fingers"),
+    (lambda choices: choices["m_shift"].update(fingers=[0, 4]), "choice.m_shift.fingers"),
+    (lambda choices: choices["m_shift"].update(fingers=[1.5, 4]), "choice.m_shift.fingers"),
+    (lambda choices: choices["r_fb"].update(start_ohm=70000), "choice.r_fb.start_ohm"),
+    (lambda choices: choices["c_fb"].pop("pole_mhz"), "choice.c_fb.pole_mhz"),
+])
+def test_damaged_choice_fails(damage, message):
+    topology = copy.deepcopy(load_topology())
+    damage(topology["choice"])
+    with pytest.raises(TopologyError, match=message):
+        _check_topology(topology)
+
+
+def test_sizes_file_missing_or_short(tmp_path):
+    with pytest.raises(TopologyError, match="no sizes; sorge design writes them"):
+        sized_topology("ihp-sg13g2", tmp_path / "sizes.toml")
+    short = tmp_path / "short.toml"
+    short.write_text(ATTEMPT3.read_text().replace("[r_fb]\nr_ohm = 16000", "[r_fb]\nr_ohm = -16000"))
+    with pytest.raises(TopologyError, match="r_fb.r_ohm of crr_frontend's R_FB_IP"):
+        sized_topology("ihp-sg13g2", short)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[m_lp\nw_um = ")
+    with pytest.raises(TopologyError, match="garbled sizes file"):
+        sized_topology("ihp-sg13g2", garbled)
+
+
 def test_garbled_topology_fails(tmp_path):
     path = tmp_path / "topology.toml"
     path.write_text("[size.m_lp\nw_um = ")
@@ -123,7 +157,7 @@ def test_garbled_topology_fails(tmp_path):
 
 def test_bias_stays_within_the_rails():
     # no port or net below VSS: the block has no V_NEG since attempt 3
-    text = render(KIT)
+    text = render(KIT, TOPOLOGY)
     ports, body = subcircuit(text, "crr_frontend")
     assert "VNEG" not in ports
     assert not re.search(r"\bVNEG\b", body)

@@ -1,6 +1,7 @@
 """Tests of the settling and overshoot measures and of the start-up and bias-step post scripts."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,8 +9,10 @@ import pytest
 from sorge.measure import biasstep, startup
 from sorge.measure.settle import GLITCH, RING_SHARE, NotSettled, overshoot_pct, ringing_pct, settling_time, step_response
 from sorge.measure.values import MeasureError
-from sorge.netlist import load_topology
+from sorge.netlist import sized_topology
 from sorge.wells import SWEEP_STEP, SWEEP_TOP, biased_junctions, junction_nets, sweep_kinds
+
+ATTEMPT3 = Path(__file__).parent / "cases" / "sizes" / "attempt3.toml"
 
 STEP = 5e-9
 TIME = np.arange(0, 40e-6 + STEP / 2, STEP)
@@ -113,6 +116,40 @@ def test_fast_share_dilutes_the_overshoot_but_not_the_ringing():
     assert overshoot_pct(after, final(values), 1e-3) < 25
     assert ring(values, final(values), RING_SHARE) == pytest.approx(overshoot_of(zeta), abs=0.5)
     assert ring(values, final(values), RING_SHARE) > 25
+
+
+def kicked_well_line(wiggle):
+    """The p-well line's run at ss_cold on VDD +20 mV, by its swings: an edge kick of +7.2 mV,
+    then -1.1 mV, +0.48 mV and -0.75 mV, each swing 1 us long; wiggle, if not zero, puts a
+    run of +wiggle and one of -wiggle volts, 200 ns each, between the first two swings."""
+    t = TIME - T_STEP
+    values = np.zeros_like(TIME)
+    plan = [(0.0, 0.5e-6, 7.2e-3), (0.5e-6, 1.5e-6, -1.1e-3)]
+    if wiggle:
+        plan += [(1.5e-6, 1.7e-6, wiggle), (1.7e-6, 1.9e-6, -wiggle)]
+    start = plan[-1][1]
+    plan += [(start, start + 1e-6, 0.48e-3), (start + 1e-6, start + 2e-6, -0.75e-3)]
+    for begin, end, height in plan:
+        inside = (t >= begin) & (t < end)
+        values[inside] = height * np.sin(np.pi * (t[inside] - begin) / (end - begin))
+    return 0.95 + values
+
+
+@pytest.mark.parametrize("wiggle", [30e-6, 0.0])
+def test_a_wiggle_inside_the_settling_band_does_not_split_swings(wiggle):
+    # 0.48 / 1.1 = 43.6 % with the wiggle or without
+    after = TIME >= T_STEP
+    values = kicked_well_line(wiggle)
+    measured = ringing_pct(TIME[after], values[after], 0.95, 1e-3, RING_SHARE, GLITCH, 0.1e-3)
+    assert measured == pytest.approx(100 * 0.48 / 1.1, rel=0.01)
+
+
+def test_a_wiggle_just_past_the_band_is_a_swing():
+    # at 0.11 mV against a least band of 0.1 mV the wiggle counts: 0.11 / 1.1 = 10 %
+    after = TIME >= T_STEP
+    values = kicked_well_line(0.11e-3)
+    measured = ringing_pct(TIME[after], values[after], 0.95, 1e-3, RING_SHARE, GLITCH, 0.1e-3)
+    assert measured == pytest.approx(10.0, rel=0.02)
 
 
 def test_fast_kick_and_slow_overdamped_return_has_no_ringing():
@@ -288,7 +325,7 @@ def write_startup_run(folder, idd_end=2.15, idd_op=2.15, wiggle=0.0, pwl_over=0.
 
     nets_op gives a loop net's operating-point value where it is not 0.5 V.
     """
-    topology = load_topology()
+    topology = sized_topology("ihp-sg13g2", ATTEMPT3)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "startup_setup.txt").write_text(f"tramp = {RAMP}\n")
     values_op = {net: 0.5 for net in startup.LOOP_NETS}

@@ -8,13 +8,20 @@ import pytest
 
 from sorge import ROOT
 from sorge.kits import load_kit
-from sorge.netlist import load_topology
+from sorge.netlist import sized_topology
 from sorge.sizing import ai, device, linearity, mixer, predict, tia
 from sorge.sizing.device import SizingError
 from sorge.spec import load_spec
 
 CASES = Path(__file__).resolve().parent / "cases"
 SPEC = ROOT / "specs" / "crr_lband.toml"
+# the sizes of attempt 3, the hand design that the sign-off runs of doc/sizing.rst measured
+HAND = sized_topology("ihp-sg13g2", CASES / "sizes" / "attempt3.toml")
+
+
+def hand():
+    return {key: dict(value) if isinstance(value, dict) else value for key, value in HAND.items()} | {
+        "size": {name: dict(size) for name, size in HAND["size"].items()}}
 
 
 # each part's equation against a hand figure
@@ -90,12 +97,12 @@ def test_sizer_rejects_the_first_cut_bias_at_the_cold_corner():
     spec = load_spec(CASES / "spec" / "no_well_bias.toml")
     kit = load_kit("ihp-sg13g2")
     with pytest.raises(SizingError, match="ss_cold: the headroom condition's gate chain misses"):
-        predict.predict(load_topology(), spec, kit, predict.default_config(kit))
+        predict.predict(hand(), spec, kit, predict.default_config(kit))
 
 
 def test_sizer_predicts_every_corner_with_the_well_bias():
     kit = load_kit("ihp-sg13g2")
-    predictions = predict.predict(load_topology(), load_spec(SPEC), kit, predict.default_config(kit))
+    predictions = predict.predict(hand(), load_spec(SPEC), kit, predict.default_config(kit))
     assert set(predictions) == {"tt", "ss_cold", "ff_hot", "ff_hot_lv_wcs"}
     for figures in predictions.values():
         assert figures["gate_chain_mv"] >= 0 and figures["output_chain_mv"] >= 0
@@ -106,7 +113,7 @@ def test_sizer_predicts_every_corner_with_the_well_bias():
 def test_sizer_on_the_sky130_tables_gives_a_point_or_names_the_condition():
     kit = load_kit("sky130A")
     try:
-        predictions = predict.predict(load_topology(), load_spec(SPEC), kit,
+        predictions = predict.predict(hand(), load_spec(SPEC), kit,
                                       ROOT / "signoff" / "crr_sky130.limits.toml")
     except SizingError as error:
         assert "headroom condition" in str(error) or "needs more than" in str(error)
@@ -115,7 +122,7 @@ def test_sizer_on_the_sky130_tables_gives_a_point_or_names_the_condition():
 
 
 def test_width_fault_halves_both_lnta_devices_only():
-    design = predict.design_of(load_topology(), load_spec(SPEC))
+    design = predict.design_of(hand(), load_spec(SPEC))
     faulted = predict.width_fault(design)
     assert faulted["size"]["m_lp"]["w_um"] == design["size"]["m_lp"]["w_um"] / 2
     assert faulted["size"]["m_ln"]["w_um"] == design["size"]["m_ln"]["w_um"] / 2
@@ -140,96 +147,174 @@ def test_short_rows_just_either_side_of_the_wanted_margin():
 
 # bias copies by rule
 
-def test_rules_give_the_hand_sizes_of_attempt_3():
+def test_rules_against_the_hand_sizes_of_attempt_3():
     from sorge.sizing import rules
 
-    assert rules.departures(load_topology()["size"]) == []
+    # two hand sizes of attempt 3 sat a little off the TIA's density, which their rules now hold
+    assert rules.departures(hand()["size"]) == [("m_lob", "w_um", 6.5, 6.4), ("m_ref_follower", "w_um", 13, 12.8)]
 
 
 def test_a_master_carries_to_its_copies():
     from sorge.sizing import rules
 
-    sizes = load_topology()["size"]
+    sizes = hand()["size"]
     sizes["m_ln"]["w_um"] = 300
     sizes["r_fb"]["r_ohm"] = 20000
     derived, sources = rules.apply(sizes)
     assert derived["m_ln_replica"]["w_um"] == 3 and derived["m_ln_replica"]["ng"] == 1
     assert derived["r_fb_replica"]["r_ohm"] == 320000
     assert sources["r_fb_replica"].startswith("rule: 16 x r_fb")
-    assert sources["m_ln"] == "hand, attempt 3"
+    assert sources["m_ln"] == "hand"
 
 
-@pytest.mark.parametrize("hand", [2.5, 3.5])
-def test_a_hand_copy_off_its_rule_is_found_either_way(hand):
+@pytest.mark.parametrize("width", [2.5, 3.5])
+def test_a_hand_copy_off_its_rule_is_found_either_way(width):
     from sorge.sizing import rules
 
-    sizes = load_topology()["size"]
-    sizes["m_ln_replica"]["w_um"] = hand
-    assert rules.departures(sizes) == [("m_ln_replica", "w_um", hand, 2.88)]
+    sizes = hand()["size"]
+    sizes["m_ln_replica"]["w_um"] = width
+    assert rules.departures(sizes)[0] == ("m_ln_replica", "w_um", width, 2.88)
 
 
-def test_design_netlist_takes_the_ruled_copies(tmp_path):
-    from sorge.design import design
+# the sizer's choices
 
-    text = (ROOT / "designs" / "crr" / "topology.toml").read_text()
-    start = text.index("[size.m_ln]")
-    changed = text[:start] + text[start:].replace("w_um = 288", "w_um = 300", 1)
-    (tmp_path / "topology.toml").write_text(changed)
-    design(SPEC, load_kit("ihp-sg13g2"), out_dir=tmp_path / "out", topology_path=tmp_path / "topology.toml")
-    netlist = (tmp_path / "out" / "crr_frontend.spice").read_text()
-    assert "sg13_lv_nmos w=3u l=0.13u ng=1" in netlist and "w=2.88u" not in netlist
-
-
-# the sizer's R_FB
-
-def fake_gain(monkeypatch, at_10k):
-    """Gains of an ideal stage: at_10k dB at 10 kohm, 6 dB more for each doubling."""
+def fake_figures(monkeypatch, at_10k):
+    """An ideal stage at each corner: gain at_10k[corner] dB at 10 kohm, 6 dB more for each
+    doubling of R_FB, and IIP3 falling as the gain rises; NF and bandwidth far inside."""
     from sorge.sizing import choose
 
-    def predict_gain(half, design, spec, tables):
-        return {"gain_db": at_10k[half] + 20 * math.log10(design["size"]["r_fb"]["r_ohm"] / 10e3)}
+    def predict_figures(half, design, spec, tables):
+        rise = 20 * math.log10(design["size"]["r_fb"]["r_ohm"] / 10e3)
+        gain, iip3 = at_10k[half]
+        return {"gain_db": gain + rise, "iip3_dbm": iip3 - rise, "nf_dsb_db": 0.0, "bw_mhz": 1e6}
 
-    monkeypatch.setattr(choose.figures, "predict", predict_gain)
+    monkeypatch.setattr(choose.figures, "predict", predict_figures)
     return [{"name": name} for name in at_10k]
 
 
-def choose_with(monkeypatch, at_10k, target=28.0, margin=2.0):
+SPEC_TARGETS = {"target": {"conversion_gain": {"min": 28.0}, "iip3": {"min": -32.0},
+                           "nf_dsb": {"max": 10.0}, "if_bandwidth": {"min": 20.0}},
+                "sizing": {"margin_db": 2.0}}
+R_FB_CHOICE = {"start_ohm": 10000, "step_ohm": 500, "lowest_ohm": 4000, "highest_ohm": 60000}
+
+
+def balanced(monkeypatch, at_10k, choice=R_FB_CHOICE):
     from sorge.sizing import choose
 
-    corners = fake_gain(monkeypatch, at_10k)
-    spec = {"target": {"conversion_gain": {"min": target}}, "sizing": {"margin_db": margin}}
-    design = predict.design_of(load_topology(), load_spec(SPEC))
-    return choose.r_fb_for_margin(design, corners, spec, lambda candidate, corner: (corner["name"], None))
+    corners = fake_figures(monkeypatch, at_10k)
+    design = predict.design_of(hand(), load_spec(SPEC))
+    return choose.r_fb_balanced(design, choice, corners, SPEC_TARGETS, lambda candidate, corner: (corner["name"], None))
 
 
-@pytest.mark.parametrize("at_10k", [{"a": 27.0, "b": 29.0}, {"a": 29.0, "b": 27.0}])
-def test_r_fb_meets_the_worst_corner_in_either_order(monkeypatch, at_10k):
-    # 27 dB at 10 kohm needs 3 dB more: 14.13 kohm, so 14.5 kohm on the 0.5 kohm grid
-    assert choose_with(monkeypatch, at_10k) == 14500
+@pytest.mark.parametrize("at_10k", [{"a": (29.0, -26.0), "b": (31.0, -22.0)},
+                                    {"a": (31.0, -22.0), "b": (29.0, -26.0)}])
+def test_r_fb_balances_the_worst_margins_in_either_order(monkeypatch, at_10k):
+    # worst gain margin 1 + x dB against worst IIP3 margin 6 - x dB: they meet at x = 2.5 dB,
+    # 13.34 kohm, so 13.5 kohm on the 0.5 kohm grid
+    r_fb, worst = balanced(monkeypatch, at_10k)
+    assert r_fb == 13500
+    rise = 20 * math.log10(1.35)
+    assert worst["conversion_gain"] == pytest.approx(1 + rise) and worst["iip3"] == pytest.approx(6 - rise)
 
 
-def test_r_fb_exactly_on_a_grid_step(monkeypatch):
-    # 30 - 20 log10(1.2) dB at 10 kohm reaches 30 dB at exactly 12 kohm
-    assert choose_with(monkeypatch, {"a": 30 - 20 * math.log10(1.2)}) == 12000
+def test_r_fb_balance_exactly_on_a_grid_step(monkeypatch):
+    # gain margin 2 + x against IIP3 margin 2 + 2 r - x, with r = 20 log10(1.2): they meet
+    # at x = r, exactly 12 kohm
+    rise = 20 * math.log10(1.2)
+    r_fb, _ = balanced(monkeypatch, {"a": (30.0, -30.0 + 2 * rise)})
+    assert r_fb == 12000
 
 
-def test_r_fb_out_of_reach_stops(monkeypatch):
-    with pytest.raises(SizingError, match="no R_FB up to 200 kohm"):
-        choose_with(monkeypatch, {"a": 0.0})
+def test_r_fb_balance_held_at_the_ends_of_the_range(monkeypatch):
+    assert balanced(monkeypatch, {"a": (50.0, -31.0)})[0] == 4000
+    assert balanced(monkeypatch, {"a": (0.0, 10.0)})[0] == 60000
+
+
+@pytest.mark.parametrize("margin, stops", [(1.999, True), (2.0, False)])
+def test_a_traded_row_just_under_the_margin_stops(margin, stops):
+    from sorge.sizing import choose
+
+    worst = {"conversion_gain": 3.0, "nf_dsb": 4.0, "iip3": margin, "if_bandwidth": 9.0}
+    if stops:
+        with pytest.raises(SizingError, match="iip3 keeps 2.00 dB"):
+            choose.required(worst, 2.0)
+    else:
+        choose.required(worst, 2.0)
+
+
+def test_c_fb_by_hand():
+    from sorge.sizing import choose
+
+    # 1 / (2 pi 14 kohm 100 MHz) = 0.1137 pF, 0.12 pF on the 0.01 pF grid, so the pole
+    # sits at 94.7 MHz, under its 100 MHz
+    assert choose.c_fb_for_pole(14000, {"pole_mhz": 100, "step_pf": 0.01}) == pytest.approx(0.12)
+    # 1 / (2 pi 15.9155 kohm 100 MHz) = 0.1 pF exactly stays 0.1 pF
+    assert choose.c_fb_for_pole(1e4 / (2 * math.pi) * 10, {"pole_mhz": 100, "step_pf": 0.01}) == pytest.approx(0.1)
+    # a pole past the grid's reach still leaves one step
+    assert choose.c_fb_for_pole(1e9, {"pole_mhz": 100, "step_pf": 0.01}) == pytest.approx(0.01)
 
 
 def test_r_fb_copy_follows_the_choice():
     from sorge.sizing import choose
 
-    design = predict.design_of(load_topology(), load_spec(SPEC))
-    assert choose.with_r_fb(design, 14000)["size"]["r_fb_replica"]["r_ohm"] == 224000
+    design = predict.design_of(hand(), load_spec(SPEC))
+    assert choose.with_value(design, "r_fb", "r_ohm", 14000)["size"]["r_fb_replica"]["r_ohm"] == 224000
+
+
+def fake_solve(margins_by_corner):
+    """solve() of a stack whose M_LP and M_LN margins follow the follower's finger count."""
+    def solve(design, corner):
+        fingers = design["size"]["m_shift"]["ng"]
+        lp, ln = margins_by_corner[corner["name"]](fingers)
+        return SimpleNamespace(margins=lambda: {"M_LP": lp, "M_LN": ln, "M_AI": 1.0, "M_TIA": 1.0}), None
+    return solve
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_shift_takes_the_best_worst_margin_in_either_order(order):
+    from sorge.sizing import choose
+
+    # a wider follower lowers V_GS,SH and raises X: M_LN gains what M_LP loses. Corner a
+    # balances at 6 fingers, corner b at 10; the worst of both is best at 8
+    curves = {"a": lambda n: (0.12 - 0.01 * n, 0.01 * n), "b": lambda n: (0.16 - 0.01 * n, 0.01 * n - 0.04)}
+    corners = [{"name": name} for name in order]
+    design = {"size": {}}
+    choice = {"l_um": 0.13, "finger_um": 8, "fingers": [1, 20]}
+    assert choose.shift_for_margin(design, choice, corners, fake_solve(curves)) == {"w_um": 64, "l_um": 0.13, "ng": 8}
+
+
+def test_gm_id_width_by_a_second_lookup():
+    from sorge.gmid import build
+    from sorge.sizing import choose
+
+    kit = load_kit("ihp-sg13g2")
+    table = build.load_tables(kit)[("nmos", "tt", 27.0)]
+    choice = {"gm_id": 18, "l_um": 0.13, "finger_um": 8}
+    size = choose.width_for_gm_id(table, choice, 1e-3, 0.2)
+    assert size["w_um"] == size["ng"] * 8 and size["l_um"] == 0.13
+    # the device at that width and current reads the chosen g_m/I_D to within one finger's share
+    point = device.point_at_current(table, size["w_um"], 0.13, 1e-3, 0.2, 0.0)
+    assert point["gm"] / point["id"] == pytest.approx(18, rel=1.5 / size["ng"])
+
+
+@pytest.mark.parametrize("choice, words", [
+    ({"gm_id": 18, "l_um": 0.15, "finger_um": 8}, "l_um = 0.15 is not a length of the tables"),
+    ({"gm_id": 60, "l_um": 0.13, "finger_um": 8}, "above the device's greatest"),
+])
+def test_gm_id_choice_out_of_the_tables_stops(choice, words):
+    from sorge.gmid import build
+    from sorge.sizing import choose
+
+    table = build.load_tables(load_kit("ihp-sg13g2"))[("nmos", "tt", 27.0)]
+    with pytest.raises(SizingError, match=words):
+        choose.width_for_gm_id(table, choice, 1e-3, 0.2)
 
 
 def test_z_ai_curves_start_at_r_s():
     from sorge.sizing import plots
 
-    curves = plots.z_ai_curves(load_kit("ihp-sg13g2"), load_spec(SPEC), load_topology(), np.array([1e4, 1.3e9]))
-    r_s = load_topology()["size"]["r_s"]["r_ohm"]
+    curves = plots.z_ai_curves(load_kit("ihp-sg13g2"), load_spec(SPEC), hand(), np.array([1e4, 1.3e9]))
+    r_s = hand()["size"]["r_s"]["r_ohm"]
     for corner, values in curves.items():
         assert abs(values[0]) == pytest.approx(r_s, rel=0.02), corner
         assert abs(values[1]) > 2 * r_s, corner

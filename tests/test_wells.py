@@ -2,11 +2,12 @@
 
 import copy
 import re
+from pathlib import Path
 
 import pytest
 
 from sorge.kits import load_kit
-from sorge.netlist import TopologyError, load_topology
+from sorge.netlist import TopologyError, sized_topology
 from sorge.wells import (
     INCLUDE,
     SWEEP_INCLUDE,
@@ -19,6 +20,7 @@ from sorge.wells import (
     sweep_kinds,
 )
 
+ATTEMPT3 = Path(__file__).parent / "cases" / "sizes" / "attempt3.toml"
 KIT = load_kit("ihp-sg13g2")
 
 
@@ -49,7 +51,7 @@ def test_narrow_finger_is_widened_to_the_kit_minimum():
 # which junctions the bench estimates
 
 def test_every_device_on_a_well_line_gives_two_junctions():
-    topology = load_topology()
+    topology = sized_topology("ihp-sg13g2", ATTEMPT3)
     devices = [d for d in topology["cell"]["crr_frontend"]["devices"]
                if d["kind"] in ("nmos", "pmos") and d["nets"][3] in ("NWL", "PWL")]
     junctions = biased_junctions(topology)
@@ -60,7 +62,7 @@ def test_every_device_on_a_well_line_gives_two_junctions():
 
 
 def test_forward_sense_of_each_kind():
-    junctions = {j[0]: j for j in biased_junctions(load_topology())}
+    junctions = {j[0]: j for j in biased_junctions(sized_topology("ihp-sg13g2", ATTEMPT3))}
     # a PMOS junction is forward when its diffusion is over the n-well line
     assert junctions["m_ai_ip_s"][2:4] == ("S_AI_IP", "NWL")
     # an NMOS junction is forward when the p-well line is over its diffusion
@@ -68,14 +70,14 @@ def test_forward_sense_of_each_kind():
 
 
 def test_topology_without_well_lines_is_refused():
-    topology = copy.deepcopy(load_topology())
+    topology = copy.deepcopy(sized_topology("ihp-sg13g2", ATTEMPT3))
     del topology["wells"]
     with pytest.raises(TopologyError, match="wells"):
         biased_junctions(topology)
 
 
 def test_well_lines_without_devices_are_refused():
-    topology = copy.deepcopy(load_topology())
+    topology = copy.deepcopy(sized_topology("ihp-sg13g2", ATTEMPT3))
     topology["wells"]["lines"] = {"NOWHERE": "VSS"}
     with pytest.raises(TopologyError, match="no device"):
         biased_junctions(topology)
@@ -84,15 +86,15 @@ def test_well_lines_without_devices_are_refused():
 # the include itself
 
 def test_committed_include_is_the_generated_one():
-    assert INCLUDE.read_text() == render_include(KIT, load_topology())
+    assert INCLUDE.read_text() == render_include(KIT, sized_topology("ihp-sg13g2"))
 
 
 def test_committed_sweep_include_is_the_generated_one():
-    assert SWEEP_INCLUDE.read_text() == render_sweep_include(KIT, load_topology())
+    assert SWEEP_INCLUDE.read_text() == render_sweep_include(KIT, sized_topology("ihp-sg13g2"))
 
 
 def test_sweep_holds_one_copy_of_each_kind_in_the_table_order():
-    topology = load_topology()
+    topology = sized_topology("ihp-sg13g2", ATTEMPT3)
     text = render_sweep_include(KIT, topology)
     kinds = sweep_kinds(topology)
     assert len(kinds) == len({junction_kind(j) for j in biased_junctions(topology)}) == 8
@@ -103,19 +105,19 @@ def test_sweep_holds_one_copy_of_each_kind_in_the_table_order():
 
 
 def test_sweep_resets_before_its_dc_run():
-    text = render_sweep_include(KIT, load_topology())
+    text = render_sweep_include(KIT, sized_topology("ihp-sg13g2", ATTEMPT3))
     assert text.index("\nreset\n") < text.index("\ndc vfw_sweep ")
 
 
 def test_ports_keep_their_names_and_inner_nets_go_through_the_instance():
-    text = render_include(KIT, load_topology())
+    text = render_include(KIT, sized_topology("ihp-sg13g2", ATTEMPT3))
     assert "v(out_ip)-v(xdut.nwl)" in text
     assert "v(xdut.pwl)-v(xdut.z_p)" in text
     assert "xdut.out_ip" not in text
 
 
 def test_each_copy_carries_one_junction():
-    text = render_include(KIT, load_topology())
+    text = render_include(KIT, sized_topology("ihp-sg13g2", ATTEMPT3))
     source = re.search(r"^xfw_m_ai_ip_s (.*)$", text, re.M).group(1)
     drain = re.search(r"^xfw_m_ai_ip_d (.*)$", text, re.M).group(1)
     assert "as=48.6p" in source and "ad=1e-06p" in source
@@ -125,7 +127,7 @@ def test_each_copy_carries_one_junction():
 def test_meters_sit_in_the_wells():
     # a PMOS copy's meter runs from its n-well to 0 V, an NMOS copy's from the source that
     # sets the p-well's voltage into the well, so no channel current passes either
-    text = render_include(KIT, load_topology())
+    text = render_include(KIT, sized_topology("ihp-sg13g2", ATTEMPT3))
     assert re.search(r"^vfw_m_ai_ip_s fwb_m_ai_ip_s 0 0$", text, re.M)
     assert re.search(r"^xfw_m_ai_ip_s 0 fwa_m_ai_ip_s fwa_m_ai_ip_s fwb_m_ai_ip_s sg13_lv_pmos ", text, re.M)
     assert re.search(r"^vfw_m_ln_p_s fwa_m_ln_p_s fwb_m_ln_p_s 0$", text, re.M)

@@ -6,12 +6,12 @@ import gdstk
 
 from sorge.kits import build_dir
 from sorge.layout.mixer import draw_mixer
-from sorge.netlist import load_topology
+from sorge.netlist import sized_topology
 
 
 def write_layouts(kit, out_dir=None, topology=None):
     """Writes the GDS of every drawn cell and returns their paths."""
-    topology = topology or load_topology()
+    topology = topology or sized_topology(kit["name"])
     out_dir = Path(out_dir or build_dir(kit["name"]))
     out_dir.mkdir(parents=True, exist_ok=True)
 

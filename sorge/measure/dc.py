@@ -18,7 +18,7 @@ from sorge.gmid import build
 from sorge.gmid.table import OutsideTable, TableError
 from sorge.kits import known_kits, load_kit
 from sorge.measure.values import MeasureError, read_values
-from sorge.netlist import load_topology
+from sorge.netlist import sized_topology
 from sorge.sizing.device import grid_length
 from sorge.wells import NPN_TO_PNP_GAIN, biased_junctions
 
@@ -256,7 +256,7 @@ def well_figures(topology, nodes):
 
 def measure(run_dir, topology=None, vdsat=None):
     """The figures of one run; vdsat, by role, stands in for the tables' in tests."""
-    topology = topology or load_topology()
+    topology = topology or sized_topology("ihp-sg13g2")
     nodes = read_values(Path(run_dir) / "dc_nodes.txt")
     if vdsat is None:
         vdsat = table_vdsat(run_dir, topology, nodes)

@@ -12,7 +12,7 @@ from sorge.measure.response import bandwidth, peaking
 from sorge.measure.spectrum import amplitude, last_window, read_waveform
 from sorge.measure.twotone import db, settled_bias
 from sorge.measure.values import MeasureError, read_values, require
-from sorge.netlist import load_topology
+from sorge.netlist import sized_topology
 from sorge.sizing.equations import if_bandwidth_hz
 
 VECTORS = ("vi", "vq", "vrf", "vlob")
@@ -57,7 +57,7 @@ def figures(setup, time, vectors, predicted_hz):
 
 
 def predicted_bandwidth(topology=None):
-    topology = topology or load_topology()
+    topology = topology or sized_topology("ihp-sg13g2")
     sizes = topology["size"]
     return if_bandwidth_hz(sizes["r_fb"]["r_ohm"], sizes["c_fb"]["c_pf"] * 1e-12)
 

@@ -10,11 +10,14 @@ points depend on each other, so the half is solved by a few rounds of substituti
 
 from dataclasses import dataclass
 
-from sorge.sizing.device import SizingError, clamp_vds, point_at_current
+from sorge.sizing.device import SizingError, clamp_vds, current_at_vgs, point_at_current, vgs_at_current
 
 # per TIA output, over V_DSAT,TIA: the servo's fixed step (R_REF at 10 uA)
 SERVO_STEP_V = 0.1
+# the follower's current by the mirror ratios alone, half of IBIAS
 SHIFT_CURRENT_A = 5e-6
+MIRROR_ROUNDS = 8
+MIRROR_SETTLED_V = 1e-5
 ROUNDS = 12
 # The gate clamp's threshold VDD - V(ROOM) against temperature, and how far over it the
 # clamp holds Z, as doc/bias.rst measures them on the schematic; not yet from the tables.
@@ -28,6 +31,42 @@ def clamp_room(temperature):
     drop = d0 + (d1 - d0) * (temperature - t0) / (t1 - t0) if temperature <= t1 \
         else d1 + (d2 - d1) * (temperature - t1) / (t2 - t1)
     return drop - CLAMP_HOLD_V
+
+
+def mirror_chain(design, vdd, v_aib, sh, tables):
+    """Currents and nets of the mirrors from IBIAS to the follower, in A and V.
+
+    M_NREF carries IBIAS with its drain held at V_AIB, M_PREF_SINK copies its gate with the
+    drain at VPB, one PMOS diode M_PREF, and M_NB_SRC feeds the NMOS unit diode M_REF,
+    whose gate NB drives the follower's half-unit sink M_SHS with its drain at SH. The
+    copies sit at other V_DS than their references, so the follower runs above its 5 uA.
+    """
+    sizes = design["size"]
+    nmos, pmos = tables["nmos"], tables["pmos"]
+
+    def at_current(table, name, current, vds, role):
+        size = sizes[name]
+        return vgs_at_current(table, size["w_um"], size["l_um"], current, clamp_vds(table, vds), 0.0, role)
+
+    def at_gate(table, name, vgs, vds):
+        size = sizes[name]
+        return current_at_vgs(table, size["w_um"], size["l_um"], vgs, clamp_vds(table, vds), 0.0)
+
+    gate = at_current(nmos, "m_sink_wide", design["ibias_a"], v_aib, "M_NREF")
+    vsg = 0.5
+    for _ in range(MIRROR_ROUNDS):
+        i_pb = at_gate(nmos, "m_sink_wide", gate, vdd - vsg)
+        vsg, before = at_current(pmos, "m_pbias", i_pb, vsg, "M_PREF"), vsg
+        if abs(vsg - before) < MIRROR_SETTLED_V:
+            break
+    nb = 0.3
+    for _ in range(MIRROR_ROUNDS):
+        i_nb = at_gate(pmos, "m_pbias", vsg, vdd - nb)
+        nb, before = at_current(nmos, "m_sink", i_nb, nb, "M_REF"), nb
+        if abs(nb - before) < MIRROR_SETTLED_V:
+            break
+    return {"vpb": vdd - vsg, "nb": nb, "i_pb": i_pb, "i_nb": i_nb,
+            "i_shift": at_gate(nmos, "m_sink_half", nb, sh)}
 
 
 @dataclass
@@ -49,6 +88,7 @@ class Stack:
     sh: object
     ai: object
     tia: object
+    i_shift: float = SHIFT_CURRENT_A
 
     def margins(self):
         """V_DS - V_DSAT of each stack device, in V."""
@@ -78,13 +118,14 @@ def solve(design, corner, tables, well_forward_v=0.0):
 
     vds_ln = vsd_lp = vsd_ai = vds_tia = 0.3
     i_ls = 0.0
-    for _ in range(ROUNDS):
+    i_shift = SHIFT_CURRENT_A
+    for round_index in range(ROUNDS):
         ln = device(nmos, "m_ln", i_half, vds_ln, vsb, "M_LN")
         # M_LN's gate is on VDD unless the clamp pulls it down to keep the room
         z = vdd - max(ln.vgs, clamp_room(corner["temp"]))
         lp = device(pmos, "m_lp", i_half, vsd_lp, 0.0, "M_LP")
         # the follower's drain is on VDD and its source on M_LP's gate
-        sh = device(nmos, "m_shift", SHIFT_CURRENT_A, lp.vgs, 0.0, "M_SH")
+        sh = device(nmos, "m_shift", i_shift, lp.vgs, 0.0, "M_SH")
         x = vdd - lp.vgs + sh.vgs
         source_ai = z - i_ai * r_s
         ai = device(pmos, "m_ai", i_ai, vsd_ai, vsb, "M_AI")
@@ -93,6 +134,9 @@ def solve(design, corner, tables, well_forward_v=0.0):
         out = tia["vdsat"] + SERVO_STEP_V
         i_ls = max((tia.vgs - out) / r_fb, 0.0)
         vds_ln, vsd_lp, vsd_ai, vds_tia = x - z, vdd - x, source_ai - out, out
+        # the follower's current moves X by a few mV only, so the stack settles first
+        if round_index >= ROUNDS // 3:
+            i_shift = mirror_chain(design, vdd, source_ai - ai.vgs, vdd - lp.vgs, tables)["i_shift"]
     if vds_ln <= 0 or vsd_lp <= 0 or vsd_ai <= 0:
         raise SizingError(f"{corner['name']}: the stack has no room (V_DS of M_LN {vds_ln:.3f} V, "
                           f"M_LP {vsd_lp:.3f} V, M_AI {vsd_ai:.3f} V)")
@@ -100,4 +144,4 @@ def solve(design, corner, tables, well_forward_v=0.0):
     ln.vds, lp.vds, ai.vds, tia.vds = vds_ln, vsd_lp, vsd_ai, vds_tia
     return Stack(corner=corner, vdd=vdd, z=z, x=x, out=out, source_ai=source_ai,
                  v_aib=source_ai - ai.vgs, vg_ln=z + ln.vgs, i_half=i_half, i_ai=i_ai, i_tia=i_tia, i_ls=i_ls,
-                 lp=lp, ln=ln, sh=sh, ai=ai, tia=tia)
+                 lp=lp, ln=ln, sh=sh, ai=ai, tia=tia, i_shift=i_shift)

@@ -63,13 +63,23 @@ def point_at_vgs(table, w_um, l_um, vgs, vds, vsb, ng=1, junctions=None):
     return Point(vgs, vds, vsb, values)
 
 
-def point_at_current(table, w_um, l_um, current, vds, vsb, role="device", ng=1, junctions=None):
-    """The bias of a device carrying `current` at V_DS and V_SB."""
+def current_at_vgs(table, w_um, l_um, vgs, vds, vsb):
+    """I_D alone, where a mirror needs no other figure."""
+    length = grid_length(table, l_um)
+    return table.at("id", length, vds, vsb, vgs) * scale(table, w_um * length / l_um)
+
+
+def vgs_at_current(table, w_um, l_um, current, vds, vsb, role="device"):
     length = grid_length(table, l_um)
     try:
-        vgs = table.vgs_for_current(current / scale(table, w_um * length / l_um), length, vds, vsb)
+        return table.vgs_for_current(current / scale(table, w_um * length / l_um), length, vds, vsb)
     except OutsideTable as error:
         raise SizingError(f"{role} at W = {w_um:g} um, L = {length:g} um: {error}") from None
+
+
+def point_at_current(table, w_um, l_um, current, vds, vsb, role="device", ng=1, junctions=None):
+    """The bias of a device carrying `current` at V_DS and V_SB."""
+    vgs = vgs_at_current(table, w_um, l_um, current, vds, vsb, role)
     return point_at_vgs(table, w_um, l_um, vgs, vds, vsb, ng, junctions)
 
 

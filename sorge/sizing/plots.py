@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 from sorge import ROOT  # noqa: E402
 from sorge.gmid import build  # noqa: E402
 from sorge.kits import load_kit  # noqa: E402
-from sorge.netlist import load_topology  # noqa: E402
+from sorge.netlist import sized_topology  # noqa: E402
 from sorge.sizing import ai, bias, predict  # noqa: E402
 from sorge.spec import load_spec  # noqa: E402
 
@@ -37,12 +37,12 @@ def z_ai_curves(kit, spec, topology, frequencies, table_root=None):
 def main(argv=None):
     names = (argv if argv is not None else sys.argv[1:]) or ("ihp-sg13g2",)
     spec = load_spec(ROOT / "specs" / "crr_lband.toml")
-    topology = load_topology()
     frequencies = np.logspace(4, 10, 300)
     folder = ROOT / "build" / "plots"
     folder.mkdir(parents=True, exist_ok=True)
     for name in names:
         figure, axis = plt.subplots(figsize=(7, 4.5))
+        topology = sized_topology(name)
         for corner, values in z_ai_curves(load_kit(name), spec, topology, frequencies).items():
             axis.loglog(frequencies, np.abs(values), label=corner)
         axis.axvline(spec["signal"]["rf_hz"][0], color="grey", linestyle=":", label="RF tone")

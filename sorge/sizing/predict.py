@@ -3,7 +3,7 @@
 from sorge import ROOT
 from sorge.gmid import build
 from sorge.measure import agree
-from sorge.sizing import bias, choose, figures, headroom
+from sorge.sizing import bias, choose, figures, headroom, rules
 from sorge.sizing.device import SizingError
 
 # a row of the sign-off, the predicted figure that stands for it, and its unit
@@ -103,6 +103,7 @@ def predict_corner(design, corner, tables, spec):
     result.update({f"headroom_{name}_mv": 1e3 * value for name, value in terms.items()})
     result["headroom_mv"] = 1e3 * min(terms.values())
     result["z_v"], result["x_v"], result["out_v"] = half.z, half.x, half.out
+    result["i_shift_ua"] = 1e6 * half.i_shift
     return result
 
 
@@ -148,12 +149,9 @@ def default_config(kit):
     return ROOT / "signoff" / f"{names[kit['name']]}.toml"
 
 
-def sizer_r_fb(topology, spec, kit, config_path, table_root=None):
-    """The R_FB the sizer would choose for the wanted gain margin at every corner. R_FB
-    leaves the gate chain alone, so each corner keeps the well bias of the given design."""
-    tables = build.load_tables(kit, table_root)
-    design = design_of(topology, spec, kit)
-    corners = signoff_corners(config_path)
+def held_well_solver(design, corners, tables, spec):
+    """solve(candidate, corner) at each corner's well bias of `design`. R_FB, C_FB and the
+    switch leave the gate chain alone, so their choices hold it."""
     forward = {}
     for corner in corners:
         _, forward[corner["name"]] = well_bias(design, corner, corner_tables(tables, corner), spec)
@@ -162,4 +160,53 @@ def sizer_r_fb(topology, spec, kit, config_path, table_root=None):
         here = corner_tables(tables, corner)
         return bias.solve(candidate, corner, here, well_forward_v=forward[corner["name"]]), here
 
-    return choose.r_fb_for_margin(design, corners, spec, solve)
+    return solve
+
+
+def size(topology, spec, kit, config_path, table_root=None):
+    """The sizer: the stack devices by gm/ID, then the switch, R_FB and C_FB, and the bias
+    copies by rule. Returns the sizes, where each came from, and the worst margins that
+    R_FB balances; stops when a choice cannot be met."""
+    tables = build.load_tables(kit, table_root)
+    corners = signoff_corners(config_path)
+    choices = topology["choice"]
+    typical = next((corner for corner in corners if corner["name"] == "tt"), None)
+    if typical is None:
+        raise SizingError(f"{config_path} has no tt corner to size at")
+
+    # first cut: the feedback and switch at their starting points
+    sizes = {name: dict(value) for name, value in topology["size"].items()}
+    sizes["r_fb"] = {"r_ohm": choices["r_fb"]["start_ohm"]}
+    sizes["c_fb"] = {"c_pf": choose.c_fb_for_pole(choices["r_fb"]["start_ohm"], choices["c_fb"])}
+    low = choices["m_switch"]["fingers"][0]
+    sizes["m_switch"] = {"w_um": low * choices["m_switch"]["finger_um"], "l_um": choices["m_switch"]["l_um"], "ng": low}
+    for name in (*choose.CURRENTS, "m_shift"):
+        sizes[name] = {"w_um": 100.0, "l_um": choices[name]["l_um"], "ng": 10}
+    derived, _ = rules.apply(sizes)
+    design = design_of(dict(topology, size=derived), spec, kit)
+
+    typical_tables = corner_tables(tables, typical)
+    choose.gm_id_sizes(design, choices, typical, typical_tables)
+    solve = held_well_solver(design, corners, tables, spec)
+
+    shift = choose.shift_for_margin(design, choices["m_shift"], corners, solve)
+    design = dict(design, size=dict(design["size"], m_shift=shift))
+    switch = choose.switch_for_gain(design, choices["m_switch"], corners, spec, solve)
+    design = dict(design, size=dict(design["size"], m_switch=switch))
+    r_fb, worst = choose.r_fb_balanced(design, choices["r_fb"], corners, spec, solve)
+    choose.required(worst, spec["sizing"]["margin_db"])
+    sizes = {key: dict(value) for key, value in design["size"].items()}
+    sizes["r_fb"] = {"r_ohm": r_fb}
+    sizes["c_fb"] = {"c_pf": choose.c_fb_for_pole(r_fb, choices["c_fb"])}
+
+    sources = {}
+    for name in choose.CURRENTS:
+        choice = choices[name]
+        sources[name] = f"choice: gm/ID {choice['gm_id']:g} at L = {choice['l_um']:g} um, {choice['finger_um']:g} um fingers"
+    sources["m_shift"] = "choice: the finger count of the highest worst-corner saturation margin of M_LP and M_LN"
+    sources["m_switch"] = "choice: the finger count of the highest worst-corner predicted gain"
+    sources["r_fb"] = "choice: the rising and falling margins balanced, " + ", ".join(
+        f"{row} {value:.2f} dB" for row, value in worst.items())
+    sources["c_fb"] = f"choice: the feedback pole at or under {choices['c_fb']['pole_mhz']:g} MHz"
+    derived, sources = rules.apply(sizes, sources)
+    return derived, sources, worst

@@ -37,12 +37,15 @@ RULES = (
     Rule("m_well_limit", "m_sink", 0.4, "four tenths of a mirror unit"),
     Rule("m_pbias3", "m_pbias", 3, "three PMOS mirror units"),
     Rule("m_lob_source", "m_pbias", 1, "one PMOS mirror unit"),
+    Rule("m_lob", "m_tia", 1 / 50, "a copy of M_TIA at its density: 10 uA against two AI currents of 0.25 mA"),
+    Rule("m_ref_diode", "m_tia", 1 / 100, "a copy of M_TIA at twice its density at 10 uA"),
+    Rule("m_ref_follower", "m_tia", 1 / 25, "a copy of M_TIA at half its density at 10 uA"),
     Rule("m_clamp_tail", "m_ota_tail", 1 / 2, "half the amplifiers' tail, for the gate clamp's slower loop"),
     Rule("m_well_tail", "m_ota_tail", 1 / 4, "a quarter of the amplifiers' tail, for the well loop's low crossing"),
 )
 
 
-def _tidy(value):
+def tidy(value):
     # whole numbers stay integers, so the netlist reads as the hand sizes did
     value = round(value, 6)
     return int(value) if value == int(value) else value
@@ -50,18 +53,19 @@ def _tidy(value):
 
 def _scaled(master, factor):
     if "r_ohm" in master:
-        return {"r_ohm": _tidy(master["r_ohm"] * factor)}
+        return {"r_ohm": tidy(master["r_ohm"] * factor)}
     fingers = master.get("ng", 1)
     scaled_fingers = fingers * factor
     # keep the finger width where the count comes out whole, else one finger
     ng = int(round(scaled_fingers)) if abs(scaled_fingers - round(scaled_fingers)) < 1e-9 and scaled_fingers >= 1 else 1
-    return {"w_um": _tidy(master["w_um"] * factor), "l_um": master["l_um"], "ng": ng}
+    return {"w_um": tidy(master["w_um"] * factor), "l_um": master["l_um"], "ng": ng}
 
 
-def apply(sizes):
-    """The sizes with every ruled one derived from its master, and where each came from."""
+def apply(sizes, sources=None):
+    """The sizes with every ruled one derived from its master, and where each came from;
+    a size not ruled keeps the given source, by default a hand size."""
     derived = {name: dict(size) for name, size in sizes.items()}
-    sources = {name: "hand, attempt 3" for name in sizes}
+    sources = {name: (sources or {}).get(name, "hand") for name in sizes}
     for rule in RULES:
         if rule.master not in derived or rule.name not in derived:
             continue

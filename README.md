@@ -6,7 +6,7 @@ kit-neutral topology and Jinja2 templates, draws its layout with gdstk, and hand
 the sign-off. The first block is the current-reuse receiver front-end (CRR), a four-high
 current stack of an inverter LNTA, an active-inductor load, a passive quadrature mixer and
 four TIAs, sized for a 1.3 GHz LO. SORGE builds its own gm/ID tables of both kits
-(doc/tables.rst); the block itself is so far described on ihp-sg13g2 only, and kits/sky130A.toml
+(doc/tables.rst), and its sizer chooses the signal path from them (doc/sizing.rst); the block itself is so far described on ihp-sg13g2 only, and kits/sky130A.toml
 holds just the table set-up.
 
 ## Set-up and use
@@ -25,9 +25,9 @@ klayout, matplotlib) and any missing Debian package, then calls `make check`.
 The pieces can be run one at a time:
 
     python3 -m sorge design specs/crr_lband.toml --kit ihp-sg13g2
-                                                   # predictions, sizes, netlist, layout,
-                                                   # manifest; prints the rows short of
-                                                   # margin and the sizer's R_FB
+                                                   # the sizer's sizes, predictions,
+                                                   # netlist, layout, manifest; prints the
+                                                   # rows short of margin
     python3 -m sorge report specs/crr_lband.toml --kit ihp-sg13g2
                                                    # refuses a stale or partial run, then
                                                    # predictions against its tt figures
@@ -35,8 +35,9 @@ The pieces can be run one at a time:
     make bench-tables                              # timed full rebuild on two cores
     make plots                                     # build/plots/*.png, gm/ID charts and |Z_AI|
     python3 -m study.table_checks                  # the tables against direct ngspice runs
-    python3 -m sorge netlist --kit ihp-sg13g2      # build/ihp-sg13g2/crr_frontend.spice
-    python3 -m sorge layout --kit ihp-sg13g2       # build/ihp-sg13g2/mixer_quad.gds
+    python3 -m sorge netlist --kit ihp-sg13g2      # build/ihp-sg13g2/crr_frontend.spice from the
+                                                   # sizes that sorge design last wrote
+    python3 -m sorge layout --kit ihp-sg13g2       # build/ihp-sg13g2/mixer_quad.gds, the same way
     python3 -m sorge check-layout build/ihp-sg13g2/mixer_quad.gds
     signoff sim signoff/crr_sg13g2.toml dc --corner ss_cold
     signoff sim signoff/crr_sg13g2.toml twotone --corner tt --at prf_dbm=-54
@@ -49,7 +50,8 @@ flicker corner). doc/benches.rst describes them and gives their figures, and doc
 their run times. The bias keeps every node between VSS and VDD: an amplifier under the
 AI-gate replica's sink and an adaptive well bias close the gate chain at the cold corner
 (doc/bias.rst). benches/wells.inc and benches/wells_sweep.inc, which the dc and start-up
-benches include, are written by ``python3 -m sorge.wells`` from the topology.
+benches include, are written by ``python3 -m sorge.wells`` from the topology and the sizes of
+the last ``sorge design``.
 
 The corner study's runs outside signoff are in study/: ``sh study/passive_crossings.sh``
 runs the dc bench with worst-case and best-case resistors and capacitors,
@@ -81,7 +83,7 @@ that every failing item is listed in signoff/pending, which `make check` prints.
 | sorge/ | the Python package: spec reading, kits, gm/ID tables (sorge/gmid), sizing and predictions (sorge/sizing), netlist, layout, checks, report, bench measurements, command line |
 | kits/ | one TOML file per PDK: device names, model set-up, layer map, design rules |
 | specs/ | specification files; crr_lband.toml is the default |
-| designs/crr/ | topology.toml (devices by role, kind and nets, with the sizes of attempt 3 of the corner study) and the templates |
+| designs/crr/ | topology.toml (devices by role, kind and nets, the sizer's choices for the signal path and the hand sizes of the rest) and the templates |
 | benches/ | ngspice decks of the sign-off benches, the shared rig, the LO drivers and the wells' junction estimate |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the gm/ID tables, the sizing and predictions, the operating point study, the bias, the negative-rail study of attempt 2, the benches, the NF model, the CI budget, the mixer_quad layout and the design-review table |
