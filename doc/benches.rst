@@ -111,9 +111,9 @@ interpolated in dB against log frequency, and peaking_db is how far the greatest
 the reference is the 5 MHz tone rather than DC, a one-pole response at 40 MHz reads 1.3 %
 high (0.45 % at 60 MHz). The bench fails when the gain stays above the -3 dB level up to
 the last tone, and when the grid stops under twice the predicted bandwidth, for now the
-feedback pole 1/(2 pi R_FB C_FB) = 99.5 MHz of the attempt-2 sizes. The grid reaches
-200 MHz for that reason. The pole is a poor predictor now that the TIA input's capacitance
-sets the bandwidth (about 45 MHz measured), and the sizer will replace it. It also prints
+feedback pole 1/(2 pi R_FB C_FB), which the sizer keeps at or under 100 MHz (96.5 MHz on
+the sized design). The grid reaches 200 MHz for that reason. The pole is a poor predictor
+now that the TIA input's capacitance sets the bandwidth (about 45 MHz measured). It also prints
 gain_10mhz_db, which ``python3 -m sorge.measure.agree`` holds to twotone's gain_db within
 0.3 dB at every corner after each sign-off run.
 

@@ -180,7 +180,8 @@ current of R_FB.
 
 The servo holds a 1/16 replica of one TIA at a reference level:
 
-* M_TIA_REP (20 um of the TIA's 320 um, same finger and length), R_FB_REP = 16 R_FB, 30 uA
+* M_TIA_REP (1/16 of the TIA's width at its length, 20 um of 320 um on attempt 3 and
+  18.75 um of 300 um on the sized design), R_FB_REP = 16 R_FB, 30 uA
   from M_TIA_REP_SRC, R_D_REP = 16 R_D and M_LS_REP with R_LSS_REP = 16 R_LSS. Its output
   OUT_R stands for the four outputs.
 * REF = V_GS(M_REF_D at twice the TIA's density) + I R_REF - V_GS(M_REF_F at half the TIA's

@@ -318,3 +318,24 @@ def test_z_ai_curves_start_at_r_s():
     for corner, values in curves.items():
         assert abs(values[0]) == pytest.approx(r_s, rel=0.02), corner
         assert abs(values[1]) > 2 * r_s, corner
+
+
+# the bias mirrors against an operating point of the block
+
+def test_mirror_chain_against_the_blocks_operating_point():
+    # ngspice's operating point of the sized design (commit 2429ed6, the dc bench's deck of
+    # its signoff run at tt with the devices' currents printed): V_AIB 0.2733 V, M_LP's V_SG
+    # 0.5203 V, VPB 0.6712 V, NB 0.3133 V and 6.655 uA in the follower, 33 % over the 5 uA
+    # that the mirror ratios alone give
+    from sorge.gmid import build
+    from sorge.sizing import bias
+
+    kit = load_kit("ihp-sg13g2")
+    tables = build.load_tables(kit)
+    here = {"nmos": tables[("nmos", "tt", 27.0)], "pmos": tables[("pmos", "tt", 27.0)]}
+    design = predict.design_of(hand(), load_spec(SPEC), kit)
+    chain = bias.mirror_chain(design, 1.2, 0.2733, 1.2 - 0.5203, here)
+    assert chain["vpb"] == pytest.approx(0.6712, abs=0.002)
+    # M_REF's 8 um fingers read a few mV over the tables' 10 um finger
+    assert chain["nb"] == pytest.approx(0.3133, abs=0.008)
+    assert chain["i_shift"] == pytest.approx(6.655e-6, rel=0.02)
