@@ -14,9 +14,9 @@ review of the NF model and bench changes of issue 2, the review of the attempt-2
 issue 3a, the review of the attempt-3 bias of issue 3d and the review of the bias changes of
 issue 3e.
 
-The state is that after issues 3d and 3e (attempt 3 of the corner study with its start-up
-and bias-step benches, on the schematic). Figures are from the runs of
-doc/operating_point.rst and doc/bias.rst at commit c935d8a.
+The state is that after issue 4a (the sizer's design, on the schematic). Figures are from
+the runs of doc/operating_point.rst and doc/bias.rst at commit c935d8a, but where a row names
+the sized design's run of doc/sizing.rst (commit 2429ed6).
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +41,10 @@ doc/operating_point.rst and doc/bias.rst at commit c935d8a.
        passive crossings with study/passive_crossings.sh; figures in
        doc/operating_point.rst. Attempt 1 missed at ss_cold and ff_hot; attempt 2 missed
        headroom at (ff, 125 C, 1.08 V) with worst-case resistors; attempt 3 meets both rows
-       at all ten points run, within the rails. The sizing test that rejects the old
-       first-cut point from the ss tables waits for the sizer (issue 4a).
-     - in part
+       at all ten points run, within the rails. tests/test_sizing.py holds the sizer's
+       stop on the old first-cut point (no well bias) from the ss tables: the gate chain
+       misses by 10.5 mV at ss_cold.
+     - yes
    * - 3
      - supply current ran away at the fast corner
      - the dc bench's idd_ma at ff_hot and at the crossings, doc/operating_point.rst:
@@ -53,16 +54,17 @@ doc/operating_point.rst and doc/bias.rst at commit c935d8a.
      - yes
    * - 4
      - f_T rule made the PMOS infeasible
-     - sizing test on both kits' tables that returns a feasible point or a stop naming
-       the failed condition. Waits for the tables and the sizer (issue 4) and the SKY130
-       kit file.
-     - no
+     - tests/test_sizing.py predicts the sizes of attempt 3 on the sky130A tables and
+       takes either a point or a stop that names the failed condition. The sizer applies
+       no f_T rule to the CRR's common-source devices (doc/sizing.rst). A sized SKY130
+       point waits for its kit file (issue 4b).
+     - in part
    * - 5
      - IIP3 predicted from the wrong stage
-     - predictor tests with each term limiting, in both orders, and the prediction check
-       against the twotone bench at tt. The twotone bench exists; the predictor waits
-       for the sizer (issue 4).
-     - in part
+     - tests/test_sizing.py takes the lowest of the three IIP3 terms in every order, and
+       ``sorge report`` in ``make check`` holds the predicted IIP3 at tt to the twotone
+       bench within 3 dB (-22.57 against -21.76 dBm at commit 2429ed6, doc/sizing.rst).
+     - yes
    * - 6
      - no test levels were set
      - twotone at -60 and -54 dBm, run once outside CI and recorded in doc/benches.rst.
@@ -82,9 +84,10 @@ doc/operating_point.rst and doc/bias.rst at commit c935d8a.
      - ``signoff sim`` twotone on the patched copy at the three corners before the
        [[fault]] entry is added. Attempt 2 meets the gain row at every corner (30.22 dB at
        ff_hot, 29.61 dB at ff_hot_lv_wcs), so the fault can now be tried; see the review section of
-       issue 3a below for the run. The sizer's prediction of the faulted gain waits for
-       issue 4.
-     - in part
+       issue 3a below for the run. The sizer predicts the faulted gain 0.9 to 1.3 dB
+       above the clean design at the four corners (doc/sizing.rst), so the row cannot
+       catch it and it stays a listed miss (sorge:fault:lnta_width).
+     - in part (listed miss)
    * - 9
      - CI took 95 to 150 minutes
      - one timed ``.ci/run`` on two cores. Sign-off runs once, inside ``make check``.
@@ -99,15 +102,17 @@ doc/operating_point.rst and doc/bias.rst at commit c935d8a.
        (tests/test_noise_measure.py holds cases with none, two and the wrong TIA input).
        Both benches still wait for the first extracted netlist, and the dc bench does not
        follow the fix yet: it reads V_DSAT by instance name
-       (``@n.xdut.xm_lp_p.nsg13_lv_pmos[vdss]``), which works on the schematic only, until
-       the tables' V_DSAT arrive (issue 4).
+       (``@n.xdut.xm_lp_p.nsg13_lv_pmos[vdss]``) no longer: it reads V_DSAT from the gm/ID
+       tables at the probed net voltages. Its other probes still go by device name
+       (sorge:bench:probes_by_name).
      - in part (listed miss)
    * - 11
      - stale or half-written results were trusted
-     - cases in tests/cases that must each fail: a GDS touched after the run, a PARTIAL
-       report.json, a report without its lvs item, a garbled values.csv, a truncated
-       table and a changed sweep grid. Wait for ``sorge report`` and the tables.
-     - no
+     - tests/test_report.py refuses a GDS touched or rewritten after the run, a PARTIAL
+       or FAIL report.json, a report without its drc, lvs or pex item, a run older than
+       the manifest and a garbled values.csv; tests/test_tables.py refuses a truncated or
+       broken table and a grid one point short, and rebuilds a table whose key changed.
+     - yes
    * - 12
      - revised bias still did not close at the slow corner
      - the dc bench at ss_cold attempt by attempt in doc/operating_point.rst. Attempt 1
