@@ -172,7 +172,13 @@ def mim_geometry(kit, c_pf):
 def device_geometry(kit, device, size):
     kind = device["kind"]
     if kind in ("nmos", "pmos"):
-        return {"w_um": size["w_um"], "l_um": size["l_um"], "ng": size.get("ng", 1)}
+        limits = kit["devices"]
+        fingers = size.get("ng", 1)
+        if size["l_um"] < limits["min_l_um"] - 1e-9 or size["w_um"] / fingers < limits["min_w_um"] - 1e-9:
+            raise TopologyError(f"{device['role']}: W = {size['w_um']:g} um in {fingers} fingers, L = {size['l_um']:g} um "
+                                f"is under {kit['name']}'s least L {limits['min_l_um']:g} um or finger "
+                                f"{limits['min_w_um']:g} um")
+        return {"w_um": size["w_um"], "l_um": size["l_um"], "ng": fingers}
     if kind in ("resistor", "resistor_high"):
         return resistor_geometry(kit, kind, size["r_ohm"])
     return mim_geometry(kit, size["c_pf"])

@@ -172,3 +172,39 @@ def test_bodies_on_the_well_lines():
         assert devices[role]["nets"][3] == "PWL", role
     # the replica's sink and its reference share one gate, driven by the sink's amplifier
     assert devices["M_AI_SINK"]["nets"][1] == devices["M_NREF"]["nets"][1] == "NG"
+
+
+# one topology, both kits
+
+def test_one_topology_renders_both_kits_with_their_device_names():
+    texts = {
+        "ihp-sg13g2": render(KIT, TOPOLOGY),
+        "sky130A": render(load_kit("sky130A"),
+                          sized_topology("sky130A", ROOT / "tests" / "cases" / "sizes" / "sky130_lengths.toml")),
+    }
+    for name, text in texts.items():
+        devices = load_kit(name)["devices"]
+        lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+        for cell in TOPOLOGY["cell"].values():
+            for device in cell.get("devices", []):
+                line = lines.get("X" + device["role"])
+                assert line is not None, (name, device["role"])
+                assert f" {devices[device['kind']]} " in line, (name, line)
+
+
+def test_a_device_under_the_kits_least_size_stops():
+    topology = copy.deepcopy(TOPOLOGY)
+    # attempt 3's 0.13 um devices are legal on ihp-sg13g2 and under SKY130's 0.15 um
+    with pytest.raises(TopologyError, match="under sky130A's least L 0.15 um"):
+        render(load_kit("sky130A"), topology)
+    topology["size"]["m_sink"]["w_um"] = 0.29
+    with pytest.raises(TopologyError, match="M_.*in 2 fingers"):
+        render(KIT, topology)
+
+
+def test_sky130_resistor_and_mim_fits_by_hand():
+    kit = load_kit("sky130A")
+    # 100 ohm of plain poly at 51.06 ohm/um: 1.958 um, on the 5 nm grid
+    assert resistor_geometry(kit, "resistor", 100) == {"w_um": 1.0, "l_um": 1.96}
+    # 4 pF of cap_mim_m3_1: 2.0 s^2 + 0.596 s = 4000 fF gives s = 44.57 um
+    assert mim_geometry(kit, 4.0)["w_um"] == pytest.approx(44.575, abs=0.005)

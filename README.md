@@ -6,8 +6,10 @@ kit-neutral topology and Jinja2 templates, draws its layout with gdstk, and hand
 the sign-off. The first block is the current-reuse receiver front-end (CRR), a four-high
 current stack of an inverter LNTA, an active-inductor load, a passive quadrature mixer and
 four TIAs, sized for a 1.3 GHz LO. SORGE builds its own gm/ID tables of both kits
-(doc/tables.rst), and its sizer chooses the signal path from them (doc/sizing.rst); the block itself is so far described on ihp-sg13g2 only, and kits/sky130A.toml
-holds just the table set-up.
+(doc/tables.rst), and its sizer chooses the signal path from them (doc/sizing.rst). The
+block is so far sized and run through the sign-off on ihp-sg13g2 only. kits/sky130A.toml
+holds the table set-up and the device lines of the netlist, and the port of the block is
+still open.
 
 ## Set-up and use
 
