@@ -55,9 +55,9 @@ same way took 23 min 29 s: the tables 44.8 s, pytest 88 s (513 passed and 1 expe
 failure), and signoff's checks drc 290 s, spec 1080 s and faults 186 s.
 
 The sizer's design (commit 6f06731) took 25 min 52 s the same way: the tables 44.7 s,
-``sorge design`` about 1 min, pytest 134 s (565 passed and 1 expected failure, of which
-about 2 min is the sizer run by its tests), and signoff's checks drc 288 s, spec 1123 s
-and faults 192 s.
+``sorge design`` about 1 min, pytest 134 s (565 passed and 1 expected failure; the design
+and sizing tests take 76 s of it on an idle machine, 52 s of that the one sizer run of
+tests/test_design.py), and signoff's checks drc 288 s, spec 1123 s and faults 192 s.
 
 The run of commit 070260b, before the start-up and bias-step benches, took 19 min 2 s the
 same way. The extracted netlist of the assembled block will be slower than the schematic,
