@@ -285,7 +285,9 @@ largest excursion is under 1 mV is printed as not judged, and a run in which no 
 by 1 mV, or a net is still moving in its last 4 us, fails.
 
 The ringing is the net's second swing past the final value against its first, in %
-(project row bias_ringing, at most 25). A fast path that carries part of a net's move and
+(project row bias_ringing, at most 25). The first swing is the largest run back past the
+final value after the net's largest excursion, and the second the largest run on the far
+side after it, so that a small wiggle between them stands for neither. A fast path that carries part of a net's move and
 has finished moving scales both swings alike, so the ratio is the loop's own damping where
 the overshoot would be diluted, and for a second-order loop it equals the step overshoot. A
 net without a first swing past its final value, or with one under a tenth of its largest

@@ -11,8 +11,8 @@ committed and is run by ``make check``, or the run was made and its figures are 
 the named document. Where a covering test exists only in part, the missing part is said.
 The project's own reviews follow the table: the cases of the second review of the plan, the
 review of the NF model and bench changes of issue 2, the review of the attempt-2 bias of
-issue 3a, the review of the attempt-3 bias of issue 3d and the review of the bias changes of
-issue 3e.
+issue 3a, the review of the attempt-3 bias of issue 3d, the review of the bias changes of
+issue 3e and the review of the sizer of issue 4a.
 
 The state is that after issue 4a (the sizer's design, on the schematic). Figures are from
 the runs of doc/operating_point.rst and doc/bias.rst at commit c935d8a, but where a row names
@@ -626,3 +626,90 @@ degrees). It could not judge without the netlist whether the halved clamp tail s
 amplifier or moves the nulling zero into the right half-plane, whether the self-biased sink
 amplifier needs a start-up path when IBIAS comes from a reference of limited compliance,
 or the NPN factor of 1 + 3 beta; none of the three was run here either.
+
+Review of the sizer of issue 4a
+-------------------------------
+
+The sizer's choices (doc/sizing.rst) and the change of the bias-step bench's ringing
+measure are a change to the plan's sizing, so they had a review of their own. A fresh
+reviewer got the locked limits file, the default specification, the project's rows of
+signoff/crr_sg13g2.toml, doc/sizing.rst and the ringing measure's description as they stood
+at commit 6f06731. It ran ``sorge design`` and Python on the sizer's modules in a clone, with
+the tables copied in, three ``signoff sim`` dc runs of the sized design (tt, ff_hot,
+ff_hot_lv_wcs), and Python on synthetic step responses. Its cases were not rerun here
+before the fixes. S1's case was run after its fix, S4's figures are those of the design's
+own predictions.csv, and the tests below encode S1 to S4 and S6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 24 12
+
+   * - #
+     - Finding
+     - Fix
+     - Covering test
+     - Exists
+   * - S1
+     - R_FB was found by bisection on the least rising margin (gain, NF) less the least
+       falling one (IIP3, IF bandwidth), but in the model NF's margin falls with R_FB from
+       about 5 kohm. With NF's target at 8.7 dB the balance ran to the top of the range,
+       60 kohm, and the sizer stopped with "nf_dsb keeps -1.08 dB" although 14 and 15 kohm
+       meet every traded row by 2 dB.
+     - R_FB is the grid value with the highest least margin over the four rows, found by
+       a coarse scan and a fine one around its best, and a best on an end of the range
+       stops with its row. The case now gives 14 kohm with NF at 2.14 dB.
+     - tests/test_sizing.py: an NF margin that falls, both orders of two corners, a crossing
+       exactly on a grid step, and both ends of the range
+     - yes
+   * - S2
+     - The R_FB search held C_FB at its value for the 16 kohm start, so the margins
+       printed, stored and checked against 2 dB were those of a design with 0.10 pF, not the
+       written 0.11 pF (IF bandwidth 9.07 against 8.89 dB).
+     - each R_FB candidate carries the C_FB of its pole rule, and the margins reported and
+       checked are those of the written sizes
+     - tests/test_sizing.py: a candidate at 15 kohm carries 0.11 pF and its replica
+     - yes
+   * - S3
+     - The ringing measure's change, which left out runs within the settling band's least
+       width (0.1 mV), hid real ringing whose swings are small: a 2 mV kick with a loop
+       ringing at 36 % (first swing 0.26 mV) read 0 %, and so did one at 60 %.
+     - the least width is gone; the first swing is now the largest run back past the final
+       value and the second the largest on the far side after it, so a small wiggle stands
+       for neither. The bias-step figures of the 2429ed6 and ed1b8fb runs read the same as
+       before this fix (38.6 and 42.4 % worst).
+     - tests/test_settle_measure.py: loops ringing at 36 and 60 % under a kick, a wiggle
+       after and one before the first swing
+     - yes
+   * - S4
+     - The page said the model's well loop regulates at ss_cold, where in fact its forward
+       bias stands at the end of its 0.5 V range with the sink at 21.6 mV under the 29 mV
+       target, and the range end was taken silently.
+     - the page now says both loops are open there; ``sorge design`` prints each corner
+       where the well bias stands at its limit
+     - tests/test_design.py: the default design names ss_cold and only it
+     - yes
+   * - S5
+     - The follower is chosen against a model whose Z is 10.6 mV high at ff_hot_lv_wcs,
+       because it holds VDD - Z at the clamp's room whatever the supply (515.6 mV at 1.08 V
+       and 494.1 mV at 1.32 V on the schematic). The model binds on M_LN there (62.7 mV)
+       where the schematic binds on M_LP (55.9 mV, M_LN 83.7 mV). The page also gave
+       62.7 mV as 62.8.
+     - stated on the page and in signoff/pending (sorge:sizing:model_inputs); the clamp's
+       hold against the supply is not modelled, and the neighbouring finger counts were not
+       run through the dc bench
+     - none
+     - no
+   * - S6
+     - The IF bandwidth was the first point of the 400-point grid past -3 dB, so it read
+       up to 2 % high and moved the IF margin in 0.175 dB steps.
+     - the -3 dB point is interpolated between the grid's neighbours (tt 56.83 MHz where it
+       read 57.96)
+     - tests/test_sizing.py: a strong TIA's bandwidth within 0.5 % of its feedback pole
+     - yes
+
+The reviewer also found consistent the gm/ID sizes, the C_FB rule, the follower's and the
+switch's sweeps (their best inside their ranges, ties kept at the lower count), the nineteen
+rules, the mirror chain's currents and topology, every predicted figure of the page's
+table but the 62.8 mV, the IIP3 statements and the measured dc figures of the sized design.
+It did not run the sized design's transient benches, the hand design's runs, the mirror
+chain at other corners than tt, the width-fault predictions or the layout.

@@ -44,15 +44,16 @@ M_TIA           g_m/I_D 18.5, L 0.52 um, 20 um       300 um in 15 fingers at 0.5
                 fingers
 M_SH            the finger count (8 um fingers)      96 um in 12 fingers: its V_GS sets X, and this
                 with the best worst-corner           count leaves the worse of M_LP and M_LN
-                saturation margin of M_LP and M_LN   62.8 mV at ff_hot_lv_wcs, their tightest
+                saturation margin of M_LP and M_LN   62.7 mV at ff_hot_lv_wcs, their tightest
                                                      corner
 M_SW            the finger count (2 um fingers)      24 um in 12 fingers: R_on against the
                 with the highest worst-corner        switches' capacitance at X
                 predicted gain
-R_FB            where the worst margin of the rows   15 kohm: gain 2.38 dB, NF 3.38 dB, IIP3
-                that rise with it (gain, NF) meets   2.37 dB, IF bandwidth 9.07 dB at their worst
-                that of the rows that fall (IIP3,    corners
-                IF bandwidth), on a 0.5 kohm grid
+R_FB            the value on a 0.5 kohm grid with    15 kohm: gain 2.37 dB, NF 3.38 dB, IIP3
+                the highest least margin over gain,  2.38 dB, IF bandwidth 8.74 dB at their worst
+                NF, IIP3 and IF bandwidth at every   corners
+                corner, each candidate with its
+                own C_FB
 C_FB            the least value on a 0.01 pF grid    0.11 pF, the pole at 96.5 MHz
                 that puts the R_FB C_FB pole at or
                 under 100 MHz
@@ -76,10 +77,19 @@ where the schematic has it at ff_hot_lv_wcs and left M_LP 40.8 mV of margin ther
 under the row's 50 mV. The chain's figures at tt against ngspice's operating point of the
 block are in tests/test_sizing.py (6.64 against 6.65 uA).
 
-Where R_FB's balance leaves a traded row under the specification's 2 dB of predicted
-margin, the design stops and names the row. R_FB, C_FB and the switch leave the gate chain
-alone, so their searches hold each corner's well bias from the gm/ID-sized design with
-R_FB at its starting 16 kohm.
+The follower still sits against a model whose Z is off at ff_hot_lv_wcs. The model holds
+VDD - Z at the gate clamp's room at 125 C whatever the supply, while on the schematic the
+clamp holds it at 515.6 mV at 1.08 V and 494.1 mV at 1.32 V. So the model's Z reads 10.6 mV
+high at ff_hot_lv_wcs, and there it puts M_LN at the bound (62.7 mV against M_LP's
+64.4 mV) where the schematic has M_LP at 55.9 mV and M_LN at 83.7 mV. The figures are from
+the design review of this page (doc/design_review.rst), whose dc runs of the sized design
+gave them; a follower one finger narrower may leave M_LP a few mV more.
+
+Gain rises with R_FB, while IIP3 and the IF bandwidth fall. NF's margin rises at first and
+falls beyond about 5 kohm in the model (the design review's sweep, doc/design_review.rst),
+so the sizer scans the grid, every fourth step first and then step by step around the best, rather
+than bisecting. Where the best value leaves a traded row under the specification's 2 dB
+of predicted margin, or lies on an end of R_FB's range, the design stops and names the row.
 
 Bias copies by rule
 -------------------
@@ -184,7 +194,7 @@ and 30 % for the others.
 Row                 tt               ss_cold          ff_hot           ff_hot_lv_wcs
 ==================  ===============  ===============  ===============  ===============
 gain (dB)           32.64 / 31.08    33.03 / 32.62    31.41 / 29.32    30.37 / 29.44
-IF bandwidth (MHz)  57.96 / 46.66    56.80 / 47.65    55.67 / 44.56    57.96 / 41.35
+IF bandwidth (MHz)  56.83 / 46.66    56.13 / 47.65    54.73 / 44.56    56.94 / 41.35
 NF DSB (dB)         5.96 / 5.99      5.70 / 4.70      6.43 / 7.73      6.62 / 7.59
 IIP3 (dBm)          -22.57 / -21.76  -25.07 / -17.56  -23.27 / -24.41  -29.62 / -24.39
 supply (mA)         2.20 / 2.15      2.25 / 2.23      2.15 / 2.09      2.15 / 2.06
@@ -193,7 +203,7 @@ headroom (mV)       49.1 / 52.2      21.6 / 10.4      27.2 / 17.4      -21.0 / 9
 peaking (dB)        0 / 0            0 / 0            0 / 0            0 / 0
 ==================  ===============  ===============  ===============  ===============
 
-At tt every row is within its bar. The IF bandwidth reads 19 to 40 % high and the gain
+At tt every row is within its bar. The IF bandwidth reads 18 to 38 % high and the gain
 0.4 to 2.1 dB high. What is still left out is likely the mixer's harmonic shunting and the
 capacitances of M_LS, R_D and the MIM bottom plates. The saturation margin reads 7 mV high
 at the hot corners. Two known errors there both put the model's X a few mV low: the
@@ -201,9 +211,11 @@ half carries 0.95 mA rather than 1 mA, because the AI replica's lone finger does
 behave as the tables' scaled 10 um finger (the replica was trimmed for that on the
 schematic), and the follower's 8 um fingers read about 5 mV over the tables' 10 um finger.
 ff_hot_lv_wcs runs with worst-case resistors and capacitors, which the predictions do not
-model, so its output term reads negative where the bench finds 9.0 mV. The well loop at
-ss_cold is modelled as regulating, while on the schematic it is open at its drive limits
-(sorge:bias:well_loop_open_cold), so the headroom there reads 11 mV high.
+model, so its output term reads negative where the bench finds 9.0 mV. At ss_cold the
+model's well bias stands at the end of its 0.5 V range, as the schematic's lines stand at
+their drive limits (sorge:bias:well_loop_open_cold), so neither loop regulates there, and
+the two open loops leave the sink 21.6 and 10.4 mV. ``sorge design`` prints each corner
+where the well bias stands at its limit.
 
 IIP3 has three terms. The LNTA's g_m3 term reads +4 dBm and never limits. The swing term
 takes IP3 where the RF swing at X reaches the room between M_LP's and M_LN's saturation
@@ -216,7 +228,7 @@ so IIP3 at tt is not a blind prediction. On the sized design the swing term give
 -19.7, -23.3 and -23.5 dBm at the four corners against -21.8, -17.6, -24.4 and -24.4 dBm.
 The output-room term limits at ss_cold and ff_hot_lv_wcs (-25.1 and -29.6 dBm), 7.5 and
 5.2 dB under the measured figures, so the output room does not limit IIP3 the way its
-10 dB rule assumes. R_FB's balance is struck against that term, so it leaves R_FB lower,
+10 dB rule assumes. R_FB's choice is struck against that term, so it leaves R_FB lower,
 and the gain lower, than an exact IIP3 prediction would.
 
 Three inputs of the model are measured rather than predicted: the gate clamp's room
@@ -247,10 +259,10 @@ bias ringing (%)    ss_cold         38.6 / 42.4       both over the row's 25 %, 
 The rows that read worse are listed in signoff/pending (sorge:sizing:against_hand) with
 both figures. The hand design's bias-ringing figure is from its ed1b8fb waveforms read by
 the present measure. That run printed 2.5 % there, because a 30 uV wiggle of the p-well
-line, lasting a few hundred ns, split its two real swings (1.14 and 0.48 mV) in two. The
-measure now leaves out a run that never leaves the settling band's least width
-(sorge/measure/settle.py), and read that way the hand design misses the row at ss_cold with
-VDD +20 mV too.
+line, lasting a few hundred ns, followed its first swing (1.14 mV) and stood for the
+second (0.48 mV). The measure now takes the largest swing back past the final value as the
+first and the largest on the far side after it as the second (sorge/measure/settle.py),
+and read that way the hand design misses the row at ss_cold with VDD +20 mV too.
 
 The width fault
 ---------------

@@ -47,7 +47,7 @@ def _design(args):
     from sorge.spec import load_spec
 
     kit = _block_kit(args.kit)
-    path, margins, balanced = design(args.spec, kit)
+    path, margins, traded, notes = design(args.spec, kit)
     print(f"wrote {path.parent / 'sizes.toml'}, predictions.csv, the netlist, the layout and {path.name}")
     wanted = load_spec(args.spec)["sizing"]["margin_db"]
     short = short_of(margins, wanted)
@@ -55,8 +55,10 @@ def _design(args):
           f"{len(short)} of {len(margins)}")
     for row, corner, value, unit in short:
         print(f"  {row} at {corner}: {value:+.2f} {unit}")
-    print("worst predicted margins where R_FB balances them: "
-          + ", ".join(f"{row} {value:.2f} dB" for row, value in balanced.items()))
+    print("worst predicted margins of the rows R_FB trades, at its choice: "
+          + ", ".join(f"{row} {value:.2f} dB" for row, value in traded.items()))
+    for note in notes:
+        print(f"  {note}")
 
 
 def _report(args):

@@ -62,11 +62,12 @@ def _replace(path, text):
 
 def design(spec_path, kit, out_dir=None, config_path=None, table_root=None, topology_path=None):
     """Writes the design set of one kit; returns the manifest's path, the predicted margin
-    of every row at every corner, and the worst margins that R_FB balances."""
+    of every row at every corner, the worst margins of the rows that R_FB trades, and the
+    corners where the well bias stands at its limit."""
     spec = load_spec(spec_path)
     topology = load_topology(topology_path, choices=True)
     config_path = config_path or predictor.default_config(kit)
-    sizes, sources, balanced = predictor.size(topology, spec, kit, config_path, table_root)
+    sizes, sources, traded = predictor.size(topology, spec, kit, config_path, table_root)
     topology = dict(topology, size=sizes)
     predictions = predictor.predict(topology, spec, kit, config_path, table_root)
     out_dir = Path(out_dir or build_dir(kit["name"]))
@@ -87,4 +88,4 @@ def design(spec_path, kit, out_dir=None, config_path=None, table_root=None, topo
     }
     path = out_dir / "manifest.json"
     _replace(path, json.dumps(manifest, indent=2, sort_keys=True) + "\n")
-    return path, predictor.margins(predictions, spec), balanced
+    return path, predictor.margins(predictions, spec), traded, predictor.well_limit_notes(predictions, spec)

@@ -84,14 +84,16 @@ def test_a_broken_kit_names_its_file_and_field(name, field):
 @pytest.fixture(scope="module")
 def designed(tmp_path_factory):
     folder = tmp_path_factory.mktemp("design")
-    manifest, margins, balanced = design(DEFAULT_SPEC, load_kit("ihp-sg13g2"), out_dir=folder)
-    return folder, manifest, margins, balanced
+    manifest, margins, traded, notes = design(DEFAULT_SPEC, load_kit("ihp-sg13g2"), out_dir=folder)
+    return folder, manifest, margins, traded, notes
 
 
 def test_design_writes_the_set_with_its_manifest(designed):
-    folder, manifest, margins, balanced = designed
+    folder, manifest, margins, traded, notes = designed
     assert len(margins) == 8 * 4
-    assert set(balanced) == {"conversion_gain", "nf_dsb", "iip3", "if_bandwidth"}
+    assert set(traded) == {"conversion_gain", "nf_dsb", "iip3", "if_bandwidth"}
+    # the model's well loop stands at its limit at ss_cold, as the schematic's does
+    assert len(notes) == 1 and notes[0].startswith("ss_cold: the well bias stands at its 0.5 V limit")
     written = json.loads(manifest.read_text())
     assert set(written["sha256"]) == {"sizes.toml", "predictions.csv", "crr_frontend.spice", "mixer_quad.gds"}
     header = (folder / "predictions.csv").read_text().splitlines()[0]

@@ -118,15 +118,20 @@ def test_fast_share_dilutes_the_overshoot_but_not_the_ringing():
     assert ring(values, final(values), RING_SHARE) > 25
 
 
-def kicked_well_line(wiggle):
+def kicked_well_line(wiggle, ahead=False):
     """The p-well line's run at ss_cold on VDD +20 mV, by its swings: an edge kick of +7.2 mV,
     then -1.1 mV, +0.48 mV and -0.75 mV, each swing 1 us long; wiggle, if not zero, puts a
-    run of +wiggle and one of -wiggle volts, 200 ns each, between the first two swings."""
+    run of +wiggle and one of -wiggle volts, 200 ns each, between the first two swings, or
+    with ahead, -wiggle and +wiggle between the kick and the first swing."""
     t = TIME - T_STEP
     values = np.zeros_like(TIME)
-    plan = [(0.0, 0.5e-6, 7.2e-3), (0.5e-6, 1.5e-6, -1.1e-3)]
-    if wiggle:
-        plan += [(1.5e-6, 1.7e-6, wiggle), (1.7e-6, 1.9e-6, -wiggle)]
+    plan = [(0.0, 0.5e-6, 7.2e-3)]
+    if wiggle and ahead:
+        plan += [(0.5e-6, 0.7e-6, -wiggle), (0.7e-6, 0.9e-6, wiggle)]
+    start = plan[-1][1]
+    plan += [(start, start + 1e-6, -1.1e-3)]
+    if wiggle and not ahead:
+        plan += [(start + 1e-6, start + 1.2e-6, wiggle), (start + 1.2e-6, start + 1.4e-6, -wiggle)]
     start = plan[-1][1]
     plan += [(start, start + 1e-6, 0.48e-3), (start + 1e-6, start + 2e-6, -0.75e-3)]
     for begin, end, height in plan:
@@ -136,20 +141,41 @@ def kicked_well_line(wiggle):
 
 
 @pytest.mark.parametrize("wiggle", [30e-6, 0.0])
-def test_a_wiggle_inside_the_settling_band_does_not_split_swings(wiggle):
+def test_a_wiggle_between_swings_does_not_stand_for_one(wiggle):
     # 0.48 / 1.1 = 43.6 % with the wiggle or without
     after = TIME >= T_STEP
     values = kicked_well_line(wiggle)
-    measured = ringing_pct(TIME[after], values[after], 0.95, 1e-3, RING_SHARE, GLITCH, 0.1e-3)
+    measured = ringing_pct(TIME[after], values[after], 0.95, 1e-3, RING_SHARE, GLITCH)
     assert measured == pytest.approx(100 * 0.48 / 1.1, rel=0.01)
 
 
-def test_a_wiggle_just_past_the_band_is_a_swing():
-    # at 0.11 mV against a least band of 0.1 mV the wiggle counts: 0.11 / 1.1 = 10 %
+def ringing_under_a_kick(kick, ratio, first=0.261e-3):
+    """A fast kick of kick volts relaxing in 30 ns, then a 1 MHz loop whose swings past the
+    final value fall by ratio each half period from first volts."""
+    t = TIME - T_STEP
+    values = np.where(t >= 0, kick * np.exp(-np.clip(t, 0, None) / 30e-9), 0.0)
+    ring = (t >= 0.1e-6)
+    phase = (t[ring] - 0.1e-6) * 2e6
+    half = np.floor(phase)
+    values[ring] += -first * ratio ** half * (-1) ** half * np.sin(np.pi * (phase - half))
+    return 0.95 + values
+
+
+@pytest.mark.parametrize("kick, ratio", [(2e-3, 0.363), (1.2e-3, 0.60)])
+def test_small_swings_of_a_ringing_loop_are_judged(kick, ratio):
+    # swings of 0.261 mV and less still ring at 36 % or 60 %, over the row's 25 %
     after = TIME >= T_STEP
-    values = kicked_well_line(0.11e-3)
-    measured = ringing_pct(TIME[after], values[after], 0.95, 1e-3, RING_SHARE, GLITCH, 0.1e-3)
-    assert measured == pytest.approx(10.0, rel=0.02)
+    values = ringing_under_a_kick(kick, ratio)
+    measured = ringing_pct(TIME[after], values[after], 0.95, 1e-3, RING_SHARE, GLITCH)
+    assert measured == pytest.approx(100 * ratio, rel=0.02)
+
+
+def test_a_wiggle_before_the_first_swing_does_not_stand_for_it():
+    # runs of 20 uV ahead of the -1.1 mV swing: the first swing is still 1.1 mV
+    after = TIME >= T_STEP
+    values = kicked_well_line(20e-6, ahead=True)
+    measured = ringing_pct(TIME[after], values[after], 0.95, 1e-3, RING_SHARE, GLITCH)
+    assert measured == pytest.approx(100 * 0.48 / 1.1, rel=0.01)
 
 
 def test_fast_kick_and_slow_overdamped_return_has_no_ringing():

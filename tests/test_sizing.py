@@ -83,7 +83,7 @@ def test_tia_with_a_strong_device_is_its_feedback_pole():
     design = {"size": {"r_fb": {"r_ohm": 10e3}, "c_fb": {"c_pf": 1.0}, "c_rf": {"c_pf": 1e-6}}}
     spec = {"signal": {"load_pf": 1e-6, "if_hz": 1e6}}
     bw, peaking = tia.bandwidth(fake_stack(), design, spec, 0.0)
-    assert bw == pytest.approx(1 / (2 * math.pi * 10e3 * 1e-12), rel=0.03)
+    assert bw == pytest.approx(1 / (2 * math.pi * 10e3 * 1e-12), rel=0.005)
     assert peaking < 0.01
     loop = tia.tia(fake_stack(gm=5e-3, gds=1e-4), design, spec, 0.0)
     assert loop["k_tia"] == pytest.approx((50 - 1) / (50 + 1))
@@ -178,15 +178,16 @@ def test_a_hand_copy_off_its_rule_is_found_either_way(width):
 
 # the sizer's choices
 
-def fake_figures(monkeypatch, at_10k):
+def fake_figures(monkeypatch, at_10k, nf_slope=0.0):
     """An ideal stage at each corner: gain at_10k[corner] dB at 10 kohm, 6 dB more for each
-    doubling of R_FB, and IIP3 falling as the gain rises; NF and bandwidth far inside."""
+    doubling of R_FB, and IIP3 falling as the gain rises; NF rises by nf_slope dB for each
+    dB of gain, and the bandwidth stays far inside."""
     from sorge.sizing import choose
 
     def predict_figures(half, design, spec, tables):
         rise = 20 * math.log10(design["size"]["r_fb"]["r_ohm"] / 10e3)
         gain, iip3 = at_10k[half]
-        return {"gain_db": gain + rise, "iip3_dbm": iip3 - rise, "nf_dsb_db": 0.0, "bw_mhz": 1e6}
+        return {"gain_db": gain + rise, "iip3_dbm": iip3 - rise, "nf_dsb_db": 5.0 + nf_slope * rise, "bw_mhz": 1e6}
 
     monkeypatch.setattr(choose.figures, "predict", predict_figures)
     return [{"name": name} for name in at_10k]
@@ -196,38 +197,59 @@ SPEC_TARGETS = {"target": {"conversion_gain": {"min": 28.0}, "iip3": {"min": -32
                            "nf_dsb": {"max": 10.0}, "if_bandwidth": {"min": 20.0}},
                 "sizing": {"margin_db": 2.0}}
 R_FB_CHOICE = {"start_ohm": 10000, "step_ohm": 500, "lowest_ohm": 4000, "highest_ohm": 60000}
+C_FB_CHOICE = {"pole_mhz": 100, "step_pf": 0.01}
 
 
-def balanced(monkeypatch, at_10k, choice=R_FB_CHOICE):
+def best(monkeypatch, at_10k, nf_slope=0.0):
     from sorge.sizing import choose
 
-    corners = fake_figures(monkeypatch, at_10k)
+    corners = fake_figures(monkeypatch, at_10k, nf_slope)
     design = predict.design_of(hand(), load_spec(SPEC))
-    return choose.r_fb_balanced(design, choice, corners, SPEC_TARGETS, lambda candidate, corner: (corner["name"], None))
+    return choose.r_fb_best(design, R_FB_CHOICE, C_FB_CHOICE, corners, SPEC_TARGETS,
+                            lambda candidate, corner: (corner["name"], None))
 
 
 @pytest.mark.parametrize("at_10k", [{"a": (29.0, -26.0), "b": (31.0, -22.0)},
                                     {"a": (31.0, -22.0), "b": (29.0, -26.0)}])
-def test_r_fb_balances_the_worst_margins_in_either_order(monkeypatch, at_10k):
+def test_r_fb_takes_the_best_least_margin_in_either_order(monkeypatch, at_10k):
     # worst gain margin 1 + x dB against worst IIP3 margin 6 - x dB: they meet at x = 2.5 dB,
-    # 13.34 kohm, so 13.5 kohm on the 0.5 kohm grid
-    r_fb, worst = balanced(monkeypatch, at_10k)
+    # 13.34 kohm, and of the grid's 13.0 and 13.5 kohm the second leaves more (3.39 dB)
+    r_fb, worst = best(monkeypatch, at_10k)
     assert r_fb == 13500
     rise = 20 * math.log10(1.35)
     assert worst["conversion_gain"] == pytest.approx(1 + rise) and worst["iip3"] == pytest.approx(6 - rise)
 
 
-def test_r_fb_balance_exactly_on_a_grid_step(monkeypatch):
+def test_r_fb_exactly_on_a_grid_step(monkeypatch):
     # gain margin 2 + x against IIP3 margin 2 + 2 r - x, with r = 20 log10(1.2): they meet
     # at x = r, exactly 12 kohm
     rise = 20 * math.log10(1.2)
-    r_fb, _ = balanced(monkeypatch, {"a": (30.0, -30.0 + 2 * rise)})
+    r_fb, _ = best(monkeypatch, {"a": (30.0, -30.0 + 2 * rise)})
     assert r_fb == 12000
 
 
-def test_r_fb_balance_held_at_the_ends_of_the_range(monkeypatch):
-    assert balanced(monkeypatch, {"a": (50.0, -31.0)})[0] == 4000
-    assert balanced(monkeypatch, {"a": (0.0, 10.0)})[0] == 60000
+def test_r_fb_follows_an_nf_margin_that_falls(monkeypatch):
+    # NF rising 0.5 dB for each dB of gain: NF margin 5 - x/2 meets the gain margin 2 + x at
+    # x = 2, 12.59 kohm, under IIP3's crossing (8 - x) at 14.13 kohm; of 12.5 and 13.0 kohm
+    # the first leaves more (3.94 against 3.86 dB)
+    r_fb, worst = best(monkeypatch, {"a": (30.0, -24.0)}, nf_slope=0.5)
+    assert r_fb == 12500
+    assert worst["nf_dsb"] == pytest.approx(5 - 0.5 * 20 * math.log10(1.25))
+
+
+def test_r_fb_at_an_end_of_its_range_stops(monkeypatch):
+    with pytest.raises(SizingError, match="end of its range, 4 kohm"):
+        best(monkeypatch, {"a": (50.0, -31.0)})
+    with pytest.raises(SizingError, match="end of its range, 60 kohm"):
+        best(monkeypatch, {"a": (0.0, 10.0)})
+
+
+def test_each_r_fb_candidate_carries_its_own_c_fb():
+    from sorge.sizing import choose
+
+    design = predict.design_of(hand(), load_spec(SPEC))
+    candidate = choose.with_feedback(design, 15000, C_FB_CHOICE)["size"]
+    assert candidate["c_fb"]["c_pf"] == pytest.approx(0.11) and candidate["r_fb_replica"]["r_ohm"] == 240000
 
 
 @pytest.mark.parametrize("margin, stops", [(1.999, True), (2.0, False)])
@@ -236,7 +258,7 @@ def test_a_traded_row_just_under_the_margin_stops(margin, stops):
 
     worst = {"conversion_gain": 3.0, "nf_dsb": 4.0, "iip3": margin, "if_bandwidth": 9.0}
     if stops:
-        with pytest.raises(SizingError, match="iip3 keeps 2.00 dB"):
+        with pytest.raises(SizingError, match="iip3 keeps 2.00 dB at the best R_FB"):
             choose.required(worst, 2.0)
     else:
         choose.required(worst, 2.0)

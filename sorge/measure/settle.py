@@ -23,9 +23,10 @@ past its final value, or with one under a tenth of its largest excursion, is not
 ringing and reads 0; a loop whose fast share keeps its first swing under a tenth of the
 move goes unjudged this way. A step's edge can kick a net past its final value for a few
 tens of ns through the junctions, after which the loops bring it back from the far side;
-such a run under 100 ns is a glitch, not a swing, and is left out. So is a run that never
-leaves the settling band's least width: a 30 uV wiggle of a well line lasting a few hundred
-ns once split two real swings and read 2.5 % where the swings gave 42 %.
+such a run under 100 ns is a glitch, not a swing, and is left out. The first swing is the
+largest run back past the final value and the second the largest run on the far side after
+it, because a 30 uV wiggle of a well line lasting a few hundred ns once stood for the
+second swing and read 2.5 % where the swings gave 42 %.
 """
 
 import numpy as np
@@ -93,12 +94,11 @@ def overshoot_pct(values, final, floor):
     return 100.0 * max(float(np.max(back)), 0.0) / largest
 
 
-def swings(time, error, shortest, least=0.0):
+def swings(time, error, shortest):
     """The runs of one sign of error, each as (sign, largest distance), without glitches.
 
-    A run shorter than shortest is a glitch, not a loop's swing, and so is a run that stays
-    within least of the final value, where the net already counts as settled: either is
-    dropped, and the runs on either side of it, which then have the same sign, are merged.
+    A run shorter than shortest is a glitch, not a loop's swing: it is dropped, and the runs
+    on either side of it, which then have the same sign, are merged.
     """
     sign = np.sign(error)
     starts = np.r_[0, np.nonzero(np.diff(sign))[0] + 1]
@@ -107,9 +107,9 @@ def swings(time, error, shortest, least=0.0):
     for first, last in zip(starts, ends):
         if sign[first] == 0:
             continue
-        size = float(np.max(np.abs(error[first:last])))
-        if first > 0 and (time[last - 1] - time[first] < shortest or size < least):
+        if first > 0 and time[last - 1] - time[first] < shortest:
             continue
+        size = float(np.max(np.abs(error[first:last])))
         if runs and runs[-1][0] == sign[first]:
             runs[-1] = (sign[first], max(runs[-1][1], size))
         else:
@@ -117,21 +117,28 @@ def swings(time, error, shortest, least=0.0):
     return runs
 
 
-def ringing_pct(time, values, final, floor, share, shortest, least=0.0):
+def ringing_pct(time, values, final, floor, share, shortest):
     """The second swing past final against the first, after the largest excursion, in %.
 
     A swing is a run on one side of final, taken at its largest distance from it; runs
-    shorter than shortest, or within least of final, do not count. A first swing under share of the
-    largest excursion counts as none and gives 0, as does a net with no second swing.
-    Returns None when the largest excursion is under floor.
+    shorter than shortest do not count. The first swing is the largest run back past final
+    from the excursion's side, and the second the largest run on the excursion's side after
+    it, so that a small wiggle between them cannot stand for either. A first swing under
+    share of the largest excursion counts as none and gives 0, as does a net with no second
+    swing. Returns None when the largest excursion is under floor.
     """
     error, peak, largest = largest_excursion(values, final)
     if largest < floor:
         return None
-    runs = swings(time[peak:], error[peak:], shortest, least)
-    if len(runs) < 3 or runs[1][1] < share * largest:
+    runs = swings(time[peak:], error[peak:], shortest)
+    back = [(size, index) for index, (_, size) in enumerate(runs) if index % 2 == 1]
+    if not back:
         return 0.0
-    return 100.0 * runs[2][1] / runs[1][1]
+    first, where = max(back)
+    later = [size for index, (_, size) in enumerate(runs) if index % 2 == 0 and index > where]
+    if first < share * largest or not later:
+        return 0.0
+    return 100.0 * max(later) / first
 
 
 def step_response(time, values, step_time, before, hold, floor, share, least_band, name):
@@ -152,5 +159,5 @@ def step_response(time, values, step_time, before, hold, floor, share, least_ban
     band = max(share * swing, least_band)
     settle = settling_time(time, values, step_time, band, hold, name)
     return {"step": final - initial, "swing": swing, "overshoot_pct": overshoot_pct(after, final, floor),
-            "ringing_pct": ringing_pct(time[time >= step_time], after, final, floor, RING_SHARE, GLITCH, least_band),
+            "ringing_pct": ringing_pct(time[time >= step_time], after, final, floor, RING_SHARE, GLITCH),
             "settle": settle}

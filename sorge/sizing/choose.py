@@ -5,10 +5,11 @@ length are the designer's choice, and the width that carries the device's curren
 level comes from the typical table at the device's own V_DS, found over a few rounds with
 the stack's solution. The level-shift follower, in weak inversion where g_m/I_D says
 little, is sized for the level: the width that puts X midway between M_LP's and M_LN's
-saturation edges at the worst corner. The switch width is the one with the highest worst-corner predicted
-gain, the trade of R_on against the switches' capacitance at X. R_FB balances the worst
-predicted margins of the rows that rise with it (gain, NF) against those that fall (IIP3,
-IF bandwidth), and C_FB puts the feedback pole at its chosen frequency.
+saturation edges at the worst corner. The switch width is the one with the highest
+worst-corner predicted gain, the trade of R_on against the switches' capacitance at X.
+R_FB is the value with the highest least margin over the rows it trades (gain, NF, IIP3,
+IF bandwidth) at every corner, each candidate with the C_FB that puts the feedback pole
+at its chosen frequency.
 """
 
 import math
@@ -29,9 +30,10 @@ CURRENTS = {
     "m_tia": lambda half: half.i_tia,
 }
 STACK_POINT = {"m_lp": "lp", "m_ln": "ln", "m_ai": "ai", "m_tia": "tia"}
-# margins in dB that rise with R_FB, and those that fall
-RISING = ("conversion_gain", "nf_dsb")
-FALLING = ("iip3", "if_bandwidth")
+# the rows R_FB trades, by their margins in dB
+TRADED = ("conversion_gain", "nf_dsb", "iip3", "if_bandwidth")
+# R_FB's first scan takes every fourth step of its grid, the second the steps around the best
+COARSE_STEPS = 4
 
 
 def width_for_gm_id(table, choice, current, vds, vsb=0.0):
@@ -79,7 +81,7 @@ def gm_id_sizes(design, choices, corner, tables):
 
 def worst_margins(design, corners, spec, solve):
     """{row: least margin in dB over the corners} of the rows that R_FB trades."""
-    worst = {row: math.inf for row in RISING + FALLING}
+    worst = {row: math.inf for row in TRADED}
     for corner in corners:
         half, tables = solve(design, corner)
         predicted = figures.predict(half, design, spec, tables)
@@ -101,29 +103,36 @@ def with_value(design, name, field, value):
     return dict(design, size=derived)
 
 
-def balance(worst):
-    """Rising less falling; a difference within rounding counts as met."""
-    difference = min(worst[row] for row in RISING) - min(worst[row] for row in FALLING)
-    return 0.0 if abs(difference) < 1e-9 else difference
+def with_feedback(design, r_fb, c_fb_choice):
+    """The design at R_FB with C_FB by its pole rule."""
+    return with_value(with_value(design, "r_fb", "r_ohm", r_fb), "c_fb", "c_pf", c_fb_for_pole(r_fb, c_fb_choice))
 
 
-def r_fb_balanced(design, choice, corners, spec, solve):
-    """The R_FB on the choice's grid where the least rising margin first reaches the least
-    falling one, and the worst margins there."""
+def r_fb_best(design, choice, c_fb_choice, corners, spec, solve):
+    """The R_FB on the choice's grid with the highest least margin over the traded rows,
+    and the worst margins there; stops when the best lies on an end of the range.
+
+    NF's margin rises with R_FB at first and falls later, so the rows do not fall into two
+    monotone sets: the grid is scanned coarsely, then step by step around the best.
+    """
     step = choice["step_ohm"]
     low, high = math.ceil(choice["lowest_ohm"] / step), math.floor(choice["highest_ohm"] / step)
-    margins = lambda index: worst_margins(with_value(design, "r_fb", "r_ohm", index * step), corners, spec, solve)
-    if balance(margins(low)) >= 0:
-        return low * step, margins(low)
-    if balance(margins(high)) < 0:
-        return high * step, margins(high)
-    while high - low > 1:
-        middle = (low + high) // 2
-        if balance(margins(middle)) >= 0:
-            high = middle
-        else:
-            low = middle
-    return high * step, margins(high)
+    found = {}
+
+    def least(index):
+        if index not in found:
+            found[index] = worst_margins(with_feedback(design, index * step, c_fb_choice), corners, spec, solve)
+        return min(found[index].values())
+
+    coarse = sorted(set(range(low, high + 1, COARSE_STEPS)) | {high})
+    best = max(coarse, key=lambda index: (least(index), -index))
+    around = range(max(low, best - COARSE_STEPS + 1), min(high, best + COARSE_STEPS - 1) + 1)
+    best = max(around, key=lambda index: (least(index), -index))
+    if best in (low, high):
+        worst_row = min(found[best], key=found[best].get)
+        raise SizingError(f"R_FB's best least margin lies at the end of its range, {best * step / 1e3:g} kohm "
+                          f"({worst_row} {found[best][worst_row]:.2f} dB): widen choice.r_fb")
+    return best * step, found[best]
 
 
 def fingered(choice, fingers):
@@ -171,8 +180,8 @@ def c_fb_for_pole(r_fb, choice):
 
 
 def required(worst, wanted_db):
-    """Stops when a traded row misses the wanted margin at the balanced R_FB."""
-    for row in RISING + FALLING:
+    """Stops when a traded row misses the wanted margin at the chosen R_FB."""
+    for row in TRADED:
         if worst[row] < wanted_db:
-            raise SizingError(f"no R_FB gives {wanted_db:g} dB of predicted margin on both sides: "
-                              f"{row} keeps {worst[row]:.2f} dB at the balance")
+            raise SizingError(f"no R_FB gives {wanted_db:g} dB of predicted margin on every traded row: "
+                              f"{row} keeps {worst[row]:.2f} dB at the best R_FB")

@@ -116,6 +116,18 @@ def width_fault(design):
     return dict(design, size=sizes)
 
 
+def well_limit_notes(predictions, spec):
+    """Corners where the well bias stands at the end of its range, with the sink's room
+    there against the loop's target: the loop is open at those corners in the model."""
+    notes = []
+    for corner, figures in predictions.items():
+        if figures["well_forward_mv"] >= 1e3 * spec["sizing"]["well_forward_v"] - 1e-6:
+            notes.append(f"{corner}: the well bias stands at its {spec['sizing']['well_forward_v']:g} V limit, and the "
+                         f"replica's sink keeps {figures['headroom_gate_mv']:.1f} mV against the loop's "
+                         f"{1e3 * WELL_TARGET_V:g} mV target")
+    return notes
+
+
 def require_headroom(corner, figures):
     """Stops on the first part of the headroom condition that the corner misses."""
     for part in ("gate_chain", "output_chain", "inverter_window"):
@@ -165,8 +177,8 @@ def held_well_solver(design, corners, tables, spec):
 
 def size(topology, spec, kit, config_path, table_root=None):
     """The sizer: the stack devices by gm/ID, then the switch, R_FB and C_FB, and the bias
-    copies by rule. Returns the sizes, where each came from, and the worst margins that
-    R_FB balances; stops when a choice cannot be met."""
+    copies by rule. Returns the sizes, where each came from, and the worst margins of the
+    rows that R_FB trades; stops when a choice cannot be met."""
     tables = build.load_tables(kit, table_root)
     corners = signoff_corners(config_path)
     choices = topology["choice"]
@@ -193,11 +205,9 @@ def size(topology, spec, kit, config_path, table_root=None):
     design = dict(design, size=dict(design["size"], m_shift=shift))
     switch = choose.switch_for_gain(design, choices["m_switch"], corners, spec, solve)
     design = dict(design, size=dict(design["size"], m_switch=switch))
-    r_fb, worst = choose.r_fb_balanced(design, choices["r_fb"], corners, spec, solve)
+    r_fb, worst = choose.r_fb_best(design, choices["r_fb"], choices["c_fb"], corners, spec, solve)
     choose.required(worst, spec["sizing"]["margin_db"])
-    sizes = {key: dict(value) for key, value in design["size"].items()}
-    sizes["r_fb"] = {"r_ohm": r_fb}
-    sizes["c_fb"] = {"c_pf": choose.c_fb_for_pole(r_fb, choices["c_fb"])}
+    sizes = choose.with_feedback(design, r_fb, choices["c_fb"])["size"]
 
     sources = {}
     for name in choose.CURRENTS:
@@ -205,8 +215,8 @@ def size(topology, spec, kit, config_path, table_root=None):
         sources[name] = f"choice: gm/ID {choice['gm_id']:g} at L = {choice['l_um']:g} um, {choice['finger_um']:g} um fingers"
     sources["m_shift"] = "choice: the finger count of the highest worst-corner saturation margin of M_LP and M_LN"
     sources["m_switch"] = "choice: the finger count of the highest worst-corner predicted gain"
-    sources["r_fb"] = "choice: the rising and falling margins balanced, " + ", ".join(
+    sources["r_fb"] = "choice: the highest least margin of the traded rows, " + ", ".join(
         f"{row} {value:.2f} dB" for row, value in worst.items())
     sources["c_fb"] = f"choice: the feedback pole at or under {choices['c_fb']['pole_mhz']:g} MHz"
-    derived, sources = rules.apply(sizes, sources)
+    derived, sources = rules.apply({key: dict(value) for key, value in sizes.items()}, sources)
     return derived, sources, worst

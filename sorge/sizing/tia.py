@@ -57,6 +57,12 @@ def bandwidth(stack, design, spec, source_conductance, c_input=0.0):
     reference = transimpedance(stack, design, spec, [spec["signal"]["if_hz"]], source_conductance, c_input)[0]
     relative = 20 * np.log10(response / reference)
     beyond = np.nonzero((FREQUENCIES_HZ > spec["signal"]["if_hz"]) & (relative < -3.0))[0]
-    bw = float(FREQUENCIES_HZ[beyond[0]]) if len(beyond) else math.inf
+    bw = math.inf
+    if len(beyond):
+        # the -3 dB point between the grid's two neighbours, in dB against log frequency
+        upper = beyond[0]
+        share = (relative[upper - 1] + 3.0) / (relative[upper - 1] - relative[upper])
+        bw = float(10 ** (np.log10(FREQUENCIES_HZ[upper - 1])
+                          + share * (np.log10(FREQUENCIES_HZ[upper]) - np.log10(FREQUENCIES_HZ[upper - 1]))))
     peaking = float(max(0.0, relative[FREQUENCIES_HZ > spec["signal"]["if_hz"]].max()))
     return bw, peaking
