@@ -59,7 +59,9 @@ The corner study's runs outside signoff are in study/: ``sh study/passive_crossi
 runs the dc bench with worst-case and best-case resistors and capacitors,
 ``sh study/forced_wells.sh`` runs it with the well loop forced on, and ``python3 -m
 study.bias_probe loops|target`` gives the phase margins of the four bias loops and the well
-loop's target (doc/bias.rst). The scripts of attempt 2's prototype and of the negative-rail study are in
+loop's target (doc/bias.rst). ``python3 -m study.sky130_first_cut`` runs the sizer on the
+sky130A tables with SKY130's lengths, a model-only first look at the gate chain there
+(doc/operating_point.rst). The scripts of attempt 2's prototype and of the negative-rail study are in
 the history at commit fa93a6d (doc/operating_point.rst, doc/neg_rail.rst).
 
 An unknown kit name stops with the list of known kits and writes nothing.
