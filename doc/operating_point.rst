@@ -534,7 +534,7 @@ there, ``python3 -m study.sky130_first_cut`` runs the sizer on the sky130A table
 SG13G2 choices' lengths moved to the nearest lengths of those tables (0.15, 0.35 and
 0.5 um) and every hand size raised to SKY130's least length and finger width, at the locked
 corners (tt at 1.8 V, ss at -40 C and 1.62 V, ff at 125 C and 1.98 V). These are the
-model's predictions at commit 7d63265, not measurements:
+model's predictions by the sizer of commit 7d63265, not measurements:
 
 ================================  =============  =============
 Figure at ss_cold                 0.5 V range    0.6 V range
