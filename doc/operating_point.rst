@@ -532,24 +532,25 @@ SKY130, a first look by the sizer
 Nothing of the block has been simulated on SKY130 yet. As a first look at the gate chain
 there, ``python3 -m study.sky130_first_cut`` runs the sizer on the sky130A tables with the
 SG13G2 choices' lengths moved to the nearest lengths of those tables (0.15, 0.35 and
-0.5 um) and every hand size raised to SKY130's least length and finger width, at the locked
-corners (tt at 1.8 V, ss at -40 C and 1.62 V, ff at 125 C and 1.98 V). These are the
-model's predictions by the sizer of commit 7d63265, not measurements:
+0.5 um), every hand size raised to SKY130's least length and finger width, and the
+follower's range widened to 80 fingers, at the locked corners (tt at 1.8 V, ss at -40 C and
+1.62 V, ff at 125 C and 1.98 V). These are the model's predictions by the sizer of the
+commit that holds this section, not measurements:
 
 ================================  =============  =============
 Figure at ss_cold                 0.5 V range    0.6 V range
 ================================  =============  =============
-forward bias of the wells (mV)    500 (limit)    564
-replica sink's room (mV)          -38.5          29.0 (target)
-plan's gate chain slack (mV)      82.4           171.2
-least saturation margin (mV)      100.0          87.5
-supply current (mA)               2.47           2.47
+forward bias of the wells (mV)    500 (limit)    565
+replica sink's room (mV)          -40.3          29.0 (target)
+plan's gate chain slack (mV)      81.1           170.6
+least saturation margin (mV)      98.0           82.7
+supply current (mA)               2.44           2.47
 ================================  =============  =============
 
-Both ranges give the same sizes: M_AI 1510 um (g_m/I_D 16.5 at L 0.35 um takes a wide
-SKY130 PMOS), M_LP 500 um, M_LN 560 um, M_TIA 420 um, R_FB 11.5 kohm. With the attempt-3
-range of 0.5 V the replica's sink has no room at ss_cold, so the well bias alone does not
-close the chain with these sizes, while 0.56 V of forward bias would, if the junctions carry
-little enough current at -40 C. This agrees in kind with review finding 31. The probe of a
-rail, and of the well bias with the wells' junction current, waits for the SKY130 benches
-(sorge:sky130).
+The stack devices come out alike for both ranges: M_AI 1510 um (g_m/I_D 16.5 at L 0.35 um
+takes a wide SKY130 PMOS), M_LP 500 um, M_LN 560 um, M_TIA 420 um, and the follower 448 um
+and 288 um. With the attempt-3 range of 0.5 V the replica's sink has no room at ss_cold, so
+the well bias alone does not close the chain with these sizes, while 0.56 V of forward bias
+would, if the junctions carry little enough current at -40 C. This agrees in kind with
+review finding 31. The probe of a rail, and of the well bias with the wells' junction
+current, waits for the SKY130 benches (sorge:sky130).

@@ -90,6 +90,8 @@ falls beyond about 5 kohm in the model (the design review's sweep, doc/design_re
 so the sizer scans the grid, every fourth step first and then step by step around the best, rather
 than bisecting. Where the best value leaves a traded row under the specification's 2 dB
 of predicted margin, or lies on an end of R_FB's range, the design stops and names the row.
+The follower's and the switch's searches stop the same way when their best finger count
+lies on an end of its range.
 
 Bias copies by rule
 -------------------

@@ -1,5 +1,5 @@
 """The sizer on the sky130A tables with the SG13G2 choices moved to SKY130's lengths and
-least widths: the sizes it chooses and its predictions at the locked corners, for two well
+least widths and a wider range for the follower: the sizes it chooses and its predictions at the locked corners, for two well
 ranges. A model-only first look at the gate chain on SKY130, before its kit file, its
 mechanism and its benches exist. Needs make tables first."""
 
@@ -18,6 +18,8 @@ CONFIG = ROOT / "signoff" / "crr_sky130.limits.toml"
 LENGTHS = {0.13: 0.15, 0.3: 0.35, 0.52: 0.5}
 LEAST_L_UM = 0.15
 LEAST_FINGER_UM = 0.42
+# SKY130's weaker devices want a wider follower than SG13G2's range of 30 fingers allows
+SHIFT_FINGERS = [1, 80]
 FIGURES = ("gain_db", "nf_dsb_db", "iip3_dbm", "idd_ma", "sat_margin_mv", "headroom_mv",
            "headroom_gate_mv", "gate_chain_mv", "well_forward_mv")
 
@@ -27,6 +29,7 @@ def moved_topology():
     for choice in topology["choice"].values():
         if "l_um" in choice:
             choice["l_um"] = LENGTHS.get(choice["l_um"], choice["l_um"])
+    topology["choice"]["m_shift"]["fingers"] = SHIFT_FINGERS
     for size in topology["size"].values():
         if "l_um" in size:
             size["l_um"] = max(size["l_um"], LEAST_L_UM)

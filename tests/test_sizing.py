@@ -305,6 +305,20 @@ def test_shift_takes_the_best_worst_margin_in_either_order(order):
     assert choose.shift_for_margin(design, choice, corners, fake_solve(curves)) == {"w_um": 64, "l_um": 0.13, "ng": 8}
 
 
+@pytest.mark.parametrize("slope", [0.01, -0.01])
+def test_follower_best_at_an_end_of_its_range_stops(slope):
+    from sorge.sizing import choose
+
+    # M_LN's margin grows with every finger faster than M_LP's falls, or the other way:
+    # the best count is the last of the range or the first
+    curves = {"a": lambda n: (0.5 - slope * n, 0.5 + slope * n) if slope < 0 else (0.5, 0.01 * n)}
+    corners = [{"name": "a"}]
+    choice = {"l_um": 0.13, "finger_um": 8, "fingers": [1, 20]}
+    end = 20 if slope > 0 else 1
+    with pytest.raises(SizingError, match=f"choice.m_shift: the best finger count lies at the end of its range, {end}"):
+        choose.shift_for_margin({"size": {}}, choice, corners, fake_solve(curves))
+
+
 def test_gm_id_width_by_a_second_lookup():
     from sorge.gmid import build
     from sorge.sizing import choose
@@ -361,3 +375,16 @@ def test_mirror_chain_against_the_blocks_operating_point():
     # M_REF's 8 um fingers read a few mV over the tables' 10 um finger
     assert chain["nb"] == pytest.approx(0.3133, abs=0.008)
     assert chain["i_shift"] == pytest.approx(6.655e-6, rel=0.02)
+
+
+def test_mirror_chain_that_does_not_settle_stops(monkeypatch):
+    from sorge.gmid import build
+    from sorge.sizing import bias
+
+    kit = load_kit("ihp-sg13g2")
+    tables = build.load_tables(kit)
+    here = {"nmos": tables[("nmos", "tt", 27.0)], "pmos": tables[("pmos", "tt", 27.0)]}
+    design = predict.design_of(hand(), load_spec(SPEC), kit)
+    monkeypatch.setattr(bias, "MIRROR_ROUNDS", 1)
+    with pytest.raises(SizingError, match="did not settle in 1 rounds"):
+        bias.mirror_chain(design, 1.2, 0.2733, 1.2 - 0.5203, here)

@@ -59,12 +59,16 @@ def mirror_chain(design, vdd, v_aib, sh, tables):
         vsg, before = at_current(pmos, "m_pbias", i_pb, vsg, "M_PREF"), vsg
         if abs(vsg - before) < MIRROR_SETTLED_V:
             break
+    else:
+        raise SizingError(f"the PMOS mirror's gate VPB did not settle in {MIRROR_ROUNDS} rounds")
     nb = 0.3
     for _ in range(MIRROR_ROUNDS):
         i_nb = at_gate(pmos, "m_pbias", vsg, vdd - nb)
         nb, before = at_current(nmos, "m_sink", i_nb, nb, "M_REF"), nb
         if abs(nb - before) < MIRROR_SETTLED_V:
             break
+    else:
+        raise SizingError(f"the NMOS mirror's gate NB did not settle in {MIRROR_ROUNDS} rounds")
     return {"vpb": vdd - vsg, "nb": nb, "i_pb": i_pb, "i_nb": i_nb,
             "i_shift": at_gate(nmos, "m_sink_half", nb, sh)}
 

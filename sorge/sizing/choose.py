@@ -151,6 +151,7 @@ def shift_for_margin(design, choice, corners, solve):
             worst = min(worst, margins["M_LP"], margins["M_LN"])
         if best is None or worst > best[0] + 1e-9:
             best = (worst, fingers)
+    inside("m_shift", choice, best[1])
     return fingered(choice, best[1])
 
 
@@ -168,6 +169,7 @@ def switch_for_gain(design, choice, corners, spec, solve):
         gain = min(gains)
         if best is None or gain > best[0] + 1e-9:
             best = (gain, size)
+    inside("m_switch", choice, best[1]["ng"])
     return best[1]
 
 
@@ -177,6 +179,15 @@ def c_fb_for_pole(r_fb, choice):
     step = choice["step_pf"]
     value = 1e12 / (2 * math.pi * r_fb * choice["pole_mhz"] * 1e6)
     return rules.tidy(max(1, math.ceil(value / step - 1e-9)) * step)
+
+
+def inside(name, choice, fingers):
+    """Stops when a finger count's search ends on an end of its range, where a wider range
+    might do better."""
+    least, most = choice["fingers"]
+    if least < most and fingers in (least, most):
+        raise SizingError(f"choice.{name}: the best finger count lies at the end of its range, {fingers}: "
+                          f"widen choice.{name}.fingers")
 
 
 def required(worst, wanted_db):
