@@ -707,6 +707,11 @@ own predictions.csv, and the tests below encode S1 to S4 and S6.
      - tests/test_sizing.py: a strong TIA's bandwidth within 0.5 % of its feedback pole
      - yes
 
+After the review the follower's and the switch's searches got the same stop at an end of
+their range as R_FB's (tests/test_sizing.py, both ends), and the mirror chain a stop when it
+does not settle. The SKY130 first look of doc/operating_point.rst had its follower at the
+end of its range, 30 fingers, which the stop now catches.
+
 The reviewer also found consistent the gm/ID sizes, the C_FB rule, the follower's and the
 switch's sweeps (their best inside their ranges, ties kept at the lower count), the nineteen
 rules, the mirror chain's currents and topology, every predicted figure of the page's
