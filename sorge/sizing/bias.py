@@ -52,23 +52,22 @@ def mirror_chain(design, vdd, v_aib, sh, tables):
         size = sizes[name]
         return current_at_vgs(table, size["w_um"], size["l_um"], vgs, clamp_vds(table, vds), 0.0)
 
+    def settled(step, start, what):
+        # a diode's gate against the current its copy feeds it, by substitution
+        value = start
+        for _ in range(MIRROR_ROUNDS):
+            value, before = step(value), value
+            if abs(value - before) < MIRROR_SETTLED_V:
+                return value
+        raise SizingError(f"the {what} did not settle in {MIRROR_ROUNDS} rounds")
+
     gate = at_current(nmos, "m_sink_wide", design["ibias_a"], v_aib, "M_NREF")
-    vsg = 0.5
-    for _ in range(MIRROR_ROUNDS):
-        i_pb = at_gate(nmos, "m_sink_wide", gate, vdd - vsg)
-        vsg, before = at_current(pmos, "m_pbias", i_pb, vsg, "M_PREF"), vsg
-        if abs(vsg - before) < MIRROR_SETTLED_V:
-            break
-    else:
-        raise SizingError(f"the PMOS mirror's gate VPB did not settle in {MIRROR_ROUNDS} rounds")
-    nb = 0.3
-    for _ in range(MIRROR_ROUNDS):
-        i_nb = at_gate(pmos, "m_pbias", vsg, vdd - nb)
-        nb, before = at_current(nmos, "m_sink", i_nb, nb, "M_REF"), nb
-        if abs(nb - before) < MIRROR_SETTLED_V:
-            break
-    else:
-        raise SizingError(f"the NMOS mirror's gate NB did not settle in {MIRROR_ROUNDS} rounds")
+    vsg = settled(lambda vsg: at_current(pmos, "m_pbias", at_gate(nmos, "m_sink_wide", gate, vdd - vsg), vsg, "M_PREF"),
+                  0.5, "PMOS mirror's gate VPB")
+    i_pb = at_gate(nmos, "m_sink_wide", gate, vdd - vsg)
+    nb = settled(lambda nb: at_current(nmos, "m_sink", at_gate(pmos, "m_pbias", vsg, vdd - nb), nb, "M_REF"),
+                 0.3, "NMOS mirror's gate NB")
+    i_nb = at_gate(pmos, "m_pbias", vsg, vdd - nb)
     return {"vpb": vdd - vsg, "nb": nb, "i_pb": i_pb, "i_nb": i_nb,
             "i_shift": at_gate(nmos, "m_sink_half", nb, sh)}
 

@@ -162,8 +162,8 @@ def default_config(kit):
 
 
 def held_well_solver(design, corners, tables, spec):
-    """solve(candidate, corner) at each corner's well bias of `design`. R_FB, C_FB and the
-    switch leave the gate chain alone, so their choices hold it."""
+    """solve(candidate, corner) at each corner's well bias of `design`. The follower, the
+    switch, R_FB and C_FB leave the gate chain alone, so their choices hold it."""
     forward = {}
     for corner in corners:
         _, forward[corner["name"]] = well_bias(design, corner, corner_tables(tables, corner), spec)
