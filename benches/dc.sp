@@ -2,9 +2,9 @@
 
 xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend
 
-* supply and reference; rig.inc holds the output loads and V_NEG
+* supply and reference; rig.inc holds the output loads and the IBIAS pad
 vdd vdd 0 {vdd}
-iref 0 ibias 10u
+iref 0 ibias {ibias}
 .include rig.inc
 
 * 50 ohm differential source at rest, LO drivers idle
@@ -24,7 +24,7 @@ itia 0 xdut.in_ip dc 0 ac 1u
 
 .control
 op
-let idd_ma = (-i(vdd) + 10e-6) * 1e3
+let idd_ma = (-i(vdd) + $&ibias) * 1e3
 print idd_ma
 
 * node and branch values for the post script, which reads V_DSAT from the gm/ID tables

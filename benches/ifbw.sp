@@ -1,17 +1,17 @@
-* ifbw bench: 40 RF tones of -70 dBm each with Schroeder phases, IF gain from 5 to 200 MHz
+* ifbw bench: 40 RF tones with Schroeder phases, IF gain from 5 to 200 MHz
 
 xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend
 
 vdd vdd 0 {vdd}
-iref 0 ibias 10u
+iref 0 ibias {ibias}
 .include rig.inc
 .include lo_drivers.inc
 
 * Tone k sits at flo + k fstep with the Schroeder phase -180 k (k - 1) / ntones degrees, which
-* keeps the crest factor of the sum near that of a single tone. Each tone has -70 dBm of
-* available power from the 50 ohm differential source, through an ideal balun.
-.param prf_dbm=-70 fstep=5meg ntones=40
-.param vtone={sqrt(8*rsrc*1e-3*10**(prf_dbm/10))}
+* keeps the crest factor of the sum near that of a single tone. Each tone has pgrid_dbm of
+* available power from the differential source, through an ideal balun.
+.param fstep=5meg ntones=40
+.param vtone={sqrt(8*rsrc*1e-3*10**(pgrid_dbm/10))}
 vtone1 t1 0 sin(0 {vtone} {flo+1*fstep} 0 0 {-180*1*0/ntones})
 vtone2 t2 t1 sin(0 {vtone} {flo+2*fstep} 0 0 {-180*2*1/ntones})
 vtone3 t3 t2 sin(0 {vtone} {flo+3*fstep} 0 0 {-180*3*2/ntones})
@@ -59,10 +59,8 @@ rsrcn srcn rfn {rsrc/2}
 
 * The window holds one period of the 5 MHz grid, and starts once V_LOB has settled.
 .param tsettle=300n twindow={1/fstep}
-.csparam flo={flo}
 .csparam fstep={fstep}
 .csparam ntones={ntones}
-.csparam prf_dbm={prf_dbm}
 .csparam twindow={twindow}
 .csparam tstop={tsettle+twindow}
 .csparam tsettle={tsettle}
@@ -79,7 +77,7 @@ wrdata ifbw_wave.txt vi vq vrf vlob
 echo "f_lo = $&flo" > ifbw_setup.txt
 echo "f_step = $&fstep" >> ifbw_setup.txt
 echo "tones = $&ntones" >> ifbw_setup.txt
-echo "p_in_dbm = $&prf_dbm" >> ifbw_setup.txt
+echo "p_in_dbm = $&pgrid_dbm" >> ifbw_setup.txt
 echo "window = $&twindow" >> ifbw_setup.txt
 .endc
 .end

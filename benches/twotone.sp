@@ -1,16 +1,16 @@
-* twotone bench: two RF tones of -60 dBm each, 1 us FFT window of the differential I output
+* twotone bench: two RF tones, 1 us FFT window of the differential I output
 
 xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend
 
 vdd vdd 0 {vdd}
-iref 0 ibias 10u
+iref 0 ibias {ibias}
 .include rig.inc
 .include lo_drivers.inc
 
-* Each tone has -60 dBm of available power from the 50 ohm differential source, whose EMF
+* Each tone has ptone_dbm of available power from the differential source, whose EMF
 * reaches the pins through an ideal balun.
-.param prf_dbm=-60 f1={frf} f2={frf+1meg}
-.param vtone={sqrt(8*rsrc*1e-3*10**(prf_dbm/10))}
+.param f1={frf} f2={frf2}
+.param vtone={sqrt(8*rsrc*1e-3*10**(ptone_dbm/10))}
 vtone1 emf1 0 sin(0 {vtone} {f1})
 vtone2 emf emf1 sin(0 {vtone} {f2})
 ebalp srcp 0 emf 0 0.5
@@ -20,10 +20,8 @@ rsrcn srcn rfn {rsrc/2}
 
 * The LO-driven bias nets settle within 300 ns of the operating point, so the window starts there.
 .param tsettle=300n twindow=1u
-.csparam flo={flo}
 .csparam f1={f1}
 .csparam f2={f2}
-.csparam prf_dbm={prf_dbm}
 .csparam twindow={twindow}
 .csparam tstop={tsettle+twindow}
 .csparam tsettle={tsettle}
@@ -40,7 +38,7 @@ wrdata twotone_wave.txt vi vq vrf vlob
 echo "f_lo = $&flo" > twotone_setup.txt
 echo "f_rf1 = $&f1" >> twotone_setup.txt
 echo "f_rf2 = $&f2" >> twotone_setup.txt
-echo "p_in_dbm = $&prf_dbm" >> twotone_setup.txt
+echo "p_in_dbm = $&ptone_dbm" >> twotone_setup.txt
 echo "window = $&twindow" >> twotone_setup.txt
 .endc
 .end

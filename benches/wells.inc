@@ -1,6 +1,6 @@
 * Forward current of the biased wells: each junction on a well line as a copy of its
-* device with that junction alone biased, channel off, and a meter in its well. Written
-* by python3 -m sorge.wells from designs/crr/topology.toml; do not edit.
+* device with that junction alone biased and a meter in its well alone. Written by
+* python3 -m sorge.wells from designs/crr/topology.toml; do not edit.
 bfw_m_ln_p_s fwa_m_ln_p_s 0 v=min(0.9, v(xdut.pwl)-v(xdut.z_p))
 vfw_m_ln_p_s fwa_m_ln_p_s fwb_m_ln_p_s 0
 xfw_m_ln_p_s fwa_m_ln_p_s 0 0 fwb_m_ln_p_s sg13_lv_nmos w=288u l=0.13u ng=36 as=57.12p ps=318.3u ad=1e-06p pd=1e-06u

@@ -1,16 +1,41 @@
 Benches of crr_frontend
 =======================
 
-Every bench drives the block as a receiver sees it: VDD from an ideal supply, 10 uA sunk
-into IBIAS, a 50 ohm differential source behind an ideal balun at RFP and RFN, and 0.5 pF
-on each output. benches/rig.inc holds what the benches share (f_LO = 1.3 GHz,
-f_RF = 1.31 GHz, R_S = 50 ohm, the loads, and the IBIAS pad's protection diodes from the
-kit, which let the operating point solve at the cold corner, doc/bias.rst).
-The LO of the transient benches comes from benches/lo_drivers.inc: an ideal 25 % pulse per phase, buffered by two inverters of kit
-transistors on a supply of their own, so that their current stays out of the supply row.
-Input power is always the available power of the source, P = A^2 / (8 R_S) for a tone of
-EMF amplitude A, and the conversion gain is the differential I output over the
-differential voltage at the pins.
+Every bench drives the block as a receiver sees it: VDD from an ideal supply, the reference
+current sunk into IBIAS, a differential source behind an ideal balun at RFP and RFN, and a
+load capacitor on each output. The frequencies, tone levels, source resistance, load and
+reference current are those of the specification. ``sorge design`` writes them into the bench
+include build/KIT/bench.inc (sorge/rig.py, from designs/crr/templates/bench.inc.j2), together
+with the kit devices that the benches use: the LO buffers, the IBIAS pad's protection diodes
+and the reference mirror of the start-up bench. The configuration's ``[spice] include`` puts
+that file in every run's header, so a design for another LO is signed off at its own LO, and
+``-D bench=FOLDER`` takes another design's include.
+
+=============== ======== ============================================== =====================
+Parameter       Default  Meaning                                        From the specification
+=============== ======== ============================================== =====================
+flo             1.3 GHz  LO frequency                                   signal.lo_hz
+frf, frf2       1.31 and RF tones; frf alone in the noise bench's      signal.rf_hz
+                1.311 GHz transient, which reads the IF at frf - flo
+rsrc            50 ohm   differential source resistance                 signal.source_ohm
+cload           0.5 pF   load on each output                            signal.load_pf
+ibias           10 uA    reference current into IBIAS                   signal.ibias_ua
+ptone_dbm       -60 dBm  each tone of twotone and of the noise          signal.tone_dbm
+                         bench's transient
+pgrid_dbm       -70 dBm  each tone of the ifbw grid                     signal.grid_tone_dbm
+=============== ======== ============================================== =====================
+
+benches/rig.inc holds what every bench shares on top of that: the loads, the pad diodes, and
+a control block that writes the parameters into bench_setup.txt in each run's folder. A value
+given with ``--at`` comes last in a deck and so wins there. The noise bench, a command, writes
+its own decks; it gives each value that a row or ``--at`` sets again after the header, and
+refuses one that its decks do not use (tests/test_bench_parameters.py runs every bench on a
+2 GHz specification, and the noise bench with ``--at ptone_dbm=-66``).
+The LO of the transient benches comes from benches/lo_drivers.inc: an ideal 25 % pulse per
+phase, buffered by two inverters of kit transistors on a supply of their own, so that their
+current stays out of the supply row. Input power is always the available power of the
+source, P = A^2 / (8 R_S) for a tone of EMF amplitude A, and the conversion gain is the
+differential I output over the differential voltage at the pins.
 
 ============ ============================================================ ===========================
 Bench        Method                                                       Figures
@@ -20,11 +45,12 @@ dc           operating point, margins from probed nets                    idd_ma
                                                                           tia_loop_gain,
                                                                           well_rail_mv,
                                                                           well_fwd_ua
-startup      VDD ramp from 0 in 1 us without LO, 30 us transient, then    idd_error_pct, fwd_ua,
-             a DC table of the well junctions                              state_mv, settle_us
+startup      VDD ramp from 0 in 1 or 100 us without LO, from an ideal or  idd_error_pct, fwd_ua,
+             a mirror-fed reference, then a DC table of the junctions     state_mv, settle_us,
+                                                                          pin_over_vdd_mv
 biasstep     one step of IBIAS (+-5 %) or VDD (+-20 mV) from the          overshoot_pct,
              operating point without LO, 42 us transient, four runs       ringing_pct, settle_us
-twotone      transient, two -60 dBm tones at 1.31 and 1.311 GHz, 1 us     gain_db, iip3_dbm,
+twotone      transient, two -60 dBm tones at frf and frf2, 1 us           gain_db, iip3_dbm,
              window of the I output 300 ns after the operating point      lo_feedthrough_mv
 ifbw         transient, 40 tones of -70 dBm at f_LO + k x 5 MHz with      bw_mhz, peaking_db
              Schroeder phases, 200 ns window after 100 ns
@@ -182,7 +208,8 @@ IM3 slope
 ~~~~~~~~~
 
 Run once outside CI on the schematic at commit 5eb9988, with
-``signoff sim signoff/crr_sg13g2.toml twotone --corner CORNER --at prf_dbm=LEVEL``
+``signoff sim signoff/crr_sg13g2.toml twotone --corner CORNER --at prf_dbm=LEVEL`` (the
+parameter is now ptone_dbm)
 (the -60 dBm rows come from runs without ``--at``). The slope is the products' rise in
 dB over the input's rise, so 3 dB/dB for third-order products.
 
@@ -238,10 +265,33 @@ high.
 startup
 -------
 
-VDD ramps from 0 to the corner's value in 1 us, with 10 uA into IBIAS from the start and
-the LO pins at 0 V, and the run goes on to 30 us. Before the ramp the deck solves the
-operating point at the full supply for the reference current and the loop nets' values.
-The post script prints:
+VDD ramps from 0 to the corner's value, with the reference current into IBIAS from the
+start and the LO pins at 0 V, and the run goes on 29 us past the ramp. Before the ramp the
+deck solves the operating point at the full supply for the supply current and the loop
+nets' values. Two parameters choose the case, and the start-up rows list both values of
+each, so signoff runs the bench four times at every corner:
+
+======= ===================================================================================
+tramp   the ramp's length, 1 us or 100 us
+ref     where the reference current comes from: 1, an ideal source; 2, a kit-device mirror
+        (an NMOS and then a PMOS mirror, 4 um by 8 um and 8 um by 4 um, fed the specification's
+        current) on a supply of its own that ramps with VDD, so that the pin can never rise
+        above VDD, as with a chip's own reference
+======= ===================================================================================
+
+The ideal source drives the pin through the pad's diode to VDD until the block can sink the
+current, 561 to 834 mV above VDD at the start of the ramp (pin_over_vdd_mv). The mirror
+copies 9.75 to 10.18 uA at the four corners (ibias_op_ua), and the supply current is VDD's
+current plus the pin's, each run against its own operating point.
+
+The 100 us ramp first stalled at ff_hot_lv_wcs when V(IBIAS) passed 104 mV. The pad diode to
+VSS was then the kit's antenna diode (dantenna, 10 um by 10 um), whose area model carries a
+soft breakdown (ibv = 0.35 uA, nbv = 48.9) that ngspice's diode model adds only beyond
+3 n V_T of reverse bias. At 125 C that is 104 mV, and there the diode's current steps from
+3.6 pA to 380 pA (a lone diode swept in ngspice). Without that diode, or with the kit's 2 kV
+pad diodes (diodevdd_2kv and diodevss_2kv) in place of both antenna diodes, the same run
+settles in 11 s. The pad now has the kit's pad diodes, whose breakdown terms leave no such
+step.
 
 ================ =================================================================
 Figure           Meaning
@@ -250,6 +300,8 @@ idd_error_pct    the supply current over the last 1 us against the operating poi
                  in % (project row startup_current, at most 5)
 fwd_ua           the largest forward current of the biased wells after the ramp ends,
                  the parasitic bipolars included (project row startup_forward, at most 5)
+pin_over_vdd_mv  the largest voltage of IBIAS over VDD during the run
+ibias_op_ua      the reference's current into IBIAS at the operating point
 settle_NET_us    each loop net's settling time after the ramp, to 1 % of its final
                  value or 1 mV: V_AIB, V_LS, VG, NWL and PWL
 state_mv         the largest distance of a loop net's value over the last 1 us from its

@@ -147,9 +147,14 @@ Forward current of the wells
 The dc bench estimates it from net voltages alone, so that the estimate survives
 extraction. benches/wells.inc, written by ``python3 -m sorge.wells`` from the topology,
 holds for every source and drain junction on a well line a copy of its device in which that
-junction alone is biased, at the junction's voltage, with the channel off and a meter in
-the well. The kit's MOS model then gives the copy the junction current that the block's own
-device carries. That current is the base current of a parasitic bipolar whose collector
+junction alone is biased, at the junction's voltage through an ideal behavioural source,
+with a meter in the well alone. The kit's MOS model then gives the copy the junction current
+that the block's own device carries. Where the junction is reversed, the copy's channel
+conducts (0.81 mA in the copy of M_AI_IP's drain junction in a dc run at tt), but that
+current does not pass the well's meter. In a
+transient the copies' meters would also carry their capacitances' currents, so the transient
+benches use a second include, benches/wells_sweep.inc, which writes the junctions' voltages
+and sweeps one copy of each junction kind in DC after the run. That current is the base current of a parasitic bipolar whose collector
 current the MOS model leaves out: the vertical PNP of a p+ diffusion in the n-well, and the
 NPN of n+ in M_LN's isolated p-well over nBuLay. The post script multiplies a p+ junction's
 current by one plus the current gain of the kit's pnpMPA at the bench's corner, which the

@@ -1,11 +1,12 @@
 Design review findings and their covering tests
 ===============================================
 
-The design review of the SORGE plan found thirty-two faults: twelve in the first review
+The design review of the SORGE plan found forty-two faults: twelve in the first review
 of the plan, five more in the second review after the change of finding 12, ten in the
 plan's second round (findings 18 to 27, from cases out of the specification, from attempt 1
-of the corner study and from its review) and five in its third round (findings 28 to 32,
-on the adaptive well bias). This table gives, for each, the test or run that
+of the corner study and from its review), five in its third round (findings 28 to 32,
+on the adaptive well bias) and ten in its fourth (findings 33 to 42, on the layout, the CI
+budget after extraction and the sizer, with four cases measured on the sized design). This table gives, for each, the test or run that
 covers it in this repository and whether that exists yet. "Exists" means the test or run is
 committed and is run by ``make check``, or the run was made and its figures are recorded in
 the named document. Where a covering test exists only in part, the missing part is said.
@@ -14,7 +15,8 @@ review of the NF model and bench changes of issue 2, the review of the attempt-2
 issue 3a, the review of the attempt-3 bias of issue 3d, the review of the bias changes of
 issue 3e and the review of the sizer of issue 4a.
 
-The state is that after issue 4a (the sizer's design, on the schematic). Figures are from
+The state is that after issue R1 (the sizer's design on the schematic, with R1's bench include
+and start-up cases). Figures are from
 the runs of doc/operating_point.rst and doc/bias.rst at commit c935d8a, but where a row names
 the sized design's run of doc/sizing.rst (commit 2429ed6).
 
@@ -249,6 +251,63 @@ the sized design's run of doc/sizing.rst (commit 2429ed6).
        well_rail holds the least distance at 0 mV or more: 51 mV at ss_cold, 46 to 67 mV
        at the cold passive crossings, 24 to 30 mV with the loop forced on.
      - yes
+
+   * - 33
+     - the extracted benches could not fit the CI budget
+     - the folded extracted netlist against Magic's at tt, and the first timed run of the
+       whole extracted block (issues 5a and 6a)
+     - no
+   * - 34
+     - a stop on a predicted miss would stop the default flow
+     - ``sorge design`` writes the set and exits 0 with the headroom at ff_hot_lv_wcs short
+       (the default flow of ``make check`` reaches ``signoff run``); the --strict refusal and
+       the marks in predictions.csv and the manifest wait for issue 7
+     - in part
+   * - 35
+     - one transient for several figures cannot serve two benches
+     - none needed; each bench settles within its own run
+     - yes
+   * - 36
+     - the replica in the lnta cell's well broke the per-cell LVS
+     - LVS of lnta and of bias as their own cells (issues 5a and 5c)
+     - no
+   * - 37
+     - the servo faults would stop working once the block is laid out
+     - the fault entries on the laid-out block in CI (issue 6a)
+     - no
+   * - 38
+     - a lower LO breaks the area row
+     - the area prediction against signoff's figure of the laid-out block (issues 5c and 7)
+     - no
+   * - 39
+     - the bias-step miss has another cause than the pending list said
+     - the held-lines run beside the built one at ss_cold in doc/bias.rst (issue R2)
+     - no
+   * - 40
+     - a slow VDD ramp at the hot crossing did not simulate
+     - the cause is the kit's antenna diode, which stood as the IBIAS pad's diode to VSS: its
+       soft breakdown is added only beyond 3 n V_T of reverse bias, so at 125 C its current
+       steps a hundredfold at 104 mV (doc/benches.rst, startup). The pad now has the kit's
+       2 kV pad diodes. The start-up rows run a 100 us ramp beside the 1 us one at the four
+       corners in ``make check``.
+     - yes
+   * - 41
+     - IBIAS rises above VDD during the ramp
+     - the start-up bench runs each ramp also with the reference current from a kit-device
+       mirror on VDD (ref = 2), at the four corners in ``make check``, and prints
+       pin_over_vdd_mv: 561 to 834 mV with the ideal source, under 1e-6 mV with the mirror.
+       tests/test_bench_parameters.py holds the ideal case at tt to the pad diode's forward
+       voltage at 10 uA by hand (728 mV) within 2 %.
+     - yes
+   * - 42
+     - a frequency set on the command line was dropped by one bench
+     - ``sorge design`` writes the specification's bench parameters into build/KIT/bench.inc,
+       which every run's header holds; the noise bench gives the values of a row or --at
+       again after the header and refuses one it does not use. tests/test_bench_parameters.py
+       runs all six benches on a 2 GHz specification and reads 2 GHz in each bench_setup.txt,
+       and the noise bench with --at ptone_dbm=-66 and with --at frf2 (refused).
+       Signing off two specifications at different LOs on the block waits for issue 7.
+     - in part
 
 Cases of the second review of the plan
 --------------------------------------

@@ -15,6 +15,7 @@ from pathlib import Path
 
 from sorge.kits import build_dir
 from sorge.layout import write_layouts
+from sorge import rig
 from sorge.netlist import load_topology, write_netlist
 from sorge.sizing import predict as predictor
 from sorge.spec import load_spec
@@ -79,12 +80,13 @@ def design(spec_path, kit, out_dir=None, config_path=None, table_root=None, topo
     _replace(table, predictions_text(predictions))
     netlist = write_netlist(kit, out_dir, topology)
     layouts = write_layouts(kit, out_dir, topology)
+    bench_include = rig.write(spec, kit, out_dir)
 
     manifest = {
         "spec": str(spec_path),
         "kit": kit["name"],
         "written": time.time(),
-        "sha256": {str(path.name): sha256(path) for path in (sizes_path, table, netlist, *layouts)},
+        "sha256": {str(path.name): sha256(path) for path in (sizes_path, table, netlist, bench_include, *layouts)},
     }
     path = out_dir / "manifest.json"
     _replace(path, json.dumps(manifest, indent=2, sort_keys=True) + "\n")

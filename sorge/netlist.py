@@ -184,6 +184,16 @@ def device_geometry(kit, device, size):
     return mim_geometry(kit, size["c_pf"])
 
 
+def templates():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(DESIGN_DIR / "templates"),
+        undefined=jinja2.StrictUndefined,
+        trim_blocks=True,
+        lstrip_blocks=True,
+        keep_trailing_newline=True,
+    )
+
+
 def render(kit, topology=None):
     topology = topology or sized_topology(kit["name"])
     cells = []
@@ -199,14 +209,7 @@ def render(kit, topology=None):
     order = {name: index for index, name in enumerate(topology["cell"])}
     cells.sort(key=lambda cell: (bool(cell["instances"]), order[cell["name"]]))
 
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(DESIGN_DIR / "templates"),
-        undefined=jinja2.StrictUndefined,
-        trim_blocks=True,
-        lstrip_blocks=True,
-        keep_trailing_newline=True,
-    )
-    template = environment.get_template("block.spice.j2")
+    template = templates().get_template("block.spice.j2")
     return template.render(kit=kit, cells=cells, device_template=f"kit_{kit['name']}.j2")
 
 

@@ -9,7 +9,9 @@ class SpecError(Exception):
     pass
 
 
-SIGNAL_FIELDS = ("lo_hz", "rf_hz", "if_hz", "source_ohm", "load_pf", "ibias_ua", "tone_dbm")
+SIGNAL_FIELDS = ("lo_hz", "rf_hz", "if_hz", "source_ohm", "load_pf", "ibias_ua", "tone_dbm", "grid_tone_dbm")
+# the IF must be the first tone less the LO within this share
+IF_SHARE = 1e-6
 SIZING_FIELDS = ("margin_db", "well_forward_v")
 
 
@@ -51,8 +53,12 @@ def load_spec(path):
                     raise SpecError(f"{path}: signal.rf_hz must list the two tones")
                 section[field] = [_number(path, "signal.rf_hz", tone, positive=True) for tone in value]
             else:
-                positive = field not in ("tone_dbm", "well_forward_v")
+                positive = field not in ("tone_dbm", "grid_tone_dbm", "well_forward_v")
                 section[field] = _number(path, f"{table}.{field}", value, positive=positive)
+    signal = spec["signal"]
+    if abs(signal["rf_hz"][0] - signal["lo_hz"] - signal["if_hz"]) > IF_SHARE * signal["if_hz"]:
+        raise SpecError(f"{path}: signal.if_hz {signal['if_hz']:g} is not the first tone less the LO "
+                        f"({signal['rf_hz'][0] - signal['lo_hz']:g})")
     targets = spec.get("target")
     if not isinstance(targets, dict) or not targets:
         raise SpecError(f"{path}: no [target.*] rows")

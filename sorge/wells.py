@@ -1,18 +1,4 @@
-"""Bench devices that estimate the forward current of the biased wells.
-
-Every MOS device whose body sits on a well line has a source and a drain junction that the
-well bias can forward-bias. For each one the dc bench holds a copy of the device with that
-junction's area and perimeter alone, its channel off, at the junction's voltage through an
-ideal behavioural source, so that the kit's MOS model gives the junction current that the
-block's own device carries. That current is the base current of a parasitic bipolar; the
-post script adds the collector current from the current gain of the kit's vertical PNP,
-which the include also holds. In a transient the copies' meters would also carry their
-capacitances' currents, so the transient benches use a second include instead, which sweeps
-one copy of each junction kind in DC after the run and writes the junctions' voltages, and
-their post script reads the currents off that table. Both includes are generated from the
-topology, so they follow the sizes, and they need only net voltages, which survive
-extraction.
-"""
+"""Bench devices that estimate the forward current of the biased wells (doc/bias.rst, Junction current)."""
 
 import sys
 
@@ -95,14 +81,16 @@ def _copy_lines(devices, size, side, kind, geometry, name, drive):
     shape = f"w={size['w_um']}u l={size['l_um']}u ng={size.get('ng', 1)}"
     well = f"fwb_{name}"
     if kind == "pnp":
-        # the p+ diffusion at the junction's voltage, the other one and the n-well at 0 V,
-        # the gate on the diffusion so that the channel is off; the meter is in the well
+        # the p+ diffusion at the junction's voltage, the other one and the n-well at 0 V, the
+        # gate on the tested diffusion. With the junction reversed the other diffusion is the
+        # source and the channel conducts (0.81 mA in the copy of M_AI_IP's drain at tt), but
+        # the meter is in the well alone, so that current does not pass it
         test, other_pin, gate = drive, "0", drive
         meter = f"vfw_{name} {well} 0 0"
     else:
         # the p-well and the other n+ diffusion at the junction's voltage, the tested one
-        # and the gate at 0 V; the meter is in the well alone, so no channel current
-        # passes it
+        # and the gate at 0 V. With the junction reversed the other diffusion sits below the
+        # gate and the channel conducts, but the meter is in the well alone
         test, other_pin, gate = "0", drive, "0"
         meter = f"vfw_{name} {drive} {well} 0"
     drain, source = (test, other_pin) if side == "d" else (other_pin, test)
@@ -122,8 +110,8 @@ def render_include(kit, topology):
     devices = kit["devices"]
     lines = [
         "* Forward current of the biased wells: each junction on a well line as a copy of its",
-        "* device with that junction alone biased, channel off, and a meter in its well. Written",
-        "* by python3 -m sorge.wells from designs/crr/topology.toml; do not edit.",
+        "* device with that junction alone biased and a meter in its well alone. Written by",
+        "* python3 -m sorge.wells from designs/crr/topology.toml; do not edit.",
     ]
     ports = topology["cell"]["crr_frontend"]["ports"]
     for name, kind, p_net, n_net, device, side in biased_junctions(topology):

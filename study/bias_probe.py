@@ -1,6 +1,6 @@
 """Loop gains and the well loop's target, outside signoff, for doc/bias.rst.
 
-"loops" renders designs/crr/topology.toml with one bias loop broken, solves the operating
+"loops" renders the sized topology of the last sorge design with one bias loop broken, solves the operating
 point at a point of the corner study with the kit's models and prints the loop's DC gain,
 unity-gain frequency and phase margin; a loop whose output stage is off at the point (the
 well loop at most points) reports its gain under one. "target" forces V_AIB with a swept
@@ -21,7 +21,7 @@ import numpy
 
 from sorge import ROOT
 from sorge.kits import load_kit
-from sorge.netlist import load_topology, render
+from sorge.netlist import render, sized_topology
 
 MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 POINTS = {
@@ -73,8 +73,8 @@ def block_deck(topology, corner, title):
 {XDUT}
 vdd vdd 0 {{vdd}}
 iref 0 ibias 10u
-xesd_up ibias vdd dpantenna l=10u w=10u
-xesd_down 0 ibias dantenna l=10u w=10u
+xesd_up vdd ibias 0 diodevdd_2kv
+xesd_down vdd ibias 0 diodevss_2kv
 rsrcp rfp 0 25
 rsrcn rfn 0 25
 vlo0 lo0 0 0
@@ -171,7 +171,7 @@ print target > target.txt
 
 def run(job):
     kind, *rest = job
-    topology = load_topology(ROOT / "designs" / "crr" / "topology.toml")
+    topology = sized_topology("ihp-sg13g2")
     return loop_gain(topology, *rest) if kind == "loops" else well_target(topology, *rest)
 
 

@@ -14,9 +14,9 @@ for point in "tt 1.20 typ" "ss_cold 1.08 typ" "ff_hot 1.32 typ" "ff_hot 1.08 wcs
     name="${corner}_${vdd}_$passives"
     mkdir -p "$out"
     # signoff sim exits non-zero when a row misses; only a run without the figures line fails here
-    if ! signoff sim signoff/crr_sg13g2.toml startup --corner "$corner" --at vdd="$vdd" \
+    if ! signoff sim signoff/crr_sg13g2.toml startup --corner "$corner" --at vdd="$vdd" --at tramp=1u --at ref=1 \
             --out "$out/$name.device" > "$out/$name.sim.log" 2>&1; then
-        grep -q "^startup $corner vdd=[0-9.]*: idd_end_ma=" "$out/$name.sim.log" || { cat "$out/$name.sim.log" >&2; exit 1; }
+        grep -q "^startup $corner .*: idd_end_ma=" "$out/$name.sim.log" || { cat "$out/$name.sim.log" >&2; exit 1; }
     fi
     run=$(ls -d "$out/$name.device"/spec/startup/*)
     held="$out/$name"

@@ -44,6 +44,8 @@ def test_a_spec_just_inside_a_limit_passes():
     ("text_gain.toml", "target.conversion_gain.min must be a number"),
     ("both_bounds.toml", "target.iip3 needs exactly one of min and max"),
     ("one_tone.toml", "signal.rf_hz must list the two tones"),
+    ("no_grid_tone.toml", "signal.grid_tone_dbm is missing"),
+    ("if_mismatch.toml", "signal.if_hz 1.2e+07 is not the first tone less the LO (1e+07)"),
     ("absent.toml", "no such specification file"),
 ])
 def test_a_broken_spec_names_its_file_and_field(name, field):
@@ -95,7 +97,7 @@ def test_design_writes_the_set_with_its_manifest(designed):
     # the model's well loop stands at its limit at ss_cold, as the schematic's does
     assert len(notes) == 1 and notes[0].startswith("ss_cold: the well bias stands at its 0.5 V limit")
     written = json.loads(manifest.read_text())
-    assert set(written["sha256"]) == {"sizes.toml", "predictions.csv", "crr_frontend.spice", "mixer_quad.gds"}
+    assert set(written["sha256"]) == {"sizes.toml", "predictions.csv", "crr_frontend.spice", "bench.inc", "mixer_quad.gds"}
     header = (folder / "predictions.csv").read_text().splitlines()[0]
     assert header.startswith("corner,gain_db,bw_mhz")
     assert len((folder / "predictions.csv").read_text().splitlines()) == 5

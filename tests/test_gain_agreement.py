@@ -2,7 +2,8 @@
 
 import pytest
 
-from sorge import ROOT
+from sorge import ROOT, configs
+from sorge.configs import ConfigError
 from sorge.measure import agree
 from sorge.measure.values import MeasureError
 
@@ -74,31 +75,31 @@ def test_worst_corner_fails_in_both_orders(tmp_path, capsys, gains):
 # corners of the limits file
 
 def test_corners_of_the_project_limits():
-    assert agree.corners(ROOT / "signoff" / "crr_sg13g2.limits.toml") == ["tt", "ss_cold", "ff_hot"]
+    assert configs.corners(ROOT / "signoff" / "crr_sg13g2.limits.toml") == ["tt", "ss_cold", "ff_hot"]
 
 
 def test_corners_of_the_project_configuration():
     # the locked limits' three corners, then the crossing the project adds
-    assert agree.corners(ROOT / "signoff" / "crr_sg13g2.toml", ROOT) == ["tt", "ss_cold", "ff_hot", "ff_hot_lv_wcs"]
+    assert configs.corners(ROOT / "signoff" / "crr_sg13g2.toml", ROOT) == ["tt", "ss_cold", "ff_hot", "ff_hot_lv_wcs"]
 
 
 def test_included_corners_come_first(tmp_path):
     write_limits(tmp_path / "limits.toml", ["tt", "ss_cold"])
     (tmp_path / "config.toml").write_text('include = "limits.toml"\n\n[[corner]]\nname = "extra"\n')
-    assert agree.corners(tmp_path / "config.toml", tmp_path) == ["tt", "ss_cold", "extra"]
+    assert configs.corners(tmp_path / "config.toml", tmp_path) == ["tt", "ss_cold", "extra"]
 
 
 def test_missing_included_file_fails(tmp_path):
     (tmp_path / "config.toml").write_text('include = "gone.toml"\n')
     with pytest.raises(FileNotFoundError):
-        agree.corners(tmp_path / "config.toml", tmp_path)
+        configs.corners(tmp_path / "config.toml", tmp_path)
 
 
 def test_limits_without_corners_fail(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('kind = "analog"\n')
-    with pytest.raises(MeasureError, match="names no corner"):
-        agree.corners(path)
+    with pytest.raises(ConfigError, match="names no corner"):
+        configs.corners(path)
 
 
 def test_corner_without_a_name_fails(tmp_path, capsys):

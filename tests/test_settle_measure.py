@@ -346,23 +346,29 @@ def test_missing_setup_fails(tmp_path):
 RAMP = 1e-6
 
 
-def write_startup_run(folder, idd_end=2.15, idd_op=2.15, wiggle=0.0, pwl_over=0.2, beta=(5e-9, 2.5e-9), nets_op=None):
+def write_startup_run(folder, idd_end=2.15, idd_op=2.15, wiggle=0.0, pwl_over=0.2, beta=(5e-9, 2.5e-9), nets_op=None,
+                      pin_bumps=()):
     """A start-up run: nets that settle by 10 us to 0.5 V, one junction voltage on PWL over Z_P.
 
-    nets_op gives a loop net's operating-point value where it is not 0.5 V.
+    nets_op gives a loop net's operating-point value where it is not 0.5 V, and each of
+    pin_bumps a (time, height) at which IBIAS stands over VDD for 0.1 us.
     """
     topology = sized_topology("ihp-sg13g2", ATTEMPT3)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "startup_setup.txt").write_text(f"tramp = {RAMP}\n")
     values_op = {net: 0.5 for net in startup.LOOP_NETS}
     values_op.update(nets_op or {})
-    (folder / "startup_op.txt").write_text(f"idd_op_ma = {idd_op}\n"
+    (folder / "startup_op.txt").write_text(f"idd_op_ma = {idd_op}\nibias_op_ua = 10.0\n"
                                            + "".join(f"{net}_op = {value}\n" for net, value in values_op.items()))
     settle = 1 - np.exp(-np.clip(TIME - RAMP, 0, None) / 1e-6)
     columns = []
     for name in startup.VECTORS:
         level = idd_end if name == "idd_ma" else 0.5
-        columns += [TIME, level * settle + wiggle * np.sin(2 * math.pi * 2e5 * TIME)]
+        values = level * settle + wiggle * np.sin(2 * math.pi * 2e5 * TIME)
+        if name == "ibias":
+            for time, height in pin_bumps:
+                values = values + np.where((TIME >= time) & (TIME < time + 0.1e-6), height, 0.0)
+        columns += [TIME, values]
     np.savetxt(folder / "startup_nodes.txt", np.column_stack(columns), fmt="%.10e")
     nets = junction_nets(topology)
     columns = []
@@ -395,6 +401,22 @@ def test_startup_worked_out(tmp_path):
     assert figures["fwd_ua"] == pytest.approx(len(forward) * 1e-9 * 0.2 / SWEEP_TOP * 4 * 1e6, rel=1e-3)
     # a first-order settling of 1 us time constant to 1 % of 0.5 V
     assert figures["settle_us"] == pytest.approx(math.log(100), abs=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.7), (0.7, 0.3)])
+def test_pin_over_vdd_is_the_largest_in_both_orders(tmp_path, first, second):
+    folder, topology = write_startup_run(tmp_path, pin_bumps=((0.5e-6, first), (5e-6, second)))
+    figures, _ = startup.measure(folder, topology)
+    assert figures["pin_over_vdd_mv"] == pytest.approx(700.0, abs=1e-6)
+    assert figures["ibias_op_ua"] == 10.0
+
+
+def test_startup_operating_point_without_the_reference_current_fails(tmp_path):
+    folder, topology = write_startup_run(tmp_path)
+    text = (folder / "startup_op.txt").read_text()
+    (folder / "startup_op.txt").write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("ibias_op")))
+    with pytest.raises(MeasureError, match="lacks ibias_op_ua"):
+        startup.measure(folder, topology)
 
 
 @pytest.mark.parametrize("idd_end, sign", [(2.15 * 1.0501, 1), (2.15 * 1.0499, -1)])

@@ -12,6 +12,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from sorge.configs import ConfigError, corners
 from sorge.measure.values import MeasureError
 
 LIMIT_DB = 0.3
@@ -38,30 +39,6 @@ def read_figure(path, name):
     return found[0]
 
 
-def corner_entries(config_path, root=Path(".")):
-    """Every [[corner]] table of a configuration, those of the file it includes first."""
-    with open(config_path, "rb") as handle:
-        config = tomllib.load(handle)
-    entries = []
-    if "include" in config:
-        entries = corner_entries(Path(root) / config["include"], root)
-    listed = config.get("corner", [])
-    if not isinstance(listed, list):
-        raise MeasureError(f"{config_path} has a corner table that is no list")
-    for corner in listed:
-        if not isinstance(corner, dict) or not isinstance(corner.get("name"), str):
-            raise MeasureError(f"{config_path} has a [[corner]] without a name")
-        entries.append(corner)
-    if not entries:
-        raise MeasureError(f"{config_path} names no corner")
-    return entries
-
-
-def corners(config_path, root=Path(".")):
-    """Corner names of a configuration, those of the file it includes first."""
-    return [corner["name"] for corner in corner_entries(config_path, root)]
-
-
 def compare(run_dir, corner_names, limit_db=LIMIT_DB):
     """Rows of (corner, twotone gain, ifbw gain, difference, within limit)."""
     spec = Path(run_dir) / "spec"
@@ -81,7 +58,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows = compare(args.run_dir, corners(args.config))
-    except (MeasureError, OSError, tomllib.TOMLDecodeError) as error:
+    except (MeasureError, ConfigError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"gain agreement: {error}", file=sys.stderr)
         print("GAIN AGREEMENT FAIL")
         return 1

@@ -1,12 +1,8 @@
-"""The noise bench: DSB NF by the stated NF model, and the flicker corner.
+"""The noise bench: DSB NF by the NF model of doc/nf_model.rst, and the flicker corner.
 
-ngspice has no periodic noise analysis, so the mixer is frozen. This command writes three
-decks around $SIGNOFF_NETLIST and runs them in $SIGNOFF_DIR. A short LO-driven transient
-gives the conversion gain from the source EMF and the levels of the switch-gate nets. The
-RF deck holds every switch off and reads the LNTA's noise at the X nodes at the RF tone.
-The baseband deck holds one phase on, checks that exactly one switch conducts on each mixer
-input, and reads the I output's noise at the IF and over a sweep. doc/nf_model.rst derives
-how the parts combine.
+The command writes three decks around $SIGNOFF_NETLIST: an LO-driven transient for the gain
+and the switch-gate levels, an RF deck with every switch held off, and a baseband deck with
+one phase held on.
 """
 
 import os
@@ -30,18 +26,23 @@ MIXER_INPUTS = ("mp", "mn")
 PAIRS = {"mp": "in_ip", "mn": "in_in"}
 # largest move of V_LOB across the transient's window, in mV
 SETTLED_MV = 5.0
+# what signoff sets of its own, beside the parameters of a row's at or of --at
+SIGNOFF_OWN = {"process", "vdd", "temp", "res", "cap", "hbt", "corner", "seed", "dir", "netlist", "header"}
+# the bench include's parameters that the noise decks use
+USED = ("flo", "frf", "rsrc", "cload", "ibias", "ptone_dbm")
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|no such vector|undefined parameter|"
     r"unable to open|simulation\(s\) aborted|could not find a valid modelname", re.I | re.M)
 
 BLOCK = """\
 .include "{header}"
+{given}
 .include "{netlist}"
 .include "{rig}"
 
 xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend
 vdd vdd 0 {{vdd}}
-iref 0 ibias 10u
+iref 0 ibias {{ibias}}
 """
 
 # The balun's EMF node is driven by one source, the input of the noise analyses. The source
@@ -58,13 +59,11 @@ TRANSIENT = """\
 {block}
 .include "{lo_drivers}"
 {source}
-.param ptone_dbm=-60 vtone={{sqrt(8*rsrc*1e-3*10**(ptone_dbm/10))}}
+.param vtone={{sqrt(8*rsrc*1e-3*10**(ptone_dbm/10))}}
 vtone emf 0 sin(0 {{vtone}} {{frf}})
 
 * one IF period, once V_LOB has settled
 .param tsettle=300n twindow={{1/(frf-flo)}}
-.csparam flo={{flo}}
-.csparam frf={{frf}}
 .csparam vtone={{vtone}}
 .csparam twindow={{twindow}}
 .csparam tstop={{tsettle+twindow}}
@@ -106,9 +105,6 @@ RF = """\
 {frozen}
 itest_mp 0 xdut.mp dc 0 ac 0
 itest_mn 0 xdut.mn dc 0 ac 0
-.csparam frf={{frf}}
-.csparam flo={{flo}}
-.csparam rsrc={{rsrc}}
 
 * The noise analysis runs first, so that its plots are noise1 and noise2. A test current
 * into each mixer input at the LO then gives the admittance of the node behind C_M.
@@ -152,6 +148,20 @@ alter vin acmag=0
 .endc
 .end
 """
+
+
+def given_parameters(environment):
+    """The parameters that a row or --at sets, as .param lines; one that the decks do not use
+    is refused rather than dropped."""
+    given = []
+    for key, value in sorted(environment.items()):
+        name = key.removeprefix("SIGNOFF_").lower()
+        if not key.startswith("SIGNOFF_") or name in SIGNOFF_OWN:
+            continue
+        if name not in USED:
+            raise MeasureError(f"{name} is set, and the noise bench does not use it (it uses {', '.join(USED)})")
+        given.append(f".param {name}={value}")
+    return "\n".join(given)
 
 
 def _admittance_lines():
@@ -293,10 +303,12 @@ def combine(folder):
     }, bound
 
 
-def write_and_run(folder, header, netlist):
+def write_and_run(folder, header, netlist, given=""):
     rig = ROOT / "benches" / "rig.inc"
     lo_drivers = ROOT / "benches" / "lo_drivers.inc"
-    block = BLOCK.format(header=header, netlist=netlist, rig=rig)
+    # The header's bench include comes after its parameters, so those that a row or --at sets
+    # are given again after it, as signoff does at the end of a deck.
+    block = BLOCK.format(header=header, given=given, netlist=netlist, rig=rig)
 
     run_ngspice(folder, "noise_tran", TRANSIENT.format(
         block=block, lo_drivers=lo_drivers, source=SOURCE.format(noisy="")))
@@ -327,7 +339,7 @@ def main():
         print(f"noise bench: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        levels, resistances = write_and_run(folder, header, netlist)
+        levels, resistances = write_and_run(folder, header, netlist, given_parameters(os.environ))
         results, bound = combine(folder)
     except MeasureError as error:
         print(f"noise bench: {error}", file=sys.stderr)

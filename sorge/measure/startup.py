@@ -1,15 +1,4 @@
-"""Figures of the start-up bench: settled supply current, junction current and settling.
-
-The deck ramps VDD from 0 with the LO at rest and writes, on a uniform grid, the supply
-current and the bias loops' nets, and the supply current of an operating point at the full
-supply. benches/wells_sweep.inc adds the junctions' nets over the run and a DC table of
-each junction kind's current. The wells' forward current at each instant is read off that
-table, which leaves out the junction capacitances' currents. The run must end with every
-loop net settled, and settled where the operating point puts it: a self-biased loop that
-rests in a second state settles too, and may move the supply current by less than its row
-allows (design review, 3e finding 1), so each loop net's settled value is held against its
-value at the operating point.
-"""
+"""Figures of the start-up bench: settled supply current, junction current and settling (doc/benches.rst)."""
 
 import os
 import sys
@@ -23,7 +12,7 @@ from sorge.measure.values import MeasureError, read_values, require
 from sorge.netlist import sized_topology
 from sorge.wells import NPN_TO_PNP_GAIN, SWEEP_TOP, biased_junctions, junction_kind, junction_nets, sweep_kinds
 
-VECTORS = ("idd_ma", "vaib", "vls", "vg", "nwl", "pwl")
+VECTORS = ("idd_ma", "vaib", "vls", "vg", "nwl", "pwl", "ibias", "vdd")
 LOOP_NETS = ("vaib", "vls", "vg", "nwl", "pwl")
 # a net has settled within 1 % of its final value, or 1 mV for a net near 0 V
 SHARE = 0.01
@@ -67,8 +56,9 @@ def measure(run_dir, topology=None):
     setup = read_values(run_dir / "startup_setup.txt")
     (ramp,) = require(setup, ["tramp"], "startup_setup.txt")
     operating_point = read_values(run_dir / "startup_op.txt")
-    idd_op, *nets_op = require(operating_point, ["idd_op_ma"] + [f"{net}_op" for net in LOOP_NETS], "startup_op.txt")
-    if not np.all(np.isfinite([idd_op] + nets_op)):
+    idd_op, ibias_op, *nets_op = require(operating_point, ["idd_op_ma", "ibias_op_ua"] + [f"{net}_op" for net in LOOP_NETS],
+                                         "startup_op.txt")
+    if not np.all(np.isfinite([idd_op, ibias_op] + nets_op)):
         raise MeasureError("startup_op.txt holds a value that is not a number")
     if idd_op <= 0:
         raise MeasureError(f"the operating point draws {idd_op:g} mA")
@@ -81,6 +71,7 @@ def measure(run_dir, topology=None):
     idd_end = float(vectors["idd_ma"][settled].mean())
     figures["idd_end_ma"] = idd_end
     figures["idd_op_ma"] = idd_op
+    figures["ibias_op_ua"] = ibias_op
     figures["idd_error_pct"] = 100.0 * abs(idd_end - idd_op) / idd_op
     net_names = junction_nets(topology)
     net_time, net_values = read_waveform(run_dir / "junction_nets.txt", net_names)
@@ -90,6 +81,7 @@ def measure(run_dir, topology=None):
     forward = forward_current(topology, time, net_values, voltage, currents, beta)
     figures["fwd_ua"] = float(forward[time >= ramp].max())
     figures["pnp_beta"] = beta
+    figures["pin_over_vdd_mv"] = float(np.max(vectors["ibias"] - vectors["vdd"])) * 1e3
     times = {}
     off = {}
     for net, value_op in zip(LOOP_NETS, nets_op):

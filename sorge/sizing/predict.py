@@ -2,7 +2,7 @@
 
 from sorge import ROOT
 from sorge.gmid import build
-from sorge.measure import agree
+from sorge.configs import corner_entries
 from sorge.sizing import bias, choose, figures, headroom, rules
 from sorge.sizing.device import SizingError
 
@@ -50,7 +50,7 @@ def short_of(margin_rows, wanted_db):
 
 def signoff_corners(config_path):
     """Every [[corner]] of a configuration and the limits file it includes."""
-    return agree.corner_entries(config_path, ROOT)
+    return corner_entries(config_path, ROOT)
 
 
 def design_of(topology, spec, kit=None):

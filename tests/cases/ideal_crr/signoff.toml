@@ -2,6 +2,13 @@
 include = "signoff/crr_sg13g2.limits.toml"
 name = "ideal_crr"
 
+# the bench include of sorge/rig.py, which the tests write; -D bench=FOLDER takes another
+[vars]
+bench = "build/tests/ideal_default"
+
+[spice]
+include = ["$bench/bench.inc"]
+
 [library]
 schematic = "tests/cases/ideal_crr/crr_frontend.spice"
 

@@ -13,6 +13,7 @@ source_ohm = 50
 load_pf = 0.5
 ibias_ua = 10
 tone_dbm = -60
+grid_tone_dbm = -70
 
 [sizing]
 margin_db = 2.0

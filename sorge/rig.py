@@ -1,0 +1,39 @@
+"""The bench include: the specification's bench parameters and the kit's bench subcircuits."""
+
+from pathlib import Path
+
+from sorge.kits import build_dir
+from sorge.netlist import templates
+
+# every parameter of the include, in its order
+PARAMETERS = ("flo", "frf", "frf2", "rsrc", "cload", "ibias", "ptone_dbm", "pgrid_dbm")
+
+
+def parameters(spec):
+    signal = spec["signal"]
+    return {
+        "flo": signal["lo_hz"],
+        "frf": signal["rf_hz"][0],
+        "frf2": signal["rf_hz"][1],
+        "rsrc": signal["source_ohm"],
+        "cload": signal["load_pf"] * 1e-12,
+        "ibias": signal["ibias_ua"] * 1e-6,
+        "ptone_dbm": signal["tone_dbm"],
+        "pgrid_dbm": signal["grid_tone_dbm"],
+    }
+
+
+def render(spec, kit):
+    template = templates().get_template("bench.inc.j2")
+    return template.render(kit=kit, spec_path=spec["path"], parameters=parameters(spec),
+                           device_template=f"kit_{kit['name']}.j2")
+
+
+def write(spec, kit, out_dir=None):
+    out_dir = Path(out_dir or build_dir(kit["name"]))
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / "bench.inc"
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(render(spec, kit))
+    temporary.replace(path)
+    return path

@@ -22,13 +22,18 @@ On a fresh machine with the tools below, two commands do everything:
                   # benches, sorge report, then signoff/pending
 
 `.ci/run` installs the Python packages of requirements.txt (gdstk, jinja2, numpy, pytest,
-klayout, matplotlib) and any missing Debian package, then calls `make check`.
+klayout, matplotlib) and any missing Debian package, then calls `make check`. Where the
+machine's python3 refuses a system-wide install (PEP 668, as Debian's does), it first makes a
+virtual environment in build/venv and puts it first on PATH, so that `make check` and
+signoff's post scripts run the same python3.
 
 The pieces can be run one at a time:
 
     python3 -m sorge design specs/crr_lband.toml --kit ihp-sg13g2
                                                    # the sizer's sizes, predictions,
-                                                   # netlist, layout, manifest; prints the
+                                                   # netlist, layout, the bench include
+                                                   # of the specification's frequencies
+                                                   # and levels, manifest; prints the
                                                    # rows short of margin
     python3 -m sorge report specs/crr_lband.toml --kit ihp-sg13g2
                                                    # refuses a stale or partial run, then
@@ -42,7 +47,7 @@ The pieces can be run one at a time:
     python3 -m sorge layout --kit ihp-sg13g2       # build/ihp-sg13g2/mixer_quad.gds, the same way
     python3 -m sorge check-layout build/ihp-sg13g2/mixer_quad.gds
     signoff sim signoff/crr_sg13g2.toml dc --corner ss_cold
-    signoff sim signoff/crr_sg13g2.toml twotone --corner tt --at prf_dbm=-54
+    signoff sim signoff/crr_sg13g2.toml twotone --corner tt --at ptone_dbm=-54
 
 The benches are dc (operating point, margins and headroom, the bias circuits' and the well
 lines' figures and the TIA's loop gain), startup (a VDD ramp from 0 without LO), biasstep
