@@ -8,7 +8,7 @@ xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_fr
 .param ibias_share={bstep == 1 ? 0.05 : (bstep == 2 ? -0.05 : 0)}
 .param vdd_step={bstep == 3 ? 0.02 : (bstep == 4 ? -0.02 : 0)}
 vdd vdd 0 pwl(0 {vdd} {tstep} {vdd} {tstep+tedge} {vdd+vdd_step})
-iref 0 ibias pwl(0 {ibias} {tstep} {ibias} {tstep+tedge} {ibias*(1+ibias_share)})
+iref 0 ibias pwl(0 {ibias_a} {tstep} {ibias_a} {tstep+tedge} {ibias_a*(1+ibias_share)})
 .include rig.inc
 
 rsrcp rfp 0 {rsrc/2}

@@ -3,7 +3,7 @@
 xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend
 
 vdd vdd 0 {vdd}
-iref 0 ibias {ibias}
+iref 0 ibias {ibias_a}
 .include rig.inc
 .include lo_drivers.inc
 

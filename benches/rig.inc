@@ -20,7 +20,7 @@ xpad ibias vdd 0 pad_esd
 .csparam frf2={frf2}
 .csparam rsrc={rsrc}
 .csparam cload={cload}
-.csparam ibias={ibias}
+.csparam ibias_a={ibias_a}
 .csparam ptone_dbm={ptone_dbm}
 .csparam pgrid_dbm={pgrid_dbm}
 
@@ -30,7 +30,7 @@ echo "f_rf1 = $&frf" >> bench_setup.txt
 echo "f_rf2 = $&frf2" >> bench_setup.txt
 echo "r_source = $&rsrc" >> bench_setup.txt
 echo "c_load = $&cload" >> bench_setup.txt
-echo "i_bias = $&ibias" >> bench_setup.txt
+echo "i_bias = $&ibias_a" >> bench_setup.txt
 echo "p_tone_dbm = $&ptone_dbm" >> bench_setup.txt
 echo "p_grid_dbm = $&pgrid_dbm" >> bench_setup.txt
 .endc

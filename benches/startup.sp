@@ -10,12 +10,12 @@ xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_fr
 * writes the junctions' nets from the transient and then sweeps the junction copies in DC.
 .param tramp=1u tstop={tramp+29u} ref=1
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
-iref 0 ibias_ref {ref == 1 ? ibias : 0}
+iref 0 ibias_ref {ref == 1 ? ibias_a : 0}
 * The mirror has a supply of its own, so that VDD's current is the block's alone. It always
 * runs, and rsel passes its output to the pin only with ref = 2: switched off, its copy
 * would still leak 0.4 uA into the pin at 125 C.
 vrefdd refdd 0 pwl(0 0 {tramp} {vdd})
-xref mirror_out refdd 0 reference_mirror current={ibias}
+xref mirror_out refdd 0 reference_mirror current={ibias_a}
 rsel mirror_out ibias_ref {ref == 2 ? 1m : 1t}
 * the reference's current into the pin
 vmeter ibias_ref ibias 0

@@ -19,7 +19,7 @@ frf, frf2       1.31 and RF tones; frf alone in the noise bench's      signal.rf
                 1.311 GHz transient, which reads the IF at frf - flo
 rsrc            50 ohm   differential source resistance                 signal.source_ohm
 cload           0.5 pF   load on each output                            signal.load_pf
-ibias           10 uA    reference current into IBIAS                   signal.ibias_ua
+ibias_a         10 uA    reference current into IBIAS                   signal.ibias_ua
 ptone_dbm       -60 dBm  each tone of twotone and of the noise          signal.tone_dbm
                          bench's transient
 pgrid_dbm       -70 dBm  each tone of the ifbw grid                     signal.grid_tone_dbm
@@ -98,8 +98,13 @@ none. The tables hold one 10 um finger, and the block's devices have other finge
 which likely explains why the tables' V_DSAT differs a little from the model's own:
 M_TIA (20 um fingers) reads 5 to 6 mV under it, M_LN (8 um fingers) and the replica's sink
 1 to 2 mV over it, and M_LP and the AI and NC devices agree to the 0.1 mV printed
-(tests/test_dc_measure.py, on the three runs of tests/cases). The deck's junction,
-small-signal, loop-gain and I_LS probes still go by device name.
+(tests/test_dc_measure.py, on the three runs of tests/cases). No figure of the deck needs a
+device's name: the I_LS sources' current is read across their source resistors R_LSS (at
+the resistors' drawn value, so off by their corner at the resistor corners), and the junction
+copies sit in the subcircuit well_copies of the bench include, which benches/wells.inc
+instantiates on the junctions' nets. The junction and small-signal currents that the deck
+once printed by device name for the hand checks of tests/test_bias_hand.py stay in the
+recorded runs of tests/cases.
 
 Besides the margins and headroom of doc/operating_point.rst, the dc post script prints the
 bias circuits' figures of doc/bias.rst: ils_ma (the four I_LS sources' current from VDD,
@@ -120,7 +125,8 @@ nwl_fwd_mv,      the largest forward bias over the junctions on each line
 pwl_fwd_mv
 pnp_beta         the current gain of the kit's PNP at 0.6 V at the bench's corner
 well_fwd_ua      the forward current of every junction on the lines, from the kit
-                 devices of benches/wells.inc, the parasitic bipolar paths included
+                 devices of the bench include's well_copies, the parasitic bipolar
+                 paths included
 ================ =================================================================
 
 The gate term of the headroom condition, headroom_gate_mv, is the replica's sink's slack,
@@ -312,7 +318,7 @@ state_mv         the largest distance of a loop net's value over the last 1 us f
 ================ =================================================================
 
 The wells' current comes from benches/wells_sweep.inc, which the deck includes after its own
-control block. In a transient the junction copies of the dc bench would carry their
+control block, and the bench include's junction_kinds, one copy of each junction kind. In a transient the junction copies of the dc bench would carry their
 capacitances' currents through their meters, so this include writes the junctions' nets
 from the transient and then sweeps one copy of each junction kind in DC; the post script
 reads each junction's current off that table at every instant. A net still outside its band

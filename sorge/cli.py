@@ -36,7 +36,10 @@ def _layout(args):
     from sorge.layout import write_layouts
 
     kit = _block_kit(args.kit)
-    for path in write_layouts(kit):
+    paths = write_layouts(kit)
+    if not paths:
+        print(f"the layout generators do not draw {kit['name']} yet; no layout written")
+    for path in paths:
         print(f"wrote {path}")
 
 

@@ -66,7 +66,7 @@ def design(spec_path, kit, out_dir=None, config_path=None, table_root=None, topo
     of every row at every corner, the worst margins of the rows that R_FB trades, and the
     corners where the well bias stands at its limit."""
     spec = load_spec(spec_path)
-    topology = load_topology(topology_path, choices=True)
+    topology = load_topology(topology_path, choices=True, kit=kit["name"])
     config_path = config_path or predictor.default_config(kit)
     sizes, sources, traded = predictor.size(topology, spec, kit, config_path, table_root)
     topology = dict(topology, size=sizes)
@@ -80,7 +80,7 @@ def design(spec_path, kit, out_dir=None, config_path=None, table_root=None, topo
     _replace(table, predictions_text(predictions))
     netlist = write_netlist(kit, out_dir, topology)
     layouts = write_layouts(kit, out_dir, topology)
-    bench_include = rig.write(spec, kit, out_dir)
+    bench_include = rig.write(spec, kit, topology, out_dir)
 
     manifest = {
         "spec": str(spec_path),

@@ -5,6 +5,7 @@ are worked out here from the kit's fitted resistor and capacitor figures, and th
 template turns each kind into the kit's device line.
 """
 
+import copy
 import math
 import tomllib
 from pathlib import Path
@@ -12,7 +13,7 @@ from pathlib import Path
 import jinja2
 
 from sorge import ROOT
-from sorge.kits import build_dir
+from sorge.kits import build_dir, known_kits
 
 DESIGN_DIR = ROOT / "designs" / "crr"
 KINDS = {"nmos": 4, "pmos": 4, "resistor": 2, "resistor_high": 2, "mim": 2}
@@ -41,8 +42,27 @@ def _positive(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and value > 0
 
 
-def load_topology(path=None, choices=False):
-    """The topology file, checked; with choices, it must also hold the sizer's [choice] entries."""
+def for_kit(topology, kit_name):
+    """The topology as one kit sees it: inside a [choice], [size] or [mechanism] entry, a table
+    named after a kit sets that entry's fields on that kit, and is dropped on the others."""
+    kits = set(known_kits())
+    if kit_name not in kits:
+        raise TopologyError(f"unknown kit {kit_name!r}")
+    view = copy.deepcopy(topology)
+    for section in ("choice", "size", "mechanism"):
+        for entry in view.get(section, {}).values():
+            if not isinstance(entry, dict):
+                continue
+            own = entry.get(kit_name, {})
+            for name in [name for name in entry if name in kits]:
+                del entry[name]
+            entry.update(own)
+    return view
+
+
+def load_topology(path=None, choices=False, kit=None):
+    """The topology file, checked, as the kit sees it where one is named; with choices, it
+    must also hold the sizer's [choice] entries."""
     path = Path(path or DESIGN_DIR / "topology.toml")
     try:
         with open(path, "rb") as handle:
@@ -52,6 +72,8 @@ def load_topology(path=None, choices=False):
     except tomllib.TOMLDecodeError as error:
         raise TopologyError(f"{path}: garbled topology file ({error})") from None
     try:
+        if kit is not None:
+            topology = for_kit(topology, kit)
         _check_topology(topology)
         if choices and "choice" not in topology:
             raise TopologyError("no [choice] entries for the sizer")
@@ -133,7 +155,7 @@ def load_sizes(path):
 
 def sized_topology(kit_name, sizes_path=None, topology_path=None):
     """The topology with the sizes of the kit's last sorge design, each device's checked."""
-    topology = load_topology(topology_path)
+    topology = load_topology(topology_path, kit=kit_name)
     path = Path(sizes_path or build_dir(kit_name) / "sizes.toml")
     sizes = load_sizes(path)
     for cell_name, cell in topology["cell"].items():
@@ -169,6 +191,32 @@ def mim_geometry(kit, c_pf):
     return {"w_um": side, "l_um": side}
 
 
+def junction_geometry(kit, size):
+    """Source and drain area (um2) and perimeter (um) of a MOS size, as the kit's subcircuit
+    sets them by default (form "sg13") or as its schematics write them (form "strips", every
+    diffusion strip z1 long)."""
+    rule = kit["junctions"]
+    z1, z2 = rule["z1_um"], rule["z2_um"]
+    fingers = size.get("ng", 1)
+    finger = max(size["w_um"] / fingers, rule["wmin_um"])
+    if rule.get("form", "sg13") == "strips":
+        drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
+        return {"as": sources * finger * z1, "ps": 2 * sources * (finger + z1),
+                "ad": drains * finger * z1, "pd": 2 * drains * (finger + z1)}
+    if fingers % 2:
+        inner = (fingers - 1) / 2
+        area = finger * (z1 + inner * z2)
+        perimeter = 2 * (finger * (inner + 1) + z1 + inner * z2)
+        return {"as": area, "ps": perimeter, "ad": area, "pd": perimeter}
+    inner = max(0, (fingers - 2) / 2)
+    return {
+        "as": finger * (2 * z1 + inner * z2),
+        "ps": 2 * (finger * (2 + max(fingers - 2, 0) / 2) + 2 * z1 + max(fingers - 2, 0) / 2 * z2),
+        "ad": finger * z2 / 2 * fingers,
+        "pd": (finger + z2) * fingers,
+    }
+
+
 def device_geometry(kit, device, size):
     kind = device["kind"]
     if kind in ("nmos", "pmos"):
@@ -178,10 +226,20 @@ def device_geometry(kit, device, size):
             raise TopologyError(f"{device['role']}: W = {size['w_um']:g} um in {fingers} fingers, L = {size['l_um']:g} um "
                                 f"is under {kit['name']}'s least L {limits['min_l_um']:g} um or finger "
                                 f"{limits['min_w_um']:g} um")
-        return {"w_um": size["w_um"], "l_um": size["l_um"], "ng": fingers}
+        geometry = {"w_um": size["w_um"], "l_um": size["l_um"], "ng": fingers}
+        # a kit whose MOS models take no default junctions gets them written on each device
+        if kit.get("junctions", {}).get("form") == "strips":
+            geometry.update(junction_geometry(kit, size))
+        return geometry
     if kind in ("resistor", "resistor_high"):
         return resistor_geometry(kit, kind, size["r_ohm"])
     return mim_geometry(kit, size["c_pf"])
+
+
+def device_line(kit, device):
+    """One device's line in the kit's form; device holds role, kind, nets and geometry."""
+    module = templates().get_template(f"kit_{kit['name']}.j2").module
+    return str(module.device(device)).strip()
 
 
 def templates():

@@ -3,8 +3,7 @@
 import sys
 
 from sorge import ROOT
-from sorge.kits import load_kit
-from sorge.netlist import TopologyError, sized_topology
+from sorge.netlist import TopologyError, device_geometry, device_line, junction_geometry, load_topology
 
 INCLUDE = ROOT / "benches" / "wells.inc"
 SWEEP_INCLUDE = ROOT / "benches" / "wells_sweep.inc"
@@ -19,26 +18,6 @@ NO_JUNCTION = 1e-6
 # taken as three times that of the kit's vertical PNP at the same corner, the ratio of
 # electron to hole mobility in silicon, which errs on the high side for a deeper base.
 NPN_TO_PNP_GAIN = 3.0
-
-
-def junction_geometry(kit, size):
-    """Source and drain area (um2) and perimeter (um) of a MOS size, as the kit's subcircuit sets them."""
-    rule = kit["junctions"]
-    z1, z2 = rule["z1_um"], rule["z2_um"]
-    fingers = size.get("ng", 1)
-    finger = max(size["w_um"] / fingers, rule["wmin_um"])
-    if fingers % 2:
-        inner = (fingers - 1) / 2
-        area = finger * (z1 + inner * z2)
-        perimeter = 2 * (finger * (inner + 1) + z1 + inner * z2)
-        return {"as": area, "ps": perimeter, "ad": area, "pd": perimeter}
-    inner = max(0, (fingers - 2) / 2)
-    return {
-        "as": finger * (2 * z1 + inner * z2),
-        "ps": 2 * (finger * (2 + max(fingers - 2, 0) / 2) + 2 * z1 + max(fingers - 2, 0) / 2 * z2),
-        "ad": finger * z2 / 2 * fingers,
-        "pd": (finger + z2) * fingers,
-    }
 
 
 def biased_junctions(topology):
@@ -73,12 +52,12 @@ def junction_nets(topology):
     return sorted({net for _, _, p_net, n_net, _, _ in biased_junctions(topology) for net in (p_net, n_net)})
 
 
-def _copy_lines(devices, size, side, kind, geometry, name, drive):
-    """A copy of a device with one junction biased from drive and a meter in its well."""
+def _copy_lines(kit, size, side, kind, name, drive):
+    """A copy of a device with one junction biased from drive and a meter in its well alone."""
+    geometry = dict(device_geometry(kit, {"kind": kind_of[kind], "role": name}, size),
+                    **junction_geometry(kit, size))
     other = "d" if side == "s" else "s"
-    areas = (f"a{side}={geometry[f'a{side}']:.4g}p p{side}={geometry[f'p{side}']:.4g}u "
-             f"a{other}={NO_JUNCTION}p p{other}={NO_JUNCTION}u")
-    shape = f"w={size['w_um']}u l={size['l_um']}u ng={size.get('ng', 1)}"
+    geometry[f"a{other}"] = geometry[f"p{other}"] = NO_JUNCTION
     well = f"fwb_{name}"
     if kind == "pnp":
         # the p+ diffusion at the junction's voltage, the other one and the n-well at 0 V, the
@@ -94,8 +73,11 @@ def _copy_lines(devices, size, side, kind, geometry, name, drive):
         test, other_pin, gate = "0", drive, "0"
         meter = f"vfw_{name} {drive} {well} 0"
     drain, source = (test, other_pin) if side == "d" else (other_pin, test)
-    model = devices["pmos"] if kind == "pnp" else devices["nmos"]
-    return [meter, f"xfw_{name} {drain} {gate} {source} {well} {model} {shape} {areas}"]
+    device = {"role": f"fw_{name}", "kind": kind_of[kind], "nets": [drain, gate, source, well], "geometry": geometry}
+    return [meter, device_line(kit, device)]
+
+
+kind_of = {"pnp": "pmos", "diode": "nmos"}
 
 
 def _node(net, ports):
@@ -105,64 +87,83 @@ def _node(net, ports):
     return net.lower() if net in ports else f"xdut.{net.lower()}"
 
 
-def render_include(kit, topology):
-    rule = kit["junctions"]
-    devices = kit["devices"]
-    lines = [
-        "* Forward current of the biased wells: each junction on a well line as a copy of its",
-        "* device with that junction alone biased and a meter in its well alone. Written by",
-        "* python3 -m sorge.wells from designs/crr/topology.toml; do not edit.",
-    ]
-    ports = topology["cell"]["crr_frontend"]["ports"]
-    for name, kind, p_net, n_net, device, side in biased_junctions(topology):
-        size = topology["size"][device["size"]]
-        geometry = junction_geometry(kit, size)
-        # limited to 0.9 V, so that the operating point's first iterations cannot run away
-        lines.append(f"bfw_{name} fwa_{name} 0 v=min({SWEEP_TOP:g}, v({_node(p_net, ports)})-v({_node(n_net, ports)}))")
-        lines += _copy_lines(kit["devices"], size, side, kind, geometry, name, f"fwa_{name}")
-    lines += [
+def _port(net):
+    return f"n_{net.lower()}"
+
+
+def _beta_lines(kit):
+    return [
         "* the current gain of the kit's vertical PNP at the bench's corner, from one device at 0.6 V",
         "vfw_beta_e fw_beta 0 0.6",
         "vfw_beta_c 0 fw_beta_c 0",
-        f"xfw_beta fw_beta_c 0 fw_beta {rule['nwell_pnp']}",
+        f"xfw_beta fw_beta_c 0 fw_beta {kit['junctions']['nwell_pnp']}",
     ]
+
+
+def copies_subcircuit(kit, topology):
+    """well_copies: a copy of every biased junction's device, driven from the junction's nets,
+    which are its ports, and the reference PNP. The dc bench instantiates it as xwells."""
+    nets = [net for net in junction_nets(topology) if net != "VSS"]
+    lines = ["* the wells' junctions for the dc bench, each as a copy of its device with that junction",
+             "* alone biased and a meter in its well alone",
+             f".subckt well_copies {' '.join(_port(net) for net in nets)}"]
+    for name, kind, p_net, n_net, device, side in biased_junctions(topology):
+        size = topology["size"][device["size"]]
+        p_node = "0" if p_net == "VSS" else _port(p_net)
+        n_node = "0" if n_net == "VSS" else _port(n_net)
+        # limited to 0.9 V, so that the operating point's first iterations cannot run away
+        lines.append(f"bfw_{name} fwa_{name} 0 v=min({SWEEP_TOP:g}, v({p_node})-v({n_node}))")
+        lines += _copy_lines(kit, size, side, kind, name, f"fwa_{name}")
+    lines += _beta_lines(kit)
+    lines.append(".ends well_copies")
     return "\n".join(lines) + "\n"
 
 
-def render_sweep_include(kit, topology):
-    """Copies of each junction kind on one swept source, and the control block that sweeps them.
-
-    The deck includes this after its own control block, so that its control block runs after
-    the deck's transient: it writes the junctions' nets from the transient's current plot to
-    junction_nets.txt, then sweeps the copies and writes their currents and the reference
-    PNP's to junction_table.txt.
-    """
-    rule = kit["junctions"]
-    ports = topology["cell"]["crr_frontend"]["ports"]
-    lines = [
-        "* Junction currents for the transient benches: one copy of each junction kind on the",
-        "* swept source vfw_sweep, at 0 V during the transient. Written by python3 -m sorge.wells",
-        "* from designs/crr/topology.toml; do not edit.",
-        "vfw_sweep fw_sweep 0 0",
-    ]
+def kinds_subcircuit(kit, topology):
+    """junction_kinds: one copy of each junction kind on the swept port, and the reference PNP,
+    for the transient benches' table."""
+    lines = ["* one copy of each junction kind on a swept source, for the transient benches",
+             ".subckt junction_kinds sweep"]
     kinds = {}
     for junction in biased_junctions(topology):
         kinds.setdefault(junction_kind(junction), junction)
     for key, (_, kind, _, _, device, side) in kinds.items():
-        size = topology["size"][device["size"]]
-        lines += _copy_lines(kit["devices"], size, side, kind, junction_geometry(kit, size), key, "fw_sweep")
-    lines += [
-        "vfw_beta_e fw_beta 0 0.6",
-        "vfw_beta_c 0 fw_beta_c 0",
-        f"xfw_beta fw_beta_c 0 fw_beta {rule['nwell_pnp']}",
+        lines += _copy_lines(kit, topology["size"][device["size"]], side, kind, key, "sweep")
+    lines += _beta_lines(kit)
+    lines.append(".ends junction_kinds")
+    return "\n".join(lines) + "\n"
+
+
+def render_include(topology):
+    """The dc bench's instance of well_copies, on the bench's names of the junctions' nets."""
+    ports = topology["cell"]["crr_frontend"]["ports"]
+    nets = [net for net in junction_nets(topology) if net != "VSS"]
+    return ("* The wells' junction copies of the bench include's well_copies, on the junctions' nets.\n"
+            "* Written by python3 -m sorge.wells from designs/crr/topology.toml; do not edit.\n"
+            f"xwells {' '.join(_node(net, ports) for net in nets)} well_copies\n")
+
+
+def render_sweep_include(topology):
+    """The transient benches' junction table: the bench include's junction_kinds on a swept
+    source, and the control block that the deck includes after its own. It writes the
+    junctions' nets from the transient to junction_nets.txt, then sweeps the copies and writes
+    their currents and the reference PNP's to junction_table.txt."""
+    ports = topology["cell"]["crr_frontend"]["ports"]
+    kinds = sweep_kinds(topology)
+    lines = [
+        "* Junction currents for the transient benches: the bench include's junction_kinds on the",
+        "* swept source vfw_sweep, at 0 V during the transient. Written by python3 -m sorge.wells",
+        "* from designs/crr/topology.toml; do not edit.",
+        "vfw_sweep fw_sweep 0 0",
+        "xkinds fw_sweep junction_kinds",
         ".control",
         "wrdata junction_nets.txt " + " ".join(f"v({_node(net, ports)})" for net in junction_nets(topology)),
         "* a DC sweep right after a transient kept a stale state in the reference PNP (180 times",
         "* its current at 27 C); reset clears it",
         "reset",
         f"dc vfw_sweep 0 {SWEEP_TOP:g} {SWEEP_STEP:g}",
-        "wrdata junction_table.txt " + " ".join(f"i(vfw_{key})" for key in kinds)
-        + " i(vfw_beta_e) i(vfw_beta_c)",
+        "wrdata junction_table.txt " + " ".join(f"i(v.xkinds.vfw_{key})" for key in kinds)
+        + " i(v.xkinds.vfw_beta_e) i(v.xkinds.vfw_beta_c)",
         ".endc",
     ]
     return "\n".join(lines) + "\n"
@@ -178,10 +179,9 @@ def sweep_kinds(topology):
 
 
 def main():
-    kit = load_kit("ihp-sg13g2")
-    topology = sized_topology(kit["name"])
-    INCLUDE.write_text(render_include(kit, topology))
-    SWEEP_INCLUDE.write_text(render_sweep_include(kit, topology))
+    topology = load_topology()
+    INCLUDE.write_text(render_include(topology))
+    SWEEP_INCLUDE.write_text(render_sweep_include(topology))
     print(f"wrote {INCLUDE} and {SWEEP_INCLUDE}")
     return 0
 

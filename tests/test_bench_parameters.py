@@ -7,12 +7,14 @@ import pytest
 
 from sorge import ROOT, rig
 from sorge.kits import load_kit
+from sorge.netlist import sized_topology
 from sorge.measure.noise import given_parameters
 from sorge.measure.values import MeasureError, read_values
 from sorge.sizing.equations import conversion_gain_db
 from sorge.spec import load_spec
 
 CASES = ROOT / "tests" / "cases"
+ATTEMPT3 = CASES / "sizes" / "attempt3.toml"
 IDEAL = "tests/cases/ideal_crr/signoff.toml"
 BLOCK = "signoff/crr_sg13g2.toml"
 LO_2G = ROOT / "build" / "tests" / "lo_2g"
@@ -20,15 +22,15 @@ LO_2G = ROOT / "build" / "tests" / "lo_2g"
 
 def test_parameters_of_the_default_spec():
     expected = {"flo": 1.3e9, "frf": 1.31e9, "frf2": 1.311e9, "rsrc": 50.0, "cload": 0.5e-12,
-                "ibias": 10e-6, "ptone_dbm": -60.0, "pgrid_dbm": -70.0}
+                "ibias_a": 10e-6, "ptone_dbm": -60.0, "pgrid_dbm": -70.0}
     found = rig.parameters(load_spec(ROOT / "specs" / "crr_lband.toml"))
     assert list(found) == list(rig.PARAMETERS)
     assert found == pytest.approx(expected, rel=1e-12)
 
 
 def test_include_holds_the_parameters_and_the_kit_subcircuits():
-    text = rig.render(load_spec(CASES / "spec" / "lo_2g.toml"), load_kit("ihp-sg13g2"))
-    assert (".param flo=2e+09 frf=2.01e+09 frf2=2.011e+09 rsrc=50 cload=5e-13 ibias=1e-05 "
+    text = rig.render(load_spec(CASES / "spec" / "lo_2g.toml"), load_kit("ihp-sg13g2"), sized_topology("ihp-sg13g2", ATTEMPT3))
+    assert (".param flo=2e+09 frf=2.01e+09 frf2=2.011e+09 rsrc=50 cload=5e-13 ibias_a=1e-05 "
             "ptone_dbm=-60 pgrid_dbm=-70") in text.splitlines()
     for name in ("lo_buffer", "pad_esd", "reference_mirror"):
         assert f".subckt {name} " in text and f".ends {name}" in text
@@ -64,7 +66,7 @@ def _signoff(config, bench, out, *extra):
 
 @pytest.fixture(scope="module")
 def lo_2g():
-    rig.write(load_spec(CASES / "spec" / "lo_2g.toml"), load_kit("ihp-sg13g2"), LO_2G)
+    rig.write(load_spec(CASES / "spec" / "lo_2g.toml"), load_kit("ihp-sg13g2"), sized_topology("ihp-sg13g2"), LO_2G)
     runs = {
         "twotone": _signoff(IDEAL, "twotone", "twotone"),
         "ifbw": _signoff(IDEAL, "ifbw", "ifbw"),
@@ -112,9 +114,9 @@ def test_a_level_given_with_at_reaches_the_noise_bench(lo_2g):
     assert read_values(folder / "noise_tran_setup.txt")["emf"] == pytest.approx(emf, rel=1e-5), output
 
 
-def test_a_parameter_the_noise_bench_does_not_use_stops_its_run():
-    done = subprocess.run(["signoff", "sim", IDEAL, "noise", "--corner", "tt", "--at", "frf2=2.2g",
-                           "--out", str(ROOT / "build" / "tests" / "noise_frf2")],
+def test_a_parameter_the_noise_bench_does_not_use_stops_its_run(lo_2g):
+    done = subprocess.run(["signoff", "sim", IDEAL, "noise", "--corner", "tt", "--at", "frf2=2.2g", "-D", f"bench={LO_2G}",
+                           "--out", str(LO_2G / "noise_frf2")],
                           cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert "frf2 is set, and the noise bench does not use it" in done.stdout + done.stderr
 
@@ -134,3 +136,12 @@ def test_the_pin_over_vdd_is_the_pad_diode_at_the_reference_current(lo_2g):
     expected = 1.04 * thermal * math.log(10e-6 / (4.911e-19 * 35)) * 1e3
     assert expected == pytest.approx(728, abs=1)
     assert read_values_from_log(folder / "post.log", "pin_over_vdd_mv") == pytest.approx(expected, rel=0.02), output
+
+
+def test_the_supply_current_is_vdds_current_and_the_reference(lo_2g):
+    # the reference current's parameter must not be read as the IBIAS node's voltage
+    folder, output = lo_2g["dc"]
+    nodes = read_values(folder / "dc_nodes.txt")
+    expected = (-nodes["vdd#branch"] + read_values(folder / "bench_setup.txt")["i_bias"]) * 1e3
+    assert read_values_from_log(folder / "run.log", "idd_ma") == pytest.approx(expected, rel=1e-6), output
+    assert 1.0 < expected < 2.5

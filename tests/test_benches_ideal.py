@@ -11,12 +11,14 @@ import pytest
 
 from sorge import ROOT, rig
 from sorge.kits import load_kit
+from sorge.netlist import sized_topology
 from sorge.measure.nf import T0
 from sorge.measure.spectrum import read_waveform
 from sorge.sizing.equations import conversion_gain, conversion_gain_db
 from sorge.spec import load_spec
 
 CONFIG = "tests/cases/ideal_crr/signoff.toml"
+ATTEMPT3 = ROOT / "tests" / "cases" / "sizes" / "attempt3.toml"
 BENCHES = ("twotone", "ifbw", "noise")
 TEMPERATURE = 300.15
 
@@ -44,7 +46,8 @@ def figures_of(text):
 
 @pytest.fixture(scope="module")
 def figures():
-    rig.write(load_spec(ROOT / "specs" / "crr_lband.toml"), load_kit("ihp-sg13g2"), ROOT / "build" / "tests" / "ideal_default")
+    rig.write(load_spec(ROOT / "specs" / "crr_lband.toml"), load_kit("ihp-sg13g2"),
+              sized_topology("ihp-sg13g2", ATTEMPT3), ROOT / "build" / "tests" / "ideal_default")
     runs = {
         bench: subprocess.Popen(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=ROOT,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

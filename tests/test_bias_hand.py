@@ -134,7 +134,7 @@ def test_junction_copies_carry_the_blocks_own_junction_current(run):
     pairs = [("m_ai_ip_s", "@n.xdut.xm_ai_ip.nsg13_lv_pmos[ijs]"), ("m_ai_ip_d", "@n.xdut.xm_ai_ip.nsg13_lv_pmos[ijd]"),
              ("m_ln_p_s", "@n.xdut.xm_ln_p.nsg13_lv_nmos[ijs]"), ("m_ln_p_d", "@n.xdut.xm_ln_p.nsg13_lv_nmos[ijd]")]
     for copy, own in pairs:
-        assert v[f"vfw_{copy}#branch"] == pytest.approx(printed[own], rel=1e-3), copy
+        assert v[f"v.xwells.vfw_{copy}#branch"] == pytest.approx(printed[own], rel=1e-3), copy
 
 
 def test_forward_current_worked_out_from_the_hot_run():
@@ -145,12 +145,12 @@ def test_forward_current_worked_out_from_the_hot_run():
     beta = bias["pnp_beta"]
     pnp = npn = 0.0
     for name, value in v.items():
-        if name.startswith("vfw_m_") and value > 0:
-            if name.startswith(("vfw_m_ai_", "vfw_m_nc_")):
+        if name.startswith("v.xwells.vfw_m_") and value > 0:
+            if name.startswith(("v.xwells.vfw_m_ai_", "v.xwells.vfw_m_nc_")):
                 pnp += value
             else:
                 npn += value
     assert bias["well_fwd_ua"] == pytest.approx((pnp * (1 + beta) + npn * (1 + 3 * beta)) * 1e6, rel=1e-6)
     # the eight AI and NC sources, each like M_AI_IP's, carry most of it
-    sources = 8 * v["vfw_m_ai_ip_s#branch"] * (1 + beta) * 1e6
+    sources = 8 * v["v.xwells.vfw_m_ai_ip_s#branch"] * (1 + beta) * 1e6
     assert sources < bias["well_fwd_ua"] < 2 * sources

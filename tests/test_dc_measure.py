@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from sorge.measure import dc
+from sorge.measure import dc, run
+from sorge.netlist import sized_topology
 from sorge.measure.dc import (
     NPN_TO_PNP_GAIN,
     MeasureError,
@@ -34,6 +35,8 @@ TOPOLOGY = {
                 {"role": "M_AI_SINK", "kind": "nmos", "nets": ["VAIB", "NG", "VSS", "VSS"]},
                 {"role": "M_LS_IP", "kind": "pmos", "nets": ["IN_IP", "VLS", "LSS_IP", "VDD"]},
                 {"role": "M_LS_QP", "kind": "pmos", "nets": ["IN_QP", "VLS", "LSS_QP", "VDD"]},
+                {"role": "R_LSS_IP", "kind": "resistor_high", "size": "r_lss", "nets": ["VDD", "LSS_IP"]},
+                {"role": "R_LSS_QP", "kind": "resistor_high", "size": "r_lss", "nets": ["VDD", "LSS_QP"]},
             ]
         }
     },
@@ -46,8 +49,9 @@ TOPOLOGY = {
         "output_mv": 50,
         "v_out_peak_mv": 80,
     },
+    "size": {"r_lss": {"r_ohm": 10000}},
     "bias": {
-        "ls_sources": ["M_LS_IP", "M_LS_QP"],
+        "ls_resistors": ["R_LSS_IP", "R_LSS_QP"],
         "servo_output": "OUT_R",
         "servo_tia": "M_TIA_IP",
         "gate_line": "VG",
@@ -71,18 +75,15 @@ NODES = {
     "xdut.in_ip": 0.45, "xdut.vaib": 0.2,
     "xdut.out_r": 0.24, "xdut.vg": 1.2,
     "xdut.nwl": 0.3, "xdut.pwl": 0.9,
-    **{f"vfw_{name}#branch": value for name, value in JUNCTIONS.items()},
+    # 20 uA and 30 uA through the I_LS sources' 10 kohm
+    "xdut.lss_ip": 1.0, "xdut.lss_qp": 0.9,
+    **{f"v.xwells.vfw_{name}#branch": value for name, value in JUNCTIONS.items()},
 }
 
 VDSAT = {"M_LP_P": 0.15, "M_LN_P": 0.16, "M_AI_IP": 0.12, "M_AI_QP": 0.12, "M_TIA_IP": 0.13, "M_AI_SINK": 0.15}
-IDS = {"M_LS_IP": 2.0e-5, "M_LS_QP": 3.0e-5}
-
-
-def write_run(folder, nodes=NODES, ids=IDS):
+def write_run(folder, nodes=NODES):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "dc_nodes.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in nodes.items()))
-    (folder / "dc_ids.txt").write_text(
-        "".join(f"@n.xdut.x{role.lower()}.nsg13_lv_pmos[ids] = {value:.10e}\n" for role, value in ids.items()))
     return folder
 
 
@@ -139,15 +140,24 @@ def test_table_vdsat_against_the_devices_own(case):
     # lengths on the tables' grid agree closely; M_TIA (0.52 um, read at 0.5) and the sink
     # (4 um, read at 2) read a few millivolts under, M_LN (8 um fingers) a little over
     folder = CASES / case
-    table = dc.table_vdsat(folder, dc.sized_topology("ihp-sg13g2", ATTEMPT3), read_values(folder / "dc_nodes.txt"))
+    table = dc.table_vdsat(folder, sized_topology("ihp-sg13g2", ATTEMPT3), read_values(folder / "dc_nodes.txt"))
     for role, own in device_vdsat(folder).items():
         bound = 0.005 if role.startswith(("M_LP", "M_AI_I", "M_AI_Q", "M_NC")) else 0.07
         assert table[role] == pytest.approx(own, rel=bound), role
 
 
 def test_run_corner_of_a_real_deck():
-    kit, corner, temperature = dc.run_corner(CASES / "dc_ff_hot")
+    kit, corner, temperature = run.run_corner(CASES / "dc_ff_hot")
     assert (kit["name"], corner, temperature) == ("ihp-sg13g2", "ff", 125.0)
+
+
+def test_run_corner_of_a_sky130_deck_that_writes_its_section_out(tmp_path):
+    (tmp_path / "run.sp").write_text("* run at ss_cold\n.param mc_mm_switch=0\n"
+                                      ".include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice\n"
+                                      ".include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice\n"
+                                      ".temp -40\n")
+    kit, corner, temperature = run.run_corner(tmp_path)
+    assert (kit["name"], corner, temperature) == ("sky130A", "ss", -40.0)
 
 
 @pytest.mark.parametrize("change, words", [
@@ -162,7 +172,7 @@ def test_run_corner_refuses_a_deck_it_cannot_place(tmp_path, change, words):
     assert change[0] in text
     (tmp_path / "run.sp").write_text(text.replace(change[0], change[1]))
     with pytest.raises(MeasureError, match=words):
-        dc.run_corner(tmp_path)
+        run.run_corner(tmp_path)
 
 
 # limits inside the headroom terms, just either side
@@ -198,7 +208,7 @@ def test_least_output_slack_in_both_orders(tmp_path, first, second):
 def test_least_stack_margin_in_both_orders(tmp_path, first, second, worst, capsys, monkeypatch):
     folder = write_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setattr(dc, "sized_topology", lambda *_: copy.deepcopy(TOPOLOGY))
+    monkeypatch.setattr(dc, "run_topology", lambda *_: copy.deepcopy(TOPOLOGY))
     monkeypatch.setattr(dc, "table_vdsat", lambda *_: dict(VDSAT, M_AI_IP=first, M_AI_QP=second))
     assert dc.main() == 0
     printed = capsys.readouterr().out
@@ -215,7 +225,7 @@ def test_pmos_sense(tmp_path):
 
 # inputs the script must refuse
 
-@pytest.mark.parametrize("name", ["dc_nodes.txt", "dc_ids.txt"])
+@pytest.mark.parametrize("name", ["dc_nodes.txt"])
 def test_missing_file_fails(tmp_path, name):
     folder = write_run(tmp_path)
     (folder / name).unlink()
@@ -228,17 +238,17 @@ def test_missing_deck_fails_the_table_lookup(tmp_path):
         measure(write_run(tmp_path), TOPOLOGY)
 
 
-def test_missing_source_current_fails(tmp_path):
-    with pytest.raises(MeasureError, match="no drain current for M_LS_QP"):
-        measure(write_run(tmp_path, ids={"M_LS_IP": 2.0e-5}), TOPOLOGY, vdsat=VDSAT)
+def test_missing_source_resistor_node_fails(tmp_path):
+    nodes = {name: value for name, value in NODES.items() if name != "xdut.lss_qp"}
+    with pytest.raises(MeasureError, match="net LSS_QP"):
+        measure(write_run(tmp_path, nodes), TOPOLOGY, vdsat=VDSAT)
 
 
-def test_foreign_current_probe_fails(tmp_path):
-    folder = write_run(tmp_path)
-    with open(folder / "dc_ids.txt", "a") as handle:
-        handle.write("@n.xdut.xm_ls_ip.nsg13_lv_pmos[gm] = 1.0e-04\n")
-    with pytest.raises(MeasureError, match="no drain-current probe"):
-        measure(folder, TOPOLOGY, vdsat=VDSAT)
+def test_source_resistor_must_be_a_resistor(tmp_path):
+    topology = copy.deepcopy(TOPOLOGY)
+    topology["bias"]["ls_resistors"] = ["R_LSS_IP", "M_LS_QP"]
+    with pytest.raises(MeasureError, match="M_LS_QP is no resistor"):
+        measure(write_run(tmp_path), topology, vdsat=VDSAT)
 
 
 @pytest.mark.parametrize("line", ["xdut.x_p = nan", "xdut.x_p = 0.9.5", "xdut.x_p 0.95", "Error: no such vector"])
@@ -252,7 +262,7 @@ def test_garbled_line_fails(tmp_path, line):
 
 def test_empty_file_fails(tmp_path):
     folder = write_run(tmp_path)
-    (folder / "dc_ids.txt").write_text("")
+    (folder / "dc_nodes.txt").write_text("")
     with pytest.raises(MeasureError, match="empty"):
         measure(folder, TOPOLOGY, vdsat=VDSAT)
 
@@ -309,10 +319,11 @@ def test_bias_figures_follow_their_nets(tmp_path):
     assert bias["servo_margin_mv"] == pytest.approx(70.0)
 
 
-def test_pmos_source_current_counts_by_size(tmp_path):
-    # PSP reports a PMOS drain current with either sign; the supply share is its size
-    _, _, bias = measure(write_run(tmp_path, ids={"M_LS_IP": -2.0e-5, "M_LS_QP": 3.0e-5}), TOPOLOGY, vdsat=VDSAT)
-    assert bias["ils_ma"] == pytest.approx(0.05)
+def test_source_current_in_both_senses(tmp_path):
+    # a source whose resistor carries current towards VDD takes it off the sum
+    nodes = dict(NODES, **{"xdut.lss_ip": 1.4})
+    _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY, vdsat=VDSAT)
+    assert bias["ils_ma"] == pytest.approx(0.01)
 
 
 def test_gate_sink_measured_against_vss(tmp_path):
@@ -359,21 +370,21 @@ def test_forward_current_either_side_of_the_row(tmp_path, current_a, sign):
     # one p+ junction carries nearly all of it, times 1 + 1.5 of the PNP's gain; the others
     # are reversed
     junctions = {name: -1.0e-15 for name in JUNCTIONS if not name.startswith("beta")}
-    nodes = dict(NODES, **{f"vfw_{name}#branch": value for name, value in junctions.items()})
-    nodes["vfw_m_ai_ip_s#branch"] = current_a
+    nodes = dict(NODES, **{f"v.xwells.vfw_{name}#branch": value for name, value in junctions.items()})
+    nodes["v.xwells.vfw_m_ai_ip_s#branch"] = current_a
     _, _, bias = measure(write_run(tmp_path, nodes), TOPOLOGY, vdsat=VDSAT)
     assert sign * (bias["well_fwd_ua"] - 5.0) > 0
 
 
 def test_missing_junction_current_fails(tmp_path):
-    nodes = {name: value for name, value in NODES.items() if name != "vfw_m_ai_qp_d#branch"}
+    nodes = {name: value for name, value in NODES.items() if name != "v.xwells.vfw_m_ai_qp_d#branch"}
     with pytest.raises(MeasureError, match="vfw_m_ai_qp_d"):
         measure(write_run(tmp_path, nodes), TOPOLOGY, vdsat=VDSAT)
 
 
 @pytest.mark.parametrize("emitter, collector", [(-5.0e-7, 0.0), (-3.0e-7, -5.0e-7), (1.0e-7, -1.0e-7)])
 def test_reference_pnp_without_gain_fails(tmp_path, emitter, collector):
-    nodes = dict(NODES, **{"vfw_beta_e#branch": emitter, "vfw_beta_c#branch": collector})
+    nodes = dict(NODES, **{"v.xwells.vfw_beta_e#branch": emitter, "v.xwells.vfw_beta_c#branch": collector})
     with pytest.raises(MeasureError, match="reference PNP"):
         measure(write_run(tmp_path, nodes), TOPOLOGY, vdsat=VDSAT)
 
@@ -395,4 +406,4 @@ def test_bias_needs_its_section(tmp_path):
     topology = copy.deepcopy(TOPOLOGY)
     del topology["bias"]
     with pytest.raises(KeyError):
-        bias_figures(topology, NODES, VDSAT, IDS)
+        bias_figures(topology, NODES, VDSAT)

@@ -48,7 +48,8 @@ def good_folders(tmp_path_factory):
 @pytest.fixture
 def run_folder(good_folders, tmp_path, monkeypatch):
     """A copy of a bench's good folder, with SIGNOFF_DIR pointing at it."""
-    monkeypatch.setattr(ifbw, "predicted_bandwidth", lambda: 60e6)
+    monkeypatch.setattr(ifbw, "run_topology", lambda run_dir: None)
+    monkeypatch.setattr(ifbw, "predicted_bandwidth", lambda topology: 60e6)
 
     def copy(bench):
         folder = tmp_path / bench

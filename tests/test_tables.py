@@ -404,9 +404,11 @@ def test_plots_are_written(tmp_path):
     assert len(written) == 2 and all(path.stat().st_size > 20000 for path in written)
 
 
-def test_block_commands_stop_on_a_kit_with_tables_only(tmp_path):
+def test_block_commands_stop_on_a_kit_with_tables_only(tmp_path, monkeypatch):
+    from sorge import kits
     from sorge.cli import main
 
+    monkeypatch.setattr(kits, "KIT_DIR", Path(build.ROOT, "tests", "cases", "kits", "tables_only"))
     before = set(Path(build.ROOT, "build").glob("*"))
     assert main(["netlist", "--kit", "sky130A"]) == 2
     assert main(["layout", "--kit", "sky130A"]) == 2

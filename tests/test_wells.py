@@ -1,4 +1,4 @@
-"""Tests of the well-line junction estimate that benches/wells.inc holds."""
+"""Tests of the well-line junction estimate of the dc and transient benches."""
 
 import copy
 import re
@@ -7,14 +7,15 @@ from pathlib import Path
 import pytest
 
 from sorge.kits import load_kit
-from sorge.netlist import TopologyError, sized_topology
+from sorge.netlist import TopologyError, junction_geometry, load_topology, sized_topology
 from sorge.wells import (
     INCLUDE,
     SWEEP_INCLUDE,
     biased_junctions,
-    junction_geometry,
+    copies_subcircuit,
     junction_kind,
     junction_nets,
+    kinds_subcircuit,
     render_include,
     render_sweep_include,
     sweep_kinds,
@@ -46,6 +47,16 @@ def test_odd_fingers_worked_out():
 def test_narrow_finger_is_widened_to_the_kit_minimum():
     geometry = junction_geometry(KIT, {"w_um": 0.2, "l_um": 0.13, "ng": 2})
     assert geometry["as"] == pytest.approx(0.15 * 2 * 0.34)
+
+
+@pytest.mark.parametrize("fingers, sources, drains", [(1, 1, 1), (2, 2, 1), (3, 2, 2)])
+def test_strips_as_the_sky130_schematics_write_them(fingers, sources, drains):
+    # every strip 0.29 um long: int((nf + 2)/2) sources and int((nf + 1)/2) drains of 2 um fingers
+    geometry = junction_geometry(load_kit("sky130A"), {"w_um": 2.0 * fingers, "l_um": 0.15, "ng": fingers})
+    assert geometry["as"] == pytest.approx(sources * 2.0 * 0.29)
+    assert geometry["ad"] == pytest.approx(drains * 2.0 * 0.29)
+    assert geometry["ps"] == pytest.approx(2 * sources * 2.29)
+    assert geometry["pd"] == pytest.approx(2 * drains * 2.29)
 
 
 # which junctions the bench estimates
@@ -83,43 +94,54 @@ def test_well_lines_without_devices_are_refused():
         biased_junctions(topology)
 
 
-# the include itself
+# the includes: kit-neutral instances in benches/, the copies in the bench include's subcircuits
 
 def test_committed_include_is_the_generated_one():
-    assert INCLUDE.read_text() == render_include(KIT, sized_topology("ihp-sg13g2"))
+    assert INCLUDE.read_text() == render_include(load_topology())
 
 
 def test_committed_sweep_include_is_the_generated_one():
-    assert SWEEP_INCLUDE.read_text() == render_sweep_include(KIT, sized_topology("ihp-sg13g2"))
+    assert SWEEP_INCLUDE.read_text() == render_sweep_include(load_topology())
+
+
+def test_instance_names_the_junctions_nets_in_the_subcircuits_order():
+    topology = sized_topology("ihp-sg13g2", ATTEMPT3)
+    ports = re.search(r"^\.subckt well_copies (.*)$", copies_subcircuit(KIT, topology), re.M).group(1).split()
+    nodes = re.search(r"^xwells (.*) well_copies$", render_include(topology), re.M).group(1).split()
+    assert len(ports) == len(nodes) == len(junction_nets(topology))
+    # ports keep their names, inner nets go through the block's instance
+    for port, node in zip(ports, nodes):
+        assert node.removeprefix("xdut.") == port.removeprefix("n_")
+    assert "out_ip" in nodes and "xdut.nwl" in nodes and "xdut.out_ip" not in nodes
 
 
 def test_sweep_holds_one_copy_of_each_kind_in_the_table_order():
     topology = sized_topology("ihp-sg13g2", ATTEMPT3)
-    text = render_sweep_include(KIT, topology)
     kinds = sweep_kinds(topology)
     assert len(kinds) == len({junction_kind(j) for j in biased_junctions(topology)}) == 8
-    table = re.search(r"^wrdata junction_table.txt (.*)$", text, re.M).group(1).split()
-    assert table == [f"i(vfw_{kind})" for kind in kinds] + ["i(vfw_beta_e)", "i(vfw_beta_c)"]
-    nets = re.search(r"^wrdata junction_nets.txt (.*)$", text, re.M).group(1).split()
+    table = re.search(r"^wrdata junction_table.txt (.*)$", render_sweep_include(topology), re.M).group(1).split()
+    assert table == [f"i(v.xkinds.vfw_{kind})" for kind in kinds] + ["i(v.xkinds.vfw_beta_e)", "i(v.xkinds.vfw_beta_c)"]
+    subcircuit = kinds_subcircuit(KIT, topology)
+    assert [re.search(rf"^vfw_{kind} ", subcircuit, re.M) is not None for kind in kinds] == [True] * len(kinds)
+    nets = re.search(r"^wrdata junction_nets.txt (.*)$", render_sweep_include(topology), re.M).group(1).split()
     assert len(nets) == len(junction_nets(topology))
 
 
 def test_sweep_resets_before_its_dc_run():
-    text = render_sweep_include(KIT, sized_topology("ihp-sg13g2", ATTEMPT3))
+    text = render_sweep_include(load_topology())
     assert text.index("\nreset\n") < text.index("\ndc vfw_sweep ")
 
 
-def test_ports_keep_their_names_and_inner_nets_go_through_the_instance():
-    text = render_include(KIT, sized_topology("ihp-sg13g2", ATTEMPT3))
-    assert "v(out_ip)-v(xdut.nwl)" in text
-    assert "v(xdut.pwl)-v(xdut.z_p)" in text
-    assert "xdut.out_ip" not in text
+def test_junctions_are_driven_from_the_ports():
+    text = copies_subcircuit(KIT, sized_topology("ihp-sg13g2", ATTEMPT3))
+    assert "v(n_out_ip)-v(n_nwl)" in text
+    assert "v(n_pwl)-v(n_z_p)" in text
 
 
 def test_each_copy_carries_one_junction():
-    text = render_include(KIT, sized_topology("ihp-sg13g2", ATTEMPT3))
-    source = re.search(r"^xfw_m_ai_ip_s (.*)$", text, re.M).group(1)
-    drain = re.search(r"^xfw_m_ai_ip_d (.*)$", text, re.M).group(1)
+    text = copies_subcircuit(KIT, sized_topology("ihp-sg13g2", ATTEMPT3))
+    source = re.search(r"^Xfw_m_ai_ip_s (.*)$", text, re.M).group(1)
+    drain = re.search(r"^Xfw_m_ai_ip_d (.*)$", text, re.M).group(1)
     assert "as=48.6p" in source and "ad=1e-06p" in source
     assert "ad=45.6p" in drain and "as=1e-06p" in drain
 
@@ -127,8 +149,8 @@ def test_each_copy_carries_one_junction():
 def test_meters_sit_in_the_wells():
     # a PMOS copy's meter runs from its n-well to 0 V, an NMOS copy's from the source that
     # sets the p-well's voltage into the well, so no channel current passes either
-    text = render_include(KIT, sized_topology("ihp-sg13g2", ATTEMPT3))
+    text = copies_subcircuit(KIT, sized_topology("ihp-sg13g2", ATTEMPT3))
     assert re.search(r"^vfw_m_ai_ip_s fwb_m_ai_ip_s 0 0$", text, re.M)
-    assert re.search(r"^xfw_m_ai_ip_s 0 fwa_m_ai_ip_s fwa_m_ai_ip_s fwb_m_ai_ip_s sg13_lv_pmos ", text, re.M)
+    assert re.search(r"^Xfw_m_ai_ip_s 0 fwa_m_ai_ip_s fwa_m_ai_ip_s fwb_m_ai_ip_s sg13_lv_pmos ", text, re.M)
     assert re.search(r"^vfw_m_ln_p_s fwa_m_ln_p_s fwb_m_ln_p_s 0$", text, re.M)
-    assert re.search(r"^xfw_m_ln_p_s fwa_m_ln_p_s 0 0 fwb_m_ln_p_s sg13_lv_nmos ", text, re.M)
+    assert re.search(r"^Xfw_m_ln_p_s fwa_m_ln_p_s 0 0 fwb_m_ln_p_s sg13_lv_nmos ", text, re.M)

@@ -9,8 +9,15 @@ from sorge.layout.mixer import draw_mixer
 from sorge.netlist import sized_topology
 
 
+# the kits whose rule names the generators know
+DRAWN_KITS = ("ihp-sg13g2",)
+
+
 def write_layouts(kit, out_dir=None, topology=None):
-    """Writes the GDS of every drawn cell and returns their paths."""
+    """Writes the GDS of every drawn cell and returns their paths; none for a kit that the
+    generators do not draw yet."""
+    if kit["name"] not in DRAWN_KITS:
+        return []
     topology = topology or sized_topology(kit["name"])
     out_dir = Path(out_dir or build_dir(kit["name"]))
     out_dir.mkdir(parents=True, exist_ok=True)

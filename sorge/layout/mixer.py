@@ -126,5 +126,5 @@ def draw_mixer(kit, library, topology):
 
     # boundary
     (x0, y0), (x1, y1) = cell.bounding_box()
-    canvas.box("prBoundary", x0, y0, x1, y1)
+    canvas.box("prBoundary_boundary", x0, y0, x1, y1)
     return cell

@@ -1,13 +1,5 @@
-"""Saturation margins and headroom slack of the CRR stack at the dc bench's operating point.
-
-The dc deck leaves every node voltage and branch current in dc_nodes.txt and the drain
-currents of the I_LS devices in dc_ids.txt. Each device's V_DSAT comes from the gm/ID
-tables at its probed V_GS, V_DS and V_SB, at the process and temperature that the run's
-deck names, so that the margins do not need device names, which extraction removes. This
-script works out V_DS - V_DSAT for the stack devices listed in the topology, the three
-terms of the headroom condition, the bias circuits' figures and the well lines' figures,
-and prints them.
-"""
+"""Saturation margins, headroom slack and bias figures at the dc bench's operating point, from
+net voltages alone (doc/benches.rst, dc)."""
 
 import os
 import re
@@ -16,29 +8,12 @@ from pathlib import Path
 
 from sorge.gmid import build
 from sorge.gmid.table import OutsideTable, TableError
-from sorge.kits import known_kits, load_kit
+from sorge.measure.run import run_corner, run_topology
 from sorge.measure.values import MeasureError, read_values
-from sorge.netlist import sized_topology
 from sorge.sizing.device import grid_length
 from sorge.wells import NPN_TO_PNP_GAIN, biased_junctions
 
-IDS_NAME = re.compile(r"^@n\.xdut\.x(\w+)\.\w+\[ids\]$")
 GROUND_NETS = ("VSS", "0")
-
-
-def _read_probes(path, pattern, what):
-    probes = {}
-    for name, value in read_values(path).items():
-        match = pattern.match(name)
-        if match is None:
-            raise MeasureError(f"{Path(path).name}: {name} is no {what} probe of the block")
-        probes[match.group(1).upper()] = value
-    return probes
-
-
-def read_ids(path):
-    """Drain current by device role, from the deck's @n.xdut.x<role>...[ids] lines."""
-    return _read_probes(path, IDS_NAME, "drain-current")
 
 
 def _devices(topology):
@@ -58,35 +33,6 @@ def _vdsat(vdsat, role):
     if role not in vdsat:
         raise MeasureError(f"no V_DSAT for {role}")
     return vdsat[role]
-
-
-def run_corner(run_dir):
-    """The kit, process corner and temperature of the run's deck (run.sp)."""
-    path = Path(run_dir) / "run.sp"
-    if not path.is_file():
-        raise MeasureError(f"{path} not found")
-    text = path.read_text(errors="replace")
-    temperatures = re.findall(r"^\.temp\s+(\S+)", text, flags=re.MULTILINE | re.IGNORECASE)
-    if len(temperatures) != 1:
-        raise MeasureError(f"{path} sets the temperature {len(temperatures)} times, where once is expected")
-    try:
-        temperature = float(temperatures[0])
-    except ValueError:
-        raise MeasureError(f"{path}: .temp {temperatures[0]} is no number") from None
-    libraries = re.findall(r"^\.lib\s+(\S+)\s+(\S+)", text, flags=re.MULTILINE | re.IGNORECASE)
-    found = []
-    for name in known_kits():
-        kit = load_kit(name)
-        spec = kit["tables"]
-        corners = {section.lower(): corner for corner, section in spec["sections"].items()}
-        library = Path(spec["section_file"]).name
-        for library_path, section in libraries:
-            if Path(library_path).name == library and section.lower() in corners:
-                found.append((kit, corners[section.lower()]))
-    if len(found) != 1:
-        raise MeasureError(f"{path} names {len(found)} MOS corner sections of a known kit, where one is expected")
-    kit, corner = found[0]
-    return kit, corner, temperature
 
 
 def needed_roles(topology):
@@ -183,21 +129,28 @@ def headroom_terms(topology, nodes, vdsat):
     return {"gate": gate, "output": output, "window": min(windows)}
 
 
-def bias_figures(topology, nodes, vdsat, ids):
+def resistor_current(topology, nodes, role):
+    """The current through one of the block's resistors, from its nets' voltages and its
+    drawn value, in A from its first net to its second."""
+    device = _devices(topology).get(role)
+    if device is None or device["kind"] not in ("resistor", "resistor_high"):
+        raise MeasureError(f"{role} is no resistor of crr_frontend")
+    first, second = device["nets"]
+    return (_voltage(nodes, first) - _voltage(nodes, second)) / topology["size"][device["size"]]["r_ohm"]
+
+
+def bias_figures(topology, nodes, vdsat):
     """Figures of the bias circuits, in mA and mV.
 
     ils_ma is the current of the four I_LS sources drawn from VDD, which counts in the
-    supply row. servo_margin_mv is the replica output's height over the TIA's V_DSAT,
-    which the servo holds near 100 mV. vg_drop_mv is how far the clamp pulls M_LN's gate line
-    below VDD.
+    supply row, read across their source resistors. servo_margin_mv is the replica output's
+    height over the TIA's V_DSAT, which the servo holds near 100 mV. vg_drop_mv is how far
+    the clamp pulls M_LN's gate line below VDD.
     """
     rule = topology["bias"]
-    for role in rule["ls_sources"]:
-        if role not in ids:
-            raise MeasureError(f"no drain current for {role} in dc_ids.txt")
     vdd = _voltage(nodes, "VDD")
     return {
-        "ils_ma": sum(abs(ids[role]) for role in rule["ls_sources"]) * 1e3,
+        "ils_ma": sum(resistor_current(topology, nodes, role) for role in rule["ls_resistors"]) * 1e3,
         "servo_level_mv": _voltage(nodes, rule["servo_output"]) * 1e3,
         "servo_margin_mv": (_voltage(nodes, rule["servo_output"]) - _vdsat(vdsat, rule["servo_tia"])) * 1e3,
         "vg_drop_mv": (vdd - _voltage(nodes, rule["gate_line"])) * 1e3,
@@ -205,7 +158,7 @@ def bias_figures(topology, nodes, vdsat, ids):
 
 
 def _branch(nodes, name):
-    key = f"vfw_{name}#branch"
+    key = f"v.xwells.vfw_{name}#branch"
     if key not in nodes:
         raise MeasureError(f"no junction current {key} in dc_nodes.txt")
     return nodes[key]
@@ -256,14 +209,13 @@ def well_figures(topology, nodes):
 
 def measure(run_dir, topology=None, vdsat=None):
     """The figures of one run; vdsat, by role, stands in for the tables' in tests."""
-    topology = topology or sized_topology("ihp-sg13g2")
+    topology = topology or run_topology(run_dir)
     nodes = read_values(Path(run_dir) / "dc_nodes.txt")
     if vdsat is None:
         vdsat = table_vdsat(run_dir, topology, nodes)
-    ids = read_ids(Path(run_dir) / "dc_ids.txt")
     margins = stack_margins(topology, nodes, vdsat)
     terms = headroom_terms(topology, nodes, vdsat)
-    bias = bias_figures(topology, nodes, vdsat, ids)
+    bias = bias_figures(topology, nodes, vdsat)
     bias.update(well_figures(topology, nodes))
     return margins, terms, bias
 

@@ -12,7 +12,7 @@ from sorge.measure.response import bandwidth, peaking
 from sorge.measure.spectrum import amplitude, last_window, read_waveform
 from sorge.measure.twotone import db, settled_bias
 from sorge.measure.values import MeasureError, read_values, require
-from sorge.netlist import sized_topology
+from sorge.measure.run import run_topology
 from sorge.sizing.equations import if_bandwidth_hz
 
 VECTORS = ("vi", "vq", "vrf", "vlob")
@@ -56,8 +56,7 @@ def figures(setup, time, vectors, predicted_hz):
     return results, list(zip(frequencies, gains))
 
 
-def predicted_bandwidth(topology=None):
-    topology = topology or sized_topology("ihp-sg13g2")
+def predicted_bandwidth(topology):
     sizes = topology["size"]
     return if_bandwidth_hz(sizes["r_fb"]["r_ohm"], sizes["c_fb"]["c_pf"] * 1e-12)
 
@@ -67,7 +66,7 @@ def measure(run_dir, predicted_hz=None):
     setup = read_values(run_dir / "ifbw_setup.txt")
     time, vectors = read_waveform(run_dir / "ifbw_wave.txt", VECTORS)
     if predicted_hz is None:
-        predicted_hz = predicted_bandwidth()
+        predicted_hz = predicted_bandwidth(run_topology(run_dir))
     return figures(setup, time, vectors, predicted_hz)
 
 

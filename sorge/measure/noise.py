@@ -29,7 +29,7 @@ SETTLED_MV = 5.0
 # what signoff sets of its own, beside the parameters of a row's at or of --at
 SIGNOFF_OWN = {"process", "vdd", "temp", "res", "cap", "hbt", "corner", "seed", "dir", "netlist", "header"}
 # the bench include's parameters that the noise decks use
-USED = ("flo", "frf", "rsrc", "cload", "ibias", "ptone_dbm")
+USED = ("flo", "frf", "rsrc", "cload", "ibias_a", "ptone_dbm")
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|no such vector|undefined parameter|"
     r"unable to open|simulation\(s\) aborted|could not find a valid modelname", re.I | re.M)
@@ -42,7 +42,7 @@ BLOCK = """\
 
 xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ibias out_ip out_in out_qp out_qn crr_frontend
 vdd vdd 0 {{vdd}}
-iref 0 ibias {{ibias}}
+iref 0 ibias {{ibias_a}}
 """
 
 # The balun's EMF node is driven by one source, the input of the noise analyses. The source

@@ -9,7 +9,7 @@ import numpy as np
 from sorge.measure.settle import settling_time
 from sorge.measure.spectrum import WaveformError, read_columns, read_waveform
 from sorge.measure.values import MeasureError, read_values, require
-from sorge.netlist import sized_topology
+from sorge.measure.run import run_topology
 from sorge.wells import NPN_TO_PNP_GAIN, SWEEP_TOP, biased_junctions, junction_kind, junction_nets, sweep_kinds
 
 VECTORS = ("idd_ma", "vaib", "vls", "vg", "nwl", "pwl", "ibias", "vdd")
@@ -52,7 +52,7 @@ def forward_current(topology, time, nets, voltage, currents, beta):
 
 def measure(run_dir, topology=None):
     run_dir = Path(run_dir)
-    topology = topology or sized_topology("ihp-sg13g2")
+    topology = topology or run_topology(run_dir)
     setup = read_values(run_dir / "startup_setup.txt")
     (ramp,) = require(setup, ["tramp"], "startup_setup.txt")
     operating_point = read_values(run_dir / "startup_op.txt")

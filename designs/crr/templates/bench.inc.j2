@@ -6,3 +6,5 @@
 
 
 {{ kit_devices.bench_subcircuits() }}
+
+{{ wells }}

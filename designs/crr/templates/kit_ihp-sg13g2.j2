@@ -1,10 +1,9 @@
 {# IHP SG13G2 device lines; the resistors' third pin is the substrate #}
 {% macro device(d) -%}
 {% set g = d.geometry %}
-{% if d.kind == "nmos" -%}
-X{{ d.role }} {{ d.nets | join(" ") }} sg13_lv_nmos w={{ g.w_um }}u l={{ g.l_um }}u ng={{ g.ng }}
-{%- elif d.kind == "pmos" -%}
-X{{ d.role }} {{ d.nets | join(" ") }} sg13_lv_pmos w={{ g.w_um }}u l={{ g.l_um }}u ng={{ g.ng }}
+{% if d.kind in ("nmos", "pmos") -%}
+X{{ d.role }} {{ d.nets | join(" ") }} sg13_lv_{{ d.kind }} w={{ g.w_um }}u l={{ g.l_um }}u ng={{ g.ng }}
+{%- if "as" in g %} as={{ "%.4g" | format(g.as) }}p ps={{ "%.4g" | format(g.ps) }}u ad={{ "%.4g" | format(g.ad) }}p pd={{ "%.4g" | format(g.pd) }}u{% endif %}
 {%- elif d.kind == "resistor" -%}
 X{{ d.role }} {{ d.nets | join(" ") }} VSS rppd w={{ g.w_um }}u l={{ g.l_um }}u b=0
 {%- elif d.kind == "resistor_high" -%}

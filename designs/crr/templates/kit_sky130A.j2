@@ -1,10 +1,8 @@
 {# SKY130 device lines; the models set .option scale=1u, so sizes carry no unit, and the x-high poly's third pin is the substrate #}
 {% macro device(d) -%}
 {% set g = d.geometry %}
-{% if d.kind == "nmos" -%}
-X{{ d.role }} {{ d.nets | join(" ") }} sky130_fd_pr__nfet_01v8 w={{ g.w_um }} l={{ g.l_um }} nf={{ g.ng }}
-{%- elif d.kind == "pmos" -%}
-X{{ d.role }} {{ d.nets | join(" ") }} sky130_fd_pr__pfet_01v8 w={{ g.w_um }} l={{ g.l_um }} nf={{ g.ng }}
+{% if d.kind in ("nmos", "pmos") -%}
+X{{ d.role }} {{ d.nets | join(" ") }} sky130_fd_pr__{{ "nfet" if d.kind == "nmos" else "pfet" }}_01v8 w={{ g.w_um }} l={{ g.l_um }} nf={{ g.ng }} as={{ "%.4g" | format(g.as) }} ps={{ "%.4g" | format(g.ps) }} ad={{ "%.4g" | format(g.ad) }} pd={{ "%.4g" | format(g.pd) }}
 {%- elif d.kind == "resistor" -%}
 X{{ d.role }} {{ d.nets | join(" ") }} sky130_fd_pr__res_generic_po w={{ g.w_um }} l={{ g.l_um }}
 {%- elif d.kind == "resistor_high" -%}
@@ -12,4 +10,31 @@ X{{ d.role }} {{ d.nets | join(" ") }} VSS sky130_fd_pr__res_xhigh_po_0p35 l={{ 
 {%- elif d.kind == "mim" -%}
 X{{ d.role }} {{ d.nets | join(" ") }} sky130_fd_pr__cap_mim_m3_1 w={{ g.w_um }} l={{ g.l_um }}
 {%- endif %}
+{%- endmacro %}
+
+{# what the benches need from the kit #}
+{% macro bench_subcircuits() -%}
+* LO buffer: two inverters on a supply of their own
+.subckt lo_buffer in out supply
+xn1 mid in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
+xp1 mid in supply supply sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4
+xn2 out mid 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6
+xp2 out mid supply supply sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=12
+.ends lo_buffer
+
+* a pad's protection diodes, 10 um by 10 um each
+.subckt pad_esd pad vdd vss
+xup pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40
+xdown vss pad sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
+.ends pad_esd
+
+* a reference current as a chip would bring it: a bandgap's output, here ideal, through an NMOS
+* and then a PMOS mirror on the supply, so that the output cannot rise above the supply
+.subckt reference_mirror out vdd vss current=10u
+iset vdd nref {current}
+xnd nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
+xns pgate nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
+xpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1
+xpc out pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1
+.ends reference_mirror
 {%- endmacro %}

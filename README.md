@@ -57,8 +57,8 @@ flicker corner). doc/benches.rst describes them and gives their figures, and doc
 their run times. The bias keeps every node between VSS and VDD: an amplifier under the
 AI-gate replica's sink and an adaptive well bias close the gate chain at the cold corner
 (doc/bias.rst). benches/wells.inc and benches/wells_sweep.inc, which the dc and start-up
-benches include, are written by ``python3 -m sorge.wells`` from the topology and the sizes of
-the last ``sorge design``.
+benches include, are written by ``python3 -m sorge.wells`` from the topology; they place the
+junction copies that ``sorge design`` writes into the bench include with the last sizes.
 
 The corner study's runs outside signoff are in study/: ``sh study/passive_crossings.sh``
 runs the dc bench with worst-case and best-case resistors and capacitors,
