@@ -286,9 +286,35 @@ ref     where the reference current comes from: 1, an ideal source; 2, a kit-dev
 ======= ===================================================================================
 
 The ideal source drives the pin through the pad's diode to VDD until the block can sink the
-current, 561 to 834 mV above VDD at the start of the ramp (pin_over_vdd_mv). The mirror
-copies 9.75 to 10.18 uA at the four corners (ibias_op_ua), and the supply current is VDD's
-current plus the pin's, each run against its own operating point.
+current, and the mirror cannot. The supply current is VDD's current plus the pin's, each run
+against its own operating point. Run: the ``signoff run`` inside the CI run of commit
+bcd24ca (doc/ci_budget.rst), on the schematic of the sized design:
+
+============== ======= =========== ============= ============== ============ ==========
+Corner         ramp    pin over    reference     settled        largest      settling
+               (ref)   VDD, mV     current, uA   current error  junction     after the
+                                                 %              current, uA  ramp, us
+============== ======= =========== ============= ============== ============ ==========
+tt             1 us    728.5 (1)   10 (1)        0.0006         0.018        12.2
+                       0 (2)       10.007 (2)    0.0007         0.022        12.2
+tt             100 us  728.5 (1)   10 (1)        0.003          3.5e-10      4.2
+                       0 (2)       10.007 (2)    0.003          3.5e-10      4.2
+ss_cold        1 us    834.1 (1)   10 (1)        0.0005         1.7e-5       19.4
+                       0 (2)       9.750 (2)     0.0006         1.7e-5       19.8
+ss_cold        100 us  834.1 (1)   10 (1)        1.4e-5         1.4e-5       10.4
+                       0 (2)       9.750 (2)     1.5e-5         1.3e-5       10.8
+ff_hot         1 us    561.6 (1)   10 (1)        7.6e-7         1.26         4.5
+                       0 (2)       10.175 (2)    8.3e-8         1.69         4.5
+ff_hot         100 us  561.6 (1)   10 (1)        7.2e-7         0.012        0.4
+                       0 (2)       10.175 (2)    1.9e-7         0.011        0.4
+ff_hot_lv_wcs  1 us    561.6 (1)   10 (1)        4.8e-7         2.40         6.2
+                       0 (2)       9.931 (2)     1.9e-7         2.79         6.3
+ff_hot_lv_wcs  100 us  561.6 (1)   10 (1)        2.9e-7         0.0069       0.5
+                       0 (2)       9.931 (2)     2.5e-7         0.0068       0.5
+============== ======= =========== ============= ============== ============ ==========
+
+Every state error was under 0.031 mV. With the ideal source the pin's largest rise over VDD is the pad diode's forward voltage at
+10 uA while VDD is still 0 (728 mV at 27 C by hand from diodevdd_mod).
 
 The 100 us ramp first stalled at ff_hot_lv_wcs when V(IBIAS) passed 104 mV. The pad diode to
 VSS was then the kit's antenna diode (dantenna, 10 um by 10 um), whose area model carries a

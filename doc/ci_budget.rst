@@ -59,6 +59,25 @@ The sizer's design (commit 6f06731) took 25 min 52 s the same way: the tables 44
 and sizing tests take 76 s of it on an idle machine, 52 s of that the one sizer run of
 tests/test_design.py), and signoff's checks drc 288 s, spec 1123 s and faults 192 s.
 
+Issue R1's commit bcd24ca ran ``.ci/run`` on fresh clones with ../shared beside them, twice
+side by side, each on two cores of its own (``taskset -c 0,1`` and ``taskset -c 2,3``), both
+with ``env -i``, an empty HOME and PDK_ROOT=/opt/pdk:
+
+======================================================= ======== ======= ====== ===========
+PATH                                                    total    tables  pytest signoff spec
+======================================================= ======== ======= ====== ===========
+as the machine sets it (pyenv's python3 first, which    34 min   58.1 s  314 s  1386 s
+takes a system-wide install)                            25 s
+the system folders alone (/usr/local/sbin to /bin,      34 min   55.3 s  299 s  1370 s
+Debian's python3, which refuses one, so a virtual       4 s
+environment in build/venv)
+======================================================= ======== ======= ====== ===========
+
+Both passed. The spec check grew from 1123 s to about 1380 s with the start-up bench's
+sixteen runs (two ramps and two references at four corners), and pytest from 134 s to about
+300 s with the benches of tests/test_bench_parameters.py, which run every bench once more on a
+2 GHz specification. drc took 338 s and faults 211 s.
+
 The run of commit 070260b, before the start-up and bias-step benches, took 19 min 2 s the
 same way. The extracted netlist of the assembled block will be slower than the schematic,
 and so will twotone, the longest bench. Its budget is set again from the first timed run

@@ -44,11 +44,15 @@ def _positive(value):
 
 def for_kit(topology, kit_name):
     """The topology as one kit sees it: inside a [choice], [size] or [mechanism] entry, a table
-    named after a kit sets that entry's fields on that kit, and is dropped on the others."""
+    named after a kit sets that entry's fields on that kit, and is dropped on the others; a
+    device with a kits list is drawn on those kits alone."""
     kits = set(known_kits())
     if kit_name not in kits:
         raise TopologyError(f"unknown kit {kit_name!r}")
     view = copy.deepcopy(topology)
+    for cell in view.get("cell", {}).values():
+        if isinstance(cell, dict) and isinstance(cell.get("devices"), list):
+            cell["devices"] = [device for device in cell["devices"] if kit_name in device.get("kits", [kit_name])]
     for section in ("choice", "size", "mechanism"):
         for entry in view.get(section, {}).values():
             if not isinstance(entry, dict):

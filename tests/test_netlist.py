@@ -190,6 +190,21 @@ def test_one_topology_renders_both_kits_with_their_device_names():
                 line = lines.get("X" + device["role"])
                 assert line is not None, (name, device["role"])
                 assert f" {devices[device['kind']]} " in line, (name, line)
+    # the reference loop's start-up is drawn on SKY130 alone
+    for role in ("XM_SU", "XM_SUP", "XM_SUD"):
+        assert f"\n{role} " in texts["sky130A"] and f"\n{role} " not in texts["ihp-sg13g2"]
+
+
+def test_a_kit_table_sets_an_entry_on_its_kit_alone():
+    for name, length, fingers in (("ihp-sg13g2", 0.13, [1, 30]), ("sky130A", 0.15, [1, 80])):
+        choice = load_topology(choices=True, kit=name)["choice"]["m_shift"]
+        assert (choice["l_um"], choice["fingers"]) == (length, fingers)
+        assert "sky130A" not in choice and "ihp-sg13g2" not in choice
+
+
+def test_a_topology_for_an_unknown_kit_is_refused():
+    with pytest.raises(TopologyError, match="unknown kit 'nokit'"):
+        load_topology(kit="nokit")
 
 
 def test_a_device_under_the_kits_least_size_stops():

@@ -10,8 +10,6 @@ from dataclasses import dataclass
 # the AI replica's current ratio to one AI device, and the TIA replica's to one TIA
 AI_RATIO = 25
 TIA_RATIO = 16
-# the AI replica's lone finger at its own V_SD ran 20 % strong, so it is drawn wider
-AI_REPLICA_TRIM = 11.5 / 9.6
 
 
 @dataclass(frozen=True)
@@ -24,7 +22,7 @@ class Rule:
 
 RULES = (
     Rule("m_ln_replica", "m_ln", 1 / (4 * AI_RATIO), "a copy of M_LN at the replica's 10 uA for 1 mA a half"),
-    Rule("m_ai_replica", "m_ai", AI_REPLICA_TRIM / AI_RATIO, "a copy of one AI device at 1/25 of its current"),
+    Rule("m_ai_replica", "m_ai", 1 / AI_RATIO, "a copy of one AI device at 1/25 of its current"),
     Rule("r_s_replica", "r_s", AI_RATIO, "R_S at 1/25 of the current"),
     Rule("m_tia_replica", "m_tia", 1 / TIA_RATIO, "a copy of M_TIA at 1/16 of its current"),
     Rule("r_fb_replica", "r_fb", TIA_RATIO, "R_FB at 1/16 of the current"),
@@ -69,9 +67,12 @@ def apply(sizes, sources=None):
     for rule in RULES:
         if rule.master not in derived or rule.name not in derived:
             continue
-        value = _scaled(derived[rule.master], rule.factor)
+        # a copy that the simulation found off its ratio carries a trim of its width
+        trim = derived[rule.name].get("trim", 1.0)
+        value = _scaled(derived[rule.master], rule.factor * trim)
         derived[rule.name].update(value)
-        sources[rule.name] = f"rule: {rule.factor:g} x {rule.master}, {rule.why}"
+        sources[rule.name] = f"rule: {rule.factor * trim:g} x {rule.master}, {rule.why}" + (
+            f", trimmed by {trim:g}" if trim != 1.0 else "")
     return derived, sources
 
 

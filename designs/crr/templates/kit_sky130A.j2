@@ -22,10 +22,13 @@ xn2 out mid 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6
 xp2 out mid supply supply sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=12
 .ends lo_buffer
 
-* a pad's protection diodes, 10 um by 10 um each
+* A pad's protection, as MOS clamps whose drain junctions are the diodes to the rails. The
+* kit's pd2nw and pw2nd diodes gave 0.66, 0.73 and 0.51 V at 10 uA forward in three small
+* decks that differed only in how the reversed one was written, and an op of the pair on a
+* 0 V supply had not ended after 2 minutes.
 .subckt pad_esd pad vdd vss
-xup pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40
-xdown vss pad sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
+xclampn pad vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 as=5.8 ps=22.58 ad=2.9 pd=11.29
+xclampp pad vdd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 as=5.8 ps=22.58 ad=2.9 pd=11.29
 .ends pad_esd
 
 * a reference current as a chip would bring it: a bandgap's output, here ideal, through an NMOS

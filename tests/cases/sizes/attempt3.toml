@@ -31,6 +31,8 @@ source = 'hand, attempt 3'
 w_um = 11.5
 l_um = 0.3
 ng = 1
+# the trim that the rule then held as a constant, written here since the rule reads it from the size
+trim = 1.1979166666666667
 source = 'rule: 0.0479167 x m_ai, a copy of one AI device at 1/25 of its current'
 
 [m_tia]

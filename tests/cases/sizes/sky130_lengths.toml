@@ -31,6 +31,8 @@ source = 'hand, attempt 3'
 w_um = 11.5
 l_um = 0.3
 ng = 1
+# the trim that the rule then held as a constant, written here since the rule reads it from the size
+trim = 1.1979166666666667
 source = 'rule: 0.0479167 x m_ai, a copy of one AI device at 1/25 of its current'
 
 [m_tia]
@@ -366,3 +368,23 @@ w_um = 4
 l_um = 2.0
 ng = 1
 source = 'hand, attempt 3'
+
+# the start-up devices that the topology draws on sky130A alone, as its hand sizes
+
+[m_startup_pull]
+w_um = 1
+l_um = 1.0
+ng = 1
+source = 'hand'
+
+[m_startup_up]
+w_um = 0.42
+l_um = 20.0
+ng = 1
+source = 'hand'
+
+[m_startup_sense]
+w_um = 4
+l_um = 1.0
+ng = 1
+source = 'hand'
