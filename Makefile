@@ -1,11 +1,13 @@
-# SORGE: the default block on ihp-sg13g2, its tests and its sign-off
+# SORGE: the default block on ihp-sg13g2 and sky130A, its tests and its sign-off
 
 PYTHON ?= python3
 KIT ?= ihp-sg13g2
 SPEC ?= specs/crr_lband.toml
 CONFIG ?= signoff/crr_sg13g2.toml
+KITS = ihp-sg13g2 sky130A
 
-.PHONY: all design netlist layout tables bench-tables plots signoff report check test pending clean
+.PHONY: all design designs netlist layout tables bench-tables plots signoff report check test pending clean \
+	signoff-ihp-sg13g2 signoff-sky130A
 
 all: signoff report
 
@@ -27,9 +29,13 @@ plots: tables
 	$(PYTHON) -m sorge.gmid.plots
 	$(PYTHON) -m sorge.sizing.plots
 
-# predictions, sizes, netlist, layout and their manifest
+# predictions, sizes, netlist, layout, bench include and their manifest
 design: tables
 	$(PYTHON) -m sorge design $(SPEC) --kit $(KIT)
+
+designs: tables
+	$(PYTHON) -m sorge design $(SPEC) --kit ihp-sg13g2
+	$(PYTHON) -m sorge design $(SPEC) --kit sky130A
 
 signoff: design
 	signoff run $(CONFIG)
@@ -38,13 +44,23 @@ signoff: design
 report:
 	$(PYTHON) -m sorge report $(SPEC) --kit $(KIT)
 
-test: design
+test: designs
 	$(PYTHON) -m pytest -q tests
 
+# each kit's sign-off, the gain agreement of its ifbw and twotone benches and its report
+signoff-ihp-sg13g2:
+	signoff run signoff/crr_sg13g2.toml
+	$(PYTHON) -m sorge.measure.agree signoff/crr_sg13g2.toml build/signoff/crr_sg13g2
+	$(PYTHON) -m sorge report $(SPEC) --kit ihp-sg13g2
+
+signoff-sky130A:
+	signoff run signoff/crr_sky130.toml
+	$(PYTHON) -m sorge.measure.agree signoff/crr_sky130.toml build/signoff/crr_sky130
+	$(PYTHON) -m sorge report $(SPEC) --kit sky130A
+
+# both kits' sign-off side by side, each printed whole once it ends
 check: test
-	signoff run $(CONFIG)
-	$(PYTHON) -m sorge.measure.agree $(CONFIG) build/signoff/crr_sg13g2
-	$(PYTHON) -m sorge report $(SPEC) --kit $(KIT)
+	$(MAKE) --no-print-directory -j2 --output-sync=target signoff-ihp-sg13g2 signoff-sky130A
 	$(MAKE) --no-print-directory pending
 
 pending:

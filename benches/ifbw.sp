@@ -57,8 +57,9 @@ ebaln srcn 0 emf 0 -0.5
 rsrcp srcp rfp {rsrc/2}
 rsrcn srcn rfn {rsrc/2}
 
-* The window holds one period of the 5 MHz grid, and starts once V_LOB has settled.
-.param tsettle=300n twindow={1/fstep}
+* The window holds one period of the 5 MHz grid, and starts once the LO-driven bias has
+* settled, tsettle after the operating point (from the bench include).
+.param twindow={1/fstep}
 .csparam fstep={fstep}
 .csparam ntones={ntones}
 .csparam twindow={twindow}

@@ -18,8 +18,9 @@ ebaln srcn 0 emf 0 -0.5
 rsrcp srcp rfp {rsrc/2}
 rsrcn srcn rfn {rsrc/2}
 
-* The LO-driven bias nets settle within 300 ns of the operating point, so the window starts there.
-.param tsettle=300n twindow=1u
+* The window starts once the LO-driven bias has settled, tsettle after the operating point
+* (from the bench include).
+.param twindow=1u
 .csparam f1={f1}
 .csparam f2={f2}
 .csparam twindow={twindow}

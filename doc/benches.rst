@@ -23,6 +23,8 @@ ibias_a         10 uA    reference current into IBIAS                   signal.i
 ptone_dbm       -60 dBm  each tone of twotone and of the noise          signal.tone_dbm
                          bench's transient
 pgrid_dbm       -70 dBm  each tone of the ifbw grid                     signal.grid_tone_dbm
+tsettle         300 ns   wait of the LO-driven benches before their     the topology's [benches],
+                         window, from the operating point               1 us on sky130A
 =============== ======== ============================================== =====================
 
 benches/rig.inc holds what every bench shares on top of that: the loads, the pad diodes, and
@@ -274,8 +276,9 @@ startup
 VDD ramps from 0 to the corner's value, with the reference current into IBIAS from the
 start and the LO pins at 0 V, and the run goes on 29 us past the ramp. Before the ramp the
 deck solves the operating point at the full supply for the supply current and the loop
-nets' values. Two parameters choose the case, and the start-up rows list both values of
-each, so signoff runs the bench four times at every corner:
+nets' values. Two parameters choose the case. The rows startup_current, startup_forward and
+startup_state take both ramps with the ideal source, and the rows of the same names with
+_mirror the 1 us ramp with the mirror, so signoff runs the bench three times at every corner:
 
 ======= ===================================================================================
 tramp   the ramp's length, 1 us or 100 us
@@ -288,7 +291,8 @@ ref     where the reference current comes from: 1, an ideal source; 2, a kit-dev
 The ideal source drives the pin through the pad's diode to VDD until the block can sink the
 current, and the mirror cannot. The supply current is VDD's current plus the pin's, each run
 against its own operating point. Run: the ``signoff run`` inside the CI run of commit
-bcd24ca (doc/ci_budget.rst), on the schematic of the sized design:
+bcd24ca (doc/ci_budget.rst), on the schematic of the sized design, when the rows still took
+all four cases:
 
 ============== ======= =========== ============= ============== ============ ==========
 Corner         ramp    pin over    reference     settled        largest      settling

@@ -58,8 +58,8 @@ the sized design's run of doc/sizing.rst (commit 2429ed6).
      - f_T rule made the PMOS infeasible
      - tests/test_sizing.py predicts the sizes of attempt 3 on the sky130A tables and
        takes either a point or a stop that names the failed condition. The sizer applies
-       no f_T rule to the CRR's common-source devices (doc/sizing.rst). A sized SKY130
-       point waits for its kit file (issue 4b).
+       no f_T rule to the CRR's common-source devices (doc/sizing.rst). ``sorge design
+       --kit sky130A`` sizes the block on the sky130A tables in ``make check``.
      - in part
    * - 5
      - IIP3 predicted from the wrong stage
@@ -241,9 +241,13 @@ the sized design's run of doc/sizing.rst (commit 2429ed6).
      - yes
    * - 31
      - the SKY130 budget did not close as stated
-     - the SKY130 port's sized probe of the well bias, a rail and both (issue 4b). Listed
-       as sorge:sky130.
-     - no
+     - the SKY130 port's sized probe of the well bias, a bench rail and both, with the dc
+       bench at five points and the passive crossings (``sh study/gate_chain_sky130.sh``,
+       doc/operating_point.rst, SKY130): the well bias alone leaves the replica's sink at
+       least 96.6 mV at every point, with 0.63 V of forward bias on the AI wells at ss_cold
+       and 0.14 uA of junction current. SKY130 keeps the well bias, and signoff/crr_sky130.toml
+       runs the dc bench's rows at the three locked corners in ``make check``.
+     - yes
    * - 32
      - the forward-bias limit and the rails disagreed
      - the drivers are MOS switches to the rails, so no line can leave them. The dc bench

@@ -554,3 +554,186 @@ the well bias alone does not close the chain with these sizes, while 0.56 V of f
 would, if the junctions carry little enough current at -40 C. This agrees in kind with
 review finding 31. The probe of a rail, and of the well bias with the wells' junction
 current, waits for the SKY130 benches (sorge:sky130).
+
+SKY130: the gate chain's mechanism
+----------------------------------
+
+Review finding 31 left open whether the adaptive well bias alone closes the gate chain on
+SKY130, or whether the replica's sink needs a negative rail V_NEG, alone or with the well
+bias. We settled it with the dc bench on the sized sky130A schematic at commit e5460ef, run
+by ``sh study/gate_chain_sky130.sh`` in about a minute and a half on four cores. The study
+configuration ``study/crossings_sky130.toml`` adds the two supply crossings and the passive
+crossings to the three locked corners. The well bias is the block as built. For the rail,
+a copy of the block ties the gates of M_NWD, M_PWX and M_CLX to VSS, so that both well lines
+rest at Z, and puts the sources of every NMOS on the mirror gate NG on an ideal bench source
+V_NEG, with their bodies left on VSS. Besides M_AI_SINK and M_NREF this moves M_PREF_SINK
+and the start-up's sense M_SUD, because they share NG. With only the first two moved, NG
+falls with V_NEG, M_PREF_SINK starves and the start-up device holds the PMOS gate VPB in
+place of the reference (at ss_cold and -0.3 V we saw VPB at 0.15 V against 0.31 V as built).
+The post script refused that run because the bench's reference PNP came out with a negative
+collector current. The post script takes the sink's slack against V_NEG. An operating point
+solved from zero with V_NEG in place settled at 14 of the 15 rail points, and at 4 of the 5
+combined ones, in a second state with VPB far below its built level. So every rail point
+starts from the built operating point, and a slow transient lowers V_NEG and then turns the well drivers off. The end of
+that transient seeds the operating point we measure. The rail's aim was 30 mV of sink slack
+at ss_cold. The combined case keeps the well loop as built and adds the least V_NEG that
+met that aim.
+
+The well bias as built:
+
+========================  =======  ==========  ========  ==========  ===========  ==========  ========  ========
+Point                     idd mA   sink slack  headroom  sat margin  well fwd uA  well rail   NWL mV    PWL mV
+                                   mV          mV        mV                       mV
+========================  =======  ==========  ========  ==========  ===========  ==========  ========  ========
+tt, 27 C, 1.80 V          2.21     132.6       132.6     96.6        1.0e-10      662.6       1137      1137
+ss_cold, -40 C, 1.62 V    2.13     97.0        97.0      93.1        0.138        100.8       364       1519
+ff_hot, 125 C, 1.98 V     2.28     608.1       252.7     49.2        0.0050       562.6       1415      1417
+ss, -40 C, 1.98 V         2.25     99.5        99.5      112.5       3.7e-07      716.5       1215      1264
+ff, 125 C, 1.62 V         2.22     247.0       247.0     49.8        0.0050       560.5       1057      1060
+========================  =======  ==========  ========  ==========  ===========  ==========  ========  ========
+
+The rail alone, with the well loop held off. The last column is the current into V_NEG.
+
+========  ===========  =======  ==========  ========  ==========  ===========  ==========  ======  ======  =======
+V_NEG V   Point        idd mA   sink slack  headroom  sat margin  well fwd uA  well rail   NWL mV  PWL mV  rail uA
+                                mV          mV        mV                       mV
+========  ===========  =======  ==========  ========  ==========  ===========  ==========  ======  ======  =======
+-0.2      tt           2.21     335.5       335.5     96.6        9.4e-11      662.6       1137    1137    30.8
+-0.2      ss_cold      1.49     -397.9      -397.9    -24.0       6.4e-09      500.0       500     500     140.8
+-0.2      ff_hot       2.28     811.2       252.7     49.2        0.0050       562.6       1415    1417    31.0
+-0.2      ss, 1.98 V   2.24     291.1       291.1     112.2       5.8e-13      744.7       1235    1235    31.2
+-0.2      ff, 1.62 V   2.22     450.3       252.6     49.8        0.0050       560.5       1057    1060    30.6
+-0.3      tt           2.21     437.2       396.7     96.6        9.4e-11      662.6       1137    1137    30.8
+-0.3      ss_cold      2.01     29.4        29.4      229.7       1.5e-12      741.4       879     879     31.5
+-0.3      ff_hot       2.28     913.2       252.7     49.2        0.0050       562.6       1415    1417    31.7
+-0.3      ss, 1.98 V   2.24     392.5       392.5     112.1       5.8e-13      744.7       1235    1235    31.2
+-0.3      ff, 1.62 V   2.22     552.2       252.6     49.8        0.0050       560.5       1057    1060    31.3
+-0.4      tt           2.21     539.1       396.7     96.7        9.4e-11      662.6       1137    1137    30.8
+-0.4      ss_cold      1.99     133.1       133.1     228.4       1.5e-12      741.1       879     879     30.8
+-0.4      ff_hot       2.29     1014.8      252.7     49.4        0.0050       562.8       1415    1417    38.3
+-0.4      ss, 1.98 V   2.24     494.2       494.2     112.1       5.8e-13      744.7       1235    1235    31.2
+-0.4      ff, 1.62 V   2.23     653.9       252.6     50.0        0.0050       560.7       1057    1059    38.0
+========  ===========  =======  ==========  ========  ==========  ===========  ==========  ======  ======  =======
+
+At ss_cold the replica puts V_AIB near -0.21 V, so -0.3 V falls just short of the aim and
+-0.4 V is the least of the three that meets it. At -0.2 V the sink cannot saturate at all,
+and the block settles with the gate clamp pulling M_LN's gate down and Z near half a volt.
+
+The well bias and the rail at -0.4 V together:
+
+===========  =======  ==========  ========  ==========  ===========  ==========  ======  ======  =======
+Point        idd mA   sink slack  headroom  sat margin  well fwd uA  well rail   NWL mV  PWL mV  rail uA
+                      mV          mV        mV                       mV
+===========  =======  ==========  ========  ==========  ===========  ==========  ======  ======  =======
+tt           2.21     539.1       396.7     96.7        1.0e-10      662.6       1137    1137    30.8
+ss_cold      2.13     502.5       328.8     92.8        0.137        100.9       364     1519    30.4
+ff_hot       2.29     1014.8      252.7     49.4        0.0050       562.8       1415    1417    38.3
+ss, 1.98 V   2.24     505.0       501.0     112.1       3.6e-07      717.0       1215    1263    31.2
+ff, 1.62 V   2.23     653.9       252.6     50.0        0.0050       560.7       1057    1059    38.0
+===========  =======  ==========  ========  ==========  ===========  ==========  ======  ======  =======
+
+The well bias at the passive crossings:
+
+==================================  =======  ==========  ========  ==========  ===========  ==========  ======  ======
+Point                               idd mA   sink slack  headroom  sat margin  well fwd uA  well rail   NWL mV  PWL mV
+                                             mV          mV        mV                       mV
+==================================  =======  ==========  ========  ==========  ===========  ==========  ======  ======
+ff, 125 C, 1.98 V, passives high    2.25     602.9       252.7     61.6        0.0058       562.4       1415    1418
+ff, 125 C, 1.62 V, passives high    2.19     241.8       241.8     58.7        0.0058       560.4       1057    1060
+ss, -40 C, 1.62 V, passives low     2.15     96.6        96.6      95.1        0.135        107.9       368     1512
+ss, -40 C, 1.98 V, passives low     2.29     99.6        99.6      108.1       2.1e-07      726.0       1222    1254
+==================================  =======  ==========  ========  ==========  ===========  ==========  ======  ======
+
+At ss, -40 C, 1.62 V with low passives the deck's own operating point is not physical. The
+servo's TIA replica solved with its input IN_R hundreds of volts below VSS and the
+switch-gate bias line thousands of volts below, at a supply current of 0.75 mA, and
+``signoff sim`` and the post script passed it without complaint. The row above comes from the
+same deck with IN_R and OUT_R started at the levels of the TIA they copy.
+
+The figures favour the well bias alone. It gives the replica's sink more than three times
+the rail's aim at every point and at every passive crossing. The wells stay inside the rails,
+their forward current stays far under the 5 uA row, and the block needs nothing but VDD and
+IBIAS. The rail alone needs -0.4 V for the same aim at ss_cold, and that from an ideal bench
+source. The plan asks a real rail to meet its own rows (a regulated pump with its junctions
+reverse-biased, every terminal under 1.1 VDD, and the sink's current independent of V_NEG),
+and this probe shows none of that. The rail runs also show costs of their own. The sink's
+amplifier holds the IBIAS pin at V_AIB, which puts the pin below VSS. The moved sources sit
+below their bodies on VSS. At 125 C the rail draws more current as V_NEG falls, while at tt
+it draws only the three mirror branches' share. Most of all, the block with V_NEG in place mostly has a
+second operating point. Adding the rail to the well bias only adds slack where
+there is already plenty. It does not relieve the wells, because the well loop's sense copy
+M_SD and M_SS stays on VSS, so at ss_cold both well lines stand where they stand without
+the rail. We therefore keep the well bias as SKY130's mechanism and drop the rail as
+the first candidate. Whatever the mechanism, the sat_margin row still misses its 50 mV at
+ff_hot and at the low-supply hot crossing, at M_TIA, which is outside the gate chain.
+
+SKY130: the design
+------------------
+
+The SKY130 block is the same topology, sized by ``sorge design --kit sky130A`` on the
+sky130A tables. Where the kit needs something else, a table named sky130A inside the entry
+of designs/crr/topology.toml says so, with its reason:
+
+=========================  =========================================  ====================================================
+Entry                      On sky130A                                 Why
+=========================  =========================================  ====================================================
+M_LP, M_LN, follower,      L 0.15 um                                  SKY130's least length
+switch
+M_AI                       L 0.35 um                                  the tables' length nearest SG13G2's 0.3 um
+M_TIA                      L 1 um (SG13G2 0.52 um)                    the TIA's loop gain, below
+follower, switch ranges    up to 80 and 60 fingers                    the weaker devices' best counts lay at the old ends
+AI replica                 no trim (SG13G2 11.5/9.6)                  with the trim the AI devices carried 0.20 mA at tt
+R_LSS, R_D                 5 and 36 kohm (SG13G2 10 and 18)           M_LS needs about 1.2 V of V_SG at ss_cold
+R_REF                      14 kohm (SG13G2 10)                        the TIA outputs stood 49 mV over V_DSAT at ff_hot
+amplifiers' tail unit      1.68 um wide                               the well amplifier's quarter keeps the least 0.42 um
+start-up M_SU, M_SUP,      drawn on sky130A alone                     the operating point solved with the loop dead
+M_SUD
+LO benches' wait           1 us (SG13G2 300 ns)                       V_AIB takes about 0.6 us to return as the LO starts
+=========================  =========================================  ====================================================
+
+The reference loop (the sink's amplifier, M_NREF, M_PREF_SINK and the PMOS mirror) biases
+itself. On SG13G2 ngspice finds it running, but on SKY130 it solved tt and ss_cold with NG
+near 0 V, every PMOS unit off and the IBIAS pin above VDD. Three devices start it: while NG
+is low, M_SUD is off, the weak M_SUP (0.42 um by 20 um) pulls the gate SUG high and M_SU
+draws current out of the PMOS diode; once NG is up, M_SUD holds SUG low. It costs 0.3 to
+0.8 uA. The bench include's IBIAS pad on SKY130 is a pair of MOS clamps, because the kit's
+pd2nw and pw2nd diodes gave 0.51 to 0.73 V at 10 uA in small decks that differed only in
+how the reversed diode was written.
+
+The gain row binds at ff_hot, where the TIA's loop gain, and with it the share of the
+LNTA's current that reaches the mixer (finding 27), is lowest. The attempts, each with
+``sorge design`` and the ifbw bench at the three corners (gain at 10 MHz, IF bandwidth):
+
+=======================================  ==============  ==============  ==============  ====================
+M_TIA                                    tt              ss_cold         ff_hot          ff_hot loop gain
+=======================================  ==============  ==============  ==============  ====================
+L 0.5 um, g_m/I_D 18.5 (R_FB 12 kohm)    29.1 dB, 31.4   30.6 dB, 28.2   24.6 dB, 34.6   9.9
+L 1 um, g_m/I_D 18.5 (R_FB 9.5 kohm)     29.8 dB, 22.9   28.8 dB, 27.1   26.2 dB, 20.5   14.2
+L 1 um, g_m/I_D 14 (R_FB 9.5 kohm)       29.2 dB, 26.6   30.1 dB, 26.0   24.9 dB, 28.7   9.9
+=======================================  ==============  ==============  ==============  ====================
+
+Bandwidths are in MHz. A larger R_FB buys the missing 1.8 dB at ff_hot only by taking the IF
+bandwidth there under its 20 MHz, and g_m/I_D of 14.5 or 16 on M_LP, for more g_m,eff at the
+hot corner, left the sizer's model without a point (the stack without room, or the follower
+at the end of its range). The second row is the design; its gain at ff_hot stays listed in
+signoff/pending with these attempts, and NF there (10.006 dB against 10 dB) follows it.
+
+The design's figures on the schematic, from ``signoff run signoff/crr_sky130.toml`` on six
+cores on the tree of the commit that follows e5460ef, beside SG13G2's from the CI run of
+bcd24ca:
+
+========================  ==================================  ==================================
+Row (limit)               sky130A: tt / ss_cold / ff_hot      ihp-sg13g2: tt / ss_cold / ff_hot
+========================  ==================================  ==================================
+gain, dB (28)             29.78 / 28.82 / 26.19               31.08 / 32.62 / 29.32
+IF bandwidth, MHz (20)    22.9 / 27.1 / 20.5                  46.7 / 47.6 / 44.6
+NF DSB, dB (10)           7.43 / 6.96 / 10.01                 5.99 / 4.70 / 7.73
+IIP3, dBm (-32)           -26.45 / -15.09 / -27.74            -21.77 / -17.56 / -24.42
+supply, mA (2.5)          2.150 / 2.084 / 2.231               2.148 / 2.230 / 2.085
+sat margin, mV (50)       131.2 / 94.2 / 74.5                 75.6 / 87.2 / 56.1
+headroom, mV (0)          136.4 / 97.0 / 252.5                52.2 / 10.4 / 17.4
+========================  ==================================  ==================================
+
+SG13G2's fourth corner, ff_hot_lv_wcs, is left out of this table (doc/sizing.rst). On SKY130
+the start-up and bias-step rows still miss (signoff/pending), and so do the gain and NF at
+ff_hot.

@@ -43,9 +43,9 @@ def _positive(value):
 
 
 def for_kit(topology, kit_name):
-    """The topology as one kit sees it: inside a [choice], [size] or [mechanism] entry, a table
-    named after a kit sets that entry's fields on that kit, and is dropped on the others; a
-    device with a kits list is drawn on those kits alone."""
+    """The topology as one kit sees it: inside a [choice], [size] or [mechanism] entry, or in
+    [benches], a table named after a kit sets the fields on that kit, and is dropped on the
+    others; a device with a kits list is drawn on those kits alone."""
     kits = set(known_kits())
     if kit_name not in kits:
         raise TopologyError(f"unknown kit {kit_name!r}")
@@ -53,14 +53,14 @@ def for_kit(topology, kit_name):
     for cell in view.get("cell", {}).values():
         if isinstance(cell, dict) and isinstance(cell.get("devices"), list):
             cell["devices"] = [device for device in cell["devices"] if kit_name in device.get("kits", [kit_name])]
-    for section in ("choice", "size", "mechanism"):
-        for entry in view.get(section, {}).values():
-            if not isinstance(entry, dict):
-                continue
-            own = entry.get(kit_name, {})
-            for name in [name for name in entry if name in kits]:
-                del entry[name]
-            entry.update(own)
+    entries = [entry for section in ("choice", "size", "mechanism") for entry in view.get(section, {}).values()]
+    for entry in entries + [view.get("benches", {})]:
+        if not isinstance(entry, dict):
+            continue
+        own = entry.get(kit_name, {})
+        for name in [name for name in entry if name in kits]:
+            del entry[name]
+        entry.update(own)
     return view
 
 

@@ -1,13 +1,4 @@
-"""sorge report SPEC --kit KIT: the last sign-off run beside the predictions.
-
-The run is refused unless it is complete and newer than the design it claims to have
-checked: report.json must parse, carry a PASS or OPEN verdict and its drc, lvs and pex
-items, and hold the sha256 of the manifest's netlist and GDS among its inputs; the
-files on disk must still match the manifest; values.csv must parse line by line. The
-prediction check then holds each predicted figure to the typical corner's measured one,
-within 3 dB for figures in dB and 30 % for the others. A miss passes only while
-signoff/pending lists it as sorge:prediction:ROW.
-"""
+"""sorge report SPEC --kit KIT: the last sign-off run beside the predictions (doc/sizing.rst, Report)."""
 
 import argparse
 import csv
@@ -56,7 +47,9 @@ def check_run(run_dir, manifest_path, design_dir):
     checks = report.get("checks")
     if not isinstance(checks, dict):
         raise ReportError(f"{report_path}: no checks")
-    for name in REQUIRED_CHECKS:
+    # a design with no drawn cell (no GDS in its manifest) has nothing for these checks
+    drawn = any(name.endswith(".gds") for name in manifest.get("sha256", {}))
+    for name in REQUIRED_CHECKS if drawn else ():
         check = checks.get(name)
         if not isinstance(check, dict) or not check.get("items"):
             raise ReportError(f"{report_path}: the run has no {name} item")
@@ -144,12 +137,14 @@ def compare(predicted, measured):
     return results
 
 
-def listed_misses(pending_path):
+def listed_misses(pending_path, kit_name):
+    """The rows whose prediction misses are listed as sorge:prediction:KIT:ROW."""
     listed = set()
+    prefix = f"sorge:prediction:{kit_name}:"
     for line in Path(pending_path).read_text().splitlines():
         words = line.split()
-        if words and words[0].startswith("sorge:prediction:"):
-            listed.add(words[0].split(":", 2)[2])
+        if words and words[0].startswith(prefix):
+            listed.add(words[0][len(prefix):])
     return listed
 
 
@@ -170,7 +165,7 @@ def main(argv=None):
         if TYPICAL not in predicted:
             raise ReportError(f"the predictions have no {TYPICAL} corner")
         results = compare(predicted[TYPICAL], measured)
-        listed = listed_misses(args.pending)
+        listed = listed_misses(args.pending, kit["name"])
     except (ReportError, KitError, OSError) as error:
         print(f"report: {error}", file=sys.stderr)
         print("REPORT REFUSED")
@@ -187,9 +182,11 @@ def main(argv=None):
     (design_dir / "comparison.md").write_text(
         f"Predicted beside measured at {TYPICAL}, from {run_dir}. Written by sorge report.\n\n" + table)
     print(table, end="")
+    if not any(name.endswith(".gds") for name in json.loads((design_dir / "manifest.json").read_text())["sha256"]):
+        print(f"note: no cell is drawn on {kit['name']}, so the run was taken without drc, lvs or pex items")
     for row, *_, within in results:
         if within and row in listed:
-            print(f"note: sorge:prediction:{row} is listed but met")
+            print(f"note: sorge:prediction:{kit['name']}:{row} is listed but met")
     if unlisted:
         print(f"PREDICTION CHECK FAIL: {', '.join(unlisted)} miss the bar and are not in {args.pending}")
         return 1

@@ -7,10 +7,11 @@ from sorge.kits import build_dir
 from sorge.netlist import templates
 
 # every parameter of the include, in its order
-PARAMETERS = ("flo", "frf", "frf2", "rsrc", "cload", "ibias_a", "ptone_dbm", "pgrid_dbm")
+PARAMETERS = ("flo", "frf", "frf2", "rsrc", "cload", "ibias_a", "ptone_dbm", "pgrid_dbm", "tsettle")
 
 
-def parameters(spec):
+def parameters(spec, topology):
+    """The specification's signal, and the time the design's LO-driven bias takes to settle."""
     signal = spec["signal"]
     return {
         "flo": signal["lo_hz"],
@@ -21,13 +22,14 @@ def parameters(spec):
         "ibias_a": signal["ibias_ua"] * 1e-6,
         "ptone_dbm": signal["tone_dbm"],
         "pgrid_dbm": signal["grid_tone_dbm"],
+        "tsettle": topology["benches"]["settle_ns"] * 1e-9,
     }
 
 
 def render(spec, kit, topology):
     """The include for a sized topology, whose junction copies it holds."""
     template = templates().get_template("bench.inc.j2")
-    return template.render(kit=kit, spec_path=spec["path"], parameters=parameters(spec),
+    return template.render(kit=kit, spec_path=spec["path"], parameters=parameters(spec, topology),
                            device_template=f"kit_{kit['name']}.j2",
                            wells=wells.copies_subcircuit(kit, topology) + "\n" + wells.kinds_subcircuit(kit, topology))
 

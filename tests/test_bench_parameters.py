@@ -7,7 +7,7 @@ import pytest
 
 from sorge import ROOT, rig
 from sorge.kits import load_kit
-from sorge.netlist import sized_topology
+from sorge.netlist import load_topology, sized_topology
 from sorge.measure.noise import given_parameters
 from sorge.measure.values import MeasureError, read_values
 from sorge.sizing.equations import conversion_gain_db
@@ -22,16 +22,21 @@ LO_2G = ROOT / "build" / "tests" / "lo_2g"
 
 def test_parameters_of_the_default_spec():
     expected = {"flo": 1.3e9, "frf": 1.31e9, "frf2": 1.311e9, "rsrc": 50.0, "cload": 0.5e-12,
-                "ibias_a": 10e-6, "ptone_dbm": -60.0, "pgrid_dbm": -70.0}
-    found = rig.parameters(load_spec(ROOT / "specs" / "crr_lband.toml"))
+                "ibias_a": 10e-6, "ptone_dbm": -60.0, "pgrid_dbm": -70.0, "tsettle": 300e-9}
+    found = rig.parameters(load_spec(ROOT / "specs" / "crr_lband.toml"), load_topology(kit="ihp-sg13g2"))
     assert list(found) == list(rig.PARAMETERS)
     assert found == pytest.approx(expected, rel=1e-12)
+
+
+def test_each_kit_waits_its_own_settling_time():
+    spec = load_spec(ROOT / "specs" / "crr_lband.toml")
+    assert rig.parameters(spec, load_topology(kit="sky130A"))["tsettle"] == pytest.approx(1000e-9)
 
 
 def test_include_holds_the_parameters_and_the_kit_subcircuits():
     text = rig.render(load_spec(CASES / "spec" / "lo_2g.toml"), load_kit("ihp-sg13g2"), sized_topology("ihp-sg13g2", ATTEMPT3))
     assert (".param flo=2e+09 frf=2.01e+09 frf2=2.011e+09 rsrc=50 cload=5e-13 ibias_a=1e-05 "
-            "ptone_dbm=-60 pgrid_dbm=-70") in text.splitlines()
+            "ptone_dbm=-60 pgrid_dbm=-70 tsettle=3e-07") in text.splitlines()
     for name in ("lo_buffer", "pad_esd", "reference_mirror"):
         assert f".subckt {name} " in text and f".ends {name}" in text
     assert "sg13_lv_nmos" in text and "diodevss_2kv" in text

@@ -407,3 +407,24 @@ def test_bias_needs_its_section(tmp_path):
     del topology["bias"]
     with pytest.raises(KeyError):
         bias_figures(topology, NODES, VDSAT)
+
+
+# an operating point that ngspice returns far outside the rails
+
+@pytest.mark.parametrize("net, value, refused", [
+    ("xdut.in_r", -562.0, True), ("xdut.vlob", 1.2 + 1.01, True), ("xdut.in_r", -0.99, False),
+    ("xdut.vlob", 1.2 + 0.99, False)])
+def test_an_operating_point_outside_the_rails_is_refused(tmp_path, net, value, refused):
+    folder = write_run(tmp_path, dict(NODES, **{net: value}))
+    if refused:
+        with pytest.raises(MeasureError, match=f"not physical: 1 nets of the block .* {net} at"):
+            measure(folder, TOPOLOGY, vdsat=VDSAT)
+    else:
+        measure(folder, TOPOLOGY, vdsat=VDSAT)
+
+
+def test_the_farthest_net_is_named_in_both_orders(tmp_path):
+    for first, second, named in ((-5.0, -50.0, "xdut.b"), (-50.0, -5.0, "xdut.a")):
+        folder = write_run(tmp_path, dict(NODES, **{"xdut.a": first, "xdut.b": second}))
+        with pytest.raises(MeasureError, match=f"2 nets of the block .* {named} at"):
+            measure(folder, TOPOLOGY, vdsat=VDSAT)

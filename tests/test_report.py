@@ -12,14 +12,16 @@ from sorge.design import sha256
 CASES = Path(__file__).resolve().parent / "cases" / "report"
 
 
-def make_run(tmp_path, report_case="report_open.json", values_case="values.csv"):
-    """A design folder with its manifest, and a run that checked it a moment later."""
+def make_run(tmp_path, report_case="report_open.json", values_case="values.csv", drawn=True):
+    """A design folder with its manifest, and a run that checked it a moment later; a design
+    that is not drawn has no GDS."""
     design = tmp_path / "design"
     design.mkdir()
     (design / "crr_frontend.spice").write_text("* netlist\n.end\n")
     (design / "mixer_quad.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58")
     shutil.copy(CASES / "predictions.csv", design / "predictions.csv")
-    digests = {name: sha256(design / name) for name in ("crr_frontend.spice", "mixer_quad.gds")}
+    names = ("crr_frontend.spice", "mixer_quad.gds") if drawn else ("crr_frontend.spice",)
+    digests = {name: sha256(design / name) for name in names}
     manifest = {"written": time.time() - 10, "sha256": digests}
     (design / "manifest.json").write_text(json.dumps(manifest))
     run = tmp_path / "run"
@@ -52,6 +54,18 @@ def test_a_complete_fresh_run_is_taken(tmp_path):
 def test_an_incomplete_or_failed_run_is_refused(tmp_path, case, words):
     design, run = make_run(tmp_path, report_case=case)
     with pytest.raises(report.ReportError, match=words):
+        report.check_run(run, design / "manifest.json", design)
+
+
+@pytest.mark.parametrize("case", ["report_no_lvs.json", "report_empty_pex.json"])
+def test_a_design_with_no_drawn_cell_needs_no_layout_items(tmp_path, case):
+    design, run = make_run(tmp_path, report_case=case, drawn=False)
+    assert report.check_run(run, design / "manifest.json", design)["verdict"] == "OPEN"
+
+
+def test_a_design_with_no_drawn_cell_still_refuses_a_partial_run(tmp_path):
+    design, run = make_run(tmp_path, report_case="report_partial.json", drawn=False)
+    with pytest.raises(report.ReportError, match="verdict 'PARTIAL'"):
         report.check_run(run, design / "manifest.json", design)
 
 
@@ -148,7 +162,10 @@ def test_prediction_check_fails_only_on_an_unlisted_miss(tmp_path, monkeypatch, 
     (run / "spec" / "values.csv").write_text(values)
     assert report.main(["spec", "--kit", "ihp-sg13g2", "--run", str(run), "--pending", str(pending)]) == 1
     assert "if_bandwidth miss the bar and are not in" in capsys.readouterr().out
-    pending.write_text("sorge:prediction:if_bandwidth   59.15 MHz predicted, 40.0 MHz measured\n")
+    # a listing for the other kit does not cover it
+    pending.write_text("sorge:prediction:sky130A:if_bandwidth   listed for the other kit\n")
+    assert report.main(["spec", "--kit", "ihp-sg13g2", "--run", str(run), "--pending", str(pending)]) == 1
+    pending.write_text("sorge:prediction:ihp-sg13g2:if_bandwidth   59.15 MHz predicted, 40.0 MHz measured\n")
     assert report.main(["spec", "--kit", "ihp-sg13g2", "--run", str(run), "--pending", str(pending)]) == 0
     assert (design / "comparison.md").read_text().count("no, listed") == 1
 

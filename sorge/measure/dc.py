@@ -207,10 +207,28 @@ def well_figures(topology, nodes):
     return figures
 
 
+# how far a net of the block may stand outside the rails at an operating point, in V: a
+# forward-biased junction's drop, with room
+RAIL_SLACK_V = 1.0
+
+
+def require_physical(nodes):
+    """Refuses an operating point with a net of the block far outside the rails, which ngspice
+    can return from its gmin and source stepping without a complaint."""
+    vdd = _voltage(nodes, "VDD")
+    wild = {name: value for name, value in nodes.items()
+            if name.startswith("xdut.") and not -RAIL_SLACK_V <= value <= vdd + RAIL_SLACK_V}
+    if wild:
+        name, value = max(wild.items(), key=lambda item: abs(item[1]))
+        raise MeasureError(f"the operating point is not physical: {len(wild)} nets of the block lie more than "
+                           f"{RAIL_SLACK_V:g} V outside the rails, {name} at {value:.4g} V")
+
+
 def measure(run_dir, topology=None, vdsat=None):
     """The figures of one run; vdsat, by role, stands in for the tables' in tests."""
     topology = topology or run_topology(run_dir)
     nodes = read_values(Path(run_dir) / "dc_nodes.txt")
+    require_physical(nodes)
     if vdsat is None:
         vdsat = table_vdsat(run_dir, topology, nodes)
     margins = stack_margins(topology, nodes, vdsat)

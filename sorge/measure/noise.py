@@ -29,7 +29,7 @@ SETTLED_MV = 5.0
 # what signoff sets of its own, beside the parameters of a row's at or of --at
 SIGNOFF_OWN = {"process", "vdd", "temp", "res", "cap", "hbt", "corner", "seed", "dir", "netlist", "header"}
 # the bench include's parameters that the noise decks use
-USED = ("flo", "frf", "rsrc", "cload", "ibias_a", "ptone_dbm")
+USED = ("flo", "frf", "rsrc", "cload", "ibias_a", "ptone_dbm", "tsettle")
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|no such vector|undefined parameter|"
     r"unable to open|simulation\(s\) aborted|could not find a valid modelname", re.I | re.M)
@@ -63,7 +63,7 @@ TRANSIENT = """\
 vtone emf 0 sin(0 {{vtone}} {{frf}})
 
 * one IF period, once V_LOB has settled
-.param tsettle=300n twindow={{1/(frf-flo)}}
+.param twindow={{1/(frf-flo)}}
 .csparam vtone={{vtone}}
 .csparam twindow={{twindow}}
 .csparam tstop={{tsettle+twindow}}

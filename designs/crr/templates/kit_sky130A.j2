@@ -32,12 +32,13 @@ xclampp pad vdd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 as=5.8 ps=22.58 
 .ends pad_esd
 
 * a reference current as a chip would bring it: a bandgap's output, here ideal, through an NMOS
-* and then a PMOS mirror on the supply, so that the output cannot rise above the supply
+* and then a PMOS mirror on the supply, so that the output cannot rise above the supply; the
+* PMOS is wider than on SG13G2, since at 8 um by 4 um it lost its room at ss_cold (7.9 uA)
 .subckt reference_mirror out vdd vss current=10u
 iset vdd nref {current}
 xnd nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
 xns pgate nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
-xpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1
-xpc out pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1
+xpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1
+xpc out pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=1
 .ends reference_mirror
 {%- endmacro %}

@@ -6,10 +6,11 @@ kit-neutral topology and Jinja2 templates, draws its layout with gdstk, and hand
 the sign-off. The first block is the current-reuse receiver front-end (CRR), a four-high
 current stack of an inverter LNTA, an active-inductor load, a passive quadrature mixer and
 four TIAs, sized for a 1.3 GHz LO. SORGE builds its own gm/ID tables of both kits
-(doc/tables.rst), and its sizer chooses the signal path from them (doc/sizing.rst). The
-block is so far sized and run through the sign-off on ihp-sg13g2 only. kits/sky130A.toml
-holds the table set-up and the device lines of the netlist, and the port of the block is
-still open.
+(doc/tables.rst), and its sizer chooses the signal path from them (doc/sizing.rst). One
+topology file yields both kits' netlists; where the kits differ, a table named after the
+kit inside an entry of designs/crr/topology.toml says so, with its reason. The block is
+sized and run through the sign-off on the schematic on both kits; only ihp-sg13g2 has
+layout generators so far (mixer_quad).
 
 ## Set-up and use
 
@@ -17,9 +18,10 @@ On a fresh machine with the tools below, two commands do everything:
 
     make          # gm/ID tables of both kits, then sorge design on specs/crr_lband.toml
                   # for ihp-sg13g2, its sign-off and sorge report
-    make check    # the tests: the tables, sorge design, pytest, signoff run
-                  # signoff/crr_sg13g2.toml, the gain agreement of the ifbw and twotone
-                  # benches, sorge report, then signoff/pending
+    make check    # the tests: the tables, sorge design for both kits, pytest, then
+                  # side by side for each kit its signoff run (signoff/crr_sg13g2.toml,
+                  # signoff/crr_sky130.toml), the gain agreement of the ifbw and twotone
+                  # benches and sorge report, then signoff/pending
 
 `.ci/run` installs the Python packages of requirements.txt (gdstk, jinja2, numpy, pytest,
 klayout, matplotlib) and any missing Debian package, then calls `make check`. Where the
@@ -64,9 +66,11 @@ The corner study's runs outside signoff are in study/: ``sh study/passive_crossi
 runs the dc bench with worst-case and best-case resistors and capacitors,
 ``sh study/forced_wells.sh`` runs it with the well loop forced on, and ``python3 -m
 study.bias_probe loops|target`` gives the phase margins of the four bias loops and the well
-loop's target (doc/bias.rst). ``python3 -m study.sky130_first_cut`` runs the sizer on the
-sky130A tables with SKY130's lengths, a model-only first look at the gate chain there
-(doc/operating_point.rst). The scripts of attempt 2's prototype and of the negative-rail study are in
+loop's target (doc/bias.rst). On sky130A, ``sh study/gate_chain_sky130.sh`` runs the dc
+bench with the well bias, with a bench rail under the replica's sink and with both, at five
+points and the passive crossings of study/crossings_sky130.toml, the probe that chose the
+well bias there (doc/operating_point.rst, SKY130). ``python3 -m study.sky130_first_cut``
+was the model-only first look before it. The scripts of attempt 2's prototype and of the negative-rail study are in
 the history at commit fa93a6d (doc/operating_point.rst, doc/neg_rail.rst).
 
 An unknown kit name stops with the list of known kits and writes nothing.
