@@ -140,10 +140,14 @@ ifbw
 
 The window starts 300 ns after the operating point, and the run fails when V_LOB moves by
 more than 5 mV across it. The gain of each tone is its I output over its RF pin voltage.
-bw_mhz is the first point at which the gain falls 3 dB under that of the 5 MHz tone,
-interpolated in dB against log frequency, and peaking_db is how far the greatest gain rises over the 5 MHz gain. Because
-the reference is the 5 MHz tone rather than DC, a one-pole response at 40 MHz reads 1.3 %
-high (0.45 % at 60 MHz). The bench fails when the gain stays above the -3 dB level up to
+bw_mhz is the first point at which the gain falls 3 dB under the gain at low IF,
+interpolated in dB against log frequency, and peaking_db is how far the greatest gain rises
+over the 5 MHz gain. The gain at low IF (gain_low_if_db) comes from a one-pole fit, 1/|H|^2
+= a + b f^2, of the three lowest tones; where those do not fall like one pole, or the fit lies
+under the 5 MHz tone, the 5 MHz tone's gain stands. Against the 5 MHz tone alone a one-pole
+response read fp sqrt(10^0.3 (1 + (5 MHz/fp)^2) - 1), 1.3 % high at 40 MHz but 6.6 % high
+near 20 MHz, where SKY130's pole sits at ff_hot (design review, SKY130 port, finding K1).
+The interpolation between tones 5 MHz apart reads a pole near 20 MHz 0.5 % low. The bench fails when the gain stays above the -3 dB level up to
 the last tone, and when the grid stops under twice the predicted bandwidth, for now the
 feedback pole 1/(2 pi R_FB C_FB), which the sizer keeps at or under 100 MHz (96.5 MHz on
 the sized design). The grid reaches 200 MHz for that reason. The pole is a poor predictor

@@ -781,3 +781,45 @@ rules, the mirror chain's currents and topology, every predicted figure of the p
 table but the 62.8 mV, the IIP3 statements and the measured dc figures of the sized design.
 It did not run the sized design's transient benches, the hand design's runs, the mirror
 chain at other corners than tt, the width-fault predictions or the layout.
+
+Review of the SKY130 port of issue 4b
+-------------------------------------
+
+The port changed the architecture on SKY130 (a start-up of the reference loop drawn on that
+kit alone, MOS clamps on the bench's IBIAS pad, the well bias kept as the gate chain's
+mechanism, a 1 um TIA and the LO benches' longer wait), so it had a review of its own. A
+fresh reviewer got the locked SKY130 limits, the default specification, the SKY130 sections
+of doc/operating_point.rst and the kit-specific entries of the topology, at commit c5a5e9a,
+and ran ``signoff sim`` and ngspice on copies of the decks in a clone of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 24 12
+
+   * - #
+     - Finding
+     - Fix
+     - Covering test
+     - Exists
+   * - K1
+     - The IF bandwidth row, listed as met at ff_hot with 20.50 MHz, misses there. The
+       ifbw post script read the -3 dB point against the 5 MHz tone, which sits 0.28 dB
+       down on SKY130's pole at ff_hot. A one-pole fit of the run's own tones gives
+       19.33 MHz, and a copy of the deck with a 1 MHz grid reads 19.29 MHz against its 1 MHz
+       tone (20.60 MHz against its 5 MHz tone).
+     - the bandwidth is read against the gain at low IF from a one-pole fit of the three
+       lowest tones, and the row is listed as missed on SKY130; the gain, NF and bandwidth
+       rows at ff_hot bind together there
+     - tests/test_ifbw_measure.py: one-pole responses at 60 and 19.33 MHz read at the pole
+       within 1 %, and the fit's fall-backs for a flat, a rising and a steep response
+     - yes
+
+The reviewer also found consistent the dc figures of the doc's table at the three corners,
+the saturation margin of 75.9 mV at ff, 125 C, 1.62 V, the wells' forward current from -40
+to 125 C at ss and 1.62 V (1.12 uA at most, at 27 to 40 C), the pad clamps' leakage (0.5 nA
+at most at ff_hot over 0 to 2 V on the pad) and the start-up gate SUG held at 9 to 34 mV
+while the bias runs. Seeded with the reference loop dead, the operating point found the
+running state at tt and ss_cold, and at ff_hot a point with a node at -503 V, which the dc
+post script's check of the rails now refuses. It could not judge whether the block starts
+from a VDD ramp at ss_cold, where the start-up bench does not finish (signoff/pending),
+or whether the 1 us wait suffices for ifbw at the other corners.

@@ -716,7 +716,8 @@ Bandwidths are in MHz. A larger R_FB buys the missing 1.8 dB at ff_hot only by t
 bandwidth there under its 20 MHz, and g_m/I_D of 14.5 or 16 on M_LP, for more g_m,eff at the
 hot corner, left the sizer's model without a point (the stack without room, or the follower
 at the end of its range). The second row is the design; its gain at ff_hot stays listed in
-signoff/pending with these attempts, and NF there (10.006 dB against 10 dB) follows it.
+signoff/pending with these attempts, and NF there (10.006 dB against 10 dB) follows it. The
+bandwidths of this table are read against the 5 MHz tone, as the bench then did.
 
 The design's figures on the schematic, from ``signoff run signoff/crr_sky130.toml`` on six
 cores on the tree of the commit that follows e5460ef, beside SG13G2's from the CI run of
@@ -726,13 +727,35 @@ bcd24ca:
 Row (limit)               sky130A: tt / ss_cold / ff_hot      ihp-sg13g2: tt / ss_cold / ff_hot
 ========================  ==================================  ==================================
 gain, dB (28)             29.78 / 28.82 / 26.19               31.08 / 32.62 / 29.32
-IF bandwidth, MHz (20)    22.9 / 27.1 / 20.5                  46.7 / 47.6 / 44.6
+IF bandwidth, MHz (20)    22.9 / 27.1 / 20.5 (see below)      46.7 / 47.6 / 44.6
 NF DSB, dB (10)           7.43 / 6.96 / 10.01                 5.99 / 4.70 / 7.73
 IIP3, dBm (-32)           -26.45 / -15.09 / -27.74            -21.77 / -17.56 / -24.42
 supply, mA (2.5)          2.150 / 2.084 / 2.231               2.148 / 2.230 / 2.085
 sat margin, mV (50)       131.2 / 94.2 / 74.5                 75.6 / 87.2 / 56.1
 headroom, mV (0)          136.4 / 97.0 / 252.5                52.2 / 10.4 / 17.4
 ========================  ==================================  ==================================
+
+``sh study/gate_chain_sky130.sh`` run again at commit c5a5e9a, with the design of this
+section, gives the well bias at the two supply crossings and the passive crossings (the
+locked corners read as in the table above):
+
+==================================  =======  ==========  ==========  ===========  ==========
+Point                               idd mA   sink slack  sat margin  well fwd uA  well rail
+                                             mV          mV                       mV
+==================================  =======  ==========  ==========  ===========  ==========
+ss, -40 C, 1.98 V                   2.184    99.7        148.6       1.9e-07      724.2
+ff, 125 C, 1.62 V                   2.170    250.9       75.9        0.0050       558.5
+ff, 125 C, 1.98 V, passives high    2.195    606.7       93.1        0.0058       560.5
+ff, 125 C, 1.62 V, passives high    2.137    245.6       90.7        0.0058       558.5
+ss, -40 C, 1.62 V, passives low     2.098    96.6        96.2        0.126        108.6
+ss, -40 C, 1.98 V, passives low     2.218    99.9        153.0       8.5e-08      733.3
+==================================  =======  ==========  ==========  ===========  ==========
+
+The IF bandwidth in that table is read against the 5 MHz tone. The review of the port
+(doc/design_review.rst, finding K1) showed that this reads SKY130's pole at ff_hot 1.3 MHz
+high, and the bench now reads it against the gain at low IF: 21.83, 26.28 and 19.21 MHz at
+the three corners (``signoff sim signoff/crr_sky130.toml ifbw`` on the tree after c5a5e9a),
+so the row misses at ff_hot with the gain and NF rows.
 
 SG13G2's fourth corner, ff_hot_lv_wcs, is left out of this table (doc/sizing.rst). On SKY130
 the start-up and bias-step rows still miss (signoff/pending), and so do the gain and NF at

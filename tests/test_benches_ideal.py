@@ -94,10 +94,9 @@ def test_lo_feedthrough_of_the_leak(figures):
 
 
 def test_if_bandwidth_of_the_pole(figures):
-    # -3 dB under the gain at the 5 MHz tone, not under the gain at DC
+    # -3 dB under the gain at low IF, which a one-pole fit of the lowest tones gives
     pole = 1 / (2 * math.pi * R_FB * C_FB)
-    drop = 10 ** 0.3 * (1 + (5e6 / pole) ** 2) - 1
-    expected = pole * math.sqrt(drop)
+    expected = pole * math.sqrt(10 ** 0.3 - 1)
     assert figures["ifbw"]["bw_mhz"] == pytest.approx(expected / 1e6, rel=0.01)
     assert figures["ifbw"]["peaking_db"] == pytest.approx(0.0, abs=0.01)
 

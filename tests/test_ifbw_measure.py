@@ -56,15 +56,38 @@ def test_bias_drift_either_side_of_limit(move, settled):
             figures(SETUP, *waveform, 60e6)
 
 
-def test_one_pole_bandwidth_within_one_percent():
-    # The reference is the 5 MHz tone, not DC, so the -3 dB point sits at
-    # fp sqrt(10^0.3 (1 + (5/60)^2) - 1) = 60.27 MHz rather than at the pole.
-    results, _ = figures(SETUP, *multitone(one_pole(60e6)), predicted_hz=60e6)
-    assert results["bw_mhz"] == pytest.approx(60.0, rel=0.01)
-    assert results["bw_mhz"] == pytest.approx(60.273, rel=0.001)
+@pytest.mark.parametrize("pole", [60e6, 19.33e6])
+def test_one_pole_bandwidth_at_the_pole(pole):
+    # The reference is the gain at low IF from a one-pole fit of the lowest tones, so the
+    # -3 dB point is the pole itself; against the 5 MHz tone it would read
+    # fp sqrt(10^0.3 (1 + (5/fp)^2) - 1), 60.27 and 20.60 MHz.
+    results, _ = figures(SETUP, *multitone(one_pole(pole)), predicted_hz=min(pole, 60e6))
+    # the crossing is interpolated in dB against log f between tones 5 MHz apart, which
+    # reads a pole near 20 MHz 0.5 % low
+    assert results["bw_mhz"] == pytest.approx(pole / 1e6 * (10 ** 0.3 - 1) ** 0.5, rel=0.01)
+    assert results["bw_mhz"] <= pole / 1e6 * (10 ** 0.3 - 1) ** 0.5
+    assert results["gain_low_if_db"] == pytest.approx(20 * math.log10(20.0), abs=0.01)
     assert results["peaking_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ten_megahertz_gain_of_a_one_pole():
+    results, _ = figures(SETUP, *multitone(one_pole(60e6)), predicted_hz=60e6)
     # 26.02 dB less 10 log(1 + (10/60)^2)
     assert results["gain_10mhz_db"] == pytest.approx(25.9016, abs=1e-4)
+
+
+@pytest.mark.parametrize("gains, expected", [
+    # flat, and rising: the lowest tone stands
+    ([-1, -1, -1], -1.0), ([-1, 0, 1], -1.0),
+    # falling faster than a pole would over the first three, yet the fit lies over the first tone
+    ([0, -0.1, -0.3], None),
+])
+def test_low_if_gain_falls_back_to_the_lowest_tone(gains, expected):
+    from sorge.measure.response import low_if_gain
+    found = low_if_gain(SHORT_GRID[:3], gains)
+    assert found >= gains[0]
+    if expected is not None:
+        assert found == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("predicted_hz, allowed", [(74.99e6, True), (75.01e6, False)])

@@ -14,7 +14,7 @@ SETUPS = {
     "ifbw": {"f_lo": 1.3e9, "f_step": 5e6, "tones": 30, "p_in_dbm": -70, "window": 200e-9},
 }
 SCRIPTS = {"twotone": twotone, "ifbw": ifbw}
-FIGURES = {"twotone": "gain_db = 26.0206", "ifbw": "bw_mhz = 60.263"}
+FIGURES = {"twotone": "gain_db = 26.0206", "ifbw": "bw_mhz = 59.85"}
 
 
 def twotone_wave():

@@ -1,14 +1,10 @@
-"""IF bandwidth and peaking from the ifbw bench's multitone waveform.
-
-Each tone's gain is its I output over its RF pin voltage, both read as single DFT bins
-over the window that holds one period of the tone grid.
-"""
+"""IF bandwidth and peaking from the ifbw bench's multitone waveform (doc/benches.rst, ifbw)."""
 
 import os
 import sys
 from pathlib import Path
 
-from sorge.measure.response import bandwidth, peaking
+from sorge.measure.response import bandwidth, low_if_gain, peaking
 from sorge.measure.spectrum import amplitude, last_window, read_waveform
 from sorge.measure.twotone import db, settled_bias
 from sorge.measure.values import MeasureError, read_values, require
@@ -45,7 +41,8 @@ def figures(setup, time, vectors, predicted_hz):
             f"the grid stops at {frequencies[-1] / 1e6:g} MHz, under twice the predicted "
             f"{predicted_hz / 1e6:.1f} MHz")
     results = {
-        "bw_mhz": bandwidth(frequencies, gains) / 1e6,
+        "bw_mhz": bandwidth(frequencies, gains, reference_db=low_if_gain(frequencies, gains)) / 1e6,
+        "gain_low_if_db": low_if_gain(frequencies, gains),
         "peaking_db": peaking(frequencies, gains),
         "predicted_bw_mhz": predicted_hz / 1e6,
         "vlob_drift_mv": bias_drift_mv,
