@@ -7,7 +7,7 @@ CONFIG ?= signoff/crr_sg13g2.toml
 KITS = ihp-sg13g2 sky130A
 
 .PHONY: all design designs netlist layout tables bench-tables plots signoff report check test pending clean \
-	signoff-ihp-sg13g2 signoff-sky130A
+	signoff-ihp-sg13g2 signoff-sky130A check-sky130A
 
 all: signoff report
 
@@ -58,10 +58,14 @@ signoff-sky130A:
 	$(PYTHON) -m sorge.measure.agree signoff/crr_sky130.toml build/signoff/crr_sky130
 	$(PYTHON) -m sorge report $(SPEC) --kit sky130A
 
-# both kits' sign-off side by side, each printed whole once it ends
+# SG13G2's sign-off; SKY130's benches would take CI past its hour on two cores, so its
+# sign-off is the target check-sky130A, run outside CI (doc/ci_budget.rst)
 check: test
-	$(MAKE) --no-print-directory -j2 --output-sync=target signoff-ihp-sg13g2 signoff-sky130A
+	$(MAKE) --no-print-directory signoff-ihp-sg13g2
 	$(MAKE) --no-print-directory pending
+
+check-sky130A: designs
+	$(MAKE) --no-print-directory signoff-sky130A
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -78,6 +78,20 @@ sixteen runs (two ramps and two references at four corners), and pytest from 134
 300 s with the benches of tests/test_bench_parameters.py, which run every bench once more on a
 2 GHz specification. drc took 338 s and faults 211 s.
 
+Both kits in one CI run did not fit. ``.ci/run`` on a fresh clone of commit c5a5e9a, with
+``make check`` running both kits' ``signoff run`` side by side on two cores (``taskset -c
+0,1``, empty HOME), ended after 3231 s (53 min 51 s) and failed: with four ngspice runs on two
+cores, SG13G2's twotone at ss_cold and SKY130's twotone, ifbw and noise runs passed their
+``minutes`` bounds, and SG13G2's DRC took 707 s against 338 s alone. Tables, both designs and
+pytest (618 tests, 265 s) took the first 11 minutes. The SKY130 benches cost about 72
+core-minutes on their own (from runs on six cores: twotone about 8.6 minutes a corner with its
+1 us wait, ifbw about 5.5, noise about 6, the twelve bias-step and nine start-up runs about 6
+minutes each in all), against about 46 core-minutes for SG13G2's, so the two need some
+75 minutes on two cores before the tables, pytest, DRC and faults. ``make check`` therefore
+runs SG13G2's sign-off alone, and ``make check-sky130A`` SKY130's, outside CI. A 100 ns
+SKY130 transient of the twotone bench spent 22 of its 29 s in device evaluation, at 3.5 Newton
+iterations a time point; a 20 ps step bound in place of 10 ps cut the iterations by 18 %.
+
 The run of commit 070260b, before the start-up and bias-step benches, took 19 min 2 s the
 same way. The extracted netlist of the assembled block will be slower than the schematic,
 and so will twotone, the longest bench. Its budget is set again from the first timed run

@@ -246,7 +246,8 @@ the sized design's run of doc/sizing.rst (commit 2429ed6).
        doc/operating_point.rst, SKY130): the well bias alone leaves the replica's sink at
        least 96.6 mV at every point, with 0.63 V of forward bias on the AI wells at ss_cold
        and 0.14 uA of junction current. SKY130 keeps the well bias, and signoff/crr_sky130.toml
-       runs the dc bench's rows at the three locked corners in ``make check``.
+       runs the dc bench's rows at the three locked corners in ``make check-sky130A``, which
+       runs outside CI (sorge:ci:sky130).
      - yes
    * - 32
      - the forward-bias limit and the rails disagreed
@@ -297,8 +298,8 @@ the sized design's run of doc/sizing.rst (commit 2429ed6).
      - yes
    * - 41
      - IBIAS rises above VDD during the ramp
-     - the start-up bench runs each ramp also with the reference current from a kit-device
-       mirror on VDD (ref = 2), at the four corners in ``make check``, and prints
+     - the start-up bench runs the 1 us ramp also with the reference current from a
+       kit-device mirror on VDD (ref = 2), at the four corners in ``make check``, and prints
        pin_over_vdd_mv: 561 to 834 mV with the ideal source, under 1e-6 mV with the mirror.
        tests/test_bench_parameters.py holds the ideal case at tt to the pad diode's forward
        voltage at 10 uA by hand (728 mV) within 2 %.

@@ -18,10 +18,13 @@ On a fresh machine with the tools below, two commands do everything:
 
     make          # gm/ID tables of both kits, then sorge design on specs/crr_lband.toml
                   # for ihp-sg13g2, its sign-off and sorge report
-    make check    # the tests: the tables, sorge design for both kits, pytest, then
-                  # side by side for each kit its signoff run (signoff/crr_sg13g2.toml,
-                  # signoff/crr_sky130.toml), the gain agreement of the ifbw and twotone
-                  # benches and sorge report, then signoff/pending
+    make check    # the tests: the tables, sorge design for both kits, pytest, signoff
+                  # run signoff/crr_sg13g2.toml, the gain agreement of the ifbw and
+                  # twotone benches, sorge report, then signoff/pending
+
+`make check-sky130A` runs the same sign-off, gain agreement and report on sky130A. It is not
+part of `make check`, because the two kits' benches together take CI past an hour on two
+cores (doc/ci_budget.rst).
 
 `.ci/run` installs the Python packages of requirements.txt (gdstk, jinja2, numpy, pytest,
 klayout, matplotlib) and any missing Debian package, then calls `make check`. Where the
