@@ -16,23 +16,46 @@ vlo180 lo180 0 0
 vlo270 lo270 0 0
 
 * the kit devices of the bench include that stand for the junctions on the well lines; their
-* currents land in dc_nodes.txt with every other branch current
+* currents land in dc_sweep.txt with every other branch current
 .include wells.inc
 
 * a test current into one TIA input, for the TIA's loop gain at 10 MHz; it is zero at DC
 itia 0 xdut.in_ip dc 0 ac 1u
 
+.param loopgain=1
+.csparam vsupply={vdd}
+.csparam loopgain={loopgain}
+
 .control
-op
-let idd_ma = (-i(vdd) + $&ibias_a) * 1e3
+* VDD swept up from 0, each point solved from the one before: at ss_cold a direct operating
+* point often leaves ngspice to its transient fallback, whose answer is a snapshot 10 us after
+* power-on. The sweep's last point is the operating point that a slow power-up reaches.
+dc vdd 0 $&vsupply 5m
+
+* node and branch values of the sweep for the post script, which takes the last point and reads
+* V_DSAT from the gm/ID tables
+set wr_vecnames
+set wr_singlescale
+wrdata dc_sweep.txt all
+let last = length(v(vdd)) - 1
+let idd_ma = (-i(vdd)[last] + $&ibias_a) * 1e3
 print idd_ma
+set sweep_idd = "$&idd_ma"
 
-* node and branch values for the post script, which reads V_DSAT from the gm/ID tables
-print all > dc_nodes.txt
-
-* the TIA's loop gain: its output over its input at 10 MHz (finding 27)
-ac lin 1 10meg 10meg
-let tia_loop_gain = mag(v(out_ip)/v(xdut.in_ip))
-print tia_loop_gain
+* the TIA's loop gain, its output over its input at 10 MHz (finding 27), taken only where the
+* operating point of the AC run is the sweep's last point; loopgain = 0 leaves it out of the
+* mismatch samples, where ngspice often fails to find that operating point directly
+if $&loopgain
+  op
+  let idd_op_ma = (-i(vdd) + $&ibias_a) * 1e3
+  let same_point = abs(idd_op_ma / $sweep_idd - 1) lt 1e-4
+  if same_point
+    ac lin 1 10meg 10meg
+    let tia_loop_gain = mag(v(out_ip)/v(xdut.in_ip))
+    print tia_loop_gain
+  else
+    echo "tia_loop_gain not measured: the operating point before the AC run is not the sweep's last point"
+  end
+end
 .endc
 .end

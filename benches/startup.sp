@@ -34,17 +34,19 @@ vlo270 lo270 0 0
 .csparam vsupply={vdd}
 
 .control
-* the operating point at the full supply, for the settled current's and loop nets' reference
-alter vdd dc = $&vsupply
+* the operating point at the full supply, for the settled current's and loop nets' reference:
+* the last point of a sweep of VDD up from 0 with the reference's supply up, as the dc bench
+* takes it
 alter vrefdd dc = $&vsupply
-op
-let idd_op_ma = (-i(vdd) + i(vmeter)) * 1e3
-let vaib_op = v(xdut.vaib)
-let vls_op = v(xdut.vls)
-let vg_op = v(xdut.vg)
-let nwl_op = v(xdut.nwl)
-let pwl_op = v(xdut.pwl)
-let ibias_op_ua = i(vmeter) * 1e6
+dc vdd 0 $&vsupply 5m
+let last = length(v(vdd)) - 1
+let idd_op_ma = (-i(vdd)[last] + i(vmeter)[last]) * 1e3
+let vaib_op = v(xdut.vaib)[last]
+let vls_op = v(xdut.vls)[last]
+let vg_op = v(xdut.vg)[last]
+let nwl_op = v(xdut.nwl)[last]
+let pwl_op = v(xdut.pwl)[last]
+let ibias_op_ua = i(vmeter)[last] * 1e6
 print idd_op_ma vaib_op vls_op vg_op nwl_op pwl_op ibias_op_ua > startup_op.txt
 
 echo "tramp = $&tramp" > startup_setup.txt

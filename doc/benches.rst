@@ -42,9 +42,9 @@ differential I output over the differential voltage at the pins.
 ============ ============================================================ ===========================
 Bench        Method                                                       Figures
 ============ ============================================================ ===========================
-dc           operating point, margins from probed nets                    idd_ma, sat_margin_mv,
-             (doc/operating_point.rst), and one AC point at 10 MHz        headroom_mv, ils_ma,
-                                                                          tia_loop_gain,
+dc           operating point at the end of a sweep of VDD from 0, margins idd_ma, sat_margin_mv,
+             from probed nets (doc/operating_point.rst), one AC point     headroom_mv, ils_ma,
+             at 10 MHz                                                    tia_loop_gain,
                                                                           well_rail_mv,
                                                                           well_fwd_ua
 startup      VDD ramp from 0 in 1 or 100 us without LO, from an ideal or  idd_error_pct, fwd_ua,
@@ -93,6 +93,19 @@ products.
 dc
 --
 
+The deck sweeps VDD from 0 to the corner's supply in 5 mV steps, each point solved from the
+one before, and takes the last point as the operating point: the one that a slow power-up
+reaches. A direct operating point is not reliable here. At ss_cold under the kit's mismatch
+ngspice's Newton iteration, gmin stepping and source stepping all failed in 29 of 100 draws,
+and its fallback, a transient of 10 us from power-on, returned the circuit before its bias
+loops had settled: in draw 27 the supply current 3.4 % under the sweep's, and at the nominal
+point itself, with the reference PNP fed through a resistor, 5.4 % under it, with M_LN's gate line
+3.7 mV under VDD and the clamp off (``signoff sim signoff/crr_sg13g2.toml dc --corner
+ss_cold --samples 100`` on the design of ce645eb, and its decks run again by hand). The
+sweep solved all 100 draws. Where the block has two states, the sweep shows the
+one it powers up into. The deck writes the sweep to dc_sweep.txt, and the post script writes
+its last point to dc_nodes.txt before it reads it.
+
 The post script takes each device's V_DSAT from the gm/ID tables (doc/tables.rst) at the
 device's V_GS, V_DS and V_SB from the node voltages, at the process corner and temperature
 that the run's deck names. Device names do not survive extraction, so the margins then need
@@ -112,8 +125,12 @@ Besides the margins and headroom of doc/operating_point.rst, the dc post script 
 bias circuits' figures of doc/bias.rst: ils_ma (the four I_LS sources' current from VDD,
 part of idd_ma), servo_level_mv and servo_margin_mv (the servo replica's output and its
 height over V_DSAT,TIA) and vg_drop_mv (how far the clamp pulls M_LN's gate line below VDD).
-After the operating point the deck runs one AC point at 10 MHz with a test current into
-IN_IP and prints tia_loop_gain, the TIA's output over its input (finding 27).
+After the sweep the deck solves the operating point directly and, where its supply current
+equals the sweep's last point within 0.01 %, runs one AC point at 10 MHz with a test current
+into IN_IP and prints tia_loop_gain, the TIA's output over its input (finding 27). Elsewhere
+it prints that the figure was not measured. The parameter loopgain = 0 leaves this step out,
+which the mismatch row supply_current_mismatch does: a failed direct operating point is an
+error of ngspice, which voids the run.
 
 It also prints the well lines' figures:
 
@@ -125,7 +142,7 @@ nwl_rail_mv,     each line's distance to the rail it is pulled towards (VSS for 
 pwl_rail_mv      VDD for PWL); well_rail_mv is the least of them
 nwl_fwd_mv,      the largest forward bias over the junctions on each line
 pwl_fwd_mv
-pnp_beta         the current gain of the kit's PNP at 0.6 V at the bench's corner
+pnp_beta         the current gain of the kit's PNP fed 1 uA at the bench's corner
 well_fwd_ua      the forward current of every junction on the lines, from the kit
                  devices of the bench include's well_copies, the parasitic bipolar
                  paths included
@@ -279,8 +296,10 @@ startup
 
 VDD ramps from 0 to the corner's value, with the reference current into IBIAS from the
 start and the LO pins at 0 V, and the run goes on 29 us past the ramp. Before the ramp the
-deck solves the operating point at the full supply for the supply current and the loop
-nets' values. Two parameters choose the case. The rows startup_current, startup_forward and
+deck takes the operating point at the full supply for the supply current and the loop nets'
+values, as the dc bench does, from the last point of a sweep of VDD from 0, with the
+mirror's supply already up. Solved directly, 9 of 100 mismatch draws at ss_cold fell to
+ngspice's transient fallback with the bias not yet started. Two parameters choose the case. The rows startup_current, startup_forward and
 startup_state take both ramps with the ideal source, and the rows of the same names with
 _mirror the 1 us ramp with the mirror, so signoff runs the bench three times at every corner:
 

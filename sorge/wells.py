@@ -93,8 +93,12 @@ def _port(net):
 
 def _beta_lines(kit):
     return [
-        "* the current gain of the kit's vertical PNP at the bench's corner, from one device at 0.6 V",
-        "vfw_beta_e fw_beta 0 0.6",
+        "* the current gain of the kit's vertical PNP at the bench's corner, from one device fed about",
+        "* 1 uA through a resistor: at -40 C a fixed 0.6 V gives pA, which gmin across its junctions",
+        "* swamps, and a current source left source stepping without a solution",
+        "vfw_beta fw_beta_s 0 1.2",
+        "rfw_beta fw_beta_s fw_beta_i 400k",
+        "vfw_beta_e fw_beta fw_beta_i 0",
         "vfw_beta_c 0 fw_beta_c 0",
         f"xfw_beta fw_beta_c 0 fw_beta {kit['junctions']['nwell_pnp']}",
     ]

@@ -13,6 +13,7 @@ from sorge.measure.dc import (
     bias_figures,
     headroom_terms,
     measure,
+    read_table_point,
     read_values,
     stack_margins,
     well_figures,
@@ -84,6 +85,8 @@ VDSAT = {"M_LP_P": 0.15, "M_LN_P": 0.16, "M_AI_IP": 0.12, "M_AI_QP": 0.12, "M_TI
 def write_run(folder, nodes=NODES):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "dc_nodes.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in nodes.items()))
+    names = " ".join(["v-sweep", *nodes])
+    (folder / "dc_sweep.txt").write_text(f" {names}\n 1.2 {' '.join(f'{value:.10e}' for value in nodes.values())}\n")
     return folder
 
 
@@ -160,12 +163,22 @@ def test_run_corner_of_a_sky130_deck_that_writes_its_section_out(tmp_path):
     assert (kit["name"], corner, temperature) == ("sky130A", "ss", -40.0)
 
 
+def test_run_corner_of_a_mismatch_sample(tmp_path):
+    # signoff loads the kit's mismatch section of the same corner for a sample
+    text = (CASES / "dc_tt" / "run.sp").read_text().replace("cornerMOSlv.lib mos_tt", "cornerMOSlv.lib mos_tt_mismatch")
+    (tmp_path / "run.sp").write_text(text)
+    kit, corner, temperature = run.run_corner(tmp_path)
+    assert (kit["name"], corner, temperature) == ("ihp-sg13g2", "tt", 27.0)
+
+
 @pytest.mark.parametrize("change, words", [
     ((".temp 27\n", ""), "0 times"),
     ((".temp 27\n", ".temp 27\n.temp 30\n"), "2 times"),
     ((".temp 27\n", ".temp hot\n"), "no number"),
     (("cornerMOSlv.lib mos_tt", "cornerMOSlv.lib mos_xx"), "0 MOS corner sections"),
     (("cornerMOSlv.lib mos_tt", "nokit.lib mos_tt"), "0 MOS corner sections"),
+    (("cornerMOSlv.lib mos_tt", "cornerMOSlv.lib mos_tt_stat"), "0 MOS corner sections"),
+    (("cornerMOSlv.lib mos_tt", "cornerMOSlv.lib mos_tt_mismatch_mismatch"), "0 MOS corner sections"),
 ])
 def test_run_corner_refuses_a_deck_it_cannot_place(tmp_path, change, words):
     text = (CASES / "dc_tt" / "run.sp").read_text()
@@ -428,3 +441,51 @@ def test_the_farthest_net_is_named_in_both_orders(tmp_path):
         folder = write_run(tmp_path, dict(NODES, **{"xdut.a": first, "xdut.b": second}))
         with pytest.raises(MeasureError, match=f"2 nets of the block .* {named} at"):
             measure(folder, TOPOLOGY, vdsat=VDSAT)
+
+
+# the supply sweep's last point, which the dc post takes as the operating point
+
+SWEEP_HEADER = " v-sweep  xdut.ng  out_ip  v-sweep  vdd#branch\n"
+
+
+def test_table_point_is_the_last_row(tmp_path):
+    path = tmp_path / "dc_sweep.txt"
+    path.write_text(SWEEP_HEADER + " 0.0  0.0  0.0  0.0  0.0\n 1.08  0.31  0.25  1.08  -2.2e-03\n")
+    assert read_table_point(path) == {"xdut.ng": 0.31, "out_ip": 0.25, "vdd#branch": -2.2e-3}
+
+
+def test_table_point_is_the_last_row_in_either_order(tmp_path):
+    path = tmp_path / "dc_sweep.txt"
+    path.write_text(SWEEP_HEADER + " 1.08  0.31  0.25  1.08  -2.2e-03\n 0.0  0.0  0.0  0.0  0.0\n")
+    assert read_table_point(path)["xdut.ng"] == 0.0
+
+
+@pytest.mark.parametrize("body, words", [
+    ("", "no row under its header"),
+    (" 0.0  0.0  0.0  0.0\n", "4 columns under a header of 5"),
+    (" 1.08  0.31  0.25  1.08  x\n", "no number for vdd#branch"),
+    (" 1.08  0.31  nan  1.08  -2.2e-03\n", "nan for out_ip"),
+])
+def test_garbled_table_fails(tmp_path, body, words):
+    path = tmp_path / "dc_sweep.txt"
+    path.write_text(SWEEP_HEADER + body)
+    with pytest.raises(MeasureError, match=words):
+        read_table_point(path)
+
+
+def test_name_given_twice_with_two_values_fails(tmp_path):
+    path = tmp_path / "dc_sweep.txt"
+    path.write_text(" v-sweep  a  a\n 1.0  0.5  0.6\n")
+    with pytest.raises(MeasureError, match="gives a twice"):
+        read_table_point(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="dc_sweep.txt not found"):
+        read_table_point(tmp_path / "dc_sweep.txt")
+
+
+def test_operating_point_written_from_the_sweep(tmp_path):
+    (tmp_path / "dc_sweep.txt").write_text(SWEEP_HEADER + " 0.0  0.0  0.0  0.0  0.0\n 1.08  0.31  0.25  1.08  -2.2e-03\n")
+    dc.write_operating_point(tmp_path)
+    assert read_values(tmp_path / "dc_nodes.txt") == {"xdut.ng": 0.31, "out_ip": 0.25, "vdd#branch": -2.2e-3}

@@ -1,7 +1,9 @@
 """Tests of the well-line junction estimate of the dc and transient benches."""
 
 import copy
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,6 +14,7 @@ from sorge.wells import (
     INCLUDE,
     SWEEP_INCLUDE,
     biased_junctions,
+    _beta_lines,
     copies_subcircuit,
     junction_kind,
     junction_nets,
@@ -154,3 +157,23 @@ def test_meters_sit_in_the_wells():
     assert re.search(r"^Xfw_m_ai_ip_s 0 fwa_m_ai_ip_s fwa_m_ai_ip_s fwb_m_ai_ip_s sg13_lv_pmos ", text, re.M)
     assert re.search(r"^vfw_m_ln_p_s fwa_m_ln_p_s fwb_m_ln_p_s 0$", text, re.M)
     assert re.search(r"^Xfw_m_ln_p_s fwa_m_ln_p_s 0 0 fwb_m_ln_p_s sg13_lv_nmos ", text, re.M)
+
+
+# the reference PNP's current gain against the model's own temperature law
+
+@pytest.mark.parametrize("temperature", [-40, 27])
+def test_reference_pnp_gain_against_its_temperature_law(tmp_path, temperature):
+    # pnpMPA_mod at hbt_typ: bf 1.10, xtb 2.44, so beta = 1.10 (T / 300.15 K)^2.44, which is
+    # 0.594 at -40 C. At a fixed 0.6 V the device carried 7 pA there, and the 1 pA/V of gmin
+    # across its junctions read the gain as 0.514.
+    deck = [f"* reference PNP at {temperature} C",
+            f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ",
+            f".temp {temperature}", *_beta_lines(KIT),
+            ".control", "op", "print i(vfw_beta_e) i(vfw_beta_c)", ".endc", ".end"]
+    (tmp_path / "beta.sp").write_text("\n".join(deck) + "\n")
+    output = subprocess.run(["ngspice", "-b", "beta.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60).stdout
+    values = dict(re.findall(r"^i\((vfw_beta_[ec])\)\s*=\s*(\S+)", output, re.M))
+    emitter, collector = -float(values["vfw_beta_e"]), -float(values["vfw_beta_c"])
+    assert 0.8e-6 < emitter < 1.5e-6
+    expected = 1.10 * ((temperature + 273.15) / 300.15) ** 2.44
+    assert collector / (emitter - collector) == pytest.approx(expected, rel=0.01)

@@ -9,7 +9,7 @@ from pathlib import Path
 from sorge.gmid import build
 from sorge.gmid.table import OutsideTable, TableError
 from sorge.measure.run import run_corner, run_topology
-from sorge.measure.values import MeasureError, read_values
+from sorge.measure.values import MeasureError, read_table_point, read_values
 from sorge.sizing.device import grid_length
 from sorge.wells import NPN_TO_PNP_GAIN, biased_junctions
 
@@ -238,9 +238,16 @@ def measure(run_dir, topology=None, vdsat=None):
     return margins, terms, bias
 
 
+def write_operating_point(run_dir):
+    """dc_nodes.txt, in 'name = number' lines, from the last point of the deck's supply sweep."""
+    values = read_table_point(Path(run_dir) / "dc_sweep.txt")
+    (Path(run_dir) / "dc_nodes.txt").write_text("".join(f"{name} = {value:.10e}\n" for name, value in values.items()))
+
+
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        write_operating_point(run_dir)
         margins, terms, bias = measure(run_dir)
     except (MeasureError, KeyError) as error:
         print(f"dc post: {error}", file=sys.stderr)

@@ -13,10 +13,11 @@ def _sections(kit, text):
     or the include of the section's own file where signoff writes the section out."""
     spec = kit["tables"]
     marker = kit.get("models", {}).get("corner_file")
+    suffix = f"(?:{re.escape(spec['mismatch_suffix'])})?" if "mismatch_suffix" in spec else ""
     found = []
     for corner, section in spec["sections"].items():
         library = re.escape(Path(spec["section_file"]).name)
-        if re.search(rf"^\.lib\s+\S*{library}\s+{re.escape(section)}\s*$", text, re.M | re.I):
+        if re.search(rf"^\.lib\s+\S*{library}\s+{re.escape(section)}{suffix}\s*$", text, re.M | re.I):
             found.append(corner)
         elif marker and re.search(rf"^\.include\s+\S*/{re.escape(marker.format(section=section))}\s*$", text, re.M | re.I):
             found.append(corner)

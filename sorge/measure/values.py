@@ -1,4 +1,4 @@
-"""Reading of the 'name = number' files that the bench decks write."""
+"""Reading of the 'name = number' files and the tables that the bench decks write."""
 
 import math
 import re
@@ -39,6 +39,40 @@ def read_values(path):
         values[name] = value
     if not values:
         raise MeasureError(f"{path.name} is empty")
+    return values
+
+
+def read_table_point(path, scale="v-sweep"):
+    """The last row of a table that ngspice's wrdata writes with a header of vector names, by
+    name; the scale's columns are left out, and a name given twice must hold one value."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} not found in {path.parent}")
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path.name} is not text") from None
+    if len(lines) < 2:
+        raise MeasureError(f"{path.name} holds no row under its header")
+    header = [name.lower() for name in lines[0]]
+    for number, row in enumerate(lines[1:], 2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path.name} line {number} has {len(row)} columns under a header of {len(header)}")
+    values = {}
+    for name, text in zip(header, lines[-1]):
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path.name} holds no number for {name} in its last row: {text!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path.name} holds {text} for {name} in its last row")
+        if name == scale:
+            continue
+        if name in values and values[name] != value:
+            raise MeasureError(f"{path.name} gives {name} twice, as {values[name]:g} and {value:g}")
+        values[name] = value
+    if not values:
+        raise MeasureError(f"{path.name} holds no vector but its scale")
     return values
 
 

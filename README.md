@@ -72,7 +72,9 @@ study.bias_probe loops|target`` gives the phase margins of the four bias loops a
 loop's target (doc/bias.rst). On sky130A, ``sh study/gate_chain_sky130.sh`` runs the dc
 bench with the well bias, with a bench rail under the replica's sink and with both, at five
 points and the passive crossings of study/crossings_sky130.toml, the probe that chose the
-well bias there (doc/operating_point.rst, SKY130). ``python3 -m study.sky130_first_cut``
+well bias there (doc/operating_point.rst, SKY130); it edits the dc deck's direct operating
+point, which the deck has taken from a supply sweep since, so it runs on a checkout of
+c5a5e9a. ``python3 -m study.sky130_first_cut``
 was the model-only first look before it. The scripts of attempt 2's prototype and of the negative-rail study are in
 the history at commit fa93a6d (doc/operating_point.rst, doc/neg_rail.rst).
 
