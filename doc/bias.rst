@@ -16,7 +16,7 @@ What stays as the plan has it
 
 The current is set at the AI gates by a replica: M_LN_REP (1/100 of M_LN) with its gate on
 M_LN's gate line VG, R_S_REP, the diode-connected M_AI_REP (1/25 of an AI device) and its
-sink M_AI_SINK, which carries IBIAS. M_LP is self-biased from X through R_B and the
+sink M_AI_SINK, which carries IBIAS, or a little less near its saturation edge (below). M_LP is self-biased from X through R_B and the
 follower M_SH, and the TIAs are diode-connected at DC through R_FB.
 
 The gate chain: the sink's amplifier and the adaptive well bias
@@ -26,22 +26,70 @@ The sink's amplifier
 ~~~~~~~~~~~~~~~~~~~~
 
 IBIAS flows into M_NREF, which is as wide as the sink and shares its gate NG. A PMOS-input
-amplifier (M_SA_A, M_SA_B, 1 uA tail) drives NG so that M_NREF's drain, the IBIAS pin, sits
-at V_AIB. Both devices then see the same V_DS, and the sink carries IBIAS whatever V_AIB is,
-in saturation or not (review finding 28). Both are 48 um by 4 um, three mirror units, so
-that their V_DSAT stays near 100 mV at ss_cold. C_SA (1 pF) across M_NREF makes it the
-loop's second stage with Miller compensation.
+amplifier (M_SA_A on the IBIAS pin, M_SA_B on V_AIB, 1 uA tail) drives NG so that M_NREF's
+drain, the IBIAS pin, sits a little above V_AIB, and the two devices see nearly the same V_DS
+(review finding 28). Both are 48 um by 4 um, three mirror units, so that their V_DSAT stays
+near 100 mV at ss_cold. C_SA (1 pF) across M_NREF makes it the loop's second stage with
+Miller compensation. The amplifier's tail comes from VPB, which NG itself sets through
+M_PREF_SINK. A first build gave the tail a second feed from VDD as a start-up path; the
+start-up bench showed the bias starting the same without it at every corner, so it was
+taken out.
 
-The loop has a path of the wrong sign: a higher NG makes the sink pull V_AIB down, and V_AIB
-is the amplifier's inverting input. Through M_NREF's output resistance the right path wins
-by a factor of 7 to 14 (the loop's DC gain below). The amplifier's tail comes from VPB,
-which NG itself sets through M_PREF_SINK. A first build gave the tail a second feed from VDD
-as a start-up path; the start-up bench showed the bias starting the same without it at
-every corner, so it was taken out.
+The loop has a path of each sign. Through M_NREF a higher NG pulls the IBIAS pin down, which
+is negative feedback. Through the sink it pulls V_AIB down, and V_AIB is the amplifier's
+inverting input, so that path is positive feedback. The negative path wins through M_NREF's
+output resistance (the loop's DC gain below is 7.2 to 70), but only while M_NREF is
+saturated. At ss_cold V_AIB stands only about 12 mV over the sink's V_DSAT. With the pin
+held at V_AIB, a random offset that puts it some 10 mV under V_AIB puts both devices in
+triode, the positive path wins and the loop latches with the sink at about twice IBIAS.
+
+M_SA_A is therefore twice as wide as M_SA_B. The pair runs in weak inversion, so the loop
+settles with the pin n kT/q ln 2 above V_AIB, plus the loads' share, which makes M_NREF the
+device with the larger V_DS. As long as the pin stays above V_AIB, the difference of the two
+inputs only falls as NG rises, in saturation and in triode alike, and the loop has one
+equilibrium. The dc bench gives:
+
+================================== ======== ======== ======== =============
+Figure                             tt       ss_cold  ff_hot   ff_hot_lv_wcs
+================================== ======== ======== ======== =============
+IBIAS pin over V_AIB, mV           29.3     24.2     35.9     36.9
+================================== ======== ======== ======== =============
+
+Over 100 mismatch draws at ss_cold the random part of that offset spreads by 2.8 mV (one
+sigma). A source in series with M_SA_A's gate latches the loop from a power-up only at
+60 mV, where the design of ce645eb, with the pair alike, latched at 12 mV
+(tests/test_sink_offset.py holds 12 and 40 mV at ss_cold, from the supply sweep and from a
+1 us ramp).
+
+What the sink carries follows from this. M_NREF carries IBIAS. The sink, at a lower V_DS,
+carries a little less wherever its output conductance or its saturation edge counts, and
+never more: the supply current is 1.3 to 1.8 % under that of ce645eb at the four corners,
+2.193 against 2.230 mA at ss_cold. Under the kit's mismatch the two devices also
+differ by their own mismatch, and the replica by its mismatch against the stack. In 100
+draws at each corner the pin stays over V_AIB, by 14.8 mV at least (ss_cold; 20.1 mV at tt,
+27.0 and 28.0 mV at the hot corners), so the loop keeps its sign, and the supply current
+stays within its row:
+
+================================== ======== ======== ======== =============
+Supply over 100 draws, mA          tt       ss_cold  ff_hot   ff_hot_lv_wcs
+================================== ======== ======== ======== =============
+ce645eb, least                     1.933    1.982    1.904    1.884
+ce645eb, greatest                  2.400    4.185    2.298    2.270
+this page, least                   1.906    1.950    1.880    1.851
+this page, greatest                2.366    2.479    2.269    2.231
+================================== ======== ======== ======== =============
+
+The 4.185 mA of ce645eb is draw 12, latched. Its draw 43 read 2.524 mA without latching,
+with the replica's Z 19 mV under the stack's; the same draw now reads 2.479 mA, with its sink
+2.8 mV under its V_DSAT (by the tables) and the pin 25 mV over V_AIB. The runs are ``signoff sim
+signoff/crr_sg13g2.toml dc --corner CORNER --at loopgain=0 --samples 100`` on the designs of
+ce645eb and of this page. The rows supply_current_mismatch and startup_current_mismatch hold
+ss_cold's 100 draws and a 1 us ramp of the first 12 to the supply row in every sign-off.
 
 The other mirrors are copies of M_PREF_SINK's current, whose drain sits at VPB rather than
 at V_AIB. With the output conductance of the kit's 4 um devices they run 12 to 35 % above
-IBIAS, as in attempt 2. Only the stack current needs IBIAS exactly, and it gets it.
+IBIAS, as in attempt 2. Only the stack current needs IBIAS, and it gets IBIAS less the sink's
+share above.
 
 The wells and their loop
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -263,17 +311,17 @@ all four points (``sh study/servo_release.sh``; review finding E1).
 Loop         tt        ss_cold   ff_hot    ss, -40 C,   ss, -40 C,   ff, 125 C,
                                            1.16 V       1.32 V       1.08 V
 ============ ========= ========= ========= ============ ============ ============
-clamp        off       off       71.3      off          off          71.2
-servo        60.9      57.1      80.9      50.8         52.1         78.5
-sink         67.3      67.0      68.4      65.4         66.0         68.2
-well         off       open      off       71.6         off          off
+clamp        off       off       73.3      off          off          73.2
+servo        62.5      68.0      81.1      52.8         53.9         78.8
+sink         67.8      67.1      69.3      66.3         66.6         69.2
+well         off       open      off       72.2         off          off
 ============ ========= ========= ========= ============ ============ ============
 
 Phase margins in degrees (``python3 -m study.bias_probe loops`` on the design of this page,
 R_WZ at 0.25 Mohm). "off" means the loop's output stage is off at that point, so its gain
 is under one; "open" means both well lines stand at their drive limits, which leaves the
-loop a gain of 0.55. The DC loop gains are 6.5 to 6.9 (clamp), 7.9 to 66 (servo), 6.7 to
-93 (sink) and 21.6 (well, at 1.16 V).
+loop a gain of 0.72. The DC loop gains are 6.0 to 6.3 (clamp), 8.0 to 62 (servo), 7.2 to
+70 (sink) and 21.8 (well, at 1.16 V).
 
 The well loop regulates, with W mid-range, only at ss, -40 C between about 1.1 and 1.2 V;
 at the corners' own supplies its lines stand at their limits (1.08 V) or rest at Z. Its

@@ -13,7 +13,8 @@ the named document. Where a covering test exists only in part, the missing part 
 The project's own reviews follow the table: the cases of the second review of the plan, the
 review of the NF model and bench changes of issue 2, the review of the attempt-2 bias of
 issue 3a, the review of the attempt-3 bias of issue 3d, the review of the bias changes of
-issue 3e and the review of the sizer of issue 4a.
+issue 3e, the review of the sizer of issue 4a, the review of the SKY130 port of issue 4b and
+the review of the sink loop of issue R3.
 
 The state is that after issue R1 (the sizer's design on the schematic, with R1's bench include
 and start-up cases). Figures are from
@@ -52,7 +53,7 @@ the sized design's run of doc/sizing.rst (commit 2429ed6).
      - the dc bench's idd_ma at ff_hot and at the crossings, doc/operating_point.rst:
        2.087 mA at ff_hot in attempt 3, at most 2.289 mA over the ten points, with the
        I_LS sources' share printed apart (ils_ma). The current is set by the AI-gate
-       replica, whose sink carries IBIAS through the sink's amplifier (finding 28).
+       replica, whose sink follows IBIAS through the sink's amplifier (finding 28).
      - yes
    * - 4
      - f_T rule made the PMOS infeasible
@@ -824,3 +825,69 @@ running state at tt and ss_cold, and at ff_hot a point with a node at -503 V, wh
 post script's check of the rails now refuses. It could not judge whether the block starts
 from a VDD ramp at ss_cold, where the start-up bench does not finish (signoff/pending),
 or whether the 1 us wait suffices for ifbw at the other corners.
+
+Review of the sink loop of issue R3
+-----------------------------------
+
+The sink amplifier's pair was made unequal, so that M_NREF's drain settles above V_AIB rather
+than at it, and the dc bench now takes its operating point from a supply sweep (doc/bias.rst,
+doc/benches.rst). Both change the plan's words. A fresh reviewer got the locked SG13G2 limits,
+the default specification and a description of the changed plan, and ran ``signoff sim`` and
+ngspice on a copy of the built design, with the old pair in copies of the same decks for
+comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 24 12
+
+   * - #
+     - Finding
+     - Fix
+     - Covering test
+     - Exists
+   * - S0
+     - The sink's loop latched at twice its current, 4.19 mA, in draw 12 of 100 at ss_cold,
+       with M_NREF and the sink in triode.
+     - M_SA_A twice as wide as M_SA_B
+     - rows supply_current_mismatch and startup_current_mismatch; tests/test_sink_offset.py
+     - yes
+   * - S1
+     - The change makes the missed bias_overshoot row worse at ss_cold with IBIAS +5 %:
+       65.3 % against 46.4 % with the old pair (25 % allowed). V_AIB's fast dip through the
+       sink stays about the same (5.1 against 5.3 mV), but its final move shrinks (3.07
+       against 3.59 mV).
+     - none in this change; the row stays listed in signoff/pending with these figures
+     - the bias-step bench's bias_overshoot row in every sign-off
+     - yes, failing
+   * - S2
+     - The plan's argument for one equilibrium leaves out the zero-current state. At
+       ss_cold, with NG held at VSS for 5 us after a 1 us ramp and then released, the block
+       draws 0.080 mA and is still off 2 ms later; the old pair does the same, and every
+       power-up tried reaches the running state.
+     - doc/bias.rst states the zero-current state (Start-up and steps); no start-up aid is
+       added
+     - none; listed in signoff/pending (sorge:bias:startup_path_fault)
+     - no
+
+The reviewer also ran these cases, and found nothing faulty in them. Draw 12 draws 2.137 mA,
+and 100 further draws of another seed draw 1.918 to 2.428 mA, with the pin at least 17.8 mV
+over V_AIB. The loop returned to its operating point within 0.01 % at the four corners and
+in draw 12, after each of these was forced for 5 us and released: NG at 0.6 V (the old
+latch), V_AIB at 0 and 0.6 V, IBIAS at 0 and VDD, VPB at VDD, VG at 0.35 V and W at 0 and
+VDD. At thirteen more points of supply, temperature and passive corner, the direct operating
+point equalled the sweep's last point. The start-up bench passed with 100 us and 1 ms ramps
+from both references, and the block recovered from VDD dips to 0.3 V.
+
+Two points outside the specification's corners and the plan's crossings miss the saturation
+rows. At ff, 125 C, 1.08 V with best-case passives, M_LN has 5.2 mV of margin and the
+window -39.5 mV; the pair of ce645eb gives 8.6 and -35.8 mV there (run here). At ss,
+125 C, 1.08 V, the margin is 24.2 mV; that point was not run with the old pair.
+
+By reasoning alone, the reviewer noted that the dc bench compares the direct operating point
+with the sweep's by supply current only. A second state with the same current would pass
+that comparison, but no such case was found.
+
+The reviewer did not run twotone, ifbw or noise with the changed pair, mismatch at the
+passive corners, more than 200 draws, or extracted netlists. The sign-off run of this commit
+ran the first three at the four corners (signoff/pending).
+

@@ -359,8 +359,9 @@ What changed
 Attempt 3 removes V_NEG and puts the replica's sink and its reference on VSS. These changes
 close the gate chain and the hot corners' budget without it (doc/bias.rst):
 
-* an amplifier holds the reference M_NREF's drain at V_AIB, so the sink carries IBIAS in or
-  out of saturation (review finding 28);
+* an amplifier on the reference M_NREF's drain and V_AIB drives the shared gate of M_NREF and
+  the sink, so that both see nearly one V_DS (review finding 28); what the sink carries is in
+  doc/bias.rst;
 * a loop moves the AI and NC n-wells down and M_LN's p-wells up, with current-limited
   drivers and a clamp on the p-well line, only while V_AIB sits under its target, a copy of
   the sink's saturation edge plus a PTAT offset (findings 29 and 32), and holds the gate

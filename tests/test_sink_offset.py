@@ -12,8 +12,9 @@ AMPLIFIER_INPUT = "XM_SA_A SAD IBIAS SAT SAT "
 SUPPLY_LIMIT_MA = 2.5
 
 # a source in series with M_SA_A's gate: the loop settles with the IBIAS pin this far further
-# under V_AIB; 12 mV latched the loop of the design of ce645eb
-OFFSETS = {"12mv": "12m"}
+# under V_AIB. 12 mV latched the loop of the design of ce645eb; 40 mV is 14 times the random
+# offset's spread over 100 draws at ss_cold (doc/bias.rst)
+OFFSETS = {"12mv": "12m", "40mv": "40m"}
 
 
 def _copy(folder, offset):
@@ -59,15 +60,12 @@ def test_the_copy_holds_the_source(runs, name):
     assert "VOS_SA SA_GATE IBIAS" in (folder / "cells.spice").read_text()
 
 
-# listed misses: the loop of the design of ce645eb latches at 5.39 mA with 12 mV
-@pytest.mark.xfail(reason="the sink's loop latches (signoff/pending, supply_current_mismatch)", strict=True)
 @pytest.mark.parametrize("name", OFFSETS)
 def test_power_up_keeps_the_supply_row(runs, name):
     folder, output = runs[name, "dc"]
     assert _printed(folder / "run.log", "idd_ma") <= SUPPLY_LIMIT_MA, output
 
 
-@pytest.mark.xfail(reason="the sink's loop latches (signoff/pending, startup_current_mismatch)", strict=True)
 @pytest.mark.parametrize("name", OFFSETS)
 def test_ramp_keeps_the_supply_row(runs, name):
     folder, output = runs[name, "startup"]

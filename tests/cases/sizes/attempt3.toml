@@ -199,6 +199,14 @@ l_um = 1.0
 ng = 1
 source = 'hand, attempt 3'
 
+# the sink amplifier's IBIAS side has had a size of its own since the pair was made unequal;
+# in attempt 3 it was m_ota_in
+[m_sink_pair_ref]
+w_um = 4
+l_um = 1.0
+ng = 1
+source = 'hand, attempt 3'
+
 [m_ota_load]
 w_um = 2
 l_um = 2.0

@@ -54,8 +54,9 @@ The pieces can be run one at a time:
     signoff sim signoff/crr_sg13g2.toml dc --corner ss_cold
     signoff sim signoff/crr_sg13g2.toml twotone --corner tt --at ptone_dbm=-54
 
-The benches are dc (operating point, margins and headroom, the bias circuits' and the well
-lines' figures and the TIA's loop gain), startup (a VDD ramp from 0 without LO), biasstep
+The benches are dc (the operating point at the end of a VDD sweep from 0, margins and
+headroom, the bias circuits' and the well lines' figures and the TIA's loop gain; also over
+100 mismatch draws at ss_cold), startup (a VDD ramp from 0 without LO), biasstep
 (steps of IBIAS and VDD), twotone (conversion gain, in-band IIP3 and LO feedthrough), ifbw
 (IF bandwidth and peaking) and noise (DSB NF by the model of doc/nf_model.rst, and the
 flicker corner). doc/benches.rst describes them and gives their figures, and doc/ci_budget.rst
