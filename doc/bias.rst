@@ -31,9 +31,9 @@ drain, the IBIAS pin, sits a little above V_AIB, and the two devices see nearly 
 (review finding 28). Both are 48 um by 4 um, three mirror units, so that their V_DSAT stays
 near 100 mV at ss_cold. C_SA (1 pF) across M_NREF makes it the loop's second stage with
 Miller compensation. The amplifier's tail comes from VPB, which NG itself sets through
-M_PREF_SINK. A first build gave the tail a second feed from VDD as a start-up path; the
-start-up bench showed the bias starting the same without it at every corner, so it was
-taken out.
+M_PREF_SINK, so the bias has a zero-current state (Start-up and steps below). A first build
+gave the tail a second feed from VDD as a start-up path; it was taken out because every
+power-up that the start-up bench ran started the bias without it, at every corner.
 
 The loop has a path of each sign. Through M_NREF a higher NG pulls the IBIAS pin down, which
 is negative feedback. Through the sink it pulls V_AIB down, and V_AIB is the amplifier's
@@ -348,8 +348,11 @@ loops directly.
 Start-up and steps
 ------------------
 
-Nothing in the bias needs a start-up path. The order in which the loops come up after a
-VDD ramp from 0 (start-up bench, 1 us ramp, no LO, IBIAS on) is the same at every corner:
+The bias has a zero-current state, because the sink amplifier's tail comes from VPB, which NG
+sets. At power-up the rise of the IBIAS pin, coupled onto NG through C_SA, takes the bias out
+of it at every ramp run. At the cold corners the bias stays off once NG has been pulled to VSS
+with the reference on. The order in which the loops come up after a VDD ramp from 0
+(start-up bench, 1 us ramp, no LO, IBIAS on) is the same at every corner:
 
 1. IBIAS lifts NG through the sink's amplifier and its reference M_NREF, and NG sets VPB
    and every mirror, within the ramp.
