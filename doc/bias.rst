@@ -39,9 +39,10 @@ The loop has a path of each sign. Through M_NREF a higher NG pulls the IBIAS pin
 is negative feedback. Through the sink it pulls V_AIB down, and V_AIB is the amplifier's
 inverting input, so that path is positive feedback. The negative path wins through M_NREF's
 output resistance (the loop's DC gain below is 7.2 to 70), but only while M_NREF is
-saturated. At ss_cold V_AIB stands only about 12 mV over the sink's V_DSAT. With the pin
-held at V_AIB, a random offset that puts it some 10 mV under V_AIB puts both devices in
-triode, the positive path wins and the loop latches with the sink at about twice IBIAS.
+saturated. At ss_cold V_AIB stands only about 12 mV over the sink's V_DSAT. Were the pin
+held at V_AIB, a random offset of some 10 mV that put it under V_AIB would put both devices
+in triode, and the positive path would win and latch the loop with the sink at about twice
+IBIAS.
 
 M_SA_A is therefore twice as wide as M_SA_B. The pair runs in weak inversion, so the loop
 settles with the pin n kT/q ln 2 above V_AIB, plus the loads' share, which makes M_NREF the
@@ -57,14 +58,13 @@ IBIAS pin over V_AIB, mV           29.3     24.2     35.9     36.9
 
 Over 100 mismatch draws at ss_cold the random part of that offset spreads by 2.8 mV (one
 sigma). A source in series with M_SA_A's gate latches the loop from a power-up only at
-60 mV, where the design of ce645eb, with the pair alike, latched at 12 mV
-(tests/test_sink_offset.py holds 12 and 40 mV at ss_cold, from the supply sweep and from a
-1 us ramp).
+60 mV, over 20 sigma (tests/test_sink_offset.py holds 12 and 40 mV at ss_cold, from the
+supply sweep and from a 1 us ramp).
 
 What the sink carries follows from this. M_NREF carries IBIAS. The sink, at a lower V_DS,
 carries a little less wherever its output conductance or its saturation edge counts, and
-never more: the supply current is 1.3 to 1.8 % under that of ce645eb at the four corners,
-2.193 against 2.230 mA at ss_cold. Under the kit's mismatch the two devices also
+never more: the supply current is 1.3 to 1.8 % under what an equal pair gives at the four
+corners (2.193 against 2.230 mA at ss_cold). Under the kit's mismatch the two devices also
 differ by their own mismatch, and the replica by its mismatch against the stack. In 100
 draws at each corner the pin stays over V_AIB, by 14.8 mV at least (ss_cold; 20.1 mV at tt,
 27.0 and 28.0 mV at the hot corners), so the loop keeps its sign, and the supply current
@@ -73,17 +73,14 @@ stays within its row:
 ================================== ======== ======== ======== =============
 Supply over 100 draws, mA          tt       ss_cold  ff_hot   ff_hot_lv_wcs
 ================================== ======== ======== ======== =============
-ce645eb, least                     1.933    1.982    1.904    1.884
-ce645eb, greatest                  2.400    4.185    2.298    2.270
-this page, least                   1.906    1.950    1.880    1.851
-this page, greatest                2.366    2.479    2.269    2.231
+least                              1.906    1.950    1.880    1.851
+greatest                           2.366    2.479    2.269    2.231
 ================================== ======== ======== ======== =============
 
-The 4.185 mA of ce645eb is draw 12, latched. Its draw 43 read 2.524 mA without latching,
-with the replica's Z 19 mV under the stack's; the same draw now reads 2.479 mA, with its sink
-2.8 mV under its V_DSAT (by the tables) and the pin 25 mV over V_AIB. The runs are ``signoff sim
-signoff/crr_sg13g2.toml dc --corner CORNER --at loopgain=0 --samples 100`` on the designs of
-ce645eb and of this page. The rows supply_current_mismatch and startup_current_mismatch hold
+The greatest is draw 43 at every corner. At ss_cold its replica's Z sits 19 mV under the
+stack's, its sink 2.8 mV under its V_DSAT (by the tables), and the pin 25 mV over V_AIB.
+The runs are ``signoff sim signoff/crr_sg13g2.toml dc --corner CORNER --at loopgain=0
+--samples 100`` on the design of this page. The rows supply_current_mismatch and startup_current_mismatch hold
 ss_cold's 100 draws and a 1 us ramp of the first 12 to the supply row in every sign-off.
 
 The other mirrors are copies of M_PREF_SINK's current, whose drain sits at VPB rather than
