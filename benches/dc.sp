@@ -25,15 +25,22 @@ itia 0 xdut.in_ip dc 0 ac 1u
 .param loopgain=1
 .csparam vsupply={vdd}
 .csparam loopgain={loopgain}
+.csparam opsweep={opsweep}
 
 .control
-* VDD swept up from 0, each point solved from the one before: at ss_cold a direct operating
-* point often leaves ngspice to its transient fallback, whose answer is a snapshot 10 us after
-* power-on. The sweep's last point is the operating point that a slow power-up reaches.
-dc vdd 0 $&vsupply 5m
+* With the bench include's opsweep, VDD is swept up from 0, each point solved from the one
+* before, and the last point is the operating point that a slow power-up reaches: on SG13G2
+* at ss_cold a direct operating point often leaves ngspice to its transient fallback, whose
+* answer is a snapshot 10 us after power-on. On SKY130 the sweep stalls, and the operating
+* point is solved directly.
+if $&opsweep
+  dc vdd 0 $&vsupply 5m
+else
+  op
+end
 
-* node and branch values of the sweep for the post script, which takes the last point and reads
-* V_DSAT from the gm/ID tables
+* node and branch values for the post script, which takes the last point and reads V_DSAT from
+* the gm/ID tables
 set wr_vecnames
 set wr_singlescale
 wrdata dc_sweep.txt all

@@ -32,13 +32,18 @@ vlo270 lo270 0 0
 .csparam tstop={tstop}
 .csparam ref={ref}
 .csparam vsupply={vdd}
+.csparam opsweep={opsweep}
 
 .control
-* the operating point at the full supply, for the settled current's and loop nets' reference:
-* the last point of a sweep of VDD up from 0 with the reference's supply up, as the dc bench
-* takes it
+* the operating point at the full supply, for the settled current's and loop nets' reference,
+* taken as the dc bench takes it, with the reference's supply up
 alter vrefdd dc = $&vsupply
-dc vdd 0 $&vsupply 5m
+if $&opsweep
+  dc vdd 0 $&vsupply 5m
+else
+  alter vdd dc = $&vsupply
+  op
+end
 let last = length(v(vdd)) - 1
 let idd_op_ma = (-i(vdd)[last] + i(vmeter)[last]) * 1e3
 let vaib_op = v(xdut.vaib)[last]

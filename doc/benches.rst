@@ -11,21 +11,23 @@ and the reference mirror of the start-up bench. The configuration's ``[spice] in
 that file in every run's header, so a design for another LO is signed off at its own LO, and
 ``-D bench=FOLDER`` takes another design's include.
 
-=============== ======== ============================================== =====================
-Parameter       Default  Meaning                                        From the specification
-=============== ======== ============================================== =====================
-flo             1.3 GHz  LO frequency                                   signal.lo_hz
-frf, frf2       1.31 and RF tones; frf alone in the noise bench's      signal.rf_hz
+=============== ========= ============================================== =========================
+Parameter       Default   Meaning                                        From the specification
+=============== ========= ============================================== =========================
+flo             1.3 GHz   LO frequency                                   signal.lo_hz
+frf, frf2       1.31 and  RF tones; frf alone in the noise bench's       signal.rf_hz
                 1.311 GHz transient, which reads the IF at frf - flo
-rsrc            50 ohm   differential source resistance                 signal.source_ohm
-cload           0.5 pF   load on each output                            signal.load_pf
-ibias_a         10 uA    reference current into IBIAS                   signal.ibias_ua
-ptone_dbm       -60 dBm  each tone of twotone and of the noise          signal.tone_dbm
-                         bench's transient
-pgrid_dbm       -70 dBm  each tone of the ifbw grid                     signal.grid_tone_dbm
-tsettle         300 ns   wait of the LO-driven benches before their     the topology's [benches],
-                         window, from the operating point               1 us on sky130A
-=============== ======== ============================================== =====================
+rsrc            50 ohm    differential source resistance                 signal.source_ohm
+cload           0.5 pF    load on each output                            signal.load_pf
+ibias_a         10 uA     reference current into IBIAS                   signal.ibias_ua
+ptone_dbm       -60 dBm   each tone of twotone and of the noise          signal.tone_dbm
+                          bench's transient
+pgrid_dbm       -70 dBm   each tone of the ifbw grid                     signal.grid_tone_dbm
+tsettle         300 ns    wait of the LO-driven benches before their     the topology's [benches],
+                          window, from the operating point               1 us on sky130A
+opsweep         1         the dc and start-up benches' operating point   the topology's [benches],
+                          from a sweep of VDD (1) or solved directly (0) 0 on sky130A
+=============== ========= ============================================== =========================
 
 benches/rig.inc holds what every bench shares on top of that: the loads, the pad diodes, and
 a control block that writes the parameters into bench_setup.txt in each run's folder. A value
@@ -103,7 +105,11 @@ point itself, with the reference PNP fed through a resistor, 5.4 % under it, wit
 3.7 mV under VDD and the clamp off (``signoff sim signoff/crr_sg13g2.toml dc --corner
 ss_cold --samples 100`` on the design of ce645eb, and its decks run again by hand). The
 sweep solved all 100 draws. Where the block has two states, the sweep shows the
-one it powers up into. The deck writes the sweep to dc_sweep.txt, and the post script writes
+one it powers up into. On sky130A the sweep stalled in gmin stepping point after point and
+passed the bench's 2 minutes at tt, while the direct operating point solves every corner, so
+there the deck solves it directly; the bench include's parameter opsweep (1 on ihp-sg13g2, 0
+on sky130A, from the topology's [benches]) chooses, and the start-up bench follows it too.
+The deck writes the sweep, or the single point, to dc_sweep.txt, and the post script writes
 its last point to dc_nodes.txt before it reads it.
 
 The post script takes each device's V_DSAT from the gm/ID tables (doc/tables.rst) at the
@@ -159,8 +165,8 @@ The window starts 300 ns after the operating point, and the run fails when V_LOB
 more than 5 mV across it. The gain of each tone is its I output over its RF pin voltage.
 bw_mhz is the first point at which the gain falls 3 dB under the gain at low IF,
 interpolated in dB against log frequency, and peaking_db is how far the greatest gain rises
-over the 5 MHz gain. The gain at low IF (gain_low_if_db) comes from a one-pole fit, 1/|H|^2
-= a + b f^2, of the three lowest tones; where those do not fall like one pole, or the fit lies
+over the 5 MHz gain. The gain at low IF (gain_low_if_db) comes from a one-pole fit, ``1/|H|^2
+= a + b f^2``, of the three lowest tones; where those do not fall like one pole, or the fit lies
 under the 5 MHz tone, the 5 MHz tone's gain stands. Against the 5 MHz tone alone a one-pole
 response read fp sqrt(10^0.3 (1 + (5 MHz/fp)^2) - 1), 1.3 % high at 40 MHz but 6.6 % high
 near 20 MHz, where SKY130's pole sits at ff_hot (design review, SKY130 port, finding K1).

@@ -160,8 +160,8 @@ the sized design's run of doc/sizing.rst (commit 2429ed6).
      - a negative rail that never starts could sign off
      - the start-up bench without LO (benches/startup.sp) at the three corners and
        ff_hot_lv_wcs in ``make check``: the settled supply current lies within 0.001 % of
-       the operating point's at every corner (row startup_current, at most 5 %), so no
-       zero-current state of the self-biased loops held.
+       the operating point's at every corner (row startup_current, at most 5 %), so every
+       ramp left the self-biased loops running (their zero-current state is in doc/bias.rst).
      - yes
    * - 20
      - the inverter window closed at the hot corner

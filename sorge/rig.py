@@ -7,11 +7,12 @@ from sorge.kits import build_dir
 from sorge.netlist import templates
 
 # every parameter of the include, in its order
-PARAMETERS = ("flo", "frf", "frf2", "rsrc", "cload", "ibias_a", "ptone_dbm", "pgrid_dbm", "tsettle")
+PARAMETERS = ("flo", "frf", "frf2", "rsrc", "cload", "ibias_a", "ptone_dbm", "pgrid_dbm", "tsettle", "opsweep")
 
 
 def parameters(spec, topology):
-    """The specification's signal, and the time the design's LO-driven bias takes to settle."""
+    """The specification's signal, the time the design's LO-driven bias takes to settle, and
+    whether the dc and start-up benches take their operating point from a supply sweep."""
     signal = spec["signal"]
     return {
         "flo": signal["lo_hz"],
@@ -23,6 +24,7 @@ def parameters(spec, topology):
         "ptone_dbm": signal["tone_dbm"],
         "pgrid_dbm": signal["grid_tone_dbm"],
         "tsettle": topology["benches"]["settle_ns"] * 1e-9,
+        "opsweep": topology["benches"]["op_sweep"],
     }
 
 

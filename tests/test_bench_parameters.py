@@ -22,7 +22,7 @@ LO_2G = ROOT / "build" / "tests" / "lo_2g"
 
 def test_parameters_of_the_default_spec():
     expected = {"flo": 1.3e9, "frf": 1.31e9, "frf2": 1.311e9, "rsrc": 50.0, "cload": 0.5e-12,
-                "ibias_a": 10e-6, "ptone_dbm": -60.0, "pgrid_dbm": -70.0, "tsettle": 300e-9}
+                "ibias_a": 10e-6, "ptone_dbm": -60.0, "pgrid_dbm": -70.0, "tsettle": 300e-9, "opsweep": 1}
     found = rig.parameters(load_spec(ROOT / "specs" / "crr_lband.toml"), load_topology(kit="ihp-sg13g2"))
     assert list(found) == list(rig.PARAMETERS)
     assert found == pytest.approx(expected, rel=1e-12)
@@ -33,10 +33,15 @@ def test_each_kit_waits_its_own_settling_time():
     assert rig.parameters(spec, load_topology(kit="sky130A"))["tsettle"] == pytest.approx(1000e-9)
 
 
+def test_sky130_solves_its_operating_point_directly():
+    spec = load_spec(ROOT / "specs" / "crr_lband.toml")
+    assert rig.parameters(spec, load_topology(kit="sky130A"))["opsweep"] == 0
+
+
 def test_include_holds_the_parameters_and_the_kit_subcircuits():
     text = rig.render(load_spec(CASES / "spec" / "lo_2g.toml"), load_kit("ihp-sg13g2"), sized_topology("ihp-sg13g2", ATTEMPT3))
     assert (".param flo=2e+09 frf=2.01e+09 frf2=2.011e+09 rsrc=50 cload=5e-13 ibias_a=1e-05 "
-            "ptone_dbm=-60 pgrid_dbm=-70 tsettle=3e-07") in text.splitlines()
+            "ptone_dbm=-60 pgrid_dbm=-70 tsettle=3e-07 opsweep=1") in text.splitlines()
     for name in ("lo_buffer", "pad_esd", "reference_mirror"):
         assert f".subckt {name} " in text and f".ends {name}" in text
     assert "sg13_lv_nmos" in text and "diodevss_2kv" in text
