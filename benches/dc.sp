@@ -26,17 +26,18 @@ itia 0 xdut.in_ip dc 0 ac 1u
 .csparam vsupply={vdd}
 .csparam loopgain={loopgain}
 .csparam opsweep={opsweep}
+.csparam vnear={vdd - 0.005}
 
 .control
 * With the bench include's opsweep, VDD is swept up from 0, each point solved from the one
 * before, and the last point is the operating point that a slow power-up reaches: on SG13G2
 * at ss_cold a direct operating point often leaves ngspice to its transient fallback, whose
-* answer is a snapshot 10 us after power-on. On SKY130 the sweep stalls, and the operating
-* point is solved directly.
+* answer is a snapshot 10 us after power-on. On SKY130 the sweep stalls, so the operating point
+* is solved directly 5 mV under the supply and the sweep takes one step from there.
 if $&opsweep
   dc vdd 0 $&vsupply 5m
 else
-  op
+  dc vdd $&vnear $&vsupply 5m
 end
 
 * node and branch values for the post script, which takes the last point and reads V_DSAT from

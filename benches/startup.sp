@@ -33,6 +33,7 @@ vlo270 lo270 0 0
 .csparam ref={ref}
 .csparam vsupply={vdd}
 .csparam opsweep={opsweep}
+.csparam vnear={vdd - 0.005}
 
 .control
 * the operating point at the full supply, for the settled current's and loop nets' reference,
@@ -41,8 +42,7 @@ alter vrefdd dc = $&vsupply
 if $&opsweep
   dc vdd 0 $&vsupply 5m
 else
-  alter vdd dc = $&vsupply
-  op
+  dc vdd $&vnear $&vsupply 5m
 end
 let last = length(v(vdd)) - 1
 let idd_op_ma = (-i(vdd)[last] + i(vmeter)[last]) * 1e3
