@@ -96,3 +96,13 @@ The run of commit 070260b, before the start-up and bias-step benches, took 19 mi
 same way. The extracted netlist of the assembled block will be slower than the schematic,
 and so will twotone, the longest bench. Its budget is set again from the first timed run
 on an extracted netlist.
+
+Issue R3's commit 0130150 ran ``.ci/run`` on a fresh clone with ../shared beside it, with
+``env -i``, an empty HOME, PDK_ROOT=/opt/pdk and the system folders alone on PATH, under
+``taskset -c 0,1`` with the machine otherwise idle. It passed in 40 min 28 s: the tables 68.0 s,
+pytest 443 s (644 passed and 1 expected failure), and signoff's checks drc 358 s, spec 1429 s
+and faults 239 s. The benches, from each run's command file to the last file it wrote,
+took twotone 1337 s, ifbw 510 s, noise 462 s, biasstep 200 s, startup 113 s and dc 14 s at
+the four corners, and the two mismatch rows dc 139 s (100 draws at ss_cold) and startup 75 s
+(12 draws). An earlier run of the same rows, of commit bc109c6, took 42 min 10 s while a
+SKY130 sign-off ran on the other six cores.
